@@ -1,0 +1,1 @@
+"""View writers: LEF now; Verilog and datasheets follow the characteriser."""
