@@ -48,14 +48,13 @@ $(SITE): welts/views/lef.py welts/template.py | $(VENV)/ready
 
 # 2. extract: the netlists that signoff re-simulates, and that the characteriser reads.
 extract: $(SPICE)
-$(SPICE) &: $(GDS) $(CELLS:%=cells/%/%.cdl) signoff/welts.toml
+$(SPICE) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) signoff/welts.toml
 	signoff extract signoff/welts.toml
 
 # 6. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
 signoff: cells extract
 	signoff run signoff/welts.toml
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@echo "open items: signoff/pending"
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q

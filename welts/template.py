@@ -7,6 +7,12 @@ Generators, the LEF writer, the P&R platform and the tests read this module.
 
 GRID = 0.005          # manufacturing grid (SG13G2 Layout Rules, section 3)
 
+
+def snap(x):
+    """Round a length to the manufacturing grid."""
+    return round(round(x / GRID) * GRID, 3)
+
+
 # --- rules of "SG13G2 Layout Rules" that the template is built on -----------------
 ACT_B = 0.21          # Act.b  Activ space
 GAT_B = 0.18          # Gat.b  GatPoly space
@@ -41,15 +47,15 @@ LU_TIE_UM = 20.0      # LU.a / LU.b  farthest P+ (N+) Activ from an NWell (subst
 M1_PITCH = 0.42       # Metal1 horizontal track pitch (architecture section 1)
 M2_PITCH = 0.48       # Metal2 vertical track pitch (architecture section 1)
 TRACKS = 12           # Metal1 tracks per row: track 0 on VSS, track 12 on VDD
-ROW_HEIGHT = TRACKS * M1_PITCH          # 5.04
+ROW_HEIGHT = snap(TRACKS * M1_PITCH)  # 5.04
 SITE_NAME = "WeSite"
 SITE_WIDTH = M2_PITCH                   # 0.48: every cell is a whole number of sites
 
 # --- rails -------------------------------------------------------------------------
 RAIL_WIDTH = 0.48     # Metal1 VSS centred on y = 0 and VDD on y = ROW_HEIGHT
 # Inner Metal1 keeps M1.e from a rail, which is wider than 0.30 um.
-INNER_M1_LOW = RAIL_WIDTH / 2 + M1_E                # 0.46
-INNER_M1_HIGH = ROW_HEIGHT - INNER_M1_LOW           # 4.58
+INNER_M1_LOW = snap(RAIL_WIDTH / 2 + M1_E)  # 0.46
+INNER_M1_HIGH = snap(ROW_HEIGHT - INNER_M1_LOW)  # 4.58
 
 # --- pin tracks --------------------------------------------------------------------
 # Track 1 lies 0.42 - 0.08 - 0.24 = 0.10 um from the VSS rail, under M1.b, and
@@ -57,19 +63,19 @@ INNER_M1_HIGH = ROW_HEIGHT - INNER_M1_LOW           # 4.58
 PIN_TRACK_FIRST = 2
 PIN_TRACK_LAST = TRACKS - 2
 # A Via1 landing on Metal1: 0.19 + 2 x 0.01 across, 0.19 + 2 x 0.05 along.
-VIA1_LAND_SHORT = V1_A + 2 * V1_ENC                 # 0.21
-VIA1_LAND_LONG = V1_A + 2 * V1_ENC_END              # 0.29
+VIA1_LAND_SHORT = snap(V1_A + 2 * V1_ENC)  # 0.21
+VIA1_LAND_LONG = snap(V1_A + 2 * V1_ENC_END)  # 0.29
 
 # --- wells and implant -------------------------------------------------------------
 # NWell from y = 2.10 (track 5) to the cell top. The PMOS band above it takes a
 # finger of up to PDIFF_TOP_MAX - PDIFF_BOTTOM = 2.36 um, the NMOS band below it one of
 # NDIFF_TOP - NDIFF_BOTTOM_MIN = 1.52 um; the input contact sits between them on track 5.
-NWELL_Y = 5 * M1_PITCH                              # 2.10
-NDIFF_TOP = NWELL_Y - NW_D                          # 1.79
-PDIFF_BOTTOM = NWELL_Y + NW_C                       # 2.41
+NWELL_Y = snap(5 * M1_PITCH)  # 2.10
+NDIFF_TOP = snap(NWELL_Y - NW_D)  # 1.79
+PDIFF_BOTTOM = snap(NWELL_Y + NW_C)  # 2.41
 # GatPoly end caps of this row and of the row flipped about the shared rail keep Gat.b.
-NDIFF_BOTTOM_MIN = GAT_B / 2 + GAT_C                # 0.27
-PDIFF_TOP_MAX = ROW_HEIGHT - NDIFF_BOTTOM_MIN       # 4.77
+NDIFF_BOTTOM_MIN = snap(GAT_B / 2 + GAT_C)  # 0.27
+PDIFF_TOP_MAX = snap(ROW_HEIGHT - NDIFF_BOTTOM_MIN)  # 4.77
 # pSD band: full width, from the NWell edge to the cell top (MASKHINTS_PSD), so that
 # abutted cells leave no pSD notch (pSD.b). Its lower edge keeps pSD.j from every NFET
 # gate (NW_D = 0.31 >= 0.30) and pSD.i around every PFET gate (NW_C = 0.31 >= 0.30).
@@ -79,33 +85,29 @@ PSD_Y1 = ROW_HEIGHT
 # --- cell sides --------------------------------------------------------------------
 # Activ keeps pSD.c inside its own cell, since a neighbour (the tap) may carry no pSD
 # band; that is more than Act.b / 2 = 0.105.
-ACTIV_SIDE = PSD_C                                  # 0.18
-POLY_SIDE = GAT_B / 2                               # 0.09
-M1_SIDE = M1_B / 2                                  # 0.09
+ACTIV_SIDE = snap(PSD_C)  # 0.18
+POLY_SIDE = snap(GAT_B / 2)  # 0.09
+M1_SIDE = snap(M1_B / 2)  # 0.09
 # NWell reaches past the cell's sides so that Activ at ACTIV_SIDE keeps NW.c.
-NWELL_OVERHANG = NW_C - ACTIV_SIDE                  # 0.13
+NWELL_OVERHANG = snap(NW_C - ACTIV_SIDE)  # 0.13
 
 # --- the tap (WE_TAP) --------------------------------------------------------------
 # The ptap's pSD (grown by pSD.c1) keeps pSD.b from the next tap's: 2 x (0.19 - 0.03) >= 0.31.
 PTAP_SIDE = 0.19
 # The ntap keeps NW.e inside the cell's own NWell, top and bottom.
-NTAP_BOTTOM = NWELL_Y + NW_E                        # 2.34
-NTAP_TOP = ROW_HEIGHT - NW_E                        # 4.80
+NTAP_BOTTOM = snap(NWELL_Y + NW_E)  # 2.34
+NTAP_TOP = snap(ROW_HEIGHT - NW_E)  # 4.80
 # The ptap keeps NW.f from the NWell, and its pSD (grown by pSD.c1) keeps pSD.b
 # from a neighbour's pSD band, which starts at PSD_Y0: the tighter of the two.
-PTAP_TOP = min(NWELL_Y - NW_F, PSD_Y0 - PSD_B - PSD_C1)   # 1.76
+PTAP_TOP = snap(min(NWELL_Y - NW_F, PSD_Y0 - PSD_B - PSD_C1))  # 1.76
 TAP_SITES = 2
 TAP_DISTANCE_UM = 18.0    # placement limit: 2 um inside LU_TIE_UM (tapcell -distance 18)
 
 # --- devices -----------------------------------------------------------------------
 GATE_L = 0.13         # sg13_lv_nmos / sg13_lv_pmos at L = 0.13 um (Gat.a1, Gat.a2)
 # Contacted gate pitch: Cont, two Cnt.f, gate.
-GATE_PITCH = CNT_A + 2 * CNT_F + GATE_L             # 0.51
+GATE_PITCH = snap(CNT_A + 2 * CNT_F + GATE_L)  # 0.51
 
-
-def snap(x):
-    """Round a length to the manufacturing grid."""
-    return round(round(x / GRID) * GRID, 3)
 
 
 def track_y(k):

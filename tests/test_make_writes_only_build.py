@@ -1,0 +1,71 @@
+"""DR8: the build writes only under build/, so signoff's [[rebuilt]] compares each committed
+view with a fresh one, never with itself. `make views` alone copies into cells/ and lef/.
+
+Each test runs make in a copy of the git-tracked files; if make fails, the test fails.
+"""
+import hashlib
+import os
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+VENV = ROOT / ".venv"
+
+
+def copy_tracked(dest):
+    names = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, check=True,
+                           capture_output=True, text=True).stdout.split("\0")
+    for name in filter(None, names):
+        (dest / name).parent.mkdir(parents=True, exist_ok=True)
+        # copy2 keeps mtimes: the shared venv's ready stamp stays newer than pyproject.toml.
+        shutil.copy2(ROOT / name, dest / name)
+
+
+def digests(root):
+    return {str(p.relative_to(root)): hashlib.sha256(p.read_bytes()).hexdigest()
+            for p in root.rglob("*") if p.is_file() and p.parts[len(root.parts)] != "build"}
+
+
+def make(folder, *args):
+    # Python's bytecode cache is the interpreter's, not a view of the build.
+    env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+    return subprocess.run(["make", *args, f"VENV={VENV}"], cwd=folder, env=env, check=True,
+                          capture_output=args[0] == "-n", text=True).stdout
+
+
+def need_venv():
+    # Otherwise make would rebuild the shared venv, outside the copy.
+    assert (VENV / "ready").stat().st_mtime >= (ROOT / "pyproject.toml").stat().st_mtime
+
+
+@pytest.mark.parametrize("targets", [("cells",), ("cells", "extract")])
+def test_make_writes_only_build(targets, tmp_path):
+    need_venv()
+    copy_tracked(tmp_path)
+    before = digests(tmp_path)
+    make(tmp_path, *targets)
+    assert (tmp_path / "build/cells/WE_INV_X4.gds").is_file()
+    assert digests(tmp_path) == before
+
+
+def writes_views(line):
+    toks = line.replace(";", " ").split()
+    return (any(t in ("cp", "mv", "rsync") for t in toks)
+            or any(t.startswith(("cells/", "lef/", "./cells/", "./lef/")) for t in toks)
+            or "make views" in line)
+
+
+def test_writes_views_sees_the_views_recipe():
+    assert writes_views("for c in WE_TAP; do cp build/cells/$c.lef cells/$c/; done")
+    assert not writes_views(".venv/bin/python -m welts.views.lef site build/lef/welts_site.lef")
+
+
+def test_make_all_copies_nothing_to_cells_or_lef(tmp_path):
+    need_venv()
+    copy_tracked(tmp_path)
+    lines = make(tmp_path, "-n", "all").splitlines()
+    assert any("signoff run" in l for l in lines)
+    assert [l for l in lines if writes_views(l)] == []

@@ -1,0 +1,55 @@
+# WELTS
+
+WELTS (Wafer-level Eye and Link Test Structures) is a shuttle test chip for IHP SG13G2
+that proves a BiCMOS serial link on silicon. Release 0.1 is a 1.2 V row-cell library on
+the project's own 5.04 um template and a PRBS7 + 4:1 serialiser block routed from it;
+release 0.2 adds the receiver, Vref generator and drivers of "A Universal 3.3V 1 GHz BiCMOS
+Transceiver"; release 0.3 is the shuttle top. The plan is `architecture.md` of the project's
+shared folder; `docs/review.md` maps its design review onto tests and runs.
+
+## What is built now
+
+| cell | function | size (um) | area (um2) | nearest kit cell (area, um2) |
+|---|---|---|---|---|
+| WE_INV_X4 | Y = !A | 1.92 x 5.04 | 9.68 | sg13g2_inv_4 (10.89) |
+| WE_TAP | NWell and substrate ties | 0.96 x 5.04 | 4.84 | none |
+
+Both are drawn by the project's generators (`welts/layout/`), pass the kit's DRC, abutment,
+LVS, extraction, LEF and `original` in `signoff run`, and have no Liberty yet. Every item
+not met yet, and every cell, block, bench, fault and release of the plan not built yet, is a
+row of `signoff/pending`.
+
+## Set-up
+
+The machine needs: `signoff` (the project's sign-off command), Magic, KLayout, ngspice,
+netgen, OpenROAD and Yosys on PATH; the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`;
+Python 3.11 (`python3.11`); GNU make. `make` builds its own venv in `.venv/` with the
+pinned dependencies of `pyproject.toml`.
+
+## Commands
+
+    make          # builds every cell (build/) and runs signoff run signoff/welts.toml
+    make test     # the unit tests (pytest)
+
+`make views` copies the built views (Tcl, LEF, site LEF) to their committed paths; it is
+run by hand after a change, never in CI, so that `[[rebuilt]]` catches a stale view.
+`.ci/run` is what CI runs: install, `make test`, `make`, each step's wall time, and
+`signoff/pending`.
+
+## Sign-off
+
+`signoff` is a tool this project needs and does not write: it judges what the project builds.
+Its last line is the verdict, and only a last line `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the one list of open
+items; no release is cut while it holds a row.
+
+## Layout of the repository
+
+    welts/            template.py (every number of the grid), cells.py (the cell table),
+                      magic.py (Tcl writer and runner), layout/ (one generator a family),
+                      views/ (LEF finisher and site LEF)
+    cells/CELL/       CELL.cdl (by hand), CELL.tcl and CELL.lef (generated, committed)
+    lef/              welts_site.lef (generated from the template, committed)
+    signoff/          welts.toml, the locked *.limits.toml, pending
+    docs/             template.md, library.md, review.md, design_review.rst
+    tests/            test_*.py, cases/ (own inputs), fixtures/, faults/
