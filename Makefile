@@ -12,6 +12,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 # The cells whose generators exist, from the cell table (welts/cells.py).
 CELLS := $(shell $(PYTHON) -m welts.cells built)
+ifeq ($(strip $(CELLS)),)
+$(error no built cells from `$(PYTHON) -m welts.cells built`: is $(PYTHON) on PATH?)
+endif
 SRC := $(wildcard welts/*.py welts/layout/*.py welts/views/*.py)
 
 TCL := $(CELLS:%=build/cells/%.tcl)

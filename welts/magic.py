@@ -79,6 +79,7 @@ def script(cell, width, body, header):
     lines += [
         "if {[catch {",
         "drc off",
+        "random seed 1",  # the kit's magicrc seeds from the clock; fixed for repeatable GDS
         f"cellname rename (UNNAMED) {cell}",
         f"load {cell}",
         box(0, 0, width, T.ROW_HEIGHT),
