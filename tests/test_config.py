@@ -11,6 +11,7 @@ import tomllib
 import pytest
 
 from welts import cells
+from welts.views.lef import parse
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -32,6 +33,7 @@ def test_every_committed_view_has_a_rebuilt_pair():
 
 
 def lef_size(text, macro):
+    """SIZE of one macro in a LEF of many (the kit's); welts.views.lef.parse reads one-macro files."""
     m = re.search(rf"MACRO {macro}\b.*?SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.S)
     if not m:
         raise ValueError(f"no SIZE for {macro}")
@@ -57,7 +59,7 @@ def test_library_areas_are_the_lef_sizes():
     rows = library_rows()
     assert [r[0] for r in rows] == cells.built()
     for name, w, h, area, _ in rows:
-        lw, lh = lef_size((ROOT / f"cells/{name}/{name}.lef").read_text(), name)
+        lw, lh = parse((ROOT / f"cells/{name}/{name}.lef").read_text())["size"]
         assert (lw, lh) == (w, h)
         assert round(w * h, 2) == area
 

@@ -85,7 +85,7 @@ PSD_Y1 = ROW_HEIGHT
 # --- cell sides --------------------------------------------------------------------
 # Activ keeps pSD.c inside its own cell, since a neighbour (the tap) may carry no pSD
 # band; that is more than Act.b / 2 = 0.105.
-ACTIV_SIDE = snap(PSD_C)  # 0.18
+ACTIV_SIDE = PSD_C  # 0.18
 POLY_SIDE = snap(GAT_B / 2)  # 0.09
 M1_SIDE = snap(M1_B / 2)  # 0.09
 # NWell reaches past the cell's sides so that Activ at ACTIV_SIDE keeps NW.c.

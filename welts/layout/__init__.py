@@ -3,6 +3,7 @@
 Shared pieces of every row cell live here: the rails, the NWell band, the pSD band
 and contact columns. All numbers come from welts.template.
 """
+from welts import cells
 from welts import magic as M
 from welts import template as T
 
@@ -13,16 +14,22 @@ def rails(width):
     top = T.ROW_HEIGHT
     out = M.paint("metal1", 0, -h, width, h)
     out += M.paint("metal1", 0, top - h, width, top + h)
-    # Ports after the signal pins: the order of welts.cells.ports().
     return out
 
 
-def rail_ports(width, first_index):
+def pin(cell, name, x0, y0, x1, y1):
+    """A Metal1 port of `cell`: its index, direction and use come from welts.cells.ports()."""
+    ports = cells.ports(cell)
+    for index, (p, direction, use) in enumerate(ports, 1):
+        if p == name:
+            return M.port(index, p, "metal1", direction, use, x0, y0, x1, y1)
+    raise KeyError(f"{cell} has no pin {name} in welts.cells")
+
+
+def rail_ports(cell, width):
     h = T.RAIL_WIDTH / 2
     top = T.ROW_HEIGHT
-    out = M.port(first_index, "VDD", "metal1", "inout", "power", 0, top - h, width, top + h)
-    out += M.port(first_index + 1, "VSS", "metal1", "inout", "ground", 0, -h, width, h)
-    return out
+    return pin(cell, "VDD", 0, top - h, width, top + h) + pin(cell, "VSS", 0, -h, width, h)
 
 
 def nwell(width):

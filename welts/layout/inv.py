@@ -7,7 +7,7 @@ Metal1 track 5 (y = NWELL_Y). Sources run to their rails.
 """
 from welts import magic as M
 from welts import template as T
-from welts.layout import contact_column, nwell, psd_band, rail_ports, rails
+from welts.layout import contact_column, nwell, pin, psd_band, rail_ports, rails
 
 
 def plan(wn, wp):
@@ -93,7 +93,7 @@ def tcl(name, wn, wp, header):
     am = p["a_metal"]
     body += M.paint("metal1", *am)
     body += M.paint("polycont", *p["pc"])
-    body += M.port(1, "A", "metal1", "input", "signal", *am)
-    body += M.port(2, "Y", "metal1", "output", "signal", ys[0], T.INNER_M1_LOW, ys[1], T.INNER_M1_HIGH)
-    body += rail_ports(w, 3)
+    body += pin(name, "A", *am)
+    body += pin(name, "Y", ys[0], T.INNER_M1_LOW, ys[1], T.INNER_M1_HIGH)
+    body += rail_ports(name, w)
     return M.script(name, w, body, header)

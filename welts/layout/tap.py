@@ -32,5 +32,5 @@ def tcl(name, header):
     body += contact_column("nsubdiffcont", col, s(nt[1] + c), s(min(nt[3] - c, T.ROW_HEIGHT - T.RAIL_WIDTH / 2)))
     body += M.paint("metal1", col, 0, col + T.CNT_A, s(pt[3] - c))
     body += contact_column("psubdiffcont", col, s(max(pt[1] + c, T.RAIL_WIDTH / 2)), s(pt[3] - c))
-    body += rail_ports(w, 1)
+    body += rail_ports(name, w)
     return M.script(name, w, body, header)
