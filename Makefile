@@ -15,22 +15,33 @@ CELLS := $(shell $(PYTHON) -m welts.cells built)
 ifeq ($(strip $(CELLS)),)
 $(error no built cells from `$(PYTHON) -m welts.cells built`: is $(PYTHON) on PATH?)
 endif
-SRC := $(wildcard welts/*.py welts/layout/*.py welts/views/*.py)
+SRC := $(wildcard welts/*.py welts/layout/*.py welts/views/lef.py)
+CHAR_SRC := $(wildcard welts/char/*.py) welts/cells.py welts/views/lef.py
+# The corners, from the locked limits file (welts.char.models reads the same file).
+CORNERS := $(shell $(PYTHON) -m welts.char.models)
+ifeq ($(strip $(CORNERS)),)
+$(error no corners from `$(PYTHON) -m welts.char.models`)
+endif
+TYP_CORNER := $(filter typ_%,$(CORNERS))
 
 TCL := $(CELLS:%=build/cells/%.tcl)
 GDS := $(CELLS:%=build/cells/%.gds)
 LEF := $(CELLS:%=build/cells/%.lef)
 SITE := build/lef/welts_site.lef
 SPICE := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/welts_%.lib)
+TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
+VERILOG := $(CELLS:%=build/cells/%.v)
+SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets signoff test views clean
 
 all: signoff
 
 venv: $(VENV)/ready
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -c 'import tomllib; print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])' \
+	$(PY) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*p["dependencies"], *p["optional-dependencies"]["test"])' \
 	  | xargs $(PY) -m pip install --quiet --disable-pip-version-check
 	touch $@
 
@@ -54,8 +65,22 @@ extract: $(SPICE)
 $(SPICE) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) signoff/welts.toml
 	signoff extract signoff/welts.toml
 
+# 3. lib: welts.char on the extracted netlists, every corner, into build/lib/.
+lib: $(LIBS)
+$(LIBS) &: $(SPICE) $(LEF) $(CHAR_SRC) signoff/welts.limits.toml | $(VENV)/ready
+	$(PY) -m welts.char build/lib
+
+# 4. verilog and datasheets: from the cell table and the Liberty, into build/cells/.
+verilog: $(VERILOG)
+$(VERILOG) &: $(TYP_LIB) welts/views/verilog.py $(CHAR_SRC) | $(VENV)/ready
+	$(PY) -m welts.views.verilog $(TYP_LIB) build/cells
+
+datasheets: $(SHEETS)
+$(SHEETS) &: $(LIBS) $(LEF) welts/views/datasheet.py $(CHAR_SRC) | $(VENV)/ready
+	$(PY) -m welts.views.datasheet build/cells
+
 # 6. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
-signoff: cells extract
+signoff: cells extract lib verilog datasheets
 	signoff run signoff/welts.toml
 	@echo "open items: signoff/pending"
 
@@ -63,9 +88,10 @@ test: $(VENV)/ready
 	$(PY) -m pytest -q
 
 # By hand, never in CI: the built views to their committed paths.
-views: cells
-	for c in $(CELLS); do cp build/cells/$$c.tcl build/cells/$$c.lef cells/$$c/; done
+views: cells lib verilog datasheets
+	for c in $(CELLS); do cp build/cells/$$c.tcl build/cells/$$c.lef build/cells/$$c.v build/cells/$$c.md cells/$$c/; done
 	cp $(SITE) lef/
+	mkdir -p lib && cp $(LIBS) lib/
 
 clean:
 	rm -rf build

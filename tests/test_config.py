@@ -5,12 +5,12 @@ way, from the committed LEF SIZE, and the kit cell's from the kit's own LEF.
 """
 import os
 import pathlib
-import re
 import tomllib
 
 import pytest
 
 from welts import cells
+from welts.views.datasheet import lef_size
 from welts.views.lef import parse
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -27,17 +27,10 @@ def test_signoff_lists_the_built_cells():
 def test_every_committed_view_has_a_rebuilt_pair():
     pairs = {(r["committed"], r["built"]) for r in config()["rebuilt"]}
     for c in cells.built():
-        for ext in ("tcl", "lef"):
+        for ext in ("tcl", "lef", "v", "md"):
             assert (f"cells/{c}/{c}.{ext}", f"build/cells/{c}.{ext}") in pairs
     assert ("lef/welts_site.lef", "build/lef/welts_site.lef") in pairs
-
-
-def lef_size(text, macro):
-    """SIZE of one macro in a LEF of many (the kit's); welts.views.lef.parse reads one-macro files."""
-    m = re.search(rf"MACRO {macro}\b.*?SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.S)
-    if not m:
-        raise ValueError(f"no SIZE for {macro}")
-    return float(m.group(1)), float(m.group(2))
+    assert ("lib/welts_*.lib", "build/lib/welts_*.lib") in pairs
 
 
 def library_rows():

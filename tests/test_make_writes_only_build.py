@@ -41,7 +41,7 @@ def need_venv():
     assert (VENV / "ready").stat().st_mtime >= (ROOT / "pyproject.toml").stat().st_mtime
 
 
-@pytest.mark.parametrize("targets", [("cells",), ("cells", "extract")])
+@pytest.mark.parametrize("targets", [("cells",), ("cells", "extract"), ("lib", "verilog", "datasheets")])
 def test_make_writes_only_build(targets, tmp_path):
     need_venv()
     copy_tracked(tmp_path)
@@ -54,16 +54,17 @@ def test_make_writes_only_build(targets, tmp_path):
 def writes_views(line):
     toks = line.replace(";", " ").split()
     return (any(t in ("cp", "mv", "rsync") for t in toks)
-            or any(t.startswith(("cells/", "lef/", "./cells/", "./lef/")) for t in toks)
+            or any(t.startswith(("cells/", "lef/", "lib/", "./cells/", "./lef/", "./lib/")) for t in toks)
             or "make views" in line)
 
 
 def test_writes_views_sees_the_views_recipe():
     assert writes_views("for c in WE_TAP; do cp build/cells/$c.lef cells/$c/; done")
+    assert writes_views("mkdir -p lib && cp build/lib/welts_typ_1p20V_25C.lib lib/")
     assert not writes_views(".venv/bin/python -m welts.views.lef site build/lef/welts_site.lef")
 
 
-def test_make_all_copies_nothing_to_cells_or_lef(tmp_path):
+def test_make_all_copies_nothing_to_cells_lef_or_lib(tmp_path):
     need_venv()
     copy_tracked(tmp_path)
     lines = make(tmp_path, "-n", "all").splitlines()

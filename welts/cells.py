@@ -2,7 +2,9 @@
 
 Every view writer reads this table, so a cell is added in one place. `built` marks
 the cells whose layout generator exists; the others stand in signoff/pending as
-plan:cell:NAME rows.
+plan:cell:NAME rows. `logic` gives each output's function in Liberty's syntax
+(! & | ^, parentheses, 0 and 1); the characteriser, the Liberty and the Verilog
+read it. Cells with no combinational output (the flip-flop, tap, fill) have None.
 """
 
 SUPPLIES = (("VDD", "inout", "power"), ("VSS", "inout", "ground"))
@@ -10,37 +12,37 @@ SUPPLIES = (("VDD", "inout", "power"), ("VSS", "inout", "ground"))
 CELLS = [
     dict(name="WE_INV_X4", family="inv", drive=4, function="Y = !A",
          pins=(("A", "input"), ("Y", "output")), kit="sg13g2_inv_4",
-         group="central", built=True),
+         group="central", logic={"Y": "!A"}, built=True),
     dict(name="WE_MUX2_X2", family="mux2", drive=2, function="X = S ? A1 : A0",
          pins=(("A0", "input"), ("A1", "input"), ("S", "input"), ("X", "output")),
-         kit="sg13g2_mux2_2", group="central", built=False),
+         kit="sg13g2_mux2_2", group="central", logic={"X": "(S&A1) | (!S&A0)"}, built=False),
     dict(name="WE_XOR2_X2", family="xor2", drive=2, function="X = A ^ B",
          pins=(("A", "input"), ("B", "input"), ("X", "output")), kit="sg13g2_xor2_1",
-         group="central", built=False),
+         group="central", logic={"X": "A^B"}, built=False),
     dict(name="WE_DFFRQ_X2", family="dffrq", drive=2,
          function="Q <= D on CLK rise; RESET_B low clears Q",
          pins=(("D", "input"), ("CLK", "input"), ("RESET_B", "input"), ("Q", "output")),
-         kit="sg13g2_dfrbpq_2", group="central", built=False),
+         kit="sg13g2_dfrbpq_2", group="central", logic=None, built=False),
     dict(name="WE_TAP", family="tap", drive=0, function="well ties, no logic",
-         pins=(), kit=None, group="central", built=True),
+         pins=(), kit=None, group="central", logic=None, built=True),
     dict(name="WE_BUF_X8", family="buf", drive=8, function="X = A",
          pins=(("A", "input"), ("X", "output")), kit="sg13g2_buf_8",
-         group="second", built=False),
+         group="second", logic={"X": "A"}, built=False),
     dict(name="WE_TIEHL", family="tie", drive=1, function="HI = 1, LO = 0",
          pins=(("HI", "output"), ("LO", "output")), kit="sg13g2_tiehi + sg13g2_tielo",
-         group="second", built=False),
+         group="second", logic={"HI": "1", "LO": "0"}, built=False),
     dict(name="WE_FILL1", family="fill", drive=0, function="fill, no logic, 1 site",
-         pins=(), kit="sg13g2_fill_1", group="second", built=False),
+         pins=(), kit="sg13g2_fill_1", group="second", logic=None, built=False),
     dict(name="WE_FILL2", family="fill", drive=0, function="fill, no logic, 2 sites",
-         pins=(), kit="sg13g2_fill_2", group="second", built=False),
+         pins=(), kit="sg13g2_fill_2", group="second", logic=None, built=False),
     dict(name="WE_FILL4", family="fill", drive=0, function="fill, no logic, 4 sites",
-         pins=(), kit="sg13g2_fill_4", group="second", built=False),
+         pins=(), kit="sg13g2_fill_4", group="second", logic=None, built=False),
     dict(name="WE_NAND2_X2", family="nand2", drive=2, function="Y = !(A & B)",
          pins=(("A", "input"), ("B", "input"), ("Y", "output")), kit="sg13g2_nand2_2",
-         group="third", built=False),
+         group="third", logic={"Y": "!(A&B)"}, built=False),
     dict(name="WE_NOR2_X2", family="nor2", drive=2, function="Y = !(A | B)",
          pins=(("A", "input"), ("B", "input"), ("Y", "output")), kit="sg13g2_nor2_2",
-         group="third", built=False),
+         group="third", logic={"Y": "!(A|B)"}, built=False),
 ]
 
 

@@ -1,1 +1,1 @@
-"""View writers: LEF now; Verilog and datasheets follow the characteriser."""
+"""View writers: LEF (lef), Verilog with specify (verilog), datasheets (datasheet)."""

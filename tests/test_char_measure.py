@@ -1,0 +1,90 @@
+"""welts.char.measure on waveforms written by hand, where every answer is known."""
+import pytest
+
+from welts.char import grid as G
+from welts.char import measure as M
+
+VDD = 1.2
+PS = 1e-12
+
+
+def ramp(t, t0, dt, a, b):
+    if t <= t0:
+        return a
+    if t >= t0 + dt:
+        return b
+    return a + (b - a) * (t - t0) / dt
+
+
+def inverter_fall(end_ps=1000, out_end=0.0, supply_ua=100.0, gate_ua=100.0):
+    """A rises from 50 ps over 100 ps; Y falls from 120 ps over 200 ps.
+
+    The supply gives supply_ua from 200 to 300 ps, the input source gate_ua into A
+    during its ramp; both otherwise nothing.
+    """
+    t = [k * PS for k in range(end_ps + 1)]
+    y_end = VDD - out_end
+    w = {"time": t,
+         "v(a)": [ramp(x, 50 * PS, 100 * PS, 0.0, VDD) for x in t],
+         "v(y)": [ramp(x, 120 * PS, 200 * PS, VDD, VDD - y_end) for x in t],
+         "i(va)": [-gate_ua * 1e-6 if 50 * PS < x < 150 * PS else 0.0 for x in t],
+         "i(vvdd)": [-supply_ua * 1e-6 if 200 * PS < x < 300 * PS else 0.0 for x in t]}
+    return w
+
+
+def test_delay_slew_energy_charge_by_hand():
+    m = M.edge(inverter_fall(), "A", "Y", "rise", "fall", VDD, 0.001)
+    # 50 % of A at 100 ps, of Y at 120 + 100 = 220 ps.
+    assert m["delay"] == pytest.approx(0.120, abs=1e-6)
+    # Y from 80 % (160 ps) to 20 % (280 ps).
+    assert m["slew"] == pytest.approx(0.120, abs=1e-6)
+    # 1.2 V x 100 uA x 100 ps = 12 fJ = 0.012 pJ; the output falls, so no load CV^2.
+    assert m["energy"] == pytest.approx(0.012, rel=2e-2)
+    # 100 uA x 100 ps = 10 fC into A.
+    assert m["charge"] == pytest.approx(0.010, rel=2e-2)
+
+
+def test_a_rising_output_pays_its_load():
+    w = inverter_fall()
+    # Mirror: A falls, Y rises; the same supply pulse now also charged a 5 fF load.
+    w["v(a)"] = [VDD - v for v in w["v(a)"]]
+    w["v(y)"] = [VDD - v for v in w["v(y)"]]
+    w["i(va)"] = [-i for i in w["i(va)"]]
+    m = M.edge(w, "A", "Y", "fall", "rise", VDD, 0.005)
+    assert m["delay"] == pytest.approx(0.120, abs=1e-6)
+    # 12 fJ less 5 fF x 1.44 V^2 = 7.2 fJ.
+    assert m["energy"] == pytest.approx(0.012 - 0.0072, abs=3e-4)
+    assert m["charge"] == pytest.approx(-0.010, rel=2e-2)
+
+
+def test_an_output_that_has_not_settled_fails():
+    with pytest.raises(M.MeasureError):
+        M.edge(inverter_fall(out_end=0.05), "A", "Y", "rise", "fall", VDD, 0.001)
+
+
+def test_an_output_just_inside_the_settling_limit_passes():
+    M.edge(inverter_fall(out_end=0.9 * G.SETTLED * VDD), "A", "Y", "rise", "fall", VDD, 0.001)
+
+
+def test_a_wrong_edge_fails():
+    # The table says Y rises; the waveform has it fall from the start.
+    with pytest.raises(M.MeasureError):
+        M.edge(inverter_fall(), "A", "Y", "rise", "rise", VDD, 0.001)
+
+
+def test_crossing_takes_the_last_one_after_a_glitch():
+    t = [0, 1, 2, 3, 4, 5]
+    v = [0, 1, 0, 0, 1, 1]
+    assert M.crossing(t, v, 0.5, True) == pytest.approx(3.5)
+    assert M.crossing(t, v, 0.5, True, last=False) == pytest.approx(0.5)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(M.MeasureError):
+        M.crossing([0, 1, 2], [0, 0.2, 0.4], 0.5, True)
+
+
+def test_an_integral_outside_the_run_fails():
+    with pytest.raises(M.MeasureError):
+        M.integral([0, 1, 2], [1, 1, 1], 0.5, 2.5)
+    assert M.integral([0, 1, 2], [1, 1, 1], 0.5, 2.0) == pytest.approx(1.5)

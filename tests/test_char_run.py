@@ -1,0 +1,96 @@
+"""The plan of runs (DR6), the slowest side state, and the tables of a cell."""
+import pytest
+
+from welts import cells
+from welts.char import grid as G
+from welts.char import models
+from welts.char import run as R
+
+TYP = models.corner("typ_1p20V_25C")
+
+
+def test_slowest_picks_the_largest_delay_in_either_order():
+    a, b = dict(delay=0.10, slew=0.3), dict(delay=0.12, slew=0.2)
+    assert R.slowest([a, b]) is b
+    assert R.slowest([b, a]) is b
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        R.slowest([])
+
+
+def test_inverter_runs():
+    tran, ops = R.runs(R.plan("WE_INV_X4", TYP))
+    # One arc, two edges, 7 slews x 7 loads; two input states.
+    assert (tran, ops) == (2 * 49, 2)
+
+
+def test_every_built_cell_keeps_the_run_budget():
+    # DR6: the characteriser prints these counts; each cell and corner stays in budget.
+    for c in models.corners():
+        for name in cells.built():
+            tran, ops = R.runs(R.plan(name, c))
+            assert tran + ops <= G.RUN_BUDGET, (name, c["name"])
+
+
+def test_every_worker_of_eight_has_four_tasks():
+    # Architecture section 5: arcs are cut into chunks so that every worker has at
+    # least four tasks on the 8-core machine of the CI budget.
+    tasks = [t for c in models.corners() for n in cells.built() for t in R.plan(n, c)]
+    assert len(tasks) >= 4 * 8
+    assert all(len(t["points"]) <= G.CHUNK for t in tasks if t["kind"] == "tran")
+
+
+def fake_results(tasks, delay_of):
+    """Results for every point of every task; delay_of(arc, (i, j)) gives the delay."""
+    out = []
+    for t in tasks:
+        if t["kind"] == "op":
+            out.append([dict(state=s, leak=100.0 + 10 * k, supply=90.0)
+                        for k, (s, _) in enumerate(t["states"])])
+            continue
+        rs = []
+        for p in t["points"]:
+            d = delay_of(t["arc"], p["index"])
+            rs.append(dict(index=p["index"], delay=d, slew=2 * d, energy=0.001, charge=-0.012))
+        out.append(rs)
+    return out
+
+
+def test_tables_take_the_slowest_side_state_at_each_point():
+    tasks = R.plan("WE_MUX2_X2", TYP)
+    # At (0, 0) the side state A1=0 is slower; everywhere else A1=1 is.
+    def delay(arc, ij):
+        a, _, side, _, _ = arc
+        if a != "A0":
+            return 0.05
+        slow = side["A1"] == 0 if ij == (0, 0) else side["A1"] == 1
+        return 0.2 if slow else 0.1
+    t = R.tables("WE_MUX2_X2", TYP, tasks, fake_results(tasks, delay))
+    rise = t["arcs"][("A0", "X")][("delay", "rise")]
+    assert rise[0][0] == 0.2 and rise[3][4] == 0.2
+    # The slew comes with the chosen state, not from another one.
+    assert t["arcs"][("A0", "X")][("slew", "rise")][3][4] == 0.4
+
+
+def test_tables_give_charge_over_swing():
+    tasks = R.plan("WE_INV_X4", TYP)
+    t = R.tables("WE_INV_X4", TYP, tasks, fake_results(tasks, lambda a, ij: 0.1))
+    # 12 fC over 1.2 V is 10 fF.
+    assert t["caps"]["A"]["mean"] == pytest.approx(0.010)
+
+
+def test_tables_with_a_point_missing_fail():
+    tasks = R.plan("WE_INV_X4", TYP)
+    res = fake_results(tasks, lambda a, ij: 0.1)
+    res[0] = res[0][:-1]
+    with pytest.raises(ValueError):
+        R.tables("WE_INV_X4", TYP, tasks, res)
+
+
+def test_tables_without_operating_points_fail():
+    tasks = R.plan("WE_INV_X4", TYP)
+    res = fake_results(tasks, lambda a, ij: 0.1)
+    with pytest.raises(ValueError):
+        R.tables("WE_INV_X4", TYP, tasks[:-1], res[:-1])

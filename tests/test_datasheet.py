@@ -1,0 +1,218 @@
+"""The datasheet writer (welts.views.datasheet) on the kit's real Liberty and LEF.
+
+Ours are synthetic Liberty files written by welts.char.liberty.write into tmp_path, with
+tables linear in slew and load, so bilinear interpolation gives their figure exactly and
+the expected value is known by hand. Nothing here reads build/.
+"""
+import pathlib
+import re
+
+import pytest
+
+from welts import cells
+from welts.char import grid as G
+from welts.char import liberty
+from welts.char import models
+from welts.views import datasheet as D
+from welts.views.lef import LefError, parse as parse_lef
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORNERS = models.corners()
+TOL = 0.005          # 0.5 %
+
+# Linear tables of the synthetic WE_INV_X4: (constant, per ns of slew, per pF of load), in
+# ns for delay and slew and pJ for energy. At 0.100 ns and 0.050 pF, delay rise is
+# 0.010 + 0.2 x 0.100 + 1.0 x 0.050 = 0.080 ns.
+LINEAR = {("delay", "rise"): (0.010, 0.2, 1.0), ("delay", "fall"): (0.005, 0.2, 0.8),
+          ("slew", "rise"): (0.008, 0.1, 1.2), ("slew", "fall"): (0.006, 0.1, 0.9),
+          ("energy", "rise"): (0.004, 0.01, 0.02), ("energy", "fall"): (0.003, 0.01, 0.02)}
+SCALE = {"typ_1p20V_25C": 1.0, "slow_1p08V_125C": 1.4}   # the slow corner's tables, larger
+
+
+def synthetic(name, k):
+    """welts.char.run.tables()' shape for one cell, every figure scaled by k."""
+    cell = cells.cell(name)
+    if not cell["pins"]:
+        return dict(name=name, cell=cell, slews=list(G.SLEWS_NS), loads=[], arcs={}, caps={},
+                    leakage=[dict(state={}, leak=0.0, supply=0.0)])
+    slews, loads = list(G.SLEWS_NS), list(G.loads(cell["drive"]))
+    tab = {key: [[k * (c + a * s + b * l) for l in loads] for s in slews]
+           for key, (c, a, b) in LINEAR.items()}
+    return dict(name=name, cell=cell, slews=slews, loads=loads, arcs={("A", "Y"): tab},
+                caps={"A": dict(rise=k * 0.012, fall=k * 0.011, mean=k * 0.0115)},
+                leakage=[dict(state={"A": 0}, leak=k * 170.0, supply=k * 171.0),
+                         dict(state={"A": 1}, leak=k * 310.0, supply=k * 311.0)])
+
+
+@pytest.fixture(scope="module")
+def kit():
+    """The kit's Liberty of both corners, read once (about 3 s each)."""
+    return {c["name"]: liberty.read_file(D.kit_lib_path(c["name"])) for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def kit_lef():
+    return D.kit_lef_path().read_text()
+
+
+@pytest.fixture(scope="module")
+def ours(tmp_path_factory):
+    """A synthetic pair of WELTS Liberty files, one a corner, with both built cells."""
+    d = tmp_path_factory.mktemp("lib")
+    out = {}
+    for c in CORNERS:
+        path = d / f"welts_{c['name']}.lib"
+        liberty.write(path, c, [synthetic(n, SCALE[c["name"]]) for n in cells.built()],
+                      {n: 1.0 for n in cells.built()})
+        out[c["name"]] = liberty.read_file(path)
+    return out
+
+
+def sizes():
+    """Our LEF SIZE of each built cell, from the committed LEF (make views copies it)."""
+    return {n: parse_lef((ROOT / f"cells/{n}/{n}.lef").read_text())["size"] for n in cells.built()}
+
+
+def section(text, corner):
+    """{figure: [unit, ours, kit, ratio, source]} of one corner's table in a datasheet."""
+    part = text.split(f"## {corner}:", 1)[1].split("\n## ", 1)[0]
+    out = {}
+    for line in part.splitlines():
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and len(f) == 6 and f[0] != "figure":
+            out[f[0]] = f[1:]
+    return out
+
+
+def test_kit_cell_rise_at_the_common_point_by_hand(kit):
+    t = liberty.cell(kit["typ_1p20V_25C"], "sg13g2_inv_4")["timing"][("A", "Y")]
+    # sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_inv_4, cell_rise: slews 0.0966 and 0.174 ns
+    # (index_1[1:3]), loads 0.001 and 0.0936 pF (index_2[0:2]).
+    s0, s1, l0, l1 = 0.0966, 0.174, 0.001, 0.0936
+    v00, v01, v10, v11 = 0.031066, 0.126824, 0.0379709, 0.16034   # v[slew][load], ns
+    rise = t["cell_rise"]
+    assert rise.index_1[1:3] == [s0, s1] and rise.index_2[0:2] == [l0, l1]
+    assert [rise.values[1][0], rise.values[1][1], rise.values[2][0], rise.values[2][1]] == [v00, v01, v10, v11]
+    u = (G.DATASHEET_SLEW_NS - s0) / (s1 - s0)
+    w = (G.DATASHEET_LOAD_PF - l0) / (l1 - l0)
+    hand = (1 - u) * (1 - w) * v00 + (1 - u) * w * v01 + u * (1 - w) * v10 + u * w * v11
+    got = liberty.at(rise, G.DATASHEET_SLEW_NS, G.DATASHEET_LOAD_PF)
+    assert got == pytest.approx(hand, rel=TOL)
+    # A swapped edge is caught: cell_fall at the same point is further off than the tolerance.
+    fall = liberty.at(t["cell_fall"], G.DATASHEET_SLEW_NS, G.DATASHEET_LOAD_PF)
+    assert abs(fall - hand) > TOL * hand
+
+
+def test_outside_the_table_fails(kit):
+    rise = liberty.cell(kit["typ_1p20V_25C"], "sg13g2_inv_4")["timing"][("A", "Y")]["cell_rise"]
+    i1, i2 = rise.index_1, rise.index_2
+    liberty.at(rise, i1[-1], i2[0])            # the table's own corner is inside
+    with pytest.raises(liberty.LibertyError):
+        liberty.at(rise, i1[-1] + (i1[-1] - i1[-2]), G.DATASHEET_LOAD_PF)
+    with pytest.raises(liberty.LibertyError):
+        liberty.at(rise, G.DATASHEET_SLEW_NS, i2[0] * 0.99)
+
+
+def test_rows_are_ours_over_the_kit_s(ours, kit, kit_lef):
+    inv = cells.cell("WE_INV_X4")
+    size = sizes()["WE_INV_X4"]
+    kit_size = D.lef_size(kit_lef, "sg13g2_inv_4")
+    for c in CORNERS:
+        k = SCALE[c["name"]]
+        rows = {r[0]: r for r in D.rows(inv, "sg13g2_inv_4", c, ours[c["name"]], kit[c["name"]],
+                                         size, kit_size)}
+        assert list(rows) == ["area", "input capacitance A", "delay A->Y, Y rise",
+                              "delay A->Y, Y fall", "output slew A->Y, Y rise",
+                              "output slew A->Y, Y fall", "internal energy A->Y, rise + fall",
+                              "leakage"]
+        # Ours by hand from LINEAR, in ps, fF, fJ and pW.
+        want = {"delay A->Y, Y rise": 80.0, "delay A->Y, Y fall": 65.0,
+                "output slew A->Y, Y rise": 78.0, "output slew A->Y, Y fall": 61.0,
+                "internal energy A->Y, rise + fall": 11.0, "input capacitance A": 11.5,
+                "leakage": 240.0}
+        for fig, v in want.items():
+            assert rows[fig][2] == pytest.approx(k * v, rel=1e-5), (c["name"], fig)
+        kc = liberty.cell(kit[c["name"]], "sg13g2_inv_4")
+        kt = kc["timing"][("A", "Y")]
+        assert rows["delay A->Y, Y rise"][3] == pytest.approx(
+            1e3 * liberty.at(kt["cell_rise"], G.DATASHEET_SLEW_NS, G.DATASHEET_LOAD_PF))
+        assert rows["leakage"][3] == kc["leakage"]
+        assert rows["area"][2:4] == (size[0] * size[1], kit_size[0] * kit_size[1])
+        assert rows["delay A->Y, Y rise"][4].endswith(f"sg13g2_stdcell_{c['name']}.lib, interpolated")
+
+
+def test_page_ratio_is_ours_over_the_kit_s(ours, kit, kit_lef):
+    text = D.page(cells.cell("WE_INV_X4"), CORNERS, ours, kit, sizes()["WE_INV_X4"], kit_lef)
+    assert text.splitlines()[0] == D.HEADER
+    assert "at 100 ps input slew and 50 fF load" in text
+    # The kit's cell_rise at the common point, by hand as in the first test (ns).
+    u = (G.DATASHEET_SLEW_NS - 0.0966) / (0.174 - 0.0966)
+    w = (G.DATASHEET_LOAD_PF - 0.001) / (0.0936 - 0.001)
+    kit_rise = 1e3 * ((1 - u) * (1 - w) * 0.031066 + (1 - u) * w * 0.126824
+                      + u * (1 - w) * 0.0379709 + u * w * 0.16034)
+    row = section(text, "typ_1p20V_25C")["delay A->Y, Y rise"]
+    assert row[0] == "ps" and row[1] == "80.0"
+    assert float(row[2]) == pytest.approx(kit_rise, rel=TOL)
+    assert float(row[3]) == pytest.approx(80.0 / kit_rise, abs=0.01)
+    # A swapped ratio (kit / ours) would fail.
+    assert abs(float(row[3]) - kit_rise / 80.0) > 0.01
+    # docs/library.md gives the area ratio 0.89 from the LEF sizes; swapped it would be 1.12.
+    assert section(text, "slow_1p08V_125C")["area"][3] == "0.89"
+
+
+def test_writer_writes_every_built_cell(tmp_path, ours, kit, kit_lef):
+    paths = D.write(tmp_path, cells.built(), CORNERS, ours, kit, sizes(), kit_lef)
+    assert [p.name for p in paths] == [f"{n}.md" for n in cells.built()]
+    inv = (tmp_path / "WE_INV_X4.md").read_text()
+    for c in CORNERS:
+        assert set(section(inv, c["name"])) >= {"area", "leakage", "input capacitance A"}
+    tap = (tmp_path / "WE_TAP.md").read_text()
+    assert tap.splitlines()[0] == D.HEADER
+    assert "no logic and no kit counterpart" in tap and "signoff/welts.toml" in tap
+    assert "| leakage | pW | 0 | 0 |" in tap
+    assert "## Design" in inv and "## Design" in tap
+
+
+def test_a_liberty_without_the_cell_fails(tmp_path, kit, kit_lef):
+    c = CORNERS[0]
+    path = tmp_path / "welts_tap_only.lib"
+    liberty.write(path, c, [synthetic("WE_TAP", 1.0)], {"WE_TAP": 1.0})
+    only_tap = {c["name"]: liberty.read_file(path)}
+    with pytest.raises(liberty.LibertyError):
+        D.page(cells.cell("WE_INV_X4"), [c], only_tap, kit, sizes()["WE_INV_X4"], kit_lef)
+
+
+def test_a_kit_name_not_in_the_kit_s_files_fails(ours, kit, kit_lef):
+    c = CORNERS[0]
+    inv = cells.cell("WE_INV_X4")
+    with pytest.raises(liberty.LibertyError):
+        D.rows(inv, "nokit", c, ours[c["name"]], kit[c["name"]], (1.0, 1.0), (1.0, 1.0))
+    with pytest.raises(LefError):
+        D.page(dict(inv, kit="nokit"), [c], ours, kit, sizes()["WE_INV_X4"], kit_lef)
+
+
+def test_a_liberty_of_another_corner_fails(ours, kit):
+    typ, slow = CORNERS[0], CORNERS[1]
+    D.check_corner(kit[typ["name"]], typ, "kit typ")
+    with pytest.raises(liberty.LibertyError):
+        D.check_corner(ours[typ["name"]], slow, "ours typ")
+
+
+def test_lef_size_stays_in_its_macro():
+    text = "MACRO nokit\nEND nokit\nMACRO other\n  SIZE 1.0 BY 2.0 ;\nEND other\n"
+    assert D.lef_size(text, "other") == (1.0, 2.0)
+    with pytest.raises(ValueError):
+        D.lef_size(text, "nokit")
+
+
+def test_three_significant_digits():
+    assert [D.sig(x) for x in (1289.6, 241.9, 82.66, 9.996, 0.0115, 0)] == \
+        ["1290", "242", "82.7", "10.0", "0.0115", "0"]
+
+
+def test_design_notes_state_docs_numbers():
+    doc = (ROOT / "docs/library.md").read_text()
+    assert set(D.DESIGN) == set(cells.built())
+    for name, text in D.DESIGN.items():
+        for num in re.findall(r"\d+\.\d+", text):
+            assert num in doc, (name, num)

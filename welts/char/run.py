@@ -1,0 +1,179 @@
+"""The plan of runs, the pool of workers, and the tables of each cell.
+
+A task is one chunk: an ngspice process for one cell at one corner, either the seven
+loads of one slew row of one arc in one side state, or every input state's operating
+point. A pool of nproc workers runs them, each worker in its own folder under
+build/char/; the tables are then put together in a fixed order, so the result does
+not depend on which worker ran what.
+"""
+import multiprocessing
+import os
+import pathlib
+import shutil
+
+from welts import cells
+from welts.char import grid as G
+from welts.char import logic as L
+from welts.char import measure as M
+from welts.char import models
+from welts.char import spice as S
+
+
+def pins(cell, direction):
+    return [p for p, d in cell["pins"] if d == direction]
+
+
+def waves(cell, vdd, pin, edge, side, slew_ns):
+    """Input waveforms of one point: `pin` ramps at T0_NS, the others hold their side state."""
+    out = {}
+    for p in pins(cell, "input"):
+        if p == pin:
+            a, b = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            out[p] = [(0.0, a), (G.T0_NS, a), (G.T0_NS + G.ramp_ns(slew_ns), b)]
+        else:
+            out[p] = [(0.0, vdd * side[p])]
+    return out
+
+
+def plan(name, corner):
+    """Tasks of one cell at one corner: [dict(kind, cell, corner, key, points|states)]."""
+    cell = cells.cell(name)
+    vdd = corner["vdd"]
+    outputs, inputs = pins(cell, "output"), pins(cell, "input")
+    tasks = []
+    for arc in L.arcs(cell):
+        a, y, side, in_edge, out_edge = arc
+        loads = G.loads(cell["drive"])
+        for i, slew in enumerate(G.SLEWS_NS):
+            points = []
+            for j, load in enumerate(loads):
+                points.append(dict(
+                    index=(i, j), waves=waves(cell, vdd, a, in_edge, side, slew),
+                    loads={p: (load if p == y else G.MIN_LOAD_PF) for p in outputs},
+                    stop_ns=G.stop_ns(slew, load, cell["drive"])))
+            tasks.append(dict(kind="tran", cell=name, corner=corner, arc=arc, points=points))
+    fs = {y: L.parse(text, inputs) for y, text in (cell["logic"] or {}).items()}
+    states = [(s, {y: f(s) for y, f in fs.items()}) for s in L.states(inputs)]
+    tasks.append(dict(kind="op", cell=name, corner=corner, states=states))
+    return tasks
+
+
+def runs(tasks):
+    """(transient runs, operating points) of a list of tasks."""
+    tran = sum(len(t["points"]) for t in tasks if t["kind"] == "tran")
+    ops = sum(len(t["states"]) for t in tasks if t["kind"] == "op")
+    return tran, ops
+
+
+_folder = None
+
+
+def _init(counter, base):
+    global _folder
+    with counter.get_lock():
+        k = counter.value
+        counter.value += 1
+    _folder = pathlib.Path(base) / f"w{k}"
+    shutil.rmtree(_folder, ignore_errors=True)
+    _folder.mkdir(parents=True)
+    models.spiceinit(_folder)
+
+
+def work(job):
+    """Run one task in this worker's folder; return its measured points or states."""
+    n, task, netlist = job
+    cell = cells.cell(task["cell"])
+    c = task["corner"]
+    ports = S.subckt_ports(netlist, task["cell"])
+    ins, outs = pins(cell, "input"), pins(cell, "output")
+    stem = f"t{n}"
+    if task["kind"] == "op":
+        deck = S.op_deck(c, task["cell"], ports, netlist, ins, outs, task["states"], stem)
+        log = S.run(_folder, stem, deck)
+        names = [f"{k}{i}" for i in range(len(task["states"])) for k in ("leak", "supply")]
+        names += [f"out{i}_{p.lower()}" for i in range(len(task["states"])) for p in outs]
+        v = S.read_prints(log, names)
+        out = []
+        for i, (state, expect) in enumerate(task["states"]):
+            for p, e in expect.items():
+                M.settled(v[f"out{i}_{p.lower()}"], c["vdd"] * e, c["vdd"], f"{p} in {state}")
+            out.append(dict(state=state, leak=v[f"leak{i}"] * 1e12, supply=v[f"supply{i}"] * 1e12))
+        return out
+    a, y, side, in_edge, out_edge = task["arc"]
+    deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem)
+    S.run(_folder, stem, deck)
+    vecs = [f"v({p.lower()})" for p in ins + outs] + [f"i(v{p.lower()})" for p in ins]
+    vecs += ["i(vvdd)", "i(vvss)"]
+    out = []
+    for k, pt in enumerate(task["points"]):
+        path = _folder / f"{stem}.{k}.txt"
+        w = S.read_wrdata(path, vecs)
+        if abs(w["time"][-1] - pt["stop_ns"] * 1e-9) > 1e-15:
+            raise S.SpiceError(f"{path}: ends at {w['time'][-1]:.4g} s, not at the stop time")
+        try:
+            m = M.edge(w, a, y, in_edge, out_edge, c["vdd"], pt["loads"][y])
+        except M.MeasureError as e:
+            raise M.MeasureError(f"{task['cell']} {c['name']} {task['arc']} point {pt['index']}: {e}")
+        path.unlink()
+        out.append(dict(index=pt["index"], **m))
+    return out
+
+
+def execute(tasks, netlists, base, workers=None):
+    """Run every task on a pool of `workers` (default: nproc) processes; results in task order."""
+    workers = workers or len(os.sched_getaffinity(0))
+    base = pathlib.Path(base)
+    jobs = [(n, t, netlists[t["cell"]]) for n, t in enumerate(tasks)]
+    counter = multiprocessing.Value("i", 0)
+    with multiprocessing.get_context("fork").Pool(workers, _init, (counter, base)) as pool:
+        return pool.map(work, jobs, chunksize=1)
+
+
+def slowest(candidates):
+    """At one grid point, the candidate (a dict with 'delay') of the largest delay.
+
+    Candidates are the side states and input edges that give one output edge; the
+    Liberty takes the slowest (architecture section 5). Ties keep the first.
+    """
+    if not candidates:
+        raise ValueError("no side state to choose from")
+    best = candidates[0]
+    for c in candidates[1:]:
+        if c["delay"] > best["delay"]:
+            best = c
+    return best
+
+
+def tables(name, corner, tasks, results):
+    """The Liberty content of one cell at one corner, from its tasks' results."""
+    cell = cells.cell(name)
+    vdd = corner["vdd"]
+    points = {}      # (input, output, output edge) -> {(i, j): [candidates]}
+    charge = {}      # (input, input edge) -> [pC]
+    leakage = None
+    for task, res in zip(tasks, results):
+        if task["kind"] == "op":
+            leakage = res
+            continue
+        a, y, side, in_edge, out_edge = task["arc"]
+        for r in res:
+            points.setdefault((a, y, out_edge), {}).setdefault(r["index"], []).append(r)
+            charge.setdefault((a, in_edge), []).append(abs(r["charge"]))
+    if leakage is None:
+        raise ValueError(f"{name} at {corner['name']}: no operating points")
+    slews, loads = list(G.SLEWS_NS), list(G.loads(cell["drive"])) if points else []
+    arcs = {}
+    for (a, y, out_edge), grid in sorted(points.items()):
+        if len(grid) != len(slews) * len(loads):
+            raise ValueError(f"{name} {a}->{y} {out_edge}: {len(grid)} points, not 49")
+        pick = {ij: slowest(c) for ij, c in grid.items()}
+        t = arcs.setdefault((a, y), {})
+        for key in ("delay", "slew", "energy"):
+            t[(key, out_edge)] = [[pick[(i, j)][key] for j in range(len(loads))]
+                                  for i in range(len(slews))]
+    caps = {}
+    for a in pins(cell, "input"):
+        r = [sum(charge[(a, e)]) / len(charge[(a, e)]) / vdd for e in ("rise", "fall")]
+        caps[a] = dict(rise=r[0], fall=r[1], mean=(r[0] + r[1]) / 2)
+    return dict(name=name, cell=cell, slews=slews, loads=loads, arcs=arcs, caps=caps,
+                leakage=leakage)

@@ -14,25 +14,36 @@ shared folder; `docs/review.md` maps its design review onto tests and runs.
 | WE_INV_X4 | Y = !A | 1.92 x 5.04 | 9.68 | sg13g2_inv_4 (10.89) |
 | WE_TAP | NWell and substrate ties | 0.96 x 5.04 | 4.84 | none |
 
-Both are drawn by the project's generators (`welts/layout/`), pass the kit's DRC, abutment,
-LVS, extraction, LEF and `original` in `signoff run`, and have no Liberty yet. Every item
-not met yet, and every cell, block, bench, fault and release of the plan not built yet, is a
-row of `signoff/pending`.
+Both are drawn by the project's generators (`welts/layout/`) and pass the kit's DRC, abutment,
+LVS, extraction, LEF and `original` in `signoff run`. The project's characteriser
+(`welts/char/`) runs ngspice on their extracted netlists and writes Liberty at
+typ_1p20V_25C and slow_1p08V_125C (`lib/`); `welts/views/` writes each cell's Verilog with
+specify delays from the typical Liberty, and its datasheet beside the nearest kit cell
+(`cells/CELL/CELL.v`, `CELL.md`). signoff's logic, liberty and arcs pass for WE_INV_X4;
+WE_TAP, which has no logic, has a bench (`benches/tap.sp`) with two binding rows in its place.
+Every item not met yet, and every cell, block, bench, fault and release of the plan not built
+yet, is a row of `signoff/pending`.
 
 ## Set-up
 
-The machine needs: `signoff` (the project's sign-off command), Magic, KLayout, ngspice,
-netgen, OpenROAD and Yosys on PATH; the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`;
+The machine needs: `signoff` (the project's sign-off command), Magic, KLayout, ngspice 45,
+netgen, OpenROAD (OpenSTA as `sta`), Yosys and Icarus Verilog on PATH; the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`;
 Python 3.11 (`python3.11`); GNU make. `make` builds its own venv in `.venv/` with the
 pinned dependencies of `pyproject.toml`.
 
 ## Commands
 
-    make          # builds every cell (build/) and runs signoff run signoff/welts.toml
-    make test     # the unit tests (pytest)
+    make          # builds every cell and view (build/) and runs signoff run signoff/welts.toml
+    make test     # the unit tests (pytest); a few build and extract the cells first
 
-`make views` copies the built views (Tcl, LEF, site LEF) to their committed paths; it is
-run by hand after a change, never in CI, so that `[[rebuilt]]` catches a stale view.
+The steps of `make`, each one reading only what the one before wrote: `make cells` (Magic:
+GDS and LEF), `make extract` (`signoff extract`), `make lib` (`python -m welts.char`: every
+built cell at every corner into `build/lib/`, on a pool of nproc workers; it prints its runs
+per cell and corner), `make verilog` and `make datasheets` (into `build/cells/`).
+
+`make views` copies the built views (Tcl, LEF, site LEF, Verilog, datasheets, Liberty) to
+their committed paths; it is run by hand after a change, never in CI, so that `[[rebuilt]]`
+catches a stale view.
 `.ci/run` is what CI runs: install, `make test`, `make`, each step's wall time, and
 `signoff/pending`.
 
@@ -47,9 +58,12 @@ items; no release is cut while it holds a row.
 
     welts/            template.py (every number of the grid), cells.py (the cell table),
                       magic.py (Tcl writer and runner), layout/ (one generator a family),
-                      views/ (LEF finisher and site LEF)
-    cells/CELL/       CELL.cdl (by hand), CELL.tcl and CELL.lef (generated, committed)
+                      char/ (the characteriser; grid.py holds its numbers),
+                      views/ (LEF finisher and site LEF, Verilog, datasheets)
+    cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
+    lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib (generated, committed)
+    benches/          ngspice decks of signoff's [[bench]] entries (tap.sp)
     signoff/          welts.toml, the locked *.limits.toml, pending
     docs/             template.md, library.md, review.md, design_review.rst
     tests/            test_*.py, cases/ (own inputs), fixtures/, faults/

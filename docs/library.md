@@ -39,3 +39,32 @@ column to VDD, and a substrate tie (pSD over P+Activ, 0.19 to 1.76 um) with a co
 to VSS. No devices: its CDL is an empty `.SUBCKT WE_TAP VDD VSS`, since LVS takes the ties as
 wires. Its LEF class is CORE WELLTAP. Blocks place it with
 `tapcell -distance 18 -endcap_master WE_TAP` (`docs/template.md`, the tap and the latch-up limit).
+
+## Characterisation
+
+`make lib` runs `python -m welts.char` on `build/extracted/CELL.spice`, the netlist that
+signoff's arcs check simulates again, at each corner of the locked `signoff/welts.limits.toml`.
+Its numbers live in `welts/char/grid.py`; the method, in short:
+
+| item | WELTS | why |
+|---|---|---|
+| models | the kit's `.spiceinit` (OSDI psp103) in each run folder, `PDK=ihp-sg13g2`; the corner sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT, cornerDIO | the same lines as signoff's decks (`tests/test_char_models.py`) |
+| input | a straight ramp; its 20-80 % time is the table's slew | signoff's driver waveform, the kit's slew thresholds |
+| delay, slew | 50 % to 50 %; output 20 % to 80 % | as the kit's Liberty |
+| grid | slews 18.6 ps to 2.51 ns; loads 1 fF, then drive x 23.4 fF to drive x 300 fF | the kit's index_1 and index_2, so WE_INV_X4's grid is sg13g2_inv_4's |
+| side states | every state of the other inputs that lets the input move the output; at each point the slowest | architecture section 5 |
+| pin capacitance | charge drawn from the input's source over its whole edge, over vdd; mean of all runs of that edge | signoff's "charge over swing" |
+| leakage | one operating point per input state, power of all sources; the cell's figure is the mean | |
+| internal energy | the supplies' energy from the edge to the end of the run, less leakage, less C vdd^2 of the load when the output rises | signoff's definition |
+| time step | tmax 10 ps, trtol 0.5, gear | within 0.5 ps of a 1 ps run (`tests/test_char_sim.py`) |
+
+WE_INV_X4's `fall_power` is negative at small loads (about -3 fJ): as A rises it pushes charge
+through the sg13_lv_pmos gate capacitance into VDD, which the supply takes back. The kit's
+table is positive there; the sum of rise and fall, which signoff's arcs check compares, is
+within 1 % of its ngspice run. Each cell's datasheet (`cells/CELL/CELL.md`, made by
+`make datasheets`) sets its figures beside the nearest kit cell's at 100 ps and 50 fF.
+
+WE_TAP has no logic. In its Liberty it has area, no pins and `dont_use`; signoff judges it with
+the bench `benches/tap.sp` in place of logic and arcs: two rows of `signoff/welts.toml`, static
+current at vdd (at most 1 pA: the rails stay apart) and rail capacitance (at least 0.1 fF: both
+rails are in its netlist). Its ties to the wells are judged only in a routed block.
