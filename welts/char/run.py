@@ -161,7 +161,8 @@ def tables(name, corner, tasks, results):
             charge.setdefault((a, in_edge), []).append(abs(r["charge"]))
     if leakage is None:
         raise ValueError(f"{name} at {corner['name']}: no operating points")
-    slews, loads = list(G.SLEWS_NS), list(G.loads(cell["drive"])) if points else []
+    slews = list(G.SLEWS_NS)
+    loads = list(G.loads(cell["drive"])) if points else []   # a tap has no drive and no arc
     arcs = {}
     for (a, y, out_edge), grid in sorted(points.items()):
         if len(grid) != len(slews) * len(loads):

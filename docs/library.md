@@ -61,7 +61,9 @@ Its numbers live in `welts/char/grid.py`; the method, in short:
 WE_INV_X4's `fall_power` is negative at small loads (about -3 fJ): as A rises it pushes charge
 through the sg13_lv_pmos gate capacitance into VDD, which the supply takes back. The kit's
 table is positive there; the sum of rise and fall, which signoff's arcs check compares, is
-within 1 % of its ngspice run. Each cell's datasheet (`cells/CELL/CELL.md`, made by
+within 1 % of its ngspice run (signoff run in `.ci/run` of the characteriser's first commit:
+9.339 against 9.323 fJ at typ_1p20V_25C, 7.974 against 7.960 fJ at slow_1p08V_125C, at 18.6 ps
+and 1 fF). Each cell's datasheet (`cells/CELL/CELL.md`, made by
 `make datasheets`) sets its figures beside the nearest kit cell's at 100 ps and 50 fF.
 
 WE_TAP has no logic. In its Liberty it has area, no pins and `dont_use`; signoff judges it with
