@@ -15,6 +15,7 @@ from welts.char import liberty
 from welts.char import models
 from welts.views import datasheet as D
 from welts.views.lef import LefError, parse as parse_lef
+from tests.synthetic import tables
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = models.corners()
@@ -31,17 +32,7 @@ SCALE = {"typ_1p20V_25C": 1.0, "slow_1p08V_125C": 1.4}   # the slow corner's tab
 
 def synthetic(name, k):
     """welts.char.run.tables()' shape for one cell, every figure scaled by k."""
-    cell = cells.cell(name)
-    if not cell["pins"]:
-        return dict(name=name, cell=cell, slews=list(G.SLEWS_NS), loads=[], arcs={}, caps={},
-                    leakage=[dict(state={}, leak=0.0, supply=0.0)])
-    slews, loads = list(G.SLEWS_NS), list(G.loads(cell["drive"]))
-    tab = {key: [[k * (c + a * s + b * l) for l in loads] for s in slews]
-           for key, (c, a, b) in LINEAR.items()}
-    return dict(name=name, cell=cell, slews=slews, loads=loads, arcs={("A", "Y"): tab},
-                caps={"A": dict(rise=k * 0.012, fall=k * 0.011, mean=k * 0.0115)},
-                leakage=[dict(state={"A": 0}, leak=k * 170.0, supply=k * 171.0),
-                         dict(state={"A": 1}, leak=k * 310.0, supply=k * 311.0)])
+    return tables(name, LINEAR, dict(rise=0.012, fall=0.011, mean=0.0115), (170.0, 310.0), k)
 
 
 @pytest.fixture(scope="module")

@@ -8,35 +8,26 @@ import pathlib
 
 import pytest
 
-from welts import cells
 from welts.char import grid as G
 from welts.char import liberty as LIB
 from welts.char import models
+from tests.synthetic import tables, value
 
 TYP = models.corner("typ_1p20V_25C")
 
 
-def grid_values(base, step_i, step_j):
-    return [[base + step_i * i + step_j * j for j in range(7)] for i in range(7)]
+# (c, a, b): c + a x slew (ns) + b x load (pF); rise and fall apart, a negative fall energy.
+LINEAR = {("delay", "rise"): (0.030, 0.50, 0.90), ("slew", "rise"): (0.020, 0.60, 1.00),
+          ("energy", "rise"): (0.010, 0.001, -0.002), ("delay", "fall"): (0.025, 0.40, 0.70),
+          ("slew", "fall"): (0.015, 0.50, 0.80), ("energy", "fall"): (-0.003, 0.0005, 0.0001)}
 
 
 def inverter_tables():
-    arcs = {("A", "Y"): {("delay", "rise"): grid_values(0.030, 0.010, 0.100),
-                         ("slew", "rise"): grid_values(0.020, 0.020, 0.150),
-                         ("energy", "rise"): grid_values(0.010, 0.001, -0.0005),
-                         ("delay", "fall"): grid_values(0.025, 0.008, 0.080),
-                         ("slew", "fall"): grid_values(0.015, 0.018, 0.120),
-                         ("energy", "fall"): grid_values(-0.003, 0.0005, 0.0001)}}
-    return dict(name="WE_INV_X4", cell=cells.cell("WE_INV_X4"), slews=list(G.SLEWS_NS),
-                loads=list(G.loads(4)), arcs=arcs,
-                caps={"A": dict(rise=0.0117, fall=0.0116, mean=0.01165)},
-                leakage=[dict(state={"A": 0}, leak=174.5, supply=174.5),
-                         dict(state={"A": 1}, leak=309.3, supply=195.3)])
+    return tables("WE_INV_X4", LINEAR, dict(rise=0.0117, fall=0.0116, mean=0.01165), (174.5, 309.3))
 
 
 def tap_tables():
-    return dict(name="WE_TAP", cell=cells.cell("WE_TAP"), slews=list(G.SLEWS_NS), loads=[],
-                arcs={}, caps={}, leakage=[dict(state={}, leak=0.0, supply=0.0)])
+    return tables("WE_TAP", LINEAR, {}, ())
 
 
 @pytest.fixture
@@ -65,15 +56,20 @@ def test_round_trip(written):
         for got, want in zip(t[kind].values, src[key]):
             assert got == pytest.approx(want, rel=1e-5)
     p = inv["power"][("A", "Y")]["fall_power"]
-    assert p.values[0][0] == pytest.approx(-0.003, rel=1e-5)
+    assert p.values[0][0] == pytest.approx(value(LINEAR, ("energy", "fall"), 0.0186, 0.001), rel=1e-5)
+    assert p.values[0][0] < 0
     tap = LIB.cell(lib, "WE_TAP")
     assert tap["area"] == 4.8384 and tap["pins"] == {} and tap["leakage"] == 0
 
 
 def test_rise_and_fall_are_not_swapped(written):
     t = LIB.cell(LIB.read_file(written), "WE_INV_X4")["timing"][("A", "Y")]
-    assert t["cell_rise"].values[1][1] == pytest.approx(0.140)
-    assert t["cell_fall"].values[1][1] == pytest.approx(0.113)
+    slew, load = G.SLEWS_NS[1], G.loads(4)[1]
+    rise = value(LINEAR, ("delay", "rise"), slew, load)
+    fall = value(LINEAR, ("delay", "fall"), slew, load)
+    assert abs(rise - fall) > 0.01
+    assert t["cell_rise"].values[1][1] == pytest.approx(rise, rel=1e-5)
+    assert t["cell_fall"].values[1][1] == pytest.approx(fall, rel=1e-5)
 
 
 NO_SEMICOLON = pytest.param(

@@ -14,9 +14,11 @@ from welts import cells
 from welts.char import grid as G
 from welts.char import liberty
 from welts.char import logic as L
+from welts.char import models
 from welts.views import verilog as V
+from tests.synthetic import tables
 
-CORNER = dict(name="typ_1p20V_25C", process="tt", vdd=1.2, temp=25.0, res="typ", cap="typ", hbt="typ")
+CORNER = models.corner("typ_1p20V_25C")
 # ns = a + b * slew (ns) + c * load (pF); rise and fall differ in every term.
 LINEAR = {("delay", "rise"): (0.030, 0.40, 1.50), ("delay", "fall"): (0.020, 0.30, 1.00),
           ("slew", "rise"): (0.010, 0.20, 2.00), ("slew", "fall"): (0.008, 0.15, 1.50),
@@ -26,15 +28,11 @@ CAP_PF = dict(rise=0.0021, fall=0.0019, mean=0.0020)
 
 def synthetic(name, with_arcs=True):
     """One cell's entry in the shape of welts.char.run.tables()."""
-    cell = cells.cell(name)
-    inputs = [p for p, d in cell["pins"] if d == "input"]
-    slews = list(G.SLEWS_NS)
-    loads = list(G.loads(cell["drive"])) if cell["logic"] else []
-    table = {k: [[a + b * s + c * l for l in loads] for s in slews] for k, (a, b, c) in LINEAR.items()}
-    pairs = sorted({(a, y) for a, y, _, _, _ in L.arcs(cell)}) if with_arcs else []
-    return dict(name=name, cell=cell, slews=slews, loads=loads, arcs={ay: table for ay in pairs},
-                caps={p: CAP_PF for p in inputs},
-                leakage=[dict(state=s, leak=100.0, supply=100.0) for s in L.states(inputs)])
+    inputs = [p for p, d in cells.cell(name)["pins"] if d == "input"]
+    t = tables(name, LINEAR, CAP_PF, (100.0,) * 2 ** len(inputs))
+    if not with_arcs:
+        t["arcs"] = {}
+    return t
 
 
 def write_lib(path, with_arcs=True):
