@@ -34,7 +34,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets forms signoff test views clean
 
 all: signoff
 
@@ -78,6 +78,15 @@ $(VERILOG) &: $(TYP_LIB) welts/views/verilog.py $(CHAR_SRC) | $(VENV)/ready
 datasheets: $(SHEETS)
 $(SHEETS) &: $(LIBS) $(LEF) welts/views/datasheet.py $(CHAR_SRC) | $(VENV)/ready
 	$(PY) -m welts.views.datasheet build/cells
+
+# 5. forms: the pre-layout comparison of static and transmission-gate forms that the
+# MUX2 and XOR2 datasheets quote (benches/forms/, typ_1p20V_25C); not part of signoff.
+FORMS := $(patsubst benches/forms/%.sp,build/forms/%.out,$(wildcard benches/forms/*.sp))
+forms: $(FORMS)
+build/forms/%.out: benches/forms/%.sp | $(VENV)/ready
+	mkdir -p build/forms
+	$(PY) -c 'from welts.char import models; models.spiceinit("build/forms")'
+	cd build/forms && PDK=ihp-sg13g2 ngspice -b ../../$< > $*.out 2>&1
 
 # 6. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
 signoff: cells extract lib verilog datasheets

@@ -19,7 +19,7 @@ def test_the_table_holds_the_architecture_s_cells():
 
 
 def test_built_cells_have_generators():
-    assert cells.built() == ["WE_INV_X4", "WE_TAP"]
+    assert cells.built() == ["WE_INV_X4", "WE_MUX2_X2", "WE_XOR2_X2", "WE_TAP"]
     for name in cells.built():
         assert name in GENERATORS, name
 
@@ -43,9 +43,10 @@ def test_unknown_cell():
 
 
 def test_inverter_fingers_fit_their_bands():
-    # The NMOS band holds 1.79 - 0.27 = 1.52 um, the PMOS band 4.77 - 2.41 = 2.36 um.
-    p = inv.plan(1.52, 2.36)
-    for wn, wp in ((1.525, 2.30), (1.50, 2.365)):
+    # The NMOS band holds 1.79 - 0.27 = 1.52 um, the PMOS band 4.73 - 2.41 = 2.32 um
+    # (NW.c from the NWell's edge at the cell top).
+    p = inv.plan(1.52, 2.32)
+    for wn, wp in ((1.525, 2.30), (1.50, 2.325)):
         with pytest.raises(ValueError):
             inv.plan(wn, wp)
     assert p["width"] == T.cell_width(T.sites_for(p["width"]))

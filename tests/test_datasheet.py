@@ -32,7 +32,9 @@ SCALE = {"typ_1p20V_25C": 1.0, "slow_1p08V_125C": 1.4}   # the slow corner's tab
 
 def synthetic(name, k):
     """welts.char.run.tables()' shape for one cell, every figure scaled by k."""
-    return tables(name, LINEAR, dict(rise=0.012, fall=0.011, mean=0.0115), (170.0, 310.0), k)
+    n = len([p for p, d in cells.cell(name)["pins"] if d == "input"])
+    leak = tuple((170.0, 310.0)[i % 2] for i in range(2 ** n))
+    return tables(name, LINEAR, dict(rise=0.012, fall=0.011, mean=0.0115), leak, k)
 
 
 @pytest.fixture(scope="module")

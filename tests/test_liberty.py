@@ -135,16 +135,66 @@ def test_a_non_finite_figure_is_not_written(tmp_path):
         LIB.write(tmp_path / "x.lib", TYP, [t], {"WE_INV_X4": 9.6768})
 
 
-def test_conditional_timing_groups_are_refused():
-    # The kit's sg13g2_xor2_1 has three timing groups from A to X (when B, when !B, and
-    # one without); reading only the last would give a wrong figure.
-    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-    text = kit.read_text()
-    i = text.index("  cell (sg13g2_xor2_1)")
-    # sg13g2_xor2_1 is the library's last cell: it ends before the library's own '}'.
-    lib = LIB.read("library (nokit) {\n" + text[i:text.rindex("}")] + "\n}\n")
-    with pytest.raises(LIB.LibertyError):
-        LIB.cell(lib, "sg13g2_xor2_1")
+KIT_TYP = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def kit_cell(name):
+    """One cell of the kit's typical Liberty, in a library of its own."""
+    text = (pathlib.Path(os.environ["PDK_ROOT"]) / KIT_TYP).read_text()
+    i = text.index(f"  cell ({name})")
+    j = text.find("\n  cell (", i + 1)
+    # The last cell ends before the library's own '}'.
+    end = j + 1 if j >= 0 else text.rindex("}")
+    return "library (nokit) {\n" + text[i:end] + "\n}\n"
+
+
+def kit_xor2():
+    return kit_cell("sg13g2_xor2_1")
+
+
+def test_an_input_pin_s_own_energy_is_not_an_arc():
+    # The kit's sg13g2_mux2_2 has internal_power groups under pin S with `when` and no
+    # related_pin: S's own energy. The arcs are A0, A1 and S to X.
+    c = LIB.cell(LIB.read(kit_cell("sg13g2_mux2_2")), "sg13g2_mux2_2")
+    assert sorted(c["timing"]) == sorted(c["power"]) == [("A0", "X"), ("A1", "X"), ("S", "X")]
+    assert c["timing"][("S", "X")]["sense"] == "non_unate"
+
+
+def test_the_group_without_when_is_read_and_the_others_listed():
+    # The kit's sg13g2_xor2_1 has three timing groups from A to X: when !B (positive),
+    # when B (negative) and one without `when` (non_unate), which holds in any state.
+    c = LIB.cell(LIB.read(kit_xor2()), "sg13g2_xor2_1")
+    assert c["timing"][("A", "X")]["sense"] == "non_unate"
+    assert c["timing"][("B", "X")]["sense"] == "non_unate"
+    assert sorted(c["conditional"][("timing", "A", "X")]) == ["!B", "B"]
+    assert sorted(c["conditional"][("power", "A", "X")]) == ["!B", "B"]
+
+
+def _timing_groups(text, related):
+    """(start, end) of each timing group from `related` in text, in order."""
+    out, pos = [], 0
+    while True:
+        i = text.find("      timing () {", pos)
+        if i < 0:
+            return out
+        j = text.index("\n      }\n", i) + len("\n      }\n")
+        if f'related_pin : "{related}";' in text[i:j]:
+            out.append((i, j))
+        pos = j
+
+
+def test_two_groups_without_when_fail():
+    text = kit_xor2()
+    (i, j), = [g for g in _timing_groups(text, "A") if "when" not in text[g[0]:g[1]]]
+    with pytest.raises(LIB.LibertyError, match="more than one"):
+        LIB.cell(LIB.read(text[:j] + text[i:j] + text[j:]), "sg13g2_xor2_1")
+
+
+def test_only_conditional_groups_fail():
+    text = kit_xor2()
+    (i, j), = [g for g in _timing_groups(text, "A") if "when" not in text[g[0]:g[1]]]
+    with pytest.raises(LIB.LibertyError, match="only `when`"):
+        LIB.cell(LIB.read(text[:i] + text[j:]), "sg13g2_xor2_1")
 
 
 SQUARE = LIB.Table([0.0, 1.0, 2.0], [0.0, 10.0], [[0.0, 1.0], [2.0, 3.0], [4.0, 5.0]])

@@ -97,3 +97,21 @@ def test_ptap_psd_keeps_psdb():
 
 def test_nwell_overhang_keeps_nwc_at_the_side():
     assert T.snap(T.NWELL_OVERHANG + T.ACTIV_SIDE) >= T.NW_C
+
+
+def test_pmos_band_keeps_nwc_at_the_cell_top():
+    # A cell alone ends its NWell at the cell top: P+Activ keeps NW.c from it (4.73 um),
+    # which is tighter than the end-cap rule at VDD (4.77 um).
+    assert T.PDIFF_TOP_MAX == 4.73
+    assert gap(T.ROW_HEIGHT, T.PDIFF_TOP_MAX) >= T.NW_C
+    assert gap(T.ROW_HEIGHT, T.PDIFF_TOP_MAX) < T.NW_C + T.GRID + 1e-9
+    assert T.ROW_HEIGHT - T.PDIFF_TOP_MAX >= T.NDIFF_BOTTOM_MIN
+
+
+def test_tap_psd_strip_under_vdd():
+    # Two taps diagonal across the VDD rail would leave the cells' pSD bands meeting at one
+    # corner point; the tap's own pSD strip under the rail is pSD.a high and keeps the
+    # ntap pSD.d1 away.
+    assert gap(T.ROW_HEIGHT, T.TAP_PSD_Y0) >= T.PSD_A
+    assert gap(T.TAP_PSD_Y0, T.NTAP_TOP) >= T.PSD_D1
+    assert gap(T.ROW_HEIGHT, T.NTAP_TOP) >= T.NW_E

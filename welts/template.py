@@ -15,6 +15,7 @@ def snap(x):
 
 # --- rules of "SG13G2 Layout Rules" that the template is built on -----------------
 ACT_B = 0.21          # Act.b  Activ space
+GAT_A = 0.13          # Gat.a  GatPoly width (of GatPoly wires that join gates)
 GAT_B = 0.18          # Gat.b  GatPoly space
 GAT_C = 0.18          # Gat.c  GatPoly extension over Activ (end cap)
 GAT_D = 0.07          # Gat.d  GatPoly space to Activ
@@ -35,7 +36,9 @@ NW_E = 0.24           # NW.e   NWell enclosure of an NWell tie (N+Activ)
 NW_F = 0.24           # NW.f   NWell space to a substrate tie (P+Activ)
 PSD_B = 0.31          # pSD.b  pSD space or notch
 PSD_C = 0.18          # pSD.c  pSD enclosure of P+Activ in NWell
+PSD_A = 0.31          # pSD.a  pSD width
 PSD_C1 = 0.03         # pSD.c1 pSD enclosure of P+Activ in PWell (Magic grows a ptap by this)
+PSD_D1 = 0.03         # pSD.d1 pSD space to N+Activ in NWell
 PSD_I = 0.30          # pSD.i  pSD enclosure of a thin-oxide PFET gate
 PSD_J = 0.30          # pSD.j  pSD space to a thin-oxide NFET gate
 V1_ENC = 0.01         # V1.c   Metal1 enclosure of Via1 (0.05 at the ends, tech LEF)
@@ -68,14 +71,16 @@ VIA1_LAND_LONG = snap(V1_A + 2 * V1_ENC_END)  # 0.29
 
 # --- wells and implant -------------------------------------------------------------
 # NWell from y = 2.10 (track 5) to the cell top. The PMOS band above it takes a
-# finger of up to PDIFF_TOP_MAX - PDIFF_BOTTOM = 2.36 um, the NMOS band below it one of
+# finger of up to PDIFF_TOP_MAX - PDIFF_BOTTOM = 2.32 um, the NMOS band below it one of
 # NDIFF_TOP - NDIFF_BOTTOM_MIN = 1.52 um; the input contact sits between them on track 5.
 NWELL_Y = snap(5 * M1_PITCH)  # 2.10
 NDIFF_TOP = snap(NWELL_Y - NW_D)  # 1.79
 PDIFF_BOTTOM = snap(NWELL_Y + NW_C)  # 2.41
 # GatPoly end caps of this row and of the row flipped about the shared rail keep Gat.b.
 NDIFF_BOTTOM_MIN = snap(GAT_B / 2 + GAT_C)  # 0.27
-PDIFF_TOP_MAX = snap(ROW_HEIGHT - NDIFF_BOTTOM_MIN)  # 4.77
+# At VDD the same end-cap rule gives 4.77, but a cell alone ends its NWell at the cell top,
+# and its P+Activ keeps NW.c from that edge: the tighter of the two.
+PDIFF_TOP_MAX = snap(min(ROW_HEIGHT - NDIFF_BOTTOM_MIN, ROW_HEIGHT - NW_C))  # 4.73
 # pSD band: full width, from the NWell edge to the cell top (MASKHINTS_PSD), so that
 # abutted cells leave no pSD notch (pSD.b). Its lower edge keeps pSD.j from every NFET
 # gate (NW_D = 0.31 >= 0.30) and pSD.i around every PFET gate (NW_C = 0.31 >= 0.30).
@@ -94,9 +99,13 @@ NWELL_OVERHANG = snap(NW_C - ACTIV_SIDE)  # 0.13
 # --- the tap (WE_TAP) --------------------------------------------------------------
 # The ptap's pSD (grown by pSD.c1) keeps pSD.b from the next tap's: 2 x (0.19 - 0.03) >= 0.31.
 PTAP_SIDE = 0.19
-# The ntap keeps NW.e inside the cell's own NWell, top and bottom.
+# The tap's pSD strip under the VDD rail, pSD.a high: where taps sit diagonally across the
+# rail (lower right and upper left of a junction), the cells' pSD bands would otherwise
+# meet at one corner point (pSD.a, pSD.b).
+TAP_PSD_Y0 = snap(ROW_HEIGHT - PSD_A)  # 4.73
+# The ntap keeps NW.e inside the cell's own NWell, and pSD.d1 from the pSD strip.
 NTAP_BOTTOM = snap(NWELL_Y + NW_E)  # 2.34
-NTAP_TOP = snap(ROW_HEIGHT - NW_E)  # 4.80
+NTAP_TOP = snap(min(ROW_HEIGHT - NW_E, TAP_PSD_Y0 - PSD_D1))  # 4.70
 # The ptap keeps NW.f from the NWell, and its pSD (grown by pSD.c1) keeps pSD.b
 # from a neighbour's pSD band, which starts at PSD_Y0: the tighter of the two.
 PTAP_TOP = snap(min(NWELL_Y - NW_F, PSD_Y0 - PSD_B - PSD_C1))  # 1.76

@@ -12,15 +12,17 @@ box 0.000um 4.800um 0.960um 5.280um
 paint metal1
 box -0.130um 2.100um 1.090um 5.040um
 paint nwell
-box 0.180um 2.340um 0.780um 4.800um
+box 0.000um 4.730um 0.960um 5.040um
+property MASKHINTS_PSD [box values]
+box 0.180um 2.340um 0.780um 4.700um
 paint nsubdiff
 box 0.190um 0.190um 0.770um 1.760um
 paint psubdiff
 box 0.400um 2.410um 0.560um 5.040um
 paint metal1
-box 0.400um 2.360um 0.560um 4.780um
+box 0.400um 2.360um 0.560um 4.680um
 paint metal1
-box 0.400um 2.410um 0.560um 4.730um
+box 0.400um 2.410um 0.560um 4.630um
 paint nsubdiffcont
 box 0.400um 0.000um 0.560um 1.690um
 paint metal1

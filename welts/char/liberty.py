@@ -208,11 +208,25 @@ def _unquote(v):
     return str(v).strip().strip('"')
 
 
+def _conditional(group, seen, key):
+    """True for a group with a `when` (kept in seen[key] as its conditions, not read)."""
+    w = group.get("when")
+    if w is None:
+        return False
+    seen.setdefault(key, []).append(_unquote(w))
+    return True
+
+
 def cell(lib, name):
-    """dict(area, leakage, leakage_states, pins, timing, power) of one cell of a library.
+    """dict(area, leakage, leakage_states, pins, timing, power, conditional) of one cell.
 
     pins: {pin: dict(direction, capacitance, rise_capacitance, fall_capacitance, function)}
     timing: {(related, pin): dict(sense, cell_rise=Table, ...)}; power: {(related, pin): {...}}
+    Where a pin pair has groups with `when` (the kit's MUX2 and XOR2 do), the one group
+    without `when` is read: it is the figure for any state, as a tool takes it when no
+    condition is known. The conditions of the others are listed in conditional:
+    {("timing" or "power", related, pin): [when, ...]}. Two groups without `when`, or
+    only groups with one, fail.
     """
     c = _group(lib, "cell", name, "the library")
     what = f"cell {name}"
@@ -220,7 +234,7 @@ def cell(lib, name):
                leakage=float(_attr(c, "cell_leakage_power", what)),
                leakage_states={_unquote(_attr(g, "when", what)): float(_attr(g, "value", what))
                                for g in c.get_groups("leakage_power")},
-               pins={}, timing={}, power={})
+               pins={}, timing={}, power={}, conditional={})
     for p in c.get_groups("pin"):
         pname = _unquote(p.args[0])
         pw = f"{what} pin {pname}"
@@ -235,19 +249,29 @@ def cell(lib, name):
         for tg in p.get_groups("timing"):
             rel = _unquote(_attr(tg, "related_pin", pw))
             tw = f"{pw} timing from {rel}"
-            # A pin pair with several groups (`when` conditions, as the kit's XOR2 has) is
-            # refused, not read as its last group.
+            if _conditional(tg, out["conditional"], ("timing", rel, pname)):
+                continue
             if (rel, pname) in out["timing"]:
-                raise LibertyError(f"{tw}: more than one timing group; conditional arcs are not read")
+                raise LibertyError(f"{tw}: more than one timing group without `when`")
             out["timing"][(rel, pname)] = dict(
                 sense=_unquote(_attr(tg, "timing_sense", tw)),
                 **{k: _table_of(tg, k, tw) for k in DELAY_TABLES})
         for pg in p.get_groups("internal_power"):
+            # An input pin's own energy (no related_pin, as the kit's MUX2 has on S) is
+            # no arc's energy, and is not read.
+            if d == "input" and pg.get("related_pin") is None:
+                continue
             rel = _unquote(_attr(pg, "related_pin", pw))
+            if _conditional(pg, out["conditional"], ("power", rel, pname)):
+                continue
             if (rel, pname) in out["power"]:
-                raise LibertyError(f"{pw} power from {rel}: more than one group")
+                raise LibertyError(f"{pw} power from {rel}: more than one group without `when`")
             out["power"][(rel, pname)] = {k: _table_of(pg, k, f"{pw} power from {rel}")
                                           for k in ENERGY_TABLES}
+    # A pin pair with only conditional groups has no figure that holds in every state.
+    for kind, rel, pname in out["conditional"]:
+        if (rel, pname) not in out[kind]:
+            raise LibertyError(f"{what} pin {pname}: {kind} from {rel} has only `when` groups")
     # Every arc has its energy and every related pin is a pin of the cell: a cell group
     # that lost a pin or an internal_power group is incomplete, not a smaller cell.
     if sorted(out["timing"]) != sorted(out["power"]):

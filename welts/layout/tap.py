@@ -25,6 +25,9 @@ def tcl(name, header):
     w, col, c = p["width"], p["col"], T.CNT_C
     nt, pt = p["ntap"], p["ptap"]
     body = rails(w) + nwell(w)
+    # pSD under the VDD rail (a Magic mask hint, as the cells' band): continuous with the
+    # bands of the cells beside and across the rail.
+    body += [M.box(0, T.TAP_PSD_Y0, w, T.ROW_HEIGHT), "property MASKHINTS_PSD [box values]"]
     body += M.paint("nsubdiff", *nt)
     body += M.paint("psubdiff", *pt)
     # ntap contacts up to the VDD rail, ptap contacts down to the VSS rail.

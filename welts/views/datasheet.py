@@ -35,10 +35,67 @@ DESIGN = {
         "sg13_lv_pmos 2 x 2.30 um, L 0.13 um, against sg13g2_inv_4's 2.96 um and 4.48 um "
         "in four fingers (its CDL). Two fingers fit the 5.04 um row and make the cell "
         "4 sites (1.92 um) wide. An inverter has no topology choice."),
+    "WE_MUX2_X2": (
+        "A select inverter Sb = !S (sg13_lv_nmos 0.55 um, sg13_lv_pmos 0.84 um); n = "
+        "!(S ? A1 : A0) from two NMOS branches in series (0.74 um each) and the mirror PMOS "
+        "branches (1.00 um each); an output inverter X = !n (1.48 um and 2.24 um). These are "
+        "sg13g2_mux2_2's sizes for each role, one finger each, L 0.13 um. One Activ strip a "
+        "side holds all twelve devices; the two gates of each branch sit Gat.b apart with no "
+        "Cont between them, and the four branch drains share one column, so the cell is "
+        "7 sites (3.36 um) wide. The mirror PMOS crosses S and Sb between the N and P gates of "
+        "two columns, paid in GatPoly. Inner wiring is GatPoly and Metal1 only; A0, A1, S and "
+        "X each take a Via1 landing on a Metal2 track of their own."),
+    "WE_XOR2_X2": (
+        "A NOR2 (n = !(A | B)) into an AOI21 (X = !((A & B) | n)), all sg13_lv_nmos and "
+        "sg13_lv_pmos at L 0.13 um in one finger each. The NOR2 has sg13g2_xor2_1's sizes, "
+        "0.55 um and 1.00 um; the AOI21 twice its widths, 1.48 um and 2.24 um, for twice its "
+        "drive. The PMOS needs one diffusion break, since its graph has four nodes of odd "
+        "degree; five gates, six contacts and the break make the cell 8 sites (3.84 um) wide. "
+        "Inner wiring is GatPoly and Metal1 only; A, B and X each take a Via1 landing on a "
+        "Metal2 track of their own."),
     "WE_TAP": (
         "Two sites (0.96 um). An NWell tie (N+Activ in the NWell) with a contact column to "
         "VDD, and a substrate tie (pSD over P+Activ) with a contact column to VSS. No "
         "devices: its CDL is an empty subcircuit. Its LEF class is CORE WELLTAP."),
+}
+
+
+# The form of each two-stage cell, chosen on a pre-layout run of its forms deck:
+# `make forms` runs benches/forms/NAME.sp at typ_1p20V_25C, with a 100 ps input slew and
+# 50 fF, both forms at the same output drive. tests/test_forms.py runs the decks again and
+# holds these figures to them. Delays in ps; energy of one rise and one fall, in fJ.
+FORMS = {
+    "WE_MUX2_X2": dict(
+        deck="benches/forms/mux2.sp", chosen="static", inputs=("a0", "s"),
+        subckts=dict(static="mux_static", tg="mux_tg"), devices=dict(static=12, tg=12),
+        note="Each delay is the slowest of the side states that let the input move X.",
+        figures=dict(
+            static_a0_rise_ps=202.3, static_a0_fall_ps=229.6, static_s_rise_ps=238,
+            static_s_fall_ps=264.8, static_a0_fj=25.26, static_s_fj=33.8,
+            tg_a0_rise_ps=218.7, tg_a0_fall_ps=228, tg_s_rise_ps=216.7,
+            tg_s_fall_ps=224.2, tg_a0_fj=27.76, tg_s_fj=29.39),
+        reason=(
+            "Static. Its data path is as fast (A0 to X rise {less:static_a0_rise_ps:tg_a0_rise_ps} "
+            "sooner, fall {more:static_a0_fall_ps:tg_a0_fall_ps} later) and its data edges cost "
+            "{less:static_a0_fj:tg_a0_fj} less energy, with as many devices. The "
+            "transmission-gate form is up to {less:tg_s_fall_ps:static_s_fall_ps} faster from S "
+            "and spends {less:tg_s_fj:static_s_fj} less there, and its slowest edge is "
+            "{less:tg_s_fall_ps:static_s_fall_ps} sooner; in the serialiser's shift stages the "
+            "data may move every bit, S only at the word rate (architecture section 6).")),
+    "WE_XOR2_X2": dict(
+        deck="benches/forms/xor2.sp", chosen="static", inputs=("a", "b"),
+        subckts=dict(static="xor_static", tg="xor_tg"), devices=dict(static=10, tg=12),
+        note="Each delay is the slower of the other input's two states.",
+        figures=dict(
+            static_a_rise_ps=255.9, static_a_fall_ps=202.7, static_b_rise_ps=269.5,
+            static_b_fall_ps=207.5, static_a_fj=21.54, static_b_fj=22.32,
+            tg_a_rise_ps=254.8, tg_a_fall_ps=262.4, tg_b_rise_ps=217.1,
+            tg_b_fall_ps=224.2, tg_a_fj=36.14, tg_b_fj=29.45),
+        reason=(
+            "Static. Its slowest edge is {more:static_b_rise_ps:tg_a_fall_ps} later than the "
+            "transmission-gate form's, it spends {less:static_a_fj:tg_a_fj} less energy on A and "
+            "{less:static_b_fj:tg_b_fj} less on B, and it has two devices fewer. The "
+            "transmission-gate form buffers A twice, inverts B and ends in an output inverter.")),
 }
 
 
@@ -153,6 +210,41 @@ def _pins(name):
     return f"{signals}; {supplies}" if signals else supplies
 
 
+def percent(text, figures):
+    """The reason's {less:a:b} and {more:a:b}: how much figure a is below or above b, in %.
+
+    Each percentage of a reason is worked out from the figures it names, so the text
+    cannot drift from the forms deck; a word other than less or more, or a figure the
+    deck does not give, fails.
+    """
+    def one(m):
+        how, a, b = m.group(1), figures[m.group(2)], figures[m.group(3)]
+        if how not in ("less", "more"):
+            raise ValueError(f"{how!r} is not less or more")
+        x = (b - a) / b if how == "less" else (a - b) / b
+        if x < 0:
+            raise ValueError(f"{m.group(2)} is not {how} than {m.group(3)}")
+        return f"{100 * x:.0f} %"
+    return re.sub(r"\{(\w+):(\w+):(\w+)\}", one, text)
+
+
+def form_section(f):
+    """The form chosen, its reason, and the forms deck's figures side by side."""
+    fig = f["figures"]
+    rows_ = [["devices", "", str(f["devices"]["static"]), str(f["devices"]["tg"])]]
+    for pin in f["inputs"]:
+        for edge in ("rise", "fall"):
+            rows_.append([f"delay {pin.upper()} to X, X {edge}", "ps", sig(fig[f"static_{pin}_{edge}_ps"]),
+                          sig(fig[f"tg_{pin}_{edge}_ps"])])
+        rows_.append([f"internal energy, {pin.upper()} rise + fall", "fJ", sig(fig[f"static_{pin}_fj"]),
+                      sig(fig[f"tg_{pin}_fj"])])
+    out = ["### Form", "", percent(f["reason"], fig), "",
+           f"Both forms before layout, from `make forms` ({f['deck']}, typ_1p20V_25C, "
+           f"{1e3 * G.DATASHEET_SLEW_NS:g} ps input slew, {1e3 * G.DATASHEET_LOAD_PF:g} fF, the same "
+           f"output drive). {f['note']}", ""]
+    return out + _table(["figure", "unit", "static", "transmission gate"], rows_)
+
+
 def page(cell, corners, ours, kit, size, kit_lef):
     """The datasheet text of one cell. ours, kit: {corner name: parsed Liberty}."""
     name = cell["name"]
@@ -188,6 +280,8 @@ def page(cell, corners, ours, kit, size, kit_lef):
                     f"(welts.char.liberty.at). Ratio: {name} / {kname}.", ""]
             out += _table(["figure", "unit", name, kname, "ratio", "source"], body)
     out += ["", "## Design", "", DESIGN[name]]
+    if name in FORMS:
+        out += [""] + form_section(FORMS[name])
     return "\n".join(out) + "\n"
 
 

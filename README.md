@@ -12,15 +12,20 @@ shared folder; `docs/review.md` maps its design review onto tests and runs.
 | cell | function | size (um) | area (um2) | nearest kit cell (area, um2) |
 |---|---|---|---|---|
 | WE_INV_X4 | Y = !A | 1.92 x 5.04 | 9.68 | sg13g2_inv_4 (10.89) |
+| WE_MUX2_X2 | X = S ? A1 : A0 | 3.36 x 5.04 | 16.93 | sg13g2_mux2_2 (19.96) |
+| WE_XOR2_X2 | X = A ^ B | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 (14.52) |
 | WE_TAP | NWell and substrate ties | 0.96 x 5.04 | 4.84 | none |
 
-Both are drawn by the project's generators (`welts/layout/`) and pass the kit's DRC, abutment,
+All are drawn by the project's generators (`welts/layout/`) and pass the kit's DRC, abutment,
 LVS, extraction, LEF and `original` in `signoff run`. The project's characteriser
 (`welts/char/`) runs ngspice on their extracted netlists and writes Liberty at
 typ_1p20V_25C and slow_1p08V_125C (`lib/`); `welts/views/` writes each cell's Verilog with
 specify delays from the typical Liberty, and its datasheet beside the nearest kit cell
-(`cells/CELL/CELL.v`, `CELL.md`). signoff's logic, liberty and arcs pass for WE_INV_X4;
-WE_TAP, which has no logic, has a bench (`benches/tap.sp`) with two binding rows in its place.
+(`cells/CELL/CELL.v`, `CELL.md`). signoff's logic, liberty and arcs pass for the three logic
+cells; WE_TAP, which has no logic, has a bench (`benches/tap.sp`) with two binding rows in its
+place. The MUX2 and XOR2 datasheets give the reason for their static form from `make forms`
+(`benches/forms/`, both forms before layout). signoff's `faults` plants the MUX select and
+data swap (`tests/faults/`) and sees lvs of WE_MUX2_X2 fail.
 Every item not met yet, and every cell, block, bench, fault and release of the plan not built
 yet, is a row of `signoff/pending`.
 
@@ -40,6 +45,8 @@ The steps of `make`, each one reading only what the one before wrote: `make cell
 GDS and LEF), `make extract` (`signoff extract`), `make lib` (`python -m welts.char`: every
 built cell at every corner into `build/lib/`, on a pool of nproc workers; it prints its runs
 per cell and corner), `make verilog` and `make datasheets` (into `build/cells/`).
+`make forms` runs the forms decks of `benches/forms/` into `build/forms/`; it is not part of
+`make`, and `tests/test_forms.py` runs them again.
 
 `make views` copies the built views (Tcl, LEF, site LEF, Verilog, datasheets, Liberty) to
 their committed paths; it is run by hand after a change, never in CI, so that `[[rebuilt]]`
@@ -63,7 +70,8 @@ items; no release is cut while it holds a row.
     cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
     lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib (generated, committed)
-    benches/          ngspice decks of signoff's [[bench]] entries (tap.sp)
+    benches/          ngspice decks of signoff's [[bench]] entries (tap.sp); forms/ (MUX2 and
+                      XOR2, static against transmission gate, before layout)
     signoff/          welts.toml, the locked *.limits.toml, pending
     docs/             template.md, library.md, review.md, design_review.rst
     tests/            test_*.py, cases/ (own inputs), fixtures/, faults/

@@ -7,6 +7,8 @@ figures of `signoff run signoff/welts.toml`; the kit's are its LEF SIZE.
 | cell | size (um) | area (um2) | kit cell | kit size (um) | kit area (um2) | ratio |
 |---|---|---|---|---|---|---|
 | WE_INV_X4 | 1.92 x 5.04 | 9.68 | sg13g2_inv_4 | 2.88 x 3.78 | 10.89 | 0.89 |
+| WE_MUX2_X2 | 3.36 x 5.04 | 16.93 | sg13g2_mux2_2 | 5.28 x 3.78 | 19.96 | 0.85 |
+| WE_XOR2_X2 | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.52 | 1.33 |
 | WE_TAP | 0.96 x 5.04 | 4.84 | none | | | |
 
 ## WE_INV_X4
@@ -21,7 +23,7 @@ Y = !A. Two fingers on each side share one drain column:
 Why these sizes:
 - Drive at least that of sg13g2_inv_4: each total width is at least the kit cell's at the same
   length, with the same P/N ratio (1.53 here, 1.51 there).
-- The 5.04 um row holds an NMOS finger of up to 1.52 um and a PMOS finger of up to 2.36 um
+- The 5.04 um row holds an NMOS finger of up to 1.52 um and a PMOS finger of up to 2.32 um
   (`docs/template.md`), so two fingers reach the kit's totals. With two fingers the one drain
   column is Y's whole Metal1 strip from NMOS to PMOS drain, with no jog round a source; the
   diffusion is 1.32 um wide and the cell 4 sites (1.92 um), against 6 sites for the kit's
@@ -32,11 +34,90 @@ Why these sizes:
 - Drain contacts keep M1.e (0.22 um) from the rails; source contacts run the whole finger and
   their Metal1 joins the rail.
 
+## WE_MUX2_X2
+
+X = S ? A1 : A0, static form: a select inverter Sb = !S; n = !(S ? A1 : A0) from NMOS branches
+n-A0-(Sb)-VSS and n-A1-(S)-VSS and the mirror PMOS branches n-A0-(S)-VDD and n-A1-(Sb)-VDD; an
+output inverter X = !n. One finger a device, L = 0.13 um:
+
+| role | sg13_lv_nmos | sg13_lv_pmos | sg13g2_mux2_2 (its CDL) |
+|---|---|---|---|
+| select inverter | 0.55 um | 0.84 um | 0.55 um, 0.84 um |
+| each of four branch devices a side | 0.74 um | 1.00 um | 0.74 um, 1.00 um |
+| output inverter | 1.48 um | 2.24 um | 1.48 um, 2.24 um in 2 fingers |
+
+Why this plan (`welts/layout/mux2.py` gives every coordinate):
+- Sizes are the kit cell's for each role. The output inverter's fingers fit the bands in one
+  finger each: the NMOS band holds 1.52 um, the PMOS band 2.32 um below the NW.c limit at the
+  cell top (4.73 um).
+- One Activ strip a side, left to right: Sb drain, S, VSS/VDD, Sb under S, A0, n, A1, S under Sb,
+  VSS/VDD, n, X. The nodes inside each branch need no Cont (Gat.b between the gates), and the
+  four branch drains share the one column n, a Metal1 strip from NMOS to PMOS drain. The cell is
+  7 sites (3.36 um) wide; the Activ steps at the two source columns from one stage's fingers
+  to the next.
+- The mirror PMOS crosses S and Sb over between the NMOS and PMOS gates of two columns. GatPoly
+  pays for it: an S corridor under the VSS rail, an Sb corridor above the PMOS from a contact
+  on the Sb drain column, and an S bar between the bands over the contact of the left column's
+  NMOS gate. The AOI22 PMOS would need no crossing but puts its middle node on three Cont
+  columns, joined by Metal1 across the VDD straps and n.
+- Pins, each on its own Metal2 track: S (x = 0.48 um) and A0 (x = 1.44 um) on track 2 under
+  the NMOS, A1 (x = 1.92 um) on track 9 above the PMOS, X on its drain column with Via1 landings
+  out to x = 2.88 um on tracks 2, 4, 6, 8 and 10. Each landing is under 0.30 um high, so it
+  keeps M1.b, not M1.e, from the source column beside it.
+- Form: static, not transmission gate. `make forms` (benches/forms/mux2.sp, before layout,
+  typ_1p20V_25C, 100 ps and 50 fF, both forms with this output inverter) gives the static
+  form's data path as fast (A0 to X rise 7 % sooner, fall 1 % later) with 9 % less energy on
+  its data edges and as many devices; the transmission-gate form is up to 15 % faster from S.
+  In the serialiser's shift stages the data may move every bit, S only at the word rate. The
+  datasheet has the table. The decks' devices carry the kit model's pre-layout defaults
+  (`pre_layout=1`, no drain and source areas), so their delays run longer than the extracted
+  cell's (A0 to X rise 202 ps in the deck, 181 ps in the Liberty); both forms share that.
+- Fault: `tests/faults/mux2_select_data_swapped.patch` swaps the S and A0 labels in this
+  generator (architecture section 7). signoff's `faults` plants it in a copy, runs
+  `make cells`, and lvs of WE_MUX2_X2 fails: port A0 gains an sg13_lv_nmos and an sg13_lv_pmos
+  gate, port S loses them.
+
+## WE_XOR2_X2
+
+X = A ^ B, static, in two stages: a NOR2 gives n = !(A | B), an AOI21 gives
+X = !((A & B) | n). One finger each, L = 0.13 um:
+
+| device | stage | gate | between | W | sg13g2_xor2_1 (its CDL) |
+|---|---|---|---|---|---|
+| sg13_lv_nmos x 2 | NOR2 | A, B | n and VSS, in parallel | 0.55 um | 0.55 um |
+| sg13_lv_pmos x 2 | NOR2 | B, A | VDD, m, n, in series (B at VDD) | 1.00 um | 1.00 um |
+| sg13_lv_nmos x 2 | AOI21 | A, B | VSS, y, X, in series (B at X) | 1.48 um | 0.74 um |
+| sg13_lv_nmos | AOI21 | n | X and VSS | 1.48 um | 0.74 um |
+| sg13_lv_pmos x 2 | AOI21 | A, B | VDD and p, in parallel | 2.24 um | 1.12 um |
+| sg13_lv_pmos | AOI21 | n | p and X | 2.24 um | 1.12 um |
+
+Why this circuit and these sizes:
+- Drive: X is the AOI21's output, and each of its devices is twice as wide as the kit
+  cell's, so each pull-up and pull-down path has twice the kit's width at the same length.
+  The NOR2 drives only the two n gates and keeps the kit's sizes.
+- Form: static, not transmission gate. `make forms` (benches/forms/xor2.sp, before layout,
+  typ_1p20V_25C, 100 ps and 50 fF, both forms at this output drive) gives a slowest edge
+  within 3 % of the transmission-gate form's, 40 % less energy on A and 24 % less on B, and
+  two devices fewer. The datasheet has the table.
+- Plan, left to right: gates B, A (NOR2) and A, B, n (AOI21). The NMOS is one strip; its
+  NOR2 part is the narrow finger at the top of the band and steps down to the full AOI21
+  finger past the second gate's end cap (Gat.d). The PMOS breaks once (Act.b), since its
+  graph has four nodes of odd degree (VDD, p, n, X); the NOR2 finger sits at the foot of
+  the band left of the break. Five gates, six contact columns and the break take 3.36 um,
+  so the cell is 8 sites (3.84 um): 7 sites leave 3.00 um inside the ACTIV_SIDE insets.
+- Wiring is GatPoly and Metal1 only. B is a Metal1 line on pin track 2 under the narrow
+  NOR2 NMOS; A is a Metal1 line on track 9 above the NOR2 PMOS, with the two A gates joined
+  by GatPoly in the gap; n runs along the top of the gap to a poly contact on the fifth gate;
+  X is the strip at the right-hand drain column, and its pin spans tracks 7 to 10. A, B and X each have a
+  whole Via1 landing on a Metal2 track of their own (`tests/test_layout_xor2.py`).
+
 ## WE_TAP
 
-Two sites (0.96 um). An NWell tie (N+Activ in the NWell, 2.34 to 4.80 um) with a contact
+Two sites (0.96 um). An NWell tie (N+Activ in the NWell, 2.34 to 4.70 um) with a contact
 column to VDD, and a substrate tie (pSD over P+Activ, 0.19 to 1.76 um) with a contact column
-to VSS. No devices: its CDL is an empty `.SUBCKT WE_TAP VDD VSS`, since LVS takes the ties as
+to VSS. A pSD strip 0.31 um high (pSD.a) runs along the VDD rail, so that the cells' pSD bands
+stay joined across the rail where two taps sit diagonally (`docs/template.md`, TAP_PSD_Y0).
+No devices: its CDL is an empty `.SUBCKT WE_TAP VDD VSS`, since LVS takes the ties as
 wires. Its LEF class is CORE WELLTAP. Blocks place it with
 `tapcell -distance 18 -endcap_master WE_TAP` (`docs/template.md`, the tap and the latch-up limit).
 

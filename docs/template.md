@@ -41,13 +41,13 @@ A signal pin is Metal1 only, and crosses at least one Metal2 track (x = 0.48 k) 
 | NDIFF_TOP | 1.79 um | NWELL_Y - NW.d 0.31 um (NWell space to N+Activ) |
 | PDIFF_BOTTOM | 2.41 um | NWELL_Y + NW.c 0.31 um (NWell enclosure of P+Activ) |
 | NDIFF_BOTTOM_MIN | 0.27 um | Gat.c 0.18 um end cap + Gat.b / 2 = 0.09 um: the end caps of a row and of its flipped neighbour keep Gat.b 0.18 um |
-| PDIFF_TOP_MAX | 4.77 um | 5.04 - 0.27 um, the same at VDD |
+| PDIFF_TOP_MAX | 4.73 um | the tighter of 5.04 - 0.27 um (the end-cap rule at VDD, 4.77 um) and 5.04 - NW.c 0.31 um (4.73 um): a cell alone ends its NWell at the cell top |
 | PSD_Y0 | 2.10 um | pSD band lower edge = NWELL_Y: 0.31 um from every NFET gate (pSD.j 0.30 um, pSD.d 0.18 um) and around every PFET gate (pSD.i 0.30 um) |
 | PSD_Y1 | 5.04 um | pSD band upper edge, the cell top, where the flipped row's band meets it |
 | NWELL_OVERHANG | 0.13 um | NW.c 0.31 um - ACTIV_SIDE 0.18 um: the NWell reaches past the cell sides |
 
 The NMOS band holds a finger of up to 1.79 - 0.27 = 1.52 um, the PMOS band one of up to
-4.77 - 2.41 = 2.36 um. The 0.62 um gap between them holds a poly contact on track 5: Cnt.e asks
+4.73 - 2.41 = 2.32 um. The 0.62 um gap between them holds a poly contact on track 5: Cnt.e asks
 0.14 um from Cont on GatPoly to Activ, and the contact's edges are 0.23 um from each band.
 
 The pSD band is drawn as a Magic mask hint (`property MASKHINTS_PSD`) across the full width,
@@ -69,7 +69,8 @@ no implant band and nSD is not drawn.
 |---|---|---|
 | TAP_SITES | 2 | 0.96 um: a contact column (0.16 + 2 x 0.07 um, Cnt.a and Cnt.c) between the ties' side insets |
 | NTAP_BOTTOM | 2.34 um | NWELL_Y + NW.e 0.24 um (NWell enclosure of the NWell tie) |
-| NTAP_TOP | 4.80 um | 5.04 - NW.e 0.24 um |
+| NTAP_TOP | 4.70 um | the tighter of 5.04 - NW.e 0.24 um (4.80 um) and TAP_PSD_Y0 - pSD.d1 0.03 um (4.70 um) |
+| TAP_PSD_Y0 | 4.73 um | 5.04 - pSD.a 0.31 um: the tap's pSD strip under the VDD rail, so that the pSD of cells diagonal across the rail from two taps never meets at a single corner point (pSD.a, pSD.b) |
 | PTAP_TOP | 1.76 um | the tighter of NWELL_Y - NW.f 0.24 um (1.86 um) and PSD_Y0 - pSD.b 0.31 - pSD.c1 0.03 um (1.76 um): the pSD Magic grows around the ptap keeps pSD.b from a neighbour's band |
 | PTAP_SIDE | 0.19 um | 2 x (0.19 - 0.03) = 0.32 um >= pSD.b 0.31 um between the ptaps' pSD of two abutted or flipped taps |
 | LU_TIE_UM | 20 um | LU.a / LU.b: every P+Activ in NWell (N+Activ in PWell) within 20 um of an nSD-NWell (pSD-PWell) tie |
@@ -85,3 +86,4 @@ ends of every row and none further than 18 um from any site of its row (design-r
 |---|---|---|
 | GATE_L | 0.13 um | sg13_lv_nmos and sg13_lv_pmos at their least length (Gat.a1, Gat.a2) |
 | GATE_PITCH | 0.51 um | contacted gate pitch: Cont 0.16 um (Cnt.a) + 2 x Cnt.f 0.11 um + gate 0.13 um |
+| GAT_A | 0.13 um | Gat.a: least GatPoly width, that of a GatPoly wire joining gates outside Activ (WE_MUX2_X2's corridors and bar) |
