@@ -164,6 +164,14 @@ def test_writer_writes_every_built_cell(tmp_path, ours, kit, kit_lef):
     assert "no logic and no kit counterpart" in tap and "signoff/welts.toml" in tap
     assert "| leakage | pW | 0 | 0 |" in tap
     assert "## Design" in inv and "## Design" in tap
+    # The kit's XOR2 and MUX2 have groups with `when`; the page says which kit group it reads.
+    xor = (tmp_path / "WE_XOR2_X2.md").read_text()
+    assert "`when` from A, B; its figures here are those of its group without `when`" in xor
+    assert "`when`" not in inv
+    # Both two-stage cells give their form's reason and the forms deck's table.
+    for n in ("WE_MUX2_X2", "WE_XOR2_X2"):
+        page = (tmp_path / f"{n}.md").read_text()
+        assert "### Form" in page and "| devices |" in page and D.FORMS[n]["deck"] in page
 
 
 def test_a_liberty_without_the_cell_fails(tmp_path, kit, kit_lef):

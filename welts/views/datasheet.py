@@ -269,6 +269,14 @@ def page(cell, corners, ours, kit, size, kit_lef):
                 f"Figures: ours from {OUR_LIB} (make lib, welts.char on {spice}) and "
                 f"{OUR_LEF.format(cell=name)} (make cells); the kit's from "
                 f"$PDK_ROOT/{models.KIT}/{KIT_DIR}: sg13g2_stdcell_CORNER.lib and {KIT_LEF_NAME}."]
+        first = corners[0]["name"]
+        cond = sorted({k[1] for k in liberty.cell(kit[first], kname)["conditional"]})
+        if cond:
+            # Ours has one group a pin pair, the slowest side state; the kit's group without
+            # `when` is the one a tool takes when no state is known.
+            out += ["", f"Each of our arcs is the slowest side state. {kname} also has groups "
+                    f"with `when` from {', '.join(cond)}; its figures here are those of its group "
+                    "without `when`."]
         for c in corners:
             check_corner(kit[c["name"]], c, f"sg13g2_stdcell_{c['name']}.lib")
             body = [[f, u, sig(a), sig(k), f"{ratio(a, k):.2f}", s]

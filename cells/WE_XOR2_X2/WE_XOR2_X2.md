@@ -10,6 +10,8 @@ Nearest kit cell: sg13g2_xor2_1.
 
 Figures: ours from build/lib/welts_CORNER.lib (make lib, welts.char on build/extracted/WE_XOR2_X2.spice) and build/cells/WE_XOR2_X2.lef (make cells); the kit's from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell: sg13g2_stdcell_CORNER.lib and sg13g2_stdcell.lef.
 
+Each of our arcs is the slowest side state. sg13g2_xor2_1 also has groups with `when` from A, B; its figures here are those of its group without `when`.
+
 ## typ_1p20V_25C: tt, 1.2 V, 25 C
 
 Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_XOR2_X2 / sg13g2_xor2_1.
