@@ -27,8 +27,9 @@ SLEW_HIGH = 0.8
 TMAX_NS = 0.010
 T0_NS = 0.05
 SETTLE_NS = 0.5
-# 40 ns per pF and unit of drive: WE_XOR2_X2's X rises through two sg13_lv_pmos in
-# series and takes about 33 ns/pF x drive 2 to settle at slow_1p08V_125C; 25 was too short.
+# 40 ns per pF and unit of drive: WE_XOR2_X2 (drive 2) raises X through two sg13_lv_pmos
+# in series and needs about 16.5 ns/pF to settle at slow_1p08V_125C, 33 ns per pF and unit
+# of drive; 25 was too short (10.0 ns needed at 600 fF against 8.08 ns given).
 SETTLE_NS_PER_PF = 40.0
 SETTLED = 0.01
 # Fixed options, so that two runs give the same Liberty (rebuilt: 1 % or 0.5 ps). trtol 0.5
