@@ -4,6 +4,7 @@ import pytest
 from welts import cells
 from welts import template as T
 from welts.layout import mux2
+from tests.landing import landings
 
 # sg13g2_mux2_2's sizes for each role (its CDL): select inverter, branches, output inverter.
 KIT = dict(wn_inv=0.55, wp_inv=0.84, wn=0.74, wp=1.00, wn_out=1.48, wp_out=2.24)
@@ -41,20 +42,6 @@ def test_branch_fingers_fit_beside_the_pins():
 def test_fingers_step_one_way():
     with pytest.raises(ValueError):
         fits(wn_inv=0.80)
-
-
-def landings(rect, width):
-    """(x, y) of every Metal2 track and pin track where `rect` holds a whole Via1 landing."""
-    out = []
-    for i in range(1, round(width / T.M2_PITCH)):
-        x = T.snap(i * T.M2_PITCH)
-        for k in range(T.PIN_TRACK_FIRST, T.PIN_TRACK_LAST + 1):
-            y = T.pin_track_y(k)
-            for a, b in ((T.VIA1_LAND_SHORT, T.VIA1_LAND_LONG), (T.VIA1_LAND_LONG, T.VIA1_LAND_SHORT)):
-                if (rect[0] <= x - a / 2 + 1e-9 and x + a / 2 <= rect[2] + 1e-9
-                        and rect[1] <= y - b / 2 + 1e-9 and y + b / 2 <= rect[3] + 1e-9):
-                    out.append((x, y))
-    return out
 
 
 def test_each_pin_has_a_landing_on_its_own_metal2_track():

@@ -5,6 +5,7 @@ import pytest
 
 from welts import template as T
 from welts.layout import xor2
+from tests.landing import landings
 
 # The generator's sizes (welts/layout/__main__.py): NOR NMOS, NOR PMOS, AOI NMOS, AOI PMOS.
 SIZES = (0.55, 1.00, 1.48, 2.24)
@@ -32,25 +33,11 @@ def test_xor2_width_is_whole_sites():
     assert p["width"] == 3.84
 
 
-def landing_tracks(rect):
-    """Metal2 tracks x = 0.48 k where a whole Via1 landing fits in rect on a pin track."""
-    x0, y0, x1, y1 = rect
-    found = set()
-    for k in range(int(x1 / T.M2_PITCH) + 1):
-        x = k * T.M2_PITCH
-        for j in range(T.PIN_TRACK_FIRST, T.PIN_TRACK_LAST + 1):
-            y = T.pin_track_y(j)
-            for hx, hy in ((T.VIA1_LAND_SHORT / 2, T.VIA1_LAND_LONG / 2),
-                           (T.VIA1_LAND_LONG / 2, T.VIA1_LAND_SHORT / 2)):
-                if x0 <= x - hx + 1e-9 and x + hx <= x1 + 1e-9 and y0 <= y - hy + 1e-9 and y + hy <= y1 + 1e-9:
-                    found.add(round(x, 3))
-    return found
-
-
 def test_xor2_pins_land_on_distinct_metal2_tracks():
     pins = xor2.plan(*SIZES)["pins"]
     assert sorted(pins) == ["A", "B", "X"]
-    tracks = {name: landing_tracks(r) for name, r in pins.items()}
+    width = xor2.plan(*SIZES)["width"]
+    tracks = {name: {x for x, _ in landings(r, width)} for name, r in pins.items()}
     for name, found in tracks.items():
         assert found, f"{name} has no whole Via1 landing on a pin track"
     # A router reaches each pin from above on its own Metal2 track.
