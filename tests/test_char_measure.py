@@ -88,3 +88,55 @@ def test_an_integral_outside_the_run_fails():
     with pytest.raises(M.MeasureError):
         M.integral([0, 1, 2], [1, 1, 1], 0.5, 2.5)
     assert M.integral([0, 1, 2], [1, 1, 1], 0.5, 2.0) == pytest.approx(1.5)
+
+
+def clocked(q_at_ps, q_end=VDD, end_ps=1000):
+    """CLK rises from 100 to 200 ps (50 % at 150 ps); Q rises over 20 ps with its 50 %
+    at q_at_ps, to q_end."""
+    t = [k * PS for k in range(end_ps + 1)]
+    return {"time": t,
+            "v(clk)": [ramp(x, 100 * PS, 100 * PS, 0.0, VDD) for x in t],
+            "v(q)": [ramp(x, (q_at_ps - 10) * PS, 20 * PS, 0.0, q_end) for x in t]}
+
+
+def test_trace_gives_the_delay_from_the_related_edge():
+    m = M.trace(clocked(350), "CLK", "rise", "Q", 1, VDD)
+    assert m["delay"] == pytest.approx(0.200, abs=1e-6)
+    assert m["end"] and m["stand"] == pytest.approx(1.0)
+
+
+def test_trace_takes_no_crossing_before_the_related_edge():
+    m = M.trace(clocked(60), "CLK", "rise", "Q", 1, VDD)
+    assert m["delay"] is None and m["end"]
+
+
+def test_trace_of_an_output_that_stops_short_is_not_settled():
+    m = M.trace(clocked(350, q_end=0.98 * VDD), "CLK", "rise", "Q", 1, VDD)
+    assert not m["end"]
+    # Q standing at 0 moves by 98 % of the swing.
+    assert M.trace(clocked(350, q_end=0.98 * VDD), "CLK", "rise", "Q", 0, VDD)["stand"] == pytest.approx(0.98)
+
+
+def test_passive_energy_and_charge_of_each_edge_by_hand():
+    t = [k * PS for k in range(1001)]
+    w = {"time": t,
+         "v(clk)": [ramp(x, 100 * PS, 100 * PS, 0.0, VDD) if x < 500 * PS
+                    else ramp(x, 600 * PS, 100 * PS, VDD, 0.0) for x in t],
+         "i(vclk)": [-30e-6 if 100 * PS < x < 200 * PS else (30e-6 if 600 * PS < x < 700 * PS else 0.0)
+                     for x in t],
+         "i(vvdd)": [-100e-6 if 150 * PS < x < 250 * PS else (-50e-6 if 650 * PS < x < 750 * PS else 0.0)
+                     for x in t]}
+    m = M.passive(w, "CLK", "rise", 0.1, 0.6, VDD)
+    # 1.2 V x 100 uA x 100 ps = 12 fJ on the rise, 6 fJ on the fall; 3 fC each way.
+    assert m["rise"]["energy"] == pytest.approx(0.012, rel=2e-2)
+    assert m["fall"]["energy"] == pytest.approx(0.006, rel=2e-2)
+    assert m["rise"]["charge"] == pytest.approx(0.003, rel=2e-2)
+    assert m["fall"]["charge"] == pytest.approx(-0.003, rel=2e-2)
+    with pytest.raises(M.MeasureError):       # the pin is not low where the rise should start
+        M.passive(w, "CLK", "rise", 0.15, 0.6, VDD)
+
+
+def test_an_edge_after_its_input_window_fails():
+    w = inverter_fall()
+    with pytest.raises(M.MeasureError):
+        M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001, t0_ns=2.0)

@@ -217,3 +217,31 @@ def test_design_notes_state_docs_numbers():
     for name, text in D.DESIGN.items():
         for num in re.findall(r"\d+\.\d+", text):
             assert num in doc, (name, num)
+
+
+def test_flop_rows_read_each_constraint_and_the_clock_energy_at_the_common_point(tmp_path, kit):
+    from tests.synthetic import FLOP_CONSTRAINTS, FLOP_PULSES
+    c = CORNERS[0]
+    path = tmp_path / f"welts_{c['name']}.lib"
+    liberty.write(path, c, [synthetic("WE_DFFRQ_X2", 1.0)], {"WE_DFFRQ_X2": 1.0})
+    got = {r[0]: r for r in D.rows(cells.cell("WE_DFFRQ_X2"), "sg13g2_dfrbpq_2", c,
+                                   liberty.read_file(path), kit[c["name"]], (10.0, 5.04), (13.44, 3.78))}
+    s = G.DATASHEET_SLEW_NS
+    a, b, k = FLOP_CONSTRAINTS[("setup", "D", "CLK", "fall")]
+    assert got["setup, D fall"][2] == pytest.approx(1e3 * (a + b * s + k * s), rel=1e-6)
+    a, b, k = FLOP_CONSTRAINTS[("removal", "RESET_B", "CLK", "rise")]
+    assert got["removal, RESET_B rise"][2] == pytest.approx(1e3 * (a + b * s + k * s), rel=1e-6)
+    a, b = FLOP_PULSES[("CLK", "fall")]
+    assert got["minimum pulse width, CLK low"][2] == pytest.approx(1e3 * (a + b * s), rel=1e-6)
+    # The clock's own energy: the synthetic energy planes at the lightest load, rise + fall.
+    e = sum(LINEAR[("energy", x)][0] + LINEAR[("energy", x)][1] * s + LINEAR[("energy", x)][2] * 0.001
+            for x in ("rise", "fall"))
+    assert got["energy per clock: CLK rise + fall, Q standing"][2] == pytest.approx(1e3 * e, rel=1e-6)
+    # The clear arc has only Q's fall.
+    assert "delay RESET_B->Q, Q fall" in got and "delay RESET_B->Q, Q rise" not in got
+    assert got["internal energy RESET_B->Q, Q fall"][2] > 0
+
+
+def test_ratio_text_only_where_both_are_above_zero():
+    assert D.ratio_text(0.2, 0.1) == "2.00" and D.ratio_text(0.1, 0.2) == "0.50"
+    assert D.ratio_text(-0.05, 0.1) == D.ratio_text(0.05, -0.1) == "-"

@@ -211,3 +211,75 @@ def test_interpolation_by_hand():
 def test_interpolation_just_outside_the_table_fails(slew, load):
     with pytest.raises(LIB.LibertyError):
         LIB.at(SQUARE, slew, load)
+
+
+def flop_tables():
+    return tables("WE_DFFRQ_X2", LINEAR, dict(rise=0.0017, fall=0.0016, mean=0.00165),
+                  tuple(500.0 + 10 * k for k in range(12)))
+
+
+@pytest.fixture
+def flop_lib(tmp_path):
+    p = tmp_path / "welts_typ_1p20V_25C.lib"
+    LIB.write(p, TYP, [flop_tables()], {"WE_DFFRQ_X2": 50.0})
+    return p
+
+
+def test_flop_round_trip(flop_lib):
+    from tests.synthetic import FLOP_CONSTRAINTS, FLOP_PULSES
+    c = LIB.cell(LIB.read_file(flop_lib), "WE_DFFRQ_X2")
+    assert sorted(c["timing"]) == sorted(c["power"]) == [("CLK", "Q"), ("RESET_B", "Q")]
+    assert c["timing"][("CLK", "Q")]["type"] == "rising_edge"
+    assert c["timing"][("CLK", "Q")]["sense"] == "non_unate"
+    # The clear only pulls Q down: its fall tables, and no rise.
+    clear = c["timing"][("RESET_B", "Q")]
+    assert (clear["type"], clear["sense"]) == ("clear", "positive_unate")
+    assert "cell_rise" not in clear and sorted(c["power"][("RESET_B", "Q")]) == ["fall_power"]
+    # setup of D's fall at constrained slew index 2 (0.51636 ns), related index 3 (1.263 ns),
+    # by hand from the synthetic plane: 0.12 + 0.25 x 0.51636 - 0.15 x 1.263.
+    setup = c["constraints"][("setup_rising", "CLK", "D")]["fall_constraint"]
+    assert setup.values[1][2] == pytest.approx(0.12 + 0.25 * 0.51636 - 0.15 * 1.263, abs=1e-6)
+    assert setup.index_1 == setup.index_2 == list(G.CONSTRAINT_SLEWS_NS)
+    hold = c["constraints"][("hold_rising", "CLK", "D")]["rise_constraint"]
+    assert hold.values[0][0] == pytest.approx(-0.03 - 0.20 * 0.0186 + 0.05 * 0.0186, abs=1e-6)
+    assert sorted(c["constraints"][("recovery_rising", "CLK", "RESET_B")]) == ["rise_constraint"]
+    low = c["constraints"][("min_pulse_width", "CLK", "CLK")]["fall_constraint"]
+    assert low.index_2 is None and low.values[3] == pytest.approx(0.16 + 1.40 * 2.5074, abs=1e-5)
+    assert sorted(c["constraints"][("min_pulse_width", "RESET_B", "RESET_B")]) == ["fall_constraint"]
+    assert sorted(c["own_power"]) == ["CLK", "D", "RESET_B"]
+    assert len(c["leakage_states"]) == 12 and "CLK&D&RESET_B&Q" in c["leakage_states"]
+    assert len(FLOP_CONSTRAINTS) == 6 and len(FLOP_PULSES) == 3
+
+
+def test_flop_has_its_ff_group_and_a_clock_pin(flop_lib):
+    text = flop_lib.read_text()
+    assert 'clocked_on : "CLK";' in text and 'next_state : "D";' in text
+    assert 'clear : "!RESET_B";' in text and 'function : "IQ";' in text
+    lib = LIB.read(text)
+    clk = LIB._group(LIB._group(lib, "cell", "WE_DFFRQ_X2", "lib"), "pin", "CLK", "cell")
+    assert str(clk.get("clock")).strip('"') == "true"
+
+
+def test_a_flop_with_an_unread_timing_type_fails(flop_lib):
+    bad = flop_lib.read_text().replace("timing_type : setup_rising;", "timing_type : setup_falling;", 1)
+    with pytest.raises(LIB.LibertyError):
+        LIB.cell(LIB.read(bad), "WE_DFFRQ_X2")
+
+
+def test_a_constraint_table_that_lost_an_index_fails(flop_lib):
+    text = flop_lib.read_text()
+    start = text.index("rise_constraint (constraint_4x4)")
+    line = text.index("index_2", start)
+    bad = text[:line] + text[text.index("\n", line) + 1:]
+    with pytest.raises(LIB.LibertyError):
+        LIB.cell(LIB.read(bad), "WE_DFFRQ_X2")
+
+
+def test_one_index_interpolation_by_hand_and_just_outside():
+    t = LIB.Table([0.1, 0.3], None, [1.0, 2.0])
+    assert LIB.at1(t, 0.15) == pytest.approx(1.25)
+    for s in (0.0999, 0.3001):
+        with pytest.raises(LIB.LibertyError):
+            LIB.at1(t, s)
+    with pytest.raises(LIB.LibertyError):
+        LIB.at1(LIB.Table([0.1, 0.3], [1, 2], [[1, 2], [3, 4]]), 0.2)

@@ -2,6 +2,9 @@
 view with a fresh one, never with itself. `make views` alone copies into cells/ and lef/.
 
 Each test runs make in a copy of the git-tracked files; if make fails, the test fails.
+The characterisation (make lib, then verilog and datasheets) takes minutes, and CI runs it
+once: .ci/run's `tree` step, after the whole build, fails on any file that git sees changed,
+added or ignored outside build/ (the venv and Python's caches aside).
 """
 import hashlib
 import os
@@ -41,7 +44,7 @@ def need_venv():
     assert (VENV / "ready").stat().st_mtime >= (ROOT / "pyproject.toml").stat().st_mtime
 
 
-@pytest.mark.parametrize("targets", [("cells",), ("cells", "extract"), ("lib", "verilog", "datasheets")])
+@pytest.mark.parametrize("targets", [("cells",), ("cells", "extract")])
 def test_make_writes_only_build(targets, tmp_path):
     need_venv()
     copy_tracked(tmp_path)
@@ -70,3 +73,43 @@ def test_make_all_copies_nothing_to_cells_lef_or_lib(tmp_path):
     lines = make(tmp_path, "-n", "all").splitlines()
     assert any("signoff run" in l for l in lines)
     assert [l for l in lines if writes_views(l)] == []
+
+
+def git(folder, *args):
+    subprocess.run(["git", *args], cwd=folder, check=True, capture_output=True)
+
+
+def tree_clean(folder):
+    return subprocess.run([str(ROOT / ".ci/tree-clean")], cwd=folder, capture_output=True, text=True)
+
+
+@pytest.fixture
+def repo(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / ".gitignore").write_text("build/\n*.log\n")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/A.lef").write_text("MACRO A\n")
+    git(tmp_path, "add", "-A")
+    git(tmp_path, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "t")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build/A.gds").write_text("x")
+    (tmp_path / "welts/__pycache__").mkdir(parents=True)
+    (tmp_path / "welts/__pycache__/a.pyc").write_text("x")
+    return tmp_path
+
+
+def test_tree_clean_passes_with_only_build_and_caches(repo):
+    r = tree_clean(repo)
+    assert r.returncode == 0, r.stderr
+
+
+@pytest.mark.parametrize("damage", ["new file", "changed view", "ignored log"])
+def test_tree_clean_fails_on_a_file_outside_build(repo, damage):
+    if damage == "new file":
+        (repo / "cells/B.lef").write_text("MACRO B\n")
+    elif damage == "changed view":
+        (repo / "cells/A.lef").write_text("MACRO A2\n")
+    else:
+        (repo / "cells/A.log").write_text("x")
+    r = tree_clean(repo)
+    assert r.returncode == 1 and "cells/" in r.stderr, r.stdout + r.stderr

@@ -5,6 +5,11 @@ the cells whose layout generator exists; the others stand in signoff/pending as
 plan:cell:NAME rows. `logic` gives each output's function in Liberty's syntax
 (! & | ^, parentheses, 0 and 1); the characteriser, the Liberty and the Verilog
 read it. Cells with no combinational output (the flip-flop, tap, fill) have None.
+`ff` gives a flip-flop's storage in Liberty's terms (the ff group: clocked_on, next_state,
+clear); its output's function is the stored state IQ. Its `nodes` are the slave loop's
+nets of the hand CDL, with their levels while IQ is 1, and `master` the master loop's, with
+their levels while the master holds 1: the characteriser starts a run or an operating point
+in a stored state by a .nodeset on them, since the output is outside the loops.
 """
 
 SUPPLIES = (("VDD", "inout", "power"), ("VSS", "inout", "ground"))
@@ -22,7 +27,10 @@ CELLS = [
     dict(name="WE_DFFRQ_X2", family="dffrq", drive=2,
          function="Q <= D on CLK rise; RESET_B low clears Q",
          pins=(("D", "input"), ("CLK", "input"), ("RESET_B", "input"), ("Q", "output")),
-         kit="sg13g2_dfrbpq_2", group="central", logic=None, built=False),
+         kit="sg13g2_dfrbpq_2", group="central", logic=None,
+         ff=dict(clocked_on="CLK", next_state="D", clear="!RESET_B", nodes={"s": 1, "sb": 0},
+                 master={"m": 0, "ma": 1}),
+         built=True),
     dict(name="WE_TAP", family="tap", drive=0, function="well ties, no logic",
          pins=(), kit=None, group="central", logic=None, built=True),
     dict(name="WE_BUF_X8", family="buf", drive=8, function="X = A",

@@ -1,7 +1,9 @@
 """python -m welts.char [OUT]: every built cell at every corner into OUT/welts_CORNER.lib.
 
 Reads build/extracted/CELL.spice (signoff extract) and build/cells/CELL.lef (the area);
-runs in build/char/. Prints the run count of each cell and corner (DR6) and the wall time.
+runs in build/char/. Every cell's tables run in one pass of the worker pool; a flip-flop's
+constraint searches then run their reference and their bisection steps, one pass each.
+Prints the run count of each cell and corner (DR6) and the wall times.
 """
 import os
 import pathlib
@@ -13,6 +15,7 @@ from welts.char import grid as G
 from welts.char import liberty
 from welts.char import models
 from welts.char import run as R
+from welts.char import seq
 from welts.views.lef import parse as parse_lef
 
 
@@ -36,18 +39,29 @@ def main(out="build/lib"):
     workers = len(os.sched_getaffinity(0))   # nproc: the cores this process may use
     print(f"welts.char: {len(tasks)} tasks on {workers} workers")
     results = R.execute(tasks, netlists, "build/char", workers)
+    print(f"welts.char: tables in {time.monotonic() - t0:.1f} s")
+    found = {}
+    for n in names:
+        if cells.cell(n).get("ff"):
+            t1 = time.monotonic()
+            found[n] = seq.constraints(n, corners, lambda ts: R.execute(ts, netlists, "build/char", workers))
+            print(f"welts.char: {n} constraint searches in {time.monotonic() - t1:.1f} s")
     for c in corners:
         tables = []
         for n in names:
             pairs = [(t, r) for t, r in zip(tasks, results)
                      if t["cell"] == n and t["corner"]["name"] == c["name"]]
             tran, ops = R.runs([t for t, _ in pairs])
-            if tran + ops > G.RUN_BUDGET:
-                raise SystemExit(f"welts.char: {n} at {c['name']}: {tran + ops} runs, "
-                                 f"over the budget of {G.RUN_BUDGET} (DR6)")
+            search = seq.search_runs(n, c) if n in found else 0
+            budget = G.SEQ_RUN_BUDGET if n in found else G.RUN_BUDGET
+            if tran + ops + search > budget:
+                raise SystemExit(f"welts.char: {n} at {c['name']}: {tran + ops + search} runs, "
+                                 f"over the budget of {budget} (DR6)")
             print(f"welts.char: {n} {c['name']}: {tran} transient runs, {ops} operating points, "
-                  f"{len(pairs)} chunks")
-            tables.append(R.tables(n, c, [t for t, _ in pairs], [r for _, r in pairs]))
+                  f"{search} search runs, {len(pairs)} chunks of tables")
+            ts, rs = [t for t, _ in pairs], [r for _, r in pairs]
+            tables.append(seq.tables(n, c, ts, rs, found[n][c["name"]]) if n in found
+                          else R.tables(n, c, ts, rs))
         path = pathlib.Path(out) / f"welts_{c['name']}.lib"
         liberty.write(path, c, tables, areas)
         print(f"welts.char: wrote {path}")

@@ -45,6 +45,42 @@ CHUNK = len(LOADS_PF_PER_DRIVE) + 1
 # runs a corner for the cells other than the flip-flop.
 RUN_BUDGET = 1000
 
+# --- the flip-flop (architecture section 5) ------------------------------------------
+# Constraint tables are 4 x 4 (constrained pin's slew x related pin's slew), pulse widths
+# 4 x 1, on the kit's index (lu_table_template CONSTRAINT_4x4 of the kit's Liberty).
+CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
+# Constraints are taken at the lightest load, the first of the delay tables' loads.
+CONSTRAINT_LOAD_PF = MIN_LOAD_PF
+# Bisection: a fixed count of steps (DR6), never a time. The criterion: Q crosses 50 %
+# towards its new level no later than the reference clock-to-Q (the same run with the
+# edges far apart) plus PUSH_OUT of it, and has settled there at the end of the run.
+# An output that must stand (removal) may move by at most STAND of the swing.
+BISECT_STEPS = 10
+PUSH_OUT = 0.10
+STAND = 0.10
+# Brackets (ns): a setup, hold, recovery or removal gap from BRACKET_NS[0] to [1], each
+# end moved out by BRACKET_PER_RAMP of the mean ramp of the two edges; a pulse from its
+# own ramp to PULSE_SPAN_NS more. With 10 steps the largest bracket (4.18 ns ramps,
+# 3.3 ns wide) resolves 3.2 ps. A limit outside its bracket fails the search.
+BRACKET_NS = (-0.4, 0.8)
+BRACKET_PER_RAMP = 0.3
+PULSE_SPAN_NS = 0.6
+# A sequence's first ramp starts at LEAD_NS; edges of a preamble (a clock edge that sets a
+# state before the measured events) use the fastest slew and PREAMBLE_NS to settle;
+# after the last ramp a run settles for SETTLE_NS (plus the load's share, as above).
+LEAD_NS = 0.05
+PREAMBLE_NS = 0.5
+# Points of a sequential search run in chunks of this many, whatever the worker count,
+# so that the Liberty does not depend on the machine.
+SEQ_CHUNK = 6
+# A search step decides pass or fail against a reference run made with the same options,
+# so it keeps ngspice's default truncation tolerance (trtol 7): half the iterations of
+# OPTIONS' trtol 0.5 on a flip-flop run (1,100 against 1,934), and still fixed.
+SEARCH_OPTIONS = OPTIONS.replace("trtol=0.5", "trtol=7")
+# The flip-flop's run budget per corner (DR6): delay and energy tables, leakage states,
+# and for each of the 120 constraint searches one reference run and BISECT_STEPS steps.
+SEQ_RUN_BUDGET = 1600
+
 # The datasheet's common point: between grid points of WELTS and of the kit, so that
 # both sides are interpolated. 100 ps of input slew, 50 fF of load.
 DATASHEET_SLEW_NS = 0.100
@@ -53,6 +89,9 @@ DATASHEET_LOAD_PF = 0.050
 # The Verilog specify delays: the typical Liberty's grid point (1-based) at the second
 # slew (96.6 ps) and the second load (drive x 23.4 fF).
 SPECIFY_POINT = (2, 2)
+# A flip-flop's timing checks: the typical Liberty's constraint point (1-based) at the
+# first constrained and related slews (18.6 ps each), the slews nearest SPECIFY_POINT's.
+SPECIFY_CONSTRAINT_POINT = (1, 1)
 
 
 def loads(drive):

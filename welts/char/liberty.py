@@ -97,11 +97,117 @@ def library_header(corner):
         f"    index_1 ({slews});",
         f"    index_2 ({_row(G.loads(1))});",
         "  }",
+        "  power_lut_template (energy_7) {",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({slews});",
+        "  }",
+        "  lu_table_template (constraint_4x4) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({_row(G.CONSTRAINT_SLEWS_NS)});",
+        f"    index_2 ({_row(G.CONSTRAINT_SLEWS_NS)});",
+        "  }",
+        "  lu_table_template (pulse_4) {",
+        "    variable_1 : constrained_pin_transition;",
+        f"    index_1 ({_row(G.CONSTRAINT_SLEWS_NS)});",
+        "  }",
     ]
 
 
+def _table1(kind, template, index, values, pad):
+    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_row(index)});",
+            f"{pad}  values ({_row(values)});", f"{pad}}}"]
+
+
+def _leakage(t):
+    leak = t["leakage"]
+    out = [f"    cell_leakage_power : {_num(sum(s['leak'] for s in leak) / len(leak))};"]
+    for s in leak:
+        out += ["    leakage_power () {", f'      when : "{L.when(s["state"])}";',
+                f"      value : {_num(s['leak'])};", "    }"]
+    return out
+
+
+def _input_pin(t, p, clock=False):
+    c = t["caps"][p]
+    return [f"    pin ({p}) {{", "      direction : input;"] + (["      clock : true;"] if clock else []) + [
+        f"      capacitance : {_num(c['mean'])};",
+        f"      rise_capacitance : {_num(c['rise'])};",
+        f"      fall_capacitance : {_num(c['fall'])};",
+        f"      max_transition : {_num(t['slews'][-1])};"]
+
+
+TIMING_TYPE = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising",
+               "removal": "removal_rising"}
+
+
+def flop_lines(t, area):
+    """One flip-flop cell group from welts.char.seq.tables(): the ff group, clock-to-Q and
+    clear arcs, constraint tables (4 x 4: constrained slew x related slew), minimum pulse
+    widths (4 x 1), each input's own energy, and leakage per state."""
+    cell = t["cell"]
+    ff = cell["ff"]
+    clk, d, rst = ff["clocked_on"], ff["next_state"], ff["clear"].lstrip("!")
+    q = [p for p, dd in cell["pins"] if dd == "output"][0]
+    cs, slews, loads = t["constraint_slews"], t["slews"], t["loads"]
+    pad = " " * 8
+    out = [f"  cell ({t['name']}) {{", f"    area : {_num(area)};"] + _leakage(t)
+    out += ["    ff (IQ, IQN) {", f'      clocked_on : "{clk}";', f'      next_state : "{d}";',
+            f'      clear : "{ff["clear"]}";', "    }"]
+
+    def checks(pin):
+        lines = []
+        for (typ, p, rel, edge), tab in sorted(t["constraints"].items()):
+            if p != pin or edge != "rise":
+                continue
+            lines += ["      timing () {", f'        related_pin : "{rel}";',
+                      f"        timing_type : {TIMING_TYPE[typ]};"]
+            for e in ("rise", "fall"):
+                if (typ, p, rel, e) in t["constraints"]:
+                    vals = t["constraints"][(typ, p, rel, e)]
+                    lines += _table(f"{e}_constraint", "constraint_4x4", cs, cs, vals, pad)
+            lines.append("      }")
+        edges = [e for e in ("rise", "fall") if (pin, e) in t["pulses"]]
+        if edges:
+            lines += ["      timing () {", f'        related_pin : "{pin}";',
+                      "        timing_type : min_pulse_width;"]
+            for e in edges:
+                lines += _table1(f"{e}_constraint", "pulse_4", cs, t["pulses"][(pin, e)], pad)
+            lines.append("      }")
+        return lines
+
+    def own_energy(pin):
+        e = t["energy"][pin]
+        return (["      internal_power () {"] + _table1("rise_power", "energy_7", slews, e["rise"], pad)
+                + _table1("fall_power", "energy_7", slews, e["fall"], pad) + ["      }"])
+
+    for pin in (d, clk, rst):
+        out += _input_pin(t, pin, clock=pin == clk)
+        if pin == d:
+            out.append("      nextstate_type : data;")
+        out += checks(pin) + own_energy(pin) + ["    }"]
+    out += [f"    pin ({q}) {{", "      direction : output;", '      function : "IQ";',
+            f"      max_capacitance : {_num(loads[-1])};"]
+    for (rel, y), tab in sorted(t["arcs"].items()):
+        kinds = [k for k in ("rise", "fall") if ("delay", k) in tab]
+        typ, sense = ("rising_edge", "non_unate") if rel == clk else ("clear", "positive_unate")
+        out += ["      timing () {", f'        related_pin : "{rel}";',
+                f"        timing_sense : {sense};", f"        timing_type : {typ};"]
+        for k in kinds:
+            out += _table(f"cell_{k}", "delay_7x7", slews, loads, tab[("delay", k)], pad)
+            out += _table(f"{k}_transition", "delay_7x7", slews, loads, tab[("slew", k)], pad)
+        out += ["      }", "      internal_power () {", f'        related_pin : "{rel}";']
+        for k in kinds:
+            out += _table(f"{k}_power", "energy_7x7", slews, loads, tab[("energy", k)], pad)
+        out.append("      }")
+    out += ["    }", "  }"]
+    return out
+
+
 def cell_lines(t, area):
-    """One cell group from welts.char.run.tables()."""
+    """One cell group from welts.char.run.tables() (or seq.tables() for a flip-flop)."""
+    if t["cell"].get("ff"):
+        return flop_lines(t, area)
     cell = t["cell"]
     leak = t["leakage"]
     out = [f"  cell ({t['name']}) {{", f"    area : {_num(area)};"]
@@ -192,16 +298,32 @@ def _table_of(group, kind, what):
     g = gs[0]
     try:
         i1 = [float(x) for x in g.get_array("index_1").flatten()]
-        i2 = [float(x) for x in g.get_array("index_2").flatten()]
+        i2 = [float(x) for x in g.get_array("index_2").flatten()] if g.get("index_2") is not None else None
         vals = [[float(x) for x in r] for r in g.get_array("values")]
     except Exception:
         raise LibertyError(f"{what} {kind}: index_1, index_2 or values missing or not numbers") from None
     for name, idx in (("index_1", i1), ("index_2", i2)):
-        if len(idx) < 2 or any(b <= a for a, b in zip(idx, idx[1:])):
+        if idx is not None and (len(idx) < 2 or any(b <= a for a, b in zip(idx, idx[1:]))):
             raise LibertyError(f"{what} {kind}: {name} is not increasing: {idx}")
+    if i2 is None:        # a one-axis table (a pulse width, an input's own energy)
+        if len(vals) != 1 or len(vals[0]) != len(i1):
+            raise LibertyError(f"{what} {kind}: values are not 1 x {len(i1)}")
+        return Table(i1, None, vals[0])
     if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
         raise LibertyError(f"{what} {kind}: values are not {len(i1)} x {len(i2)}")
     return Table(i1, i2, vals)
+
+
+def _table2(group, kind, what):
+    """A table with both indices (an arc's delay, slew or energy)."""
+    tab = _table_of(group, kind, what)
+    if tab.index_2 is None:
+        raise LibertyError(f"{what} {kind}: no index_2")
+    return tab
+
+
+def _has(group, kind):
+    return any(g.group_name == kind for g in group.groups)
 
 
 def _unquote(v):
@@ -217,11 +339,22 @@ def _conditional(group, seen, key):
     return True
 
 
+CONSTRAINTS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+# The delay tables an arc of each timing_type holds: a clear only pulls its output down.
+ARC_TABLES = {"combinational": DELAY_TABLES, "rising_edge": DELAY_TABLES,
+              "clear": ("cell_fall", "fall_transition")}
+
+
 def cell(lib, name):
-    """dict(area, leakage, leakage_states, pins, timing, power, conditional) of one cell.
+    """dict(area, leakage, leakage_states, pins, timing, power, constraints, own_power,
+    conditional) of one cell.
 
     pins: {pin: dict(direction, capacitance, rise_capacitance, fall_capacitance, function)}
-    timing: {(related, pin): dict(sense, cell_rise=Table, ...)}; power: {(related, pin): {...}}
+    timing: {(related, pin): dict(sense, type, cell_rise=Table, ...)}, with the tables that
+    its timing_type holds (ARC_TABLES); power: {(related, pin): {rise_power=Table, ...}};
+    constraints: {(timing_type, related, pin): {rise_constraint=Table, ...}}, a pulse
+    width's tables with one index; own_power: {input pin: {rise_power=Table, ...}}, the
+    energy of an input's own edges (one index), from its group without `when`.
     Where a pin pair has groups with `when` (the kit's MUX2 and XOR2 do), the one group
     without `when` is read: it is the figure for any state, as a tool takes it when no
     condition is known. The conditions of the others are listed in conditional:
@@ -234,7 +367,7 @@ def cell(lib, name):
                leakage=float(_attr(c, "cell_leakage_power", what)),
                leakage_states={_unquote(_attr(g, "when", what)): float(_attr(g, "value", what))
                                for g in c.get_groups("leakage_power")},
-               pins={}, timing={}, power={}, conditional={})
+               pins={}, timing={}, power={}, constraints={}, own_power={}, conditional={})
     for p in c.get_groups("pin"):
         pname = _unquote(p.args[0])
         pw = f"{what} pin {pname}"
@@ -249,25 +382,45 @@ def cell(lib, name):
         for tg in p.get_groups("timing"):
             rel = _unquote(_attr(tg, "related_pin", pw))
             tw = f"{pw} timing from {rel}"
+            kind = _unquote(tg.get("timing_type") or "combinational")
+            if kind in CONSTRAINTS:
+                got = {k: _table_of(tg, k, tw) for k in ("rise_constraint", "fall_constraint") if _has(tg, k)}
+                if not got or (kind, rel, pname) in out["constraints"]:
+                    raise LibertyError(f"{tw}: {kind} has no constraint table, or comes twice")
+                out["constraints"][(kind, rel, pname)] = got
+                continue
+            if kind not in ARC_TABLES:
+                raise LibertyError(f"{tw}: timing_type {kind} is not read here")
             if _conditional(tg, out["conditional"], ("timing", rel, pname)):
                 continue
             if (rel, pname) in out["timing"]:
                 raise LibertyError(f"{tw}: more than one timing group without `when`")
             out["timing"][(rel, pname)] = dict(
-                sense=_unquote(_attr(tg, "timing_sense", tw)),
-                **{k: _table_of(tg, k, tw) for k in DELAY_TABLES})
+                sense=_unquote(_attr(tg, "timing_sense", tw)), type=kind,
+                **{k: _table2(tg, k, tw) for k in ARC_TABLES[kind]})
         for pg in p.get_groups("internal_power"):
-            # An input pin's own energy (no related_pin, as the kit's MUX2 has on S) is
-            # no arc's energy, and is not read.
+            # An input pin's own energy (no related_pin) is no arc's energy; its group
+            # without `when` is kept apart, in own_power.
             if d == "input" and pg.get("related_pin") is None:
+                if pg.get("when") is None:
+                    out["own_power"][pname] = {k: _table_of(pg, k, f"{pw} own power")
+                                               for k in ENERGY_TABLES if _has(pg, k)}
                 continue
             rel = _unquote(_attr(pg, "related_pin", pw))
             if _conditional(pg, out["conditional"], ("power", rel, pname)):
                 continue
             if (rel, pname) in out["power"]:
                 raise LibertyError(f"{pw} power from {rel}: more than one group without `when`")
-            out["power"][(rel, pname)] = {k: _table_of(pg, k, f"{pw} power from {rel}")
-                                          for k in ENERGY_TABLES}
+            # A table with no index (the kit's scalar zero for an edge that cannot happen)
+            # is no table of the arc.
+            got = {}
+            for k in ENERGY_TABLES:
+                gs = [g for g in pg.groups if g.group_name == k]
+                if gs and gs[0].get("index_1") is not None:
+                    got[k] = _table2(pg, k, f"{pw} power from {rel}")
+            if not got:
+                raise LibertyError(f"{pw} power from {rel}: no energy table")
+            out["power"][(rel, pname)] = got
     # A pin pair with only conditional groups has no figure that holds in every state.
     for kind, rel, pname in out["conditional"]:
         if (rel, pname) not in out[kind]:
@@ -286,6 +439,20 @@ def cell(lib, name):
 def conditions(lib):
     """(nom_voltage, nom_temperature) of a library."""
     return float(_attr(lib, "nom_voltage", "the library")), float(_attr(lib, "nom_temperature", "the library"))
+
+
+def at1(table, slew):
+    """Linear interpolation of a one-index table at `slew`; a point outside it raises."""
+    if table.index_2 is not None:
+        raise LibertyError("a table with two indices: use at()")
+    idx, v = table.index_1, table.values
+    if not idx[0] <= slew <= idx[-1]:
+        raise LibertyError(f"slew {slew} is outside the table ({idx[0]} to {idx[-1]})")
+    for k in range(1, len(idx)):
+        if slew <= idx[k]:
+            u = (slew - idx[k - 1]) / (idx[k] - idx[k - 1])
+            return (1 - u) * v[k - 1] + u * v[k]
+    raise AssertionError("unreachable")
 
 
 def at(table, slew, load):

@@ -46,29 +46,89 @@ def settled(v, target, vdd, what):
         raise MeasureError(f"{what} is {v:.4g} V, not within {G.SETTLED:.0%} of {target:.4g} V")
 
 
-def edge(w, pin, out, in_edge, out_edge, vdd, load_pf):
+def _index(t, t0):
+    """The last sample at or before t0 (where a ramp that starts at t0 has not moved yet)."""
+    if not t[0] <= t0 <= t[-1]:
+        raise MeasureError(f"{t0:.4g} s is outside the run")
+    k = 0
+    while k + 1 < len(t) and t[k + 1] <= t0:
+        k += 1
+    return k
+
+
+def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS):
     """Delay, slew (ns), internal energy (pJ) and input charge (pC) of one run.
 
-    w is a read_wrdata result. Energy: the supplies' energy from the edge's start to the
-    end of the run, less their leakage before and after the edge, less the load's
-    C vdd^2 when the output rises (the supply charges it).
+    w is a read_wrdata result; the measured edge of `pin` is its last one, and its ramp
+    starts at t0_ns (a sequence's earlier edges come before). Energy: the supplies'
+    energy from t0 to the end of the run, less their leakage before and after the edge,
+    less the load's C vdd^2 when the output rises (the supply charges it).
     """
     t, vin, vout = w["time"], w[f"v({pin.lower()})"], w[f"v({out.lower()})"]
     up_in, up_out = in_edge == "rise", out_edge == "rise"
-    settled(vin[0], 0.0 if up_in else vdd, vdd, f"{pin} at the start")
-    settled(vout[0], 0.0 if up_out else vdd, vdd, f"{out} at the start")
+    t0 = t0_ns * 1e-9
+    k0 = _index(t, t0)
+    settled(vin[k0], 0.0 if up_in else vdd, vdd, f"{pin} at the start")
+    settled(vout[k0], 0.0 if up_out else vdd, vdd, f"{out} at the start")
     settled(vin[-1], vdd if up_in else 0.0, vdd, f"{pin} at the end")
     settled(vout[-1], vdd if up_out else 0.0, vdd, f"{out} at the end")
     t_in = crossing(t, vin, G.DELAY_AT * vdd, up_in)
     t_out = crossing(t, vout, G.DELAY_AT * vdd, up_out)
+    if t_out < t_in:
+        raise MeasureError(f"{out} crosses {G.DELAY_AT:.0%} before {pin} does")
     lo = crossing(t, vout, G.SLEW_LOW * vdd, up_out)
     hi = crossing(t, vout, G.SLEW_HIGH * vdd, up_out)
     slew = hi - lo if up_out else lo - hi
     p = [-vdd * i for i in w["i(vvdd)"]]
-    t0 = G.T0_NS * 1e-9
     supply = integral(t, p, t0, t[-1])
-    leak = p[0] * (t_in - t0) + p[-1] * (t[-1] - t_in)
+    leak = p[k0] * (t_in - t0) + p[-1] * (t[-1] - t_in)
     energy = supply - leak - (load_pf * 1e-12 * vdd ** 2 if up_out else 0.0)
     charge = -integral(t, w[f"i(v{pin.lower()})"], t0, t[-1])
     return dict(delay=(t_out - t_in) * 1e9, slew=slew * 1e9, energy=energy * 1e12,
                 charge=charge * 1e12)
+
+
+def passive(w, pin, first, t_a_ns, t_b_ns, vdd):
+    """Internal energy (pJ) and charge (pC) of two edges of `pin` that move no output.
+
+    The first edge (`first`: "rise" or "fall") has its ramp start at t_a, the second at
+    t_b; each window runs to the next one's start (the second to the run's end). As in
+    edge(), the leakage of the state before and after each 50 % crossing is taken out.
+    """
+    t, vin = w["time"], w[f"v({pin.lower()})"]
+    p = [-vdd * i for i in w["i(vvdd)"]]
+    q = w[f"i(v{pin.lower()})"]
+    ta, tb = t_a_ns * 1e-9, t_b_ns * 1e-9
+    ka, kb = _index(t, ta), _index(t, tb)
+    out = {}
+    for edge_, (s, e, ks, ke) in zip((first, "fall" if first == "rise" else "rise"),
+                                     ((ta, tb, ka, kb), (tb, t[-1], kb, len(t) - 1))):
+        up = edge_ == "rise"
+        settled(vin[ks], 0.0 if up else vdd, vdd, f"{pin} before its {edge_}")
+        settled(vin[ke], vdd if up else 0.0, vdd, f"{pin} after its {edge_}")
+        t_in = crossing(t[ks:ke + 1], vin[ks:ke + 1], G.DELAY_AT * vdd, up)
+        leak = p[ks] * (t_in - s) + p[ke] * (e - t_in)
+        out[edge_] = dict(energy=(integral(t, p, s, e) - leak) * 1e12,
+                          charge=-integral(t, q, s, e) * 1e12)
+    return out
+
+
+def trace(w, related, rel_edge, out, want, vdd):
+    """What `out` does after the last `rel_edge` of `related` (the constraint's reference).
+
+    delay: ns from that edge's 50 % crossing to out's last 50 % crossing towards `want`
+    (None if it has none after it); end: whether out ends within SETTLED of want's rail;
+    stand: the largest distance from want's rail after the edge, as a share of vdd.
+    """
+    t, vr, vo = w["time"], w[f"v({related.lower()})"], w[f"v({out.lower()})"]
+    t_rel = crossing(t, vr, G.DELAY_AT * vdd, rel_edge == "rise")
+    k = _index(t, t_rel)
+    level = want * vdd
+    try:
+        t_out = crossing(t[k:], vo[k:], G.DELAY_AT * vdd, want == 1)
+        delay = (t_out - t_rel) * 1e9 if t_out >= t_rel else None
+    except MeasureError:
+        delay = None
+    end = abs(vo[-1] - level) <= G.SETTLED * vdd
+    stand = max(abs(v - level) for v in vo[k:]) / vdd
+    return dict(delay=delay, end=end, stand=stand)

@@ -16,6 +16,7 @@ from welts.char import grid as G
 from welts.char import logic as L
 from welts.char import measure as M
 from welts.char import models
+from welts.char import seq
 from welts.char import spice as S
 
 
@@ -36,8 +37,13 @@ def waves(cell, vdd, pin, edge, side, slew_ns):
 
 
 def plan(name, corner):
-    """Tasks of one cell at one corner: [dict(kind, cell, corner, key, points|states)]."""
+    """Tasks of one cell at one corner: [dict(kind, cell, corner, key, points|states)].
+
+    A flip-flop's tasks are those of its delay, energy and leakage tables (welts.char.seq);
+    its constraint searches run after them, step by step."""
     cell = cells.cell(name)
+    if cell.get("ff"):
+        return seq.plan(name, corner)
     vdd = corner["vdd"]
     outputs, inputs = pins(cell, "output"), pins(cell, "input")
     tasks = []
@@ -60,7 +66,7 @@ def plan(name, corner):
 
 def runs(tasks):
     """(transient runs, operating points) of a list of tasks."""
-    tran = sum(len(t["points"]) for t in tasks if t["kind"] == "tran")
+    tran = sum(len(t["points"]) for t in tasks if t["kind"] in ("tran", "seq"))
     ops = sum(len(t["states"]) for t in tasks if t["kind"] == "op")
     return tran, ops
 
@@ -88,7 +94,8 @@ def work(job):
     ins, outs = pins(cell, "input"), pins(cell, "output")
     stem = f"t{n}"
     if task["kind"] == "op":
-        deck = S.op_deck(c, task["cell"], ports, netlist, ins, outs, task["states"], stem)
+        deck = S.op_deck(c, task["cell"], ports, netlist, ins, outs, task["states"], stem,
+                         task.get("nodesets"))
         log = S.run(_folder, stem, deck)
         names = [f"{k}{i}" for i in range(len(task["states"])) for k in ("leak", "supply")]
         names += [f"out{i}_{p.lower()}" for i in range(len(task["states"])) for p in outs]
@@ -98,6 +105,22 @@ def work(job):
             for p, e in expect.items():
                 M.settled(v[f"out{i}_{p.lower()}"], c["vdd"] * e, c["vdd"], f"{p} in {state}")
             out.append(dict(state=state, leak=v[f"leak{i}"] * 1e12, supply=v[f"supply{i}"] * 1e12))
+        return out
+    if task["kind"] == "seq":
+        deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem,
+                           task["nodeset"], task.get("options", G.OPTIONS))
+        S.run(_folder, stem, deck)
+        out = []
+        for k, pt in enumerate(task["points"]):
+            path = _folder / f"{stem}.{k}.txt"
+            w = S.read_wrdata(path, [f"v({p.lower()})" for p in ins + outs]
+                              + [f"i(v{p.lower()})" for p in ins] + ["i(vvdd)", "i(vvss)"])
+            try:
+                m = seq.measure(w, pt, c["vdd"], ins)
+            except M.MeasureError as e:
+                raise M.MeasureError(f"{task['cell']} {c['name']} {task['what']} point {pt['index']}: {e}")
+            path.unlink()
+            out.append(dict(index=pt["index"], **m))
         return out
     a, y, side, in_edge, out_edge = task["arc"]
     deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem)

@@ -44,16 +44,19 @@ def _fixture(cell, ports, netlist, vdd, inputs, outputs):
     return lines
 
 
-def tran_deck(corner, cell, ports, netlist, inputs, outputs, points, stem):
+def tran_deck(corner, cell, ports, netlist, inputs, outputs, points, stem, nodeset=None,
+              options=G.OPTIONS):
     """A deck that runs every point of a chunk and writes STEM.N.txt for point N.
 
-    A point is dict(waves={pin: [(t_ns, v)]}, loads={pin: pF}, stop_ns).
+    A point is dict(waves={pin: [(t_ns, v)]}, loads={pin: pF}, stop_ns). nodeset
+    {output: share of vdd} starts a storing cell's operating point in its stored state.
     """
     vecs = ["v(%s)" % p.lower() for p in inputs + outputs]
     vecs += ["i(v%s)" % p.lower() for p in inputs] + ["i(vvdd)", "i(vvss)"]
     lines = [models.header(corner, f"welts.char {cell} at {corner['name']}: {stem}")]
     lines += _fixture(cell, ports, netlist, corner["vdd"], inputs, outputs)
-    lines += [f".option {G.OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".nodeset v({p.lower()})={corner['vdd'] * v:g}" for p, v in (nodeset or {}).items()]
+    lines += [f".option {options}", ".control", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=12", "save " + " ".join(vecs)]
     for n, pt in enumerate(points):
         for p in inputs:
@@ -68,10 +71,11 @@ def tran_deck(corner, cell, ports, netlist, inputs, outputs, points, stem):
     return "\n".join(lines)
 
 
-def op_deck(corner, cell, ports, netlist, inputs, outputs, states, stem):
+def op_deck(corner, cell, ports, netlist, inputs, outputs, states, stem, nodesets=None):
     """One operating point for each input state; prints each state's power and outputs.
 
     leakN is the power of all sources (supplies and inputs), supplyN the supplies' alone.
+    nodesets: for each state, {inner node: share of vdd} that sets a stored state.
     """
     vdd = corner["vdd"]
     lines = [models.header(corner, f"welts.char {cell} at {corner['name']}: {stem}")]
@@ -84,6 +88,7 @@ def op_deck(corner, cell, ports, netlist, inputs, outputs, states, stem):
         lines.append(".ends")
         lines.append(f"x{n} s{n}")
         lines += [f".nodeset v(x{n}.{p.lower()})={vdd * v:g}" for p, v in expect.items()]
+        lines += [f".nodeset v(x{n}.{p})={vdd * v:g}" for p, v in (nodesets[n] if nodesets else {}).items()]
     lines += [f".option {G.OPTIONS}", ".control", "set numdgt=12", "op"]
     for n, (state, _) in enumerate(states):
         supply = f"-({vdd:g}) * i(v.x{n}.vvdd)"

@@ -53,6 +53,25 @@ DESIGN = {
         "degree; five gates, six contacts and the break make the cell 8 sites (3.84 um) wide. "
         "Inner wiring is GatPoly and Metal1 only; A, B and X each take a Via1 landing on a "
         "Metal2 track of their own."),
+    "WE_DFFRQ_X2": (
+        "A master-slave flip-flop, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: clock "
+        "inverters cn = !CLK and cp = !cn (0.74 um and 1.12 um); the master, open while CLK is "
+        "low, a clocked inverter m = !D and ma = !m, held by a clocked NAND m = !(ma & RESET_B); "
+        "the slave, open while CLK is high, a transmission gate from ma to s, a static NAND "
+        "sb = !(s & RESET_B) (1.48 um each, as two fingers) and a clocked inverter that holds s; "
+        "the output Q = !sb with sg13g2_dfrbpq_2's output widths, 1.48 um and 2.24 um. RESET_B "
+        "reaches Q through two stages (sb, Q) in either clock state, where the kit cell's clear "
+        "passes through its slave loop; the price is a removal time: with the clock high, the "
+        "master is cleared through its clocked NAND, and RESET_B must stay low until it is. "
+        "One NMOS and one PMOS Activ chain of 17 gate columns with two diffusion breaks make the "
+        "cell 22 sites (10.56 um) wide. The clocked devices' GatPoly is cut between the bands; "
+        "cn and cp cross in GatPoly diagonals and corridors under the rails. Inner wiring is "
+        "GatPoly and Metal1 only: no Metal2, so the cell has no Metal2 obstruction. D, CLK, "
+        "RESET_B and Q each take a Via1 landing on a Metal2 track of their own. Constraints "
+        "are by ten-step bisection (docs/library.md, the flip-flop); a negative hold or "
+        "recovery means the edge may come that long after the clock's. The typical CLK->Q "
+        "at 100 ps and 50 fF is checked within 2 % by a second simulation written apart from "
+        "the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py)."),
     "WE_TAP": (
         "Two sites (0.96 um). An NWell tie (N+Activ in the NWell) with a contact column to "
         "VDD, and a substrate tie (pSD over P+Activ) with a contact column to VSS. No "
@@ -175,17 +194,80 @@ def rows(cell, kit_name, corner, ours, kit, size, kit_size):
             raise liberty.LibertyError(f"{name} or {kit_name}: no timing or power {arc[0]} -> {arc[1]}")
         ta, tk = a["timing"][arc], k["timing"][arc]
         label = f"{arc[0]}->{arc[1]}"
+        # A clear arc has only the output's fall; each figure is one that both cells have.
         for fig, table in (("delay", "cell_rise"), ("delay", "cell_fall"),
                            ("output slew", "rise_transition"), ("output slew", "fall_transition")):
+            if table not in ta:
+                continue
+            if table not in tk:
+                raise liberty.LibertyError(f"{kit_name}: no {table} {label}")
             edge = "rise" if "rise" in table else "fall"
             out.append((f"{fig} {label}, {arc[1]} {edge}", "ps", 1e3 * _point(ta[table]),
                         1e3 * _point(tk[table]), interp))
         pa, pk = a["power"][arc], k["power"][arc]
-        out.append((f"internal energy {label}, rise + fall", "fJ",
-                    1e3 * (_point(pa["rise_power"]) + _point(pa["fall_power"])),
-                    1e3 * (_point(pk["rise_power"]) + _point(pk["fall_power"])), interp))
+        both = [e for e in ("rise_power", "fall_power") if e in pa]
+        if any(e not in pk for e in both):
+            raise liberty.LibertyError(f"{kit_name}: no {' and '.join(both)} {label}")
+        what = "rise + fall" if len(both) == 2 else f"{arc[1]} {both[0].split('_')[0]}"
+        out.append((f"internal energy {label}, {what}", "fJ",
+                    1e3 * sum(_point(pa[e]) for e in both), 1e3 * sum(_point(pk[e]) for e in both),
+                    interp))
+    if cell.get("ff"):
+        out += flop_rows(a, k, kit_name, interp)
     out.append(("leakage", "pW", a["leakage"], k["leakage"], f"{src}; {klib}"))
     return out
+
+
+# A flip-flop's constraints, read at the common slew on both axes (data and clock).
+FLOP_CONSTRAINTS = (("setup", "setup_rising", "rise_constraint", "D rise"),
+                    ("setup", "setup_rising", "fall_constraint", "D fall"),
+                    ("hold", "hold_rising", "rise_constraint", "D rise"),
+                    ("hold", "hold_rising", "fall_constraint", "D fall"),
+                    ("recovery", "recovery_rising", "rise_constraint", "RESET_B rise"),
+                    ("removal", "removal_rising", "rise_constraint", "RESET_B rise"))
+FLOP_PULSES = (("CLK", "rise_constraint", "CLK high"), ("CLK", "fall_constraint", "CLK low"),
+               ("RESET_B", "fall_constraint", "RESET_B low"))
+
+
+def flop_rows(a, k, kit_name, src):
+    """Constraints, pulse widths and the energy of a clock cycle of a flip-flop and its kit cell.
+
+    Energy per clock: the clock pin's own rise plus fall energy (Q standing, D steady), from
+    each Liberty's CLK internal_power without `when`.
+    """
+    s = G.DATASHEET_SLEW_NS
+    out = []
+    for fig, kind, table, label in FLOP_CONSTRAINTS:
+        pin = "D" if label.startswith("D") else "RESET_B"
+        got = []
+        for side, who in ((a, "ours"), (k, kit_name)):
+            tabs = side["constraints"].get((kind, "CLK", pin), {})
+            if table not in tabs:
+                raise liberty.LibertyError(f"{who}: no {kind} {table} of {pin}")
+            got.append(1e3 * liberty.at(tabs[table], s, s))
+        out.append((f"{fig}, {label}", "ps", got[0], got[1], src))
+    for pin, table, label in FLOP_PULSES:
+        got = []
+        for side, who in ((a, "ours"), (k, kit_name)):
+            tabs = side["constraints"].get(("min_pulse_width", pin, pin), {})
+            if table not in tabs:
+                raise liberty.LibertyError(f"{who}: no min_pulse_width {table} of {pin}")
+            got.append(1e3 * liberty.at1(tabs[table], s))
+        out.append((f"minimum pulse width, {label}", "ps", got[0], got[1], src))
+    got = []
+    for side, who in ((a, "ours"), (k, kit_name)):
+        own = side["own_power"].get("CLK", {})
+        if sorted(own) != ["fall_power", "rise_power"]:
+            raise liberty.LibertyError(f"{who}: no CLK internal_power without `when`")
+        got.append(1e3 * (liberty.at1(own["rise_power"], s) + liberty.at1(own["fall_power"], s)))
+    out.append(("energy per clock: CLK rise + fall, Q standing", "fJ", got[0], got[1], src))
+    return out
+
+
+def ratio_text(ours, kit):
+    """The ratio column: ours over the kit's, where both are above zero (a limit that may be
+    negative, such as a hold, has no meaningful ratio)."""
+    return f"{ratio(ours, kit):.2f}" if ours > 0 and kit > 0 else "-"
 
 
 def ratio(ours, kit):
@@ -279,7 +361,7 @@ def page(cell, corners, ours, kit, size, kit_lef):
                     "without `when`."]
         for c in corners:
             check_corner(kit[c["name"]], c, f"sg13g2_stdcell_{c['name']}.lib")
-            body = [[f, u, sig(a), sig(k), f"{ratio(a, k):.2f}", s]
+            body = [[f, u, sig(a), sig(k), ratio_text(a, k), s]
                     for f, u, a, k, s in rows(cell, kname, c, ours[c["name"]], kit[c["name"]],
                                               size, kit_size)]
             out += ["", f"## {_corner_line(c)}", "",

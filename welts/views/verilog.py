@@ -8,6 +8,13 @@ as a continuous assignment. The specify block holds one path a timing arc, `(A =
 annotates it (DR7). RISE and FALL are cell_rise and cell_fall of the typical Liberty at
 grid.SPECIFY_POINT, in ns. A cell with no logic and no pins (the tap) is a module with no
 ports and its supplies, as sky130_fd_sc_hd's tap cells are.
+
+A flip-flop (an `ff` entry in welts.cells) is an always block on the clock's rise and the
+clear's fall. Its paths are edge-sensitive, as OpenSTA writes their IOPATHs (DR7):
+`(posedge CLK => (Q +: D))` and `(negedge RESET_B => (Q +: 1'b0))`. Its timing checks
+($setuphold, $recrem, $width) take the typical Liberty's constraints at
+grid.SPECIFY_CONSTRAINT_POINT. Icarus reads the checks and does not act on them; the
+gate-level bench says so (DR7).
 """
 import pathlib
 import re
@@ -71,15 +78,79 @@ def specify(cell, lib, lib_name):
     return out
 
 
+def _limit(x):
+    return f"{x:.6g}"
+
+
+def flop(cell, lib, lib_name):
+    """The body of a flip-flop's module: the always block and its specify block."""
+    name, ff = cell["name"], cell["ff"]
+    clk, d, clear = ff["clocked_on"], ff["next_state"], ff["clear"]
+    rst = clear.lstrip("!")
+    if clear != f"!{rst}":
+        raise VerilogError(f"{name}: only an active-low clear is modelled, not {clear}")
+    q = [p for p, dd in cell["pins"] if dd == "output"]
+    if len(q) != 1:
+        raise VerilogError(f"{name}: one output, not {q}")
+    q = q[0]
+    c = liberty.cell(lib, name)
+    want = [(clk, q), (rst, q)]
+    if sorted(c["timing"]) != sorted(want):
+        raise VerilogError(f"{name}: Liberty arcs {sorted(c['timing'])}, not {sorted(want)}")
+    i, j = (k - 1 for k in G.SPECIFY_POINT)
+    ci, cj = (k - 1 for k in G.SPECIFY_CONSTRAINT_POINT)
+    up, clr = c["timing"][(clk, q)], c["timing"][(rst, q)]
+
+    def check(kind, rel, pin, edge):
+        tabs = c["constraints"].get((kind, rel, pin))
+        if not tabs or f"{edge}_constraint" not in tabs:
+            raise VerilogError(f"{name}: no {kind} {edge}_constraint of {pin} to {rel}")
+        tab = tabs[f"{edge}_constraint"]
+        return tab.values[ci] if tab.index_2 is None else tab.values[ci][cj]
+
+    first = c["constraints"][("setup_rising", clk, d)]["rise_constraint"]
+    out = ["  reg IQ;",
+           f"  // Liberty's ff: clocked_on {clk}, next_state {d}, clear {clear}.",
+           f"  always @(posedge {clk} or negedge {rst})",
+           f"    if (!{rst}) IQ <= 1'b0;",
+           f"    else IQ <= {d};",
+           f"  assign {q} = IQ;",
+           "  specify",
+           f"    // {lib_name}: delays at grid point {G.SPECIFY_POINT} (input slew"
+           f" {up['cell_rise'].index_1[i]:.6g} ns, load {up['cell_rise'].index_2[j]:.6g} pF),",
+           f"    // (RISE, FALL) of the output in ns; limits at constraint grid point"
+           f" {G.SPECIFY_CONSTRAINT_POINT}",
+           f"    // (constrained slew {first.index_1[ci]:.6g} ns, related slew {first.index_2[cj]:.6g} ns).",
+           f"    (posedge {clk} => ({q} +: {d})) = ({_delay(up['cell_rise'].values[i][j], 'CLK rise')}, "
+           f"{_delay(up['cell_fall'].values[i][j], 'CLK fall')});",
+           # The clear only pulls the output down: its fall delay stands for both.
+           f"    (negedge {rst} => ({q} +: 1'b0)) = ({_delay(clr['cell_fall'].values[i][j], 'clear')}, "
+           f"{_delay(clr['cell_fall'].values[i][j], 'clear')});"]
+    for edge, verb in (("rise", "posedge"), ("fall", "negedge")):
+        out.append(f"    $setuphold(posedge {clk}, {verb} {d}, {_limit(check('setup_rising', clk, d, edge))}, "
+                   f"{_limit(check('hold_rising', clk, d, edge))});")
+    out.append(f"    $recrem(posedge {rst}, posedge {clk}, {_limit(check('recovery_rising', clk, rst, 'rise'))}, "
+               f"{_limit(check('removal_rising', clk, rst, 'rise'))});")
+    for pin, edge, verb in ((clk, "rise", "posedge"), (clk, "fall", "negedge"), (rst, "fall", "negedge")):
+        out.append(f"    $width({verb} {pin}, {_delay(check('min_pulse_width', pin, pin, edge), f'{pin} pulse')});")
+    out.append("  endspecify")
+    return out
+
+
 def module(name, lib, lib_path):
     """The text of build/cells/NAME.v."""
     cell = cells.cell(name)
     lib_name = str(lib.args[0]).strip('"')
     out = [header(lib_path), "`timescale 1ns/1ps", "", "`celldefine"]
-    if cell["logic"] is None:
-        # The flip-flop has pins and no combinational logic; it needs its own model.
+    if cell.get("ff"):
+        pins = cell["pins"]
+        out.append(f"module {name} ({', '.join(p for p, _ in pins)});")
+        out += [f"  {d} {p};" for p, d in pins]
+        out += flop(cell, lib, lib_name)
+        out.append("endmodule")
+    elif cell["logic"] is None:
         if cell["pins"]:
-            raise VerilogError(f"{name}: pins and no logic; no Verilog model for it here")
+            raise VerilogError(f"{name}: pins and no logic or ff; no Verilog model for it here")
         out += [f"module {name} ();", "  supply1 VDD;", "  supply0 VSS;", "endmodule"]
     else:
         pins = cell["pins"]

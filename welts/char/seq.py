@@ -1,0 +1,486 @@
+"""The flip-flop's characterisation: sequences, constraint searches and tables.
+
+A run of a flip-flop is a sequence: the inputs' start levels, the stored level (a
+.nodeset on Q and the slave loop, so the operating point starts in that state) and a list of edges, each a pin,
+the time of its 50 % crossing, its new level and its slew (a straight ramp). A run
+measures one thing (`measure` of a point):
+- ("edge", pin, in_edge, out_edge, t0_ns): a delay, slew and energy table entry;
+- ("passive", pin, first_edge, t_a_ns, t_b_ns): a pin's own energy, two edges, Q standing;
+- ("trace", related, rel_edge, want): what Q does after the related edge (a constraint).
+Leakage is an operating point of each state, with the stored state set by .nodeset.
+
+Constraints are found by bisection (architecture section 5, DR6): each search has a
+bracket [lo, hi] of the gap between the two edges' 50 % crossings (for a pulse, its
+width), one reference run at hi (removal needs none), and then exactly BISECT_STEPS runs, each at the middle
+of what is left. A step passes when Q crosses 50 % towards its new level no later than
+the reference's delay plus PUSH_OUT of it, and has settled there by the end of the run;
+for removal, where Q must stand, when Q moves by at most STAND of the swing. The limit is
+the last passing gap. A search whose steps never fail or never pass has a bracket that
+does not hold its limit, and fails, except a pulse that passes at its own edges' length:
+a pulse is no shorter than its edges.
+
+All searches of every corner move one step together: each step is one pass of the worker pool.
+"""
+from welts import cells
+from welts.char import grid as G
+from welts.char import measure as M
+
+
+class SequenceError(ValueError):
+    pass
+
+
+def ramp(slew_ns):
+    return G.ramp_ns(slew_ns)
+
+
+def roles(cell):
+    """(clock, data, reset, output) pin names of a flip-flop from its ff entry."""
+    ff = cell.get("ff")
+    if not ff:
+        raise SequenceError(f"{cell['name']} has no ff entry")
+    reset = ff["clear"].lstrip("!")
+    if not ff["clear"].startswith("!"):
+        raise SequenceError(f"{cell['name']}: only an active-low clear is drawn here")
+    out = [p for p, d in cell["pins"] if d == "output"]
+    if len(out) != 1:
+        raise SequenceError(f"{cell['name']}: one output, not {out}")
+    return ff["clocked_on"], ff["next_state"], reset, out[0]
+
+
+def waves(vdd, start, edges):
+    """{pin: [(t_ns, v)]}: each edge a straight ramp centred on its 50 % time.
+
+    An edge that starts before time 0, overlaps the pin's edge before it, or leaves the
+    pin at the level it had is refused.
+    """
+    out = {p: [(0.0, vdd * v)] for p, v in start.items()}
+    level = dict(start)
+    for pin, t50, new, slew in sorted(edges, key=lambda e: e[1]):
+        if pin not in level:
+            raise SequenceError(f"{pin} has no start level")
+        if new == level[pin]:
+            raise SequenceError(f"{pin} is already at {new} at {t50} ns")
+        r = ramp(slew)
+        a, b = t50 - r / 2, t50 + r / 2
+        if a <= out[pin][-1][0]:
+            raise SequenceError(f"{pin}'s edge at {t50:.4g} ns starts before its last one ends")
+        out[pin] += [(a, vdd * level[pin]), (b, vdd * new)]
+        level[pin] = new
+    return out
+
+
+def point(index, vdd, start, edges, out, load, stop_ns, measure):
+    last = max((t50 + ramp(s) / 2 for _, t50, _, s in edges), default=0.0)
+    if stop_ns <= last:
+        raise SequenceError(f"point {index}: the run stops at {stop_ns} ns, before its last edge ends")
+    return dict(index=index, waves=waves(vdd, start, edges), loads={out: load},
+                stop_ns=stop_ns, measure=measure)
+
+
+def inner(cell, slave, master):
+    """Inner nodes of a stored state: the slave loop holding `slave`, the master `master`."""
+    ff = cell["ff"]
+    out = {f"xdut.{n}": (v if slave else 1 - v) for n, v in ff["nodes"].items()}
+    out.update({f"xdut.{n}": (v if master else 1 - v) for n, v in ff["master"].items()})
+    return out
+
+
+def stored(cell, level):
+    """The .nodeset of a run that starts with the output at `level` (0 or 1): the output
+    and the slave loop's nets of the cell table (welts.cells, ff nodes)."""
+    _, _, _, q = roles(cell)
+    out = {q: level}
+    out.update({f"xdut.{n}": (v if level else 1 - v) for n, v in cell["ff"]["nodes"].items()})
+    return out
+
+
+def measure(w, pt, vdd, inputs):
+    """The figures of one run of a sequence (see the module's note)."""
+    if abs(w["time"][-1] - pt["stop_ns"] * 1e-9) > 1e-15:
+        raise M.MeasureError(f"the run ends at {w['time'][-1]:.4g} s, not at the stop time")
+    kind, *args = pt["measure"]
+    (out, load), = pt["loads"].items()
+    if abs(w[f"v({out.lower()})"][0] - vdd * pt["stored"]) > G.SETTLED * vdd:
+        raise M.MeasureError(f"{out} starts at {w[f'v({out.lower()})'][0]:.4g} V: the operating "
+                             f"point lost the stored {pt['stored']}")
+    if kind == "edge":
+        pin, in_edge, out_edge, t0 = args
+        return M.edge(w, pin, out, in_edge, out_edge, vdd, load, t0)
+    if kind == "passive":
+        pin, first, ta, tb = args
+        return M.passive(w, pin, first, ta, tb, vdd)
+    if kind == "trace":
+        related, rel_edge, want = args
+        return M.trace(w, related, rel_edge, out, want, vdd)
+    raise M.MeasureError(f"no measure {kind}")
+
+
+def _settle(load, drive):
+    return G.SETTLE_NS + G.SETTLE_NS_PER_PF * load / drive
+
+
+def _chunks(task, points, size):
+    return [dict(task, points=points[k:k + size]) for k in range(0, len(points), size)]
+
+
+def plan(name, corner):
+    """The tasks of the delay, energy and leakage tables of a flip-flop at one corner."""
+    cell = cells.cell(name)
+    clk, d, rst, q = roles(cell)
+    vdd, drive, fast = corner["vdd"], cell["drive"], G.SLEWS_NS[0]
+    loads, rf = G.loads(drive), ramp(G.SLEWS_NS[0])
+    base = dict(kind="seq", cell=name, corner=corner)
+    tasks = []
+    # Clock to Q: Q holds the other level, D waits at the new one; CLK rises.
+    for edge in ("rise", "fall"):
+        new = int(edge == "rise")
+        for i, slew in enumerate(G.SLEWS_NS):
+            t = G.LEAD_NS + ramp(slew) / 2
+            pts = [point((i, j), vdd, {clk: 0, d: new, rst: 1}, [(clk, t, 1, slew)], q, load,
+                         t + ramp(slew) / 2 + _settle(load, drive),
+                         ("edge", clk, "rise", edge, t - ramp(slew) / 2))
+                   for j, load in enumerate(loads)]
+            tasks.append(dict(base, what=("clk_q", edge), side={}, nodeset=stored(cell, 1 - new), points=pts))
+    # Reset to Q: Q is 1; the clock low, or high after a rise that kept Q at 1.
+    for c in (0, 1):
+        pre = [(clk, G.LEAD_NS + rf / 2, 1, fast)] if c else []
+        t0 = G.LEAD_NS + (rf + G.PREAMBLE_NS if c else 0)
+        for i, slew in enumerate(G.SLEWS_NS):
+            t = t0 + ramp(slew) / 2
+            pts = [point((i, j), vdd, {clk: 0, d: 1, rst: 1}, pre + [(rst, t, 0, slew)], q, load,
+                         t + ramp(slew) / 2 + _settle(load, drive), ("edge", rst, "fall", "fall", t0))
+                   for j, load in enumerate(loads)]
+            tasks.append(dict(base, what=("rst_q", "fall"), side={clk: c}, nodeset=stored(cell, 1), points=pts))
+    # Each input's own energy and charge: two edges that move no output, in two side states.
+    light = G.CONSTRAINT_LOAD_PF
+    for pin, first, sides in ((clk, "rise", (0, 1)), (d, "rise", (0, 1)), (rst, "fall", (0, 1))):
+        for s in sides:
+            if pin == clk:        # D equals the stored Q, so the clock moves nothing
+                start, pre, keep = {clk: 0, d: s, rst: 1}, [], s
+            else:                 # Q and D are 0; the clock low or high
+                start, keep = {clk: 0, d: 0, rst: 1}, 0
+                pre = [(clk, G.LEAD_NS + rf / 2, 1, fast)] if s else []
+            t_a = G.LEAD_NS + (rf + G.PREAMBLE_NS if pre else 0)
+            pts = []
+            for i, slew in enumerate(G.SLEWS_NS):
+                r = ramp(slew)
+                t_b = t_a + r + G.PREAMBLE_NS
+                edges = pre + [(pin, t_a + r / 2, int(first == "rise"), slew),
+                               (pin, t_b + r / 2, int(first != "rise"), slew)]
+                pts.append(point((i,), vdd, start, edges, q, light, t_b + r + G.PREAMBLE_NS,
+                                 ("passive", pin, first, t_a, t_b)))
+            tasks.append(dict(base, what=("passive", pin), side={"side": s}, nodeset=stored(cell, keep),
+                              points=pts))
+    # Leakage: every state of (CLK, D, RESET_B) with each Q that it can hold, as operating
+    # points (a transient's end is no steady state: inner stack nodes drain for ns).
+    states, nodesets = [], []
+    for cv in (0, 1):
+        for dv in (0, 1):
+            for rv in (0, 1):
+                for qv in ((0, 1) if rv else (0,)):
+                    states.append(({clk: cv, d: dv, rst: rv}, {q: qv}))
+                    # The master holds Q's level while the clock is high, else it follows D.
+                    nodesets.append(inner(cell, qv, qv if cv else dv))
+    tasks.append(dict(kind="op", cell=name, corner=corner, states=states, nodesets=nodesets))
+    for task in tasks:
+        for p in task.get("points", []):
+            p["stored"] = task["nodeset"][q]
+    return tasks
+
+
+# --- constraints -----------------------------------------------------------------------
+
+def bracket(slew_c, slew_r):
+    """(lo, hi) of a setup, hold, recovery or removal search, in ns: BRACKET_NS widened by
+    BRACKET_PER_RAMP of the mean ramp of the two edges, since a slow edge moves the limit."""
+    both = (ramp(slew_c) + ramp(slew_r)) / 2
+    return (G.BRACKET_NS[0] - G.BRACKET_PER_RAMP * both, G.BRACKET_NS[1] + G.BRACKET_PER_RAMP * both)
+
+
+def searches(name, corner):
+    """Every constraint search of a flip-flop at one corner, with its bracket.
+
+    gap: for setup and recovery, how long the constrained edge comes before the clock's
+    rise; for hold and removal, how long after it; for a pulse, its width. Each is a
+    dict(type, pin, related, edge, index, side, lo, hi, ...) that search_point() runs.
+    """
+    cell = cells.cell(name)
+    clk, d, rst, q = roles(cell)
+    cs = G.CONSTRAINT_SLEWS_NS
+    out = []
+    for i, sc in enumerate(cs):
+        for j, sr in enumerate(cs):
+            lo, hi = bracket(sc, sr)
+            for edge in ("rise", "fall"):
+                new = int(edge == "rise")
+                out.append(dict(type="setup", pin=d, related=clk, edge=edge, index=(i, j),
+                                side={}, want=new, lo=lo, hi=hi))
+                out.append(dict(type="hold", pin=d, related=clk, edge=edge, index=(i, j),
+                                side={}, want=1 - new, lo=lo, hi=hi))
+            out.append(dict(type="recovery", pin=rst, related=clk, edge="rise", index=(i, j),
+                            side={}, want=1, lo=lo, hi=hi))
+            out.append(dict(type="removal", pin=rst, related=clk, edge="rise", index=(i, j),
+                            side={}, want=0, lo=lo, hi=hi))
+    for i, s in enumerate(cs):
+        r = ramp(s)
+        for new in (0, 1):
+            out.append(dict(type="pulse", pin=clk, related=clk, edge="rise", index=(i,),
+                            side={q: new}, want=new, lo=r, hi=r + G.PULSE_SPAN_NS))
+            out.append(dict(type="pulse", pin=clk, related=clk, edge="fall", index=(i,),
+                            side={q: new}, want=new, lo=r, hi=r + G.PULSE_SPAN_NS))
+        for c in (0, 1):
+            out.append(dict(type="pulse", pin=rst, related=rst, edge="fall", index=(i,),
+                            side={clk: c}, want=0, lo=r, hi=r + G.PULSE_SPAN_NS))
+    for s in out:
+        s.update(cell=name, roles=(clk, d, rst, q))
+    return out
+
+
+def search_point(s, corner, gap):
+    """The run of search s at this gap (ns): (nodeset, point)."""
+    clk, d, rst, q = s["roles"]
+    vdd, fast = corner["vdd"], G.SLEWS_NS[0]
+    rf = ramp(fast)
+    settle = _settle(G.CONSTRAINT_LOAD_PF, 1)
+    typ, lo, hi = s["type"], s["lo"], s["hi"]
+    if typ == "pulse":
+        slew = G.CONSTRAINT_SLEWS_NS[s["index"][0]]
+        r = ramp(slew)
+        if s["pin"] == clk and s["edge"] == "rise":     # CLK high: Q takes D at the rise
+            start, stored_q, pre = {clk: 0, d: s["want"], rst: 1}, 1 - s["want"], []
+            t = G.LEAD_NS + r / 2
+            edges = [(clk, t, 1, slew), (clk, t + gap, 0, slew)]
+            trace = (clk, "rise", s["want"])
+        elif s["pin"] == clk:                            # CLK low: the master takes the new D
+            start, stored_q = {clk: 0, d: 1 - s["want"], rst: 1}, 1 - s["want"]
+            t1 = G.LEAD_NS + rf / 2
+            t2 = t1 + rf / 2 + G.PREAMBLE_NS + rf / 2
+            pre = [(clk, t1, 1, fast), (d, t2, s["want"], fast)]
+            t = t2 + rf / 2 + G.PREAMBLE_NS + r / 2
+            edges = pre + [(clk, t, 0, slew), (clk, t + gap, 1, slew)]
+            trace = (clk, "rise", s["want"])
+        else:                                            # RESET_B low: Q clears and stays 0
+            c = s["side"][clk]
+            start, stored_q = {clk: 0, d: 1, rst: 1}, 1
+            pre = [(clk, G.LEAD_NS + rf / 2, 1, fast)] if c else []
+            t = G.LEAD_NS + (rf + G.PREAMBLE_NS if c else 0) + r / 2
+            edges = pre + [(rst, t, 0, slew), (rst, t + gap, 1, slew)]
+            trace = (rst, "fall", 0)
+        stop = t + gap + r / 2 + settle
+    else:
+        i, j = s["index"]
+        sc, sr = G.CONSTRAINT_SLEWS_NS[i], G.CONSTRAINT_SLEWS_NS[j]
+        rc, rr = ramp(sc), ramp(sr)
+        new = int(s["edge"] == "rise")
+        # Each run starts its first ramp at LEAD_NS, so a run is no longer than its gap
+        # needs, and stops SETTLE after its last ramp.
+        if typ in ("setup", "recovery"):                 # the constrained edge comes first
+            t = G.LEAD_NS + max(gap + rc / 2, rr / 2)
+            con = t - gap
+            stop = max(t + rr / 2, con + rc / 2) + settle
+        else:                                            # hold, removal: it comes after
+            t = G.LEAD_NS + max(rr / 2, rc / 2 - gap)
+            con = t + gap
+            stop = max(t + gap + rc / 2, t + rr / 2) + settle
+        if s["pin"] == d:        # D moves to `new`; before, Q and D hold the other level (setup)
+            old = 1 - new        # or Q holds `new` (hold: the clock must take the old D)
+            start, stored_q = {clk: 0, d: old, rst: 1}, (old if typ == "setup" else new)
+        else:                    # RESET_B rises from a cleared Q, with D = 1
+            start, stored_q = {clk: 0, d: 1, rst: 0}, 0
+        edges = [(clk, t, 1, sr), (s["pin"], con, new, sc)]
+        trace = (clk, "rise", s["want"])
+    pt = point(("gap", round(gap, 6)), vdd, start, edges, q, G.CONSTRAINT_LOAD_PF, stop,
+               ("trace",) + trace)
+    pt["stored"] = stored_q
+    return stored(cells.cell(s["cell"]), stored_q), pt
+
+
+def passes(s, m, ref):
+    """Whether one step's run keeps the criterion, against the reference's delay (ns)."""
+    if s["type"] == "removal":
+        return m["end"] and m["stand"] <= G.STAND
+    if ref is None or not ref > 0:
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no reference delay")
+    return m["end"] and m["delay"] is not None and m["delay"] <= (1 + G.PUSH_OUT) * ref
+
+
+def reference(s, m):
+    """The reference delay (ns) of a search from its run at hi; a run that fails there
+    has a bracket too short, and fails."""
+    if s["type"] == "removal":
+        if not (m["end"] and m["stand"] <= G.STAND):
+            raise M.MeasureError(f"removal {s['index']}: Q does not stand at the far end {s['hi']} ns")
+        return None
+    if not (m["end"] and m["delay"] is not None):
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['edge']} {s['index']} {s['side']}: "
+                             f"Q does not reach {s['want']} at the far end {s['hi']} ns")
+    return m["delay"]
+
+
+def bisect(s, step_results, ref):
+    """The limit (ns) of search s from its BISECT_STEPS results (in order), by bisection."""
+    if len(step_results) != G.BISECT_STEPS:
+        raise ValueError(f"{len(step_results)} steps, not {G.BISECT_STEPS}")
+    lo, hi = s["lo"], s["hi"]
+    seen = set()
+    for m in step_results:
+        ok = passes(s, m, ref)
+        seen.add(ok)
+        if ok:
+            hi = (lo + hi) / 2
+        else:
+            lo = (lo + hi) / 2
+    if False not in seen and s["type"] != "pulse":
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['edge']} {s['index']}: every step "
+                             f"passes, so the limit is below the bracket's {s['lo']} ns")
+    if True not in seen:
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['edge']} {s['index']} {s['side']}: no step "
+                             f"passes, so the limit is above the bracket's {s['hi']} ns")
+    return hi
+
+
+def next_gap(s, done, ref):
+    """The gap of the next step, from the results so far."""
+    lo, hi = s["lo"], s["hi"]
+    for m in done:
+        if passes(s, m, ref):
+            hi = (lo + hi) / 2
+        else:
+            lo = (lo + hi) / 2
+    return (lo + hi) / 2
+
+
+def step_tasks(ss, corner, gaps):
+    """Tasks that run search ss[k] at gaps[k], in chunks of SEQ_CHUNK with one nodeset each."""
+    by = {}
+    for k, (s, gap) in enumerate(zip(ss, gaps)):
+        nodeset, pt = search_point(s, corner, gap)
+        pt["index"] = k
+        by.setdefault(tuple(sorted(nodeset.items())), []).append(pt)
+    tasks = []
+    for nodeset, pts in sorted(by.items()):
+        base = dict(kind="seq", cell=ss[0]["cell"], corner=corner, what=("search",), side={},
+                    nodeset=dict(nodeset), options=G.SEARCH_OPTIONS)
+        # Runs of like length share a chunk, and the longest chunks go to the pool first.
+        tasks += _chunks(base, sorted(pts, key=lambda p: (-p["stop_ns"], p["index"])), G.SEQ_CHUNK)
+    return tasks
+
+
+def search_runs(name, corner):
+    """Runs of the constraint searches of one corner: a reference each (removal has none)
+    and BISECT_STEPS steps each."""
+    ss = searches(name, corner)
+    return sum(G.BISECT_STEPS + (s["type"] != "removal") for s in ss)
+
+
+def constraints(name, corners, execute):
+    """{corner name: [(search, limit ns, reference ns)]}: every search of every corner,
+    stepped together.
+
+    execute(tasks) runs tasks on the pool and returns their results in order. Runs:
+    one reference each (removal has none) and BISECT_STEPS steps each.
+    """
+    all_ss = [(c, s) for c in corners for s in searches(name, c)]
+    ss = [s for _, s in all_ss]
+
+    def one_pass(gaps):
+        tasks = []
+        for c in corners:
+            idx = [k for k, (cc, _) in enumerate(all_ss) if cc is c and gaps[k] is not None]
+            part = step_tasks([ss[k] for k in idx], c, [gaps[k] for k in idx])
+            for t in part:
+                for p in t["points"]:
+                    p["index"] = idx[p["index"]]
+            tasks += part
+        tasks.sort(key=lambda t: -sum(p["stop_ns"] for p in t["points"]))
+        res = execute(tasks) if tasks else []
+        out = [None] * len(ss)
+        for task, rs in zip(tasks, res):
+            for r in rs:
+                out[r["index"]] = r
+        return out
+
+    first = one_pass([s["hi"] if s["type"] != "removal" else None for s in ss])
+    refs = [reference(s, m) if s["type"] != "removal" else None for s, m in zip(ss, first)]
+    done = [[] for _ in ss]
+    for _ in range(G.BISECT_STEPS):
+        gaps = [next_gap(s, d_, r) for s, d_, r in zip(ss, done, refs)]
+        res = one_pass(gaps)
+        for k, m in enumerate(res):
+            done[k].append(m)
+    out = {c["name"]: [] for c in corners}
+    for (c, s), d_, r in zip(all_ss, done, refs):
+        out[c["name"]].append((s, bisect(s, d_, r), r))
+    return out
+
+
+def tables(name, corner, tasks, results, found):
+    """The Liberty content of a flip-flop at one corner.
+
+    found: [(search, limit, reference)] of this corner. Delay tables keep the slowest side
+    state at each point (architecture section 5); a pulse width, the longest of its sides.
+    """
+    from welts.char import run as R
+    cell = cells.cell(name)
+    clk, d, rst, q = roles(cell)
+    vdd = corner["vdd"]
+    loads = list(G.loads(cell["drive"]))
+    grid, passive, leakage = {}, {}, []
+    for task, res in zip(tasks, results):
+        what = task.get("what", ("op",))
+        if what[0] in ("clk_q", "rst_q"):
+            rel = clk if what[0] == "clk_q" else rst
+            for r in res:
+                grid.setdefault((rel, what[1]), {}).setdefault(r["index"], []).append(r)
+        elif what[0] == "passive":
+            for r in res:
+                for edge in ("rise", "fall"):
+                    passive.setdefault((what[1], edge, r["index"][0]), []).append(r[edge])
+        elif task["kind"] == "op":
+            leakage += [dict(r, state={**r["state"], **expect}) for r, (_, expect) in zip(res, task["states"])]
+    arcs = {}
+    for (rel, edge), g in sorted(grid.items()):
+        if len(g) != len(G.SLEWS_NS) * len(loads):
+            raise ValueError(f"{name} {rel}->{q} {edge}: {len(g)} points, not 49")
+        pick = {ij: R.slowest(c) for ij, c in g.items()}
+        t = arcs.setdefault((rel, q), {})
+        for key in ("delay", "slew", "energy"):
+            t[(key, edge)] = [[pick[(i, j)][key] for j in range(len(loads))]
+                              for i in range(len(G.SLEWS_NS))]
+    energy, caps = {}, {}
+    for pin in (d, clk, rst):
+        rows = {}
+        for edge in ("rise", "fall"):
+            rows[edge] = []
+            for i in range(len(G.SLEWS_NS)):
+                got = passive.get((pin, edge, i))
+                if not got:
+                    raise ValueError(f"{name} {pin}: no {edge} energy at slew {i}")
+                rows[edge].append(sum(x["energy"] for x in got) / len(got))
+        energy[pin] = rows
+        charge = {e: [abs(x["charge"]) for i in range(len(G.SLEWS_NS)) for x in passive[(pin, e, i)]]
+                  for e in ("rise", "fall")}
+        r_, f_ = (sum(v) / len(v) / vdd for v in (charge["rise"], charge["fall"]))
+        caps[pin] = dict(rise=r_, fall=f_, mean=(r_ + f_) / 2)
+    cons, pulses = {}, {}
+    for s, limit, _ in found:
+        if s["type"] == "pulse":
+            k = (s["pin"], s["edge"])
+            row = pulses.setdefault(k, [None] * len(G.CONSTRAINT_SLEWS_NS))
+            i = s["index"][0]
+            row[i] = limit if row[i] is None else max(row[i], limit)
+        else:
+            k = (s["type"], s["pin"], s["related"], s["edge"])
+            n = len(G.CONSTRAINT_SLEWS_NS)
+            tab = cons.setdefault(k, [[None] * n for _ in range(n)])
+            i, j = s["index"]
+            tab[i][j] = limit
+    for k, tab in list(cons.items()) + list(pulses.items()):
+        if any(v is None for row in (tab if isinstance(tab[0], list) else [tab]) for v in row):
+            raise ValueError(f"{name}: {k} is missing a point")
+    if not leakage:
+        raise ValueError(f"{name} at {corner['name']}: no leakage states")
+    return dict(name=name, cell=cell, slews=list(G.SLEWS_NS), loads=loads, arcs=arcs,
+                caps=caps, energy=energy, leakage=leakage, constraints=cons, pulses=pulses,
+                constraint_slews=list(G.CONSTRAINT_SLEWS_NS))

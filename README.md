@@ -14,6 +14,7 @@ shared folder; `docs/review.md` maps its design review onto tests and runs.
 | WE_INV_X4 | Y = !A | 1.92 x 5.04 | 9.68 | sg13g2_inv_4 (10.89) |
 | WE_MUX2_X2 | X = S ? A1 : A0 | 3.36 x 5.04 | 16.93 | sg13g2_mux2_2 (19.96) |
 | WE_XOR2_X2 | X = A ^ B | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 (14.52) |
+| WE_DFFRQ_X2 | Q <= D on CLK rise; RESET_B low clears Q | 10.56 x 5.04 | 53.22 | sg13g2_dfrbpq_2 (50.80) |
 | WE_TAP | NWell and substrate ties | 0.96 x 5.04 | 4.84 | none |
 
 All are drawn by the project's generators (`welts/layout/`) and pass the kit's DRC, abutment,
@@ -21,7 +22,9 @@ LVS, extraction, LEF and `original` in `signoff run`. The project's characterise
 (`welts/char/`) runs ngspice on their extracted netlists and writes Liberty at
 typ_1p20V_25C and slow_1p08V_125C (`lib/`); `welts/views/` writes each cell's Verilog with
 specify delays from the typical Liberty, and its datasheet beside the nearest kit cell
-(`cells/CELL/CELL.v`, `CELL.md`). signoff's logic, liberty and arcs pass for the three logic
+(`cells/CELL/CELL.v`, `CELL.md`). WE_DFFRQ_X2's Liberty adds setup, hold, recovery, removal
+and minimum pulse widths, each by a ten-step bisection (`welts/char/seq.py`), and its Verilog
+edge-sensitive paths and timing checks. signoff's logic, liberty and arcs pass for the four logic
 cells; WE_TAP, which has no logic, has a bench (`benches/tap.sp`) with two binding rows in its
 place. The MUX2 and XOR2 datasheets give the reason for their static form from `make forms`
 (`benches/forms/`, both forms before layout). signoff's `faults` plants the MUX select and

@@ -9,6 +9,7 @@ figures of `signoff run signoff/welts.toml`; the kit's are its LEF SIZE.
 | WE_INV_X4 | 1.92 x 5.04 | 9.68 | sg13g2_inv_4 | 2.88 x 3.78 | 10.89 | 0.89 |
 | WE_MUX2_X2 | 3.36 x 5.04 | 16.93 | sg13g2_mux2_2 | 5.28 x 3.78 | 19.96 | 0.85 |
 | WE_XOR2_X2 | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.52 | 1.33 |
+| WE_DFFRQ_X2 | 10.56 x 5.04 | 53.22 | sg13g2_dfrbpq_2 | 13.44 x 3.78 | 50.80 | 1.05 |
 | WE_TAP | 0.96 x 5.04 | 4.84 | none | | | |
 
 ## WE_INV_X4
@@ -111,6 +112,43 @@ Why this circuit and these sizes:
   X is the strip at the right-hand drain column, and its pin spans tracks 7 to 10. A, B and X each have a
   whole Via1 landing on a Metal2 track of their own (`tests/test_layout_xor2.py`).
 
+## WE_DFFRQ_X2
+
+Q takes D on CLK rise; RESET_B low clears Q. A master-slave flip-flop of 28 devices
+(`cells/WE_DFFRQ_X2/WE_DFFRQ_X2.cdl`), drawn as 34 instances:
+
+| stage | devices | sg13_lv_nmos | sg13_lv_pmos |
+|---|---|---|---|
+| clock | cn = !CLK, cp = !cn | 0.74 um | 1.12 um |
+| master input, open while CLK is low | clocked inverter m = !D: D in series with cn (NMOS) and cp (PMOS) | 0.42 um each | 0.55 um each |
+| master | ma = !m | 0.74 um | 1.00 um |
+| master keeper, while CLK is high | clocked NAND m = !(ma & RESET_B) | 0.42 um each | 0.42 um each |
+| slave input, open while CLK is high | transmission gate ma to s, gates cp (NMOS) and cn (PMOS) | 0.74 um | 1.00 um |
+| slave | static NAND sb = !(s & RESET_B) | 1.48 um each (2 x 0.74 um) | 1.48 um each (2 x 0.74 um) |
+| slave keeper, while CLK is low | clocked inverter s = !sb | 0.42 um each | 0.42 um each |
+| output | Q = !sb | 1.48 um (2 x 0.74 um) | 2.24 um (2 x 1.12 um) |
+
+Why this circuit:
+- Drive: the output inverter has sg13g2_dfrbpq_2's widths (its CDL: 1.48 um and 2.24 um).
+- RESET_B reaches Q through two stages, sb and Q, whatever the clock: the slave's NAND is
+  static. The kit cell clears through its slave loop. Its price is a removal time: with the
+  clock high the master is cleared by its clocked NAND, and RESET_B must stay low until it is
+  (the datasheet's recovery and removal).
+- Sizes: the clock inverters are the kit cell's; the slave takes ma through a transmission
+  gate, and its NAND has 1.48 um devices. A pre-layout draft with a clocked inverter there and
+  1.00 um NAND devices was about 15 % slower from CLK to Q than sg13g2_dfrbpq_2's netlist at
+  typ_1p20V_25C, 100 ps and 50 fF (a draft run, not kept). The extracted cell's figures are in
+  its datasheet (`cells/WE_DFFRQ_X2/WE_DFFRQ_X2.md`, `make datasheets`).
+
+Layout (`welts/layout/dffrq.py`): one NMOS and one PMOS Activ chain of 17 gate columns, with
+diffusion breaks only where the PMOS node p5 has three devices and between the clock
+inverters; 22 sites (10.56 um). The clocked devices' GatPoly is cut between the bands; cn and
+cp reach their gates by two GatPoly diagonals in the gap and by corridors under the rails,
+cp's enclosing cn's, so the two clocks never cross. The NAND's and the output's devices are
+two fingers each, so the corridors pass above and below them. Inner wiring is GatPoly and
+Metal1 only: there is no Metal2 and no Metal2 obstruction. D, RESET_B, Q and CLK land on the
+Metal2 tracks at x = 0.48, 2.88, 8.16 and 8.64 um; Q on pin tracks 4, 6 and 8.
+
 ## WE_TAP
 
 Two sites (0.96 um). An NWell tie (N+Activ in the NWell, 2.34 to 4.70 um) with a contact
@@ -146,6 +184,40 @@ within 1 % of its ngspice run (signoff run in `.ci/run` of the characteriser's f
 9.339 against 9.323 fJ at typ_1p20V_25C, 7.974 against 7.960 fJ at slow_1p08V_125C, at 18.6 ps
 and 1 fF). Each cell's datasheet (`cells/CELL/CELL.md`, made by
 `make datasheets`) sets its figures beside the nearest kit cell's at 100 ps and 50 fF.
+
+### The flip-flop
+
+WE_DFFRQ_X2's runs are sequences (`welts/char/seq.py`): the inputs' start levels, the stored
+state set by a `.nodeset` on the slave loop's nets and Q (`welts/cells.py`, the `ff` entry: Q
+itself is outside the loop, so a nodeset on Q alone was seen to settle on the other state),
+and straight ramps placed by their 50 % times. A state with the clock high is reached by a
+preamble: a clock rise at the fastest slew that keeps Q, then 0.5 ns to settle.
+
+| table | how | runs a corner |
+|---|---|---|
+| CLK->Q, rise and fall | Q holds the other level, D waits at the new one; CLK rises | 98 |
+| RESET_B->Q, fall (clear) | Q at 1; the clock low, and high after a rise that kept Q; at each point the slower | 98 |
+| each input's own energy | two edges of the pin that move no output (CLK with D = Q; D and RESET_B with Q = 0), in two side states, the mean | 42 |
+| leakage | an operating point of each of the 12 states of (CLK, D, RESET_B, Q), with the stored state set by `.nodeset` on both loops | 12 |
+| setup, hold (D rise and fall), recovery, removal (RESET_B rise) | bisection over the gap of the two edges' 50 % crossings, 4 x 4 (constrained slew x related slew) | 96 searches |
+| minimum pulse width: CLK high, CLK low (Q rising and falling), RESET_B low (clock low and high) | bisection over the width, 4 slews; the longest of its sides | 24 searches |
+
+A search runs once at the far end of its bracket (the reference, a pulse's or a gap's end that
+is long enough by construction) and then exactly ten steps, each at the middle of what is left
+(DR6: a count, never a time). A step passes when Q crosses 50 % towards its new level no later
+than the reference's clock-to-Q (or reset-to-Q) plus 10 %, and has settled within 1 % of its
+rail at the end of the run; for removal, where Q must stand at 0, when Q moves by at most 10 %
+of the swing. The limit is the last passing gap, so the cell works at the stated value and the
+error is under one step: 0.6 ns / 1024 (0.6 ps) at the fastest slews, 3.2 ps at the slowest. A
+search whose ten steps never fail, or never pass, fails `make lib`; a pulse that passes at its
+own ramp is stated as the ramp (a pulse is no shorter than its edges). All searches of both
+corners step together, one pass of the worker pool a step, in chunks of six runs; a step
+decides pass or fail against a reference made with the same options, so it keeps ngspice's
+default truncation tolerance (trtol 7), half the iterations of the tables' 0.5.
+Runs a corner: 250 for the tables and leakage, 1,304 for the searches (120 references less
+the 16 of removal, and 1,200 steps); 1,554 in all, within the budget of 1,600
+(`tests/test_char_seq.py`). The plan's estimate was about 1,100; the references and the two
+sides of each pulse width are the difference.
 
 WE_TAP has no logic. In its Liberty it has area, no pins and `dont_use`; signoff judges it with
 the bench `benches/tap.sp` in place of logic and arcs: two rows of `signoff/welts.toml`, static
