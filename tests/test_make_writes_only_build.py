@@ -93,6 +93,7 @@ def repo(tmp_path):
     git(tmp_path, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "t")
     (tmp_path / "build").mkdir()
     (tmp_path / "build/A.gds").write_text("x")
+    (tmp_path / "build/A b.log").write_text("x")       # git quotes this path
     (tmp_path / "welts/__pycache__").mkdir(parents=True)
     (tmp_path / "welts/__pycache__/a.pyc").write_text("x")
     return tmp_path
@@ -103,10 +104,12 @@ def test_tree_clean_passes_with_only_build_and_caches(repo):
     assert r.returncode == 0, r.stderr
 
 
-@pytest.mark.parametrize("damage", ["new file", "changed view", "ignored log"])
+@pytest.mark.parametrize("damage", ["new file", "changed view", "ignored log", "quoted name"])
 def test_tree_clean_fails_on_a_file_outside_build(repo, damage):
     if damage == "new file":
         (repo / "cells/B.lef").write_text("MACRO B\n")
+    elif damage == "quoted name":
+        (repo / "cells/B b.lef").write_text("MACRO B\n")
     elif damage == "changed view":
         (repo / "cells/A.lef").write_text("MACRO A2\n")
     else:

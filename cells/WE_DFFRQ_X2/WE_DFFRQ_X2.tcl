@@ -4,494 +4,452 @@ drc off
 random seed 1
 cellname rename (UNNAMED) WE_DFFRQ_X2
 load WE_DFFRQ_X2
-box 0.000um 0.000um 10.560um 5.040um
+box 0.000um 0.000um 9.600um 5.040um
 property FIXED_BBOX [box values]
-box 0.000um -0.240um 10.560um 0.240um
+box 0.000um -0.240um 9.600um 0.240um
 paint metal1
-box 0.000um 4.800um 10.560um 5.280um
+box 0.000um 4.800um 9.600um 5.280um
 paint metal1
-box -0.130um 2.100um 10.690um 5.040um
+box -0.130um 2.100um 9.730um 5.040um
 paint nwell
-box 0.000um 2.100um 10.560um 5.040um
+box 0.000um 2.100um 9.600um 5.040um
 property MASKHINTS_PSD [box values]
-box 0.180um 1.370um 0.760um 1.790um
+box 0.180um 0.580um 0.840um 1.320um
 paint ndiff
-box 0.720um 1.370um 1.380um 1.790um
+box 0.840um 0.580um 1.500um 1.320um
 paint ndiff
-box 1.030um 1.370um 1.890um 1.790um
+box 1.710um 0.900um 2.270um 1.320um
 paint ndiff
-box 1.650um 1.370um 2.400um 1.790um
+box 2.270um 0.900um 2.680um 1.320um
 paint ndiff
-box 2.160um 1.370um 3.420um 1.790um
+box 2.680um 0.900um 3.190um 1.320um
 paint ndiff
-box 2.670um 1.050um 4.090um 1.790um
+box 3.190um 0.900um 3.700um 1.320um
 paint ndiff
-box 3.690um 1.050um 4.710um 1.790um
+box 3.700um 0.900um 4.910um 1.320um
 paint ndiff
-box 4.360um 1.370um 5.020um 1.790um
+box 4.090um 0.580um 5.455um 1.320um
 paint ndiff
-box 4.980um 1.370um 5.530um 1.790um
+box 5.455um 0.580um 6.310um 1.320um
 paint ndiff
-box 5.290um 1.050um 6.060um 1.790um
+box 6.000um 0.900um 6.600um 1.320um
 paint ndiff
-box 5.800um 1.050um 6.570um 1.790um
+box 6.600um 0.900um 7.200um 1.320um
 paint ndiff
-box 6.330um 1.050um 7.080um 1.790um
+box 6.890um 0.310um 7.520um 1.790um
 paint ndiff
-box 6.840um 1.050um 7.610um 1.790um
+box 7.520um 0.310um 8.180um 1.790um
 paint ndiff
-box 7.350um 1.050um 8.120um 1.790um
+box 8.390um 0.310um 9.200um 1.790um
 paint ndiff
-box 7.880um 1.050um 8.650um 1.790um
-paint ndiff
-box 8.390um 1.050um 9.190um 1.790um
-paint ndiff
-box 9.400um 1.050um 10.210um 1.790um
-paint ndiff
-box 0.180um 2.410um 0.760um 2.960um
+box 0.180um 2.430um 0.840um 3.550um
 paint pdiff
-box 0.720um 2.410um 1.380um 2.960um
+box 0.840um 2.430um 1.500um 3.550um
 paint pdiff
-box 1.030um 2.650um 1.890um 3.070um
+box 1.710um 3.280um 2.270um 3.830um
 paint pdiff
-box 1.650um 2.650um 2.400um 3.070um
+box 2.270um 3.280um 2.800um 3.830um
 paint pdiff
-box 2.160um 2.650um 2.940um 3.070um
+box 2.490um 3.280um 3.190um 3.700um
 paint pdiff
-box 3.150um 2.410um 4.090um 3.410um
+box 3.190um 3.280um 3.700um 3.700um
 paint pdiff
-box 3.690um 2.410um 4.710um 3.410um
+box 3.700um 3.280um 4.360um 3.700um
 paint pdiff
-box 4.360um 2.650um 5.020um 3.070um
+box 4.570um 3.320um 5.455um 4.320um
 paint pdiff
-box 4.980um 2.650um 5.530um 3.070um
+box 5.455um 3.320um 6.310um 4.320um
 paint pdiff
-box 5.290um 2.650um 6.060um 3.390um
+box 6.000um 3.320um 6.600um 3.740um
 paint pdiff
-box 5.800um 2.650um 6.570um 3.390um
+box 6.600um 3.320um 7.200um 3.740um
 paint pdiff
-box 6.330um 2.650um 7.080um 3.390um
+box 6.890um 3.250um 7.520um 4.730um
 paint pdiff
-box 6.840um 2.650um 7.610um 3.390um
+box 7.520um 3.250um 8.730um 4.730um
 paint pdiff
-box 7.350um 2.410um 8.120um 3.530um
+box 7.910um 2.490um 9.200um 4.730um
 paint pdiff
-box 7.880um 2.410um 8.650um 3.530um
-paint pdiff
-box 8.390um 2.410um 9.190um 3.530um
-paint pdiff
-box 9.400um 2.410um 10.210um 3.530um
-paint pdiff
-box 0.350um 1.880um 0.650um 2.180um
+box 0.520um 1.990um 0.820um 2.290um
 paint poly
-box 3.320um 1.880um 3.620um 2.180um
+box 0.860um 1.440um 1.160um 1.740um
 paint poly
-box 5.910um 1.880um 6.210um 2.180um
+box 1.880um 1.390um 2.180um 1.690um
 paint poly
-box 5.910um 1.880um 6.260um 2.180um
+box 2.360um 2.550um 2.660um 2.850um
 paint poly
-box 7.460um 1.880um 7.760um 2.180um
+box 2.785um 2.070um 3.085um 2.370um
 paint poly
-box 7.460um 1.880um 7.810um 2.180um
+box 2.785um 2.550um 3.085um 2.850um
 paint poly
-box 8.500um 1.880um 8.800um 2.180um
+box 3.295um 1.730um 3.595um 2.030um
 paint poly
-box 8.500um 1.880um 8.850um 2.180um
+box 4.630um 1.390um 4.930um 1.690um
 paint poly
-box 9.520um 1.880um 9.820um 2.180um
+box 4.630um 2.890um 4.930um 3.190um
 paint poly
-box 9.520um 1.880um 9.870um 2.180um
+box 5.700um 2.070um 6.000um 2.370um
 paint poly
-box 5.090um 2.220um 5.390um 2.520um
+box 5.700um 2.550um 6.000um 2.850um
 paint poly
-box 0.830um 1.860um 1.270um 1.990um
+box 6.690um 2.400um 6.990um 2.700um
 paint poly
-box 1.140um 1.860um 1.270um 2.340um
+box 7.030um 2.880um 7.330um 3.180um
 paint poly
-box 1.140um 2.210um 1.580um 2.340um
+box 7.540um 1.880um 7.840um 2.180um
 paint poly
-box 4.160um 1.860um 4.600um 1.990um
+box 8.560um 1.930um 8.860um 2.230um
 paint poly
-box 4.470um 1.860um 4.600um 2.340um
+box 0.520um 0.400um 0.650um 3.730um
 paint poly
-box 4.470um 2.210um 4.910um 2.340um
+box 1.030um 0.090um 1.160um 3.730um
 paint poly
-box 6.130um 1.860um 6.770um 1.990um
+box 2.050um 0.720um 2.180um 4.010um
 paint poly
-box 7.680um 1.860um 8.320um 1.990um
+box 2.360um 0.090um 2.490um 2.850um
 paint poly
-box 2.470um 3.960um 7.280um 4.090um
+box 2.360um 3.100um 2.490um 4.950um
 paint poly
-box 1.450um 4.270um 9.190um 4.400um
+box 2.870um 0.720um 3.000um 2.370um
 paint poly
-box 4.075um 4.270um 4.375um 4.570um
+box 2.870um 2.550um 3.000um 3.880um
 paint poly
-box 4.075um 3.480um 4.375um 3.780um
+box 3.380um 0.720um 3.510um 3.880um
 paint poly
-box 8.890um 4.270um 9.190um 4.570um
+box 3.890um 0.090um 4.020um 3.880um
 paint poly
-box 0.830um 4.750um 10.210um 4.880um
+box 4.910um 0.400um 5.040um 4.500um
 paint poly
-box 9.910um 4.350um 10.210um 4.650um
+box 5.870um 0.400um 6.000um 2.370um
 paint poly
-box 9.910um 4.420um 10.210um 4.880um
+box 5.870um 2.550um 6.000um 4.500um
 paint poly
-box 2.520um 3.630um 2.820um 3.930um
+box 6.380um 0.720um 6.510um 2.750um
 paint poly
-box 2.470um 3.630um 2.820um 4.090um
+box 6.380um 3.140um 6.510um 4.950um
 paint poly
-box 1.450um 0.090um 10.230um 0.220um
+box 6.690um 0.720um 6.820um 3.920um
 paint poly
-box 9.930um 0.400um 10.230um 0.700um
+box 7.200um 0.090um 7.330um 4.910um
 paint poly
-box 9.930um 0.090um 10.230um 0.700um
+box 7.710um 0.130um 7.840um 4.910um
 paint poly
-box 1.960um 0.400um 3.980um 0.530um
+box 8.730um 0.130um 8.860um 4.910um
 paint poly
-box 3.680um 0.400um 3.980um 0.700um
+box 1.030um 0.090um 2.490um 0.220um
 paint poly
-box 4.780um 0.400um 9.210um 0.530um
+box 3.890um 0.090um 7.330um 0.220um
 paint poly
-box 8.910um 0.400um 9.210um 0.700um
+box 5.700um 2.620um 6.510um 2.750um
 paint poly
-box 0.520um 1.190um 0.650um 3.140um
+box 2.650um 2.550um 2.795um 2.850um
 paint poly
-box 0.830um 1.190um 0.960um 1.990um
+box 1.200um 3.910um 1.500um 4.950um
 paint poly
-box 0.830um 2.230um 0.960um 4.880um
+box 1.200um 4.820um 6.510um 4.950um
 paint poly
-box 1.450um 0.090um 1.580um 1.970um
+box 5.220um 1.730um 5.520um 2.030um
 paint poly
-box 1.450um 2.210um 1.580um 4.400um
+box 5.220um 2.890um 5.520um 3.190um
 paint poly
-box 1.960um 0.400um 2.090um 3.250um
+box 5.390um 1.800um 5.520um 3.120um
 paint poly
-box 2.470um 1.190um 2.600um 4.090um
+box 3.040um 4.060um 3.340um 4.360um
 paint poly
-box 3.490um 0.870um 3.620um 3.590um
+box 4.060um 4.060um 4.360um 4.360um
 paint poly
-box 4.160um 0.090um 4.290um 1.990um
+box 3.110um 4.060um 4.290um 4.360um
 paint poly
-box 4.160um 2.230um 4.290um 3.780um
-paint poly
-box 4.780um 0.400um 4.910um 1.970um
-paint poly
-box 4.780um 2.210um 4.910um 3.250um
-paint poly
-box 5.090um 1.190um 5.220um 3.250um
-paint poly
-box 5.600um 0.870um 5.730um 4.090um
-paint poly
-box 6.130um 0.870um 6.260um 3.570um
-paint poly
-box 6.640um 0.870um 6.770um 3.570um
-paint poly
-box 7.150um 0.870um 7.280um 4.090um
-paint poly
-box 7.680um 0.870um 7.810um 3.710um
-paint poly
-box 8.190um 0.870um 8.320um 3.710um
-paint poly
-box 8.720um 0.870um 8.850um 3.710um
-paint poly
-box 9.740um 0.870um 9.870um 3.710um
-paint poly
-box 0.370um 1.950um 0.630um 2.110um
+box 0.590um 2.010um 0.750um 2.270um
 paint metal1
-box 3.340um 1.950um 3.600um 2.110um
+box 0.930um 1.460um 1.090um 1.720um
 paint metal1
-box 5.930um 1.950um 6.190um 2.110um
+box 1.900um 1.460um 2.160um 1.620um
 paint metal1
-box 7.480um 1.950um 7.740um 2.110um
+box 2.380um 2.620um 2.640um 2.780um
 paint metal1
-box 8.520um 1.950um 8.780um 2.110um
+box 2.805um 2.140um 3.065um 2.300um
 paint metal1
-box 9.540um 1.950um 9.800um 2.110um
+box 2.805um 2.620um 3.065um 2.780um
 paint metal1
-box 5.110um 2.290um 5.370um 2.450um
+box 3.315um 1.800um 3.575um 1.960um
 paint metal1
-box 4.095um 4.340um 4.355um 4.500um
+box 4.650um 1.460um 4.910um 1.620um
 paint metal1
-box 4.095um 3.550um 4.355um 3.710um
+box 4.650um 2.960um 4.910um 3.120um
 paint metal1
-box 4.145um 3.550um 4.305um 4.500um
+box 5.770um 2.090um 5.930um 2.350um
 paint metal1
-box 8.910um 4.340um 9.170um 4.500um
+box 5.770um 2.570um 5.930um 2.830um
 paint metal1
-box 8.960um 3.460um 9.120um 4.500um
+box 6.710um 2.470um 6.970um 2.630um
 paint metal1
-box 9.930um 4.420um 10.190um 4.580um
+box 7.100um 2.900um 7.260um 3.160um
 paint metal1
-box 9.980um 3.460um 10.140um 4.580um
+box 7.610um 1.900um 7.770um 2.160um
 paint metal1
-box 2.540um 3.675um 3.040um 3.885um
+box 8.630um 1.950um 8.790um 2.210um
 paint metal1
-box 9.950um 0.470um 10.210um 0.630um
+box 0.250um 0.600um 0.410um 1.280um
 paint metal1
-box 9.980um 0.470um 10.140um 1.120um
+box 8.970um 0.460um 9.130um 1.770um
 paint metal1
-box 3.700um 0.470um 3.960um 0.630um
+box 0.760um 0.600um 0.920um 1.280um
 paint metal1
-box 3.810um 0.470um 3.970um 1.120um
+box 0.760um 0.000um 0.920um 1.230um
 paint metal1
-box 8.930um 0.470um 9.190um 0.630um
+box 1.270um 0.600um 1.430um 1.280um
 paint metal1
-box 8.960um 0.470um 9.120um 1.120um
+box 1.780um 0.920um 1.940um 1.280um
 paint metal1
-box 0.250um 1.390um 0.410um 1.770um
+box 1.780um 0.000um 1.940um 1.230um
 paint metal1
-box 0.250um 0.000um 0.410um 1.720um
+box 2.600um 0.920um 2.760um 1.280um
 paint metal1
-box 0.250um 2.430um 0.410um 2.940um
+box 4.385um 0.920um 4.545um 1.280um
 paint metal1
-box 0.250um 2.480um 0.410um 5.040um
+box 4.385um 0.000um 4.545um 1.230um
 paint metal1
-box 1.125um 1.390um 1.285um 1.770um
+box 5.375um 0.600um 5.535um 1.280um
 paint metal1
-box 1.125um 2.670um 1.285um 2.940um
+box 6.110um 0.920um 6.270um 1.280um
 paint metal1
-box 1.690um 2.670um 1.850um 3.050um
+box 6.930um 0.920um 7.090um 1.280um
 paint metal1
-box 2.200um 2.670um 2.360um 3.050um
+box 6.930um 0.000um 7.090um 1.230um
 paint metal1
-box 2.200um 2.720um 2.360um 5.040um
+box 7.950um 0.460um 8.110um 1.770um
 paint metal1
-box 2.710um 1.390um 2.870um 1.770um
+box 8.460um 0.330um 8.620um 1.770um
 paint metal1
-box 2.710um 0.000um 2.870um 1.720um
+box 8.460um 0.000um 8.620um 1.720um
 paint metal1
-box 2.710um 2.670um 2.870um 3.050um
+box 0.250um 2.450um 0.410um 3.530um
 paint metal1
-box 3.220um 2.430um 3.380um 3.390um
+box 8.970um 2.510um 9.130um 4.580um
 paint metal1
-box 3.220um 2.480um 3.380um 5.040um
+box 0.760um 2.450um 0.920um 3.530um
 paint metal1
-box 3.810um 1.070um 3.970um 1.770um
+box 0.760um 2.500um 0.920um 5.040um
 paint metal1
-box 3.810um 2.430um 3.970um 3.390um
+box 1.270um 2.450um 1.430um 3.530um
 paint metal1
-box 4.455um 1.390um 4.615um 1.770um
+box 1.780um 3.300um 1.940um 3.810um
 paint metal1
-box 4.455um 2.670um 4.615um 3.050um
+box 1.780um 3.350um 1.940um 5.040um
 paint metal1
-box 5.330um 1.390um 5.490um 1.770um
+box 2.600um 3.300um 2.760um 3.680um
 paint metal1
-box 5.330um 0.000um 5.490um 1.720um
+box 3.110um 3.300um 3.270um 3.680um
 paint metal1
-box 5.330um 2.670um 5.490um 3.050um
+box 3.620um 3.300um 3.780um 3.680um
 paint metal1
-box 5.330um 2.720um 5.490um 5.040um
+box 3.620um 3.350um 3.780um 5.040um
 paint metal1
-box 5.840um 2.670um 6.000um 3.370um
+box 4.130um 3.300um 4.290um 3.680um
 paint metal1
-box 6.370um 1.070um 6.530um 1.770um
+box 4.640um 3.340um 4.800um 4.300um
 paint metal1
-box 6.370um 2.670um 6.530um 3.370um
+box 4.640um 3.390um 4.800um 5.040um
 paint metal1
-box 6.370um 2.720um 6.530um 5.040um
+box 5.375um 3.340um 5.535um 4.300um
 paint metal1
-box 6.880um 2.670um 7.040um 3.370um
+box 6.110um 3.340um 6.270um 3.720um
 paint metal1
-box 7.390um 1.070um 7.550um 1.770um
+box 6.930um 3.340um 7.090um 3.720um
 paint metal1
-box 7.390um 0.000um 7.550um 1.720um
+box 6.930um 3.390um 7.090um 5.040um
 paint metal1
-box 7.390um 2.670um 7.550um 3.370um
+box 7.440um 3.270um 7.600um 4.580um
 paint metal1
-box 7.390um 2.720um 7.550um 5.040um
+box 8.205um 3.270um 8.365um 4.710um
 paint metal1
-box 7.920um 1.070um 8.080um 1.770um
+box 8.205um 3.320um 8.365um 5.040um
 paint metal1
-box 7.920um 2.430um 8.080um 3.510um
+box 0.250um 0.650um 0.410um 3.480um
 paint metal1
-box 8.450um 1.070um 8.610um 1.770um
+box 0.250um 1.510um 1.090um 1.670um
 paint metal1
-box 8.450um 0.000um 8.610um 1.720um
+box 1.270um 0.650um 1.430um 4.190um
 paint metal1
-box 8.450um 2.430um 8.610um 3.510um
+box 1.270um 2.140um 5.930um 2.300um
 paint metal1
-box 8.450um 2.480um 8.610um 5.040um
+box 2.380um 2.620um 5.930um 2.780um
 paint metal1
-box 8.960um 1.070um 9.120um 1.770um
+box 2.600um 1.230um 2.760um 1.620um
 paint metal1
-box 9.470um 1.070um 9.630um 1.770um
+box 2.600um 1.460um 4.860um 1.620um
 paint metal1
-box 9.470um 0.000um 9.630um 1.720um
+box 2.600um 2.960um 2.760um 3.350um
 paint metal1
-box 8.960um 2.430um 9.120um 3.510um
+box 2.600um 2.960um 4.910um 3.120um
 paint metal1
-box 9.470um 2.430um 9.630um 3.510um
+box 5.375um 1.230um 5.535um 1.960um
 paint metal1
-box 9.470um 2.480um 9.630um 5.040um
+box 3.315um 1.800um 5.535um 1.960um
 paint metal1
-box 9.980um 1.070um 10.140um 1.770um
+box 5.240um 1.800um 5.535um 1.960um
 paint metal1
-box 9.980um 2.430um 10.140um 3.510um
+box 5.240um 2.960um 5.535um 3.120um
 paint metal1
-box 1.125um 1.390um 1.285um 2.940um
+box 5.375um 2.960um 5.535um 3.390um
 paint metal1
-box 3.810um 1.070um 3.970um 3.390um
+box 6.110um 0.970um 6.270um 3.670um
 paint metal1
-box 4.455um 1.390um 4.615um 3.050um
+box 6.110um 1.800um 7.770um 1.960um
 paint metal1
-box 7.920um 1.070um 8.080um 3.510um
+box 7.610um 1.800um 7.770um 2.160um
 paint metal1
-box 9.980um 1.070um 10.140um 3.510um
+box 3.110um 3.630um 3.270um 4.340um
 paint metal1
-box 8.960um 1.070um 9.120um 3.510um
+box 4.130um 3.630um 4.290um 4.340um
 paint metal1
-box 1.125um 1.950um 3.600um 2.110um
+box 6.710um 2.470um 8.110um 2.630um
 paint metal1
-box 4.455um 1.950um 6.190um 2.110um
+box 7.440um 2.470um 7.600um 3.320um
 paint metal1
-box 8.960um 1.950um 9.800um 2.110um
+box 7.950um 1.720um 8.110um 2.630um
 paint metal1
-box 7.920um 1.070um 8.080um 3.510um
+box 7.950um 1.950um 8.790um 2.110um
 paint metal1
-box 7.920um 1.535um 8.265um 1.825um
+box 8.970um 0.510um 9.130um 4.530um
 paint metal1
-box 7.920um 2.375um 8.265um 2.665um
+box 0.855um 1.955um 1.065um 2.245um
 paint metal1
-box 7.920um 3.215um 8.265um 3.505um
+box 0.590um 1.955um 1.065um 2.270um
 paint metal1
-box 0.090um 1.950um 0.945um 2.245um
+box 1.775um 1.575um 2.065um 1.785um
 paint metal1
-box 8.445um 1.950um 8.780um 2.245um
+box 1.775um 1.460um 2.160um 1.785um
 paint metal1
-box 1.690um 2.290um 1.850um 2.720um
+box 6.575um 2.835um 6.865um 3.045um
 paint metal1
-box 2.710um 2.290um 2.870um 2.720um
+box 6.575um 2.835um 7.260um 3.045um
 paint metal1
-box 1.690um 2.290um 2.870um 2.450um
+box 7.100um 2.900um 7.260um 3.160um
 paint metal1
-box 5.110um 2.290um 7.740um 2.450um
+box 8.970um 0.460um 9.225um 4.580um
 paint metal1
-box 7.480um 1.950um 7.740um 2.450um
-paint metal1
-box 5.840um 2.290um 6.000um 2.720um
-paint metal1
-box 6.880um 2.290um 7.040um 2.720um
-paint metal1
-box 6.370um 1.720um 6.530um 2.450um
-paint metal1
-box 0.250um 1.440um 0.410um 1.720um
+box 0.250um 0.650um 0.410um 1.230um
 paint ndiffc
-box 1.125um 1.440um 1.285um 1.720um
+box 8.970um 0.510um 9.130um 1.720um
 paint ndiffc
-box 2.710um 1.440um 2.870um 1.720um
+box 0.760um 0.650um 0.920um 1.230um
 paint ndiffc
-box 3.810um 1.120um 3.970um 1.720um
+box 1.270um 0.650um 1.430um 1.230um
 paint ndiffc
-box 4.455um 1.440um 4.615um 1.720um
+box 1.780um 0.970um 1.940um 1.230um
 paint ndiffc
-box 5.330um 1.440um 5.490um 1.720um
+box 2.600um 0.970um 2.760um 1.230um
 paint ndiffc
-box 6.370um 1.120um 6.530um 1.720um
+box 4.385um 0.970um 4.545um 1.230um
 paint ndiffc
-box 7.390um 1.120um 7.550um 1.720um
+box 5.375um 0.650um 5.535um 1.230um
 paint ndiffc
-box 7.920um 1.120um 8.080um 1.720um
+box 6.110um 0.970um 6.270um 1.230um
 paint ndiffc
-box 8.450um 1.120um 8.610um 1.720um
+box 6.930um 0.970um 7.090um 1.230um
 paint ndiffc
-box 8.960um 1.120um 9.120um 1.720um
+box 7.950um 0.510um 8.110um 1.720um
 paint ndiffc
-box 9.470um 1.120um 9.630um 1.720um
+box 8.460um 0.380um 8.620um 1.720um
 paint ndiffc
-box 9.980um 1.120um 10.140um 1.720um
-paint ndiffc
-box 0.250um 2.480um 0.410um 2.890um
+box 0.250um 2.500um 0.410um 3.480um
 paint pdiffc
-box 1.125um 2.720um 1.285um 2.890um
+box 8.970um 2.560um 9.130um 4.530um
 paint pdiffc
-box 1.690um 2.720um 1.850um 3.000um
+box 0.760um 2.500um 0.920um 3.480um
 paint pdiffc
-box 2.200um 2.720um 2.360um 3.000um
+box 1.270um 2.500um 1.430um 3.480um
 paint pdiffc
-box 2.710um 2.720um 2.870um 3.000um
+box 1.780um 3.350um 1.940um 3.760um
 paint pdiffc
-box 3.220um 2.480um 3.380um 3.340um
+box 2.600um 3.350um 2.760um 3.630um
 paint pdiffc
-box 3.810um 2.480um 3.970um 3.340um
+box 3.110um 3.350um 3.270um 3.630um
 paint pdiffc
-box 4.455um 2.720um 4.615um 3.000um
+box 3.620um 3.350um 3.780um 3.630um
 paint pdiffc
-box 5.330um 2.720um 5.490um 3.000um
+box 4.130um 3.350um 4.290um 3.630um
 paint pdiffc
-box 5.840um 2.720um 6.000um 3.320um
+box 4.640um 3.390um 4.800um 4.250um
 paint pdiffc
-box 6.370um 2.720um 6.530um 3.320um
+box 5.375um 3.390um 5.535um 4.250um
 paint pdiffc
-box 6.880um 2.720um 7.040um 3.320um
+box 6.110um 3.390um 6.270um 3.670um
 paint pdiffc
-box 7.390um 2.720um 7.550um 3.320um
+box 6.930um 3.390um 7.090um 3.670um
 paint pdiffc
-box 7.920um 2.480um 8.080um 3.460um
+box 7.440um 3.320um 7.600um 4.530um
 paint pdiffc
-box 8.450um 2.480um 8.610um 3.460um
+box 8.205um 3.320um 8.365um 4.660um
 paint pdiffc
-box 8.960um 2.480um 9.120um 3.460um
-paint pdiffc
-box 9.470um 2.480um 9.630um 3.460um
-paint pdiffc
-box 9.980um 2.480um 10.140um 3.460um
-paint pdiffc
-box 0.420um 1.950um 0.580um 2.110um
+box 0.590um 2.060um 0.750um 2.220um
 paint polycont
-box 3.390um 1.950um 3.550um 2.110um
+box 0.930um 1.510um 1.090um 1.670um
 paint polycont
-box 5.980um 1.950um 6.140um 2.110um
+box 1.950um 1.460um 2.110um 1.620um
 paint polycont
-box 7.530um 1.950um 7.690um 2.110um
+box 2.430um 2.620um 2.590um 2.780um
 paint polycont
-box 8.570um 1.950um 8.730um 2.110um
+box 2.855um 2.140um 3.015um 2.300um
 paint polycont
-box 9.590um 1.950um 9.750um 2.110um
+box 2.855um 2.620um 3.015um 2.780um
 paint polycont
-box 5.160um 2.290um 5.320um 2.450um
+box 3.365um 1.800um 3.525um 1.960um
 paint polycont
-box 4.145um 4.340um 4.305um 4.500um
+box 4.700um 1.460um 4.860um 1.620um
 paint polycont
-box 4.145um 3.550um 4.305um 3.710um
+box 4.700um 2.960um 4.860um 3.120um
 paint polycont
-box 8.960um 4.340um 9.120um 4.500um
+box 5.770um 2.140um 5.930um 2.300um
 paint polycont
-box 9.980um 4.420um 10.140um 4.580um
+box 5.770um 2.620um 5.930um 2.780um
 paint polycont
-box 2.590um 3.700um 2.750um 3.860um
+box 6.760um 2.470um 6.920um 2.630um
 paint polycont
-box 10.000um 0.470um 10.160um 0.630um
+box 7.100um 2.950um 7.260um 3.110um
 paint polycont
-box 3.750um 0.470um 3.910um 0.630um
+box 7.610um 1.950um 7.770um 2.110um
 paint polycont
-box 8.980um 0.470um 9.140um 0.630um
+box 8.630um 2.000um 8.790um 2.160um
 paint polycont
-box 0.090um 1.950um 0.945um 2.245um
+box 1.270um 3.980um 1.430um 4.140um
+paint polycont
+box 5.290um 1.800um 5.450um 1.960um
+paint polycont
+box 5.290um 2.960um 5.450um 3.120um
+paint polycont
+box 3.110um 4.130um 3.270um 4.290um
+paint polycont
+box 4.130um 4.130um 4.290um 4.290um
+paint polycont
+box 1.775um 1.575um 2.065um 1.785um
 label D FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port D class input
 port D use signal
-box 8.445um 1.950um 8.780um 2.245um
+box 0.855um 1.955um 1.065um 2.245um
 label CLK FreeSans 0.1um 0 0 0 c metal1
 port make 2
 port CLK class input
 port CLK use signal
-box 2.540um 3.675um 3.040um 3.885um
+box 6.575um 2.835um 6.865um 3.045um
 label RESET_B FreeSans 0.1um 0 0 0 c metal1
 port make 3
 port RESET_B class input
 port RESET_B use signal
-box 7.920um 1.070um 8.080um 3.510um
+box 8.970um 0.460um 9.225um 4.580um
 label Q FreeSans 0.1um 0 0 0 c metal1
 port make 4
 port Q class output
 port Q use signal
-box 0.000um 4.800um 10.560um 5.280um
+box 0.000um 4.800um 9.600um 5.280um
 label VDD FreeSans 0.1um 0 0 0 c metal1
 port make 5
 port VDD class bidirectional
 port VDD use power
-box 0.000um -0.240um 10.560um 0.240um
+box 0.000um -0.240um 9.600um 0.240um
 label VSS FreeSans 0.1um 0 0 0 c metal1
 port make 6
 port VSS class bidirectional

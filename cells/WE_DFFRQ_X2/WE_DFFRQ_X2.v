@@ -17,14 +17,14 @@ module WE_DFFRQ_X2 (D, CLK, RESET_B, Q);
     // welts_typ_1p20V_25C: delays at grid point (2, 2) (input slew 0.0966 ns, load 0.0468 pF),
     // (RISE, FALL) of the output in ns; limits at constraint grid point (1, 1)
     // (constrained slew 0.0186 ns, related slew 0.0186 ns).
-    (posedge CLK => (Q +: D)) = (0.263653, 0.264061);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.151537, 0.151537);
-    $setuphold(posedge CLK, posedge D, 0.0714758, -0.0308676);
-    $setuphold(posedge CLK, negedge D, 0.0571953, 0.0107838);
-    $recrem(posedge RESET_B, posedge CLK, -0.0867994, 0.136928);
-    $width(posedge CLK, 0.0878359);
-    $width(negedge CLK, 0.147602);
-    $width(negedge RESET_B, 0.134711);
+    (posedge CLK => (Q +: D)) = (0.253496, 0.255113);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.149545, 0.149545);
+    $setuphold(posedge CLK, posedge D, 0.0928965, -0.0296775);
+    $setuphold(posedge CLK, negedge D, 0.103607, -0.00587676);
+    $recrem(posedge RESET_B, posedge CLK, -0.0915596, 0.173819);
+    $width(posedge CLK, 0.0802188);
+    $width(negedge CLK, 0.182758);
+    $width(negedge RESET_B, 0.164594);
   endspecify
 endmodule
 `endcelldefine

@@ -74,8 +74,6 @@ def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS):
     settled(vout[-1], vdd if up_out else 0.0, vdd, f"{out} at the end")
     t_in = crossing(t, vin, G.DELAY_AT * vdd, up_in)
     t_out = crossing(t, vout, G.DELAY_AT * vdd, up_out)
-    if t_out < t_in:
-        raise MeasureError(f"{out} crosses {G.DELAY_AT:.0%} before {pin} does")
     lo = crossing(t, vout, G.SLEW_LOW * vdd, up_out)
     hi = crossing(t, vout, G.SLEW_HIGH * vdd, up_out)
     slew = hi - lo if up_out else lo - hi

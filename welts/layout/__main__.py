@@ -14,7 +14,7 @@ GENERATORS = {
                                         wn_out=1.48, wp_out=2.24, header=h),
     "WE_XOR2_X2": lambda n, h: xor2.tcl(n, wn_nor=0.55, wp_nor=1.00, wn_aoi=1.48, wp_aoi=2.24,
                                         header=h),
-    "WE_DFFRQ_X2": lambda n, h: dffrq.tcl(n, header=h, **dffrq.KIT_SIZES),
+    "WE_DFFRQ_X2": lambda n, h: dffrq.tcl(n, dffrq.SIZES, header=h),
     "WE_TAP": lambda n, h: tap.tcl(n, header=h),
 }
 

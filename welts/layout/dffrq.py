@@ -1,564 +1,554 @@
-"""The flip-flop family: WE_DFFRQ_X2, a master-slave D flip-flop with an active-low reset.
+"""The flip-flop family: WE_DFFRQ_X2, Q takes D on CLK rise, RESET_B low clears Q.
 
-Circuit (cells/WE_DFFRQ_X2/WE_DFFRQ_X2.cdl): cn = !CLK and cp = !cn; a clocked inverter D -> m
-(clock device on m's side); ma = !m; a clocked NAND keeps m; a transmission gate from ma to s;
-sb = !(s & RESET_B); a clocked inverter keeps s; Q = !sb. Every stack is in the CDL's order.
-The NAND's and the output inverter's devices are drawn as two fingers each (0.74 um NMOS,
-0.74 um and 1.12 um PMOS), so that GatPoly passes above and below them.
+Circuit (cells/WE_DFFRQ_X2/WE_DFFRQ_X2.cdl): clock inverters cn = !CLK, cp = !cn; a master
+clocked inverter m = !D and its keeper, the clocked NAND m = !(ma & RESET_B); ma = !m; a
+transmission gate from ma to s; a slave keeper s = !sb; sb = !(s & RESET_B); Q = !sb.
 
-Plan, left to right: one NMOS and one PMOS Activ chain, 17 gate columns c0 to c16 and the nodes
-between them (n0 left of c0, n17 right of c16). Clocked columns carry different nets on their
-NMOS and PMOS gates; their GatPoly is cut in the gap.
+Plan, left to right: one Activ strip pair a block, gate columns c0 to c13 shared by both
+bands. A clocked column carries cn on one band and cp on the other: its GatPoly is cut in
+the channel between the bands.
 
-| col | gate N / P | role | node right of it (N / P) |
+| column | gate NMOS / PMOS | NMOS left - right | PMOS left - right |
 |---|---|---|---|
-| c0 | D | master input | n1: - (series) |
-| c1 | cn / cp | master input clock | n2: m |
-| c2 | cp / cn | master keeper clock | n3: - / p5 |
-| c3 | ma | master keeper | n4: - / VDD |
-| c4 | RESET_B | master keeper | n5: VSS / p5 , break, VDD |
-| c5 | m | ma inverter | n6: ma |
-| c6 | cp / cn | transmission gate | n7: s |
-| c7 | cn / cp | slave keeper clock | n8: - (series) |
-| c8 | sb | slave keeper | n9: VSS / VDD |
-| c9 | RESET_B | NAND | n10: - / sb |
-| c10 | s | NAND | n11: sb / VDD |
-| c11 | s | NAND | n12: - / sb |
-| c12 | RESET_B | NAND | n13: VSS / VDD |
-| c13 | sb | output | n14: Q |
-| c14 | sb | output | n15: VSS / VDD |
-| c15 | CLK | clock inverter cn | n16: cn, break, VSS / VDD |
-| c16 | cn | clock inverter cp | n17: cp |
+| c0 | CLK | cn - VSS | cn - VDD |
+| c1 | cn | VSS - cp | VDD - cp |
+| c2 | D | VSS - n2 | VDD - p2 |
+| c3 | cn / cp (master input) | n2 - m | p2 - m |
+| c4 | cp / cn (master keeper) | m - n5 | m - p5 |
+| c5 | ma | n5 - n6 | p5 - VDD |
+| c6 | RESET_B | n6 - VSS | VDD - p5 |
+| c7 | m (ma inverter) | VSS - ma | VDD - ma |
+| c8 | cp / cn (transmission gate) | ma - s | ma - s |
+| c9 | cn / cp (slave keeper) | s - n11 | s - p11 |
+| c10 | sb | n11 - VSS | p11 - VDD |
+| c11 | RESET_B | VSS - n9 | VDD - sb |
+| c12 | s | n9 - sb | sb - VDD |
+| c13 | sb (output) | VSS - Q | VDD - Q |
 
-NMOS fingers hang from NDIFF_TOP, PMOS fingers stand on PDIFF_BOTTOM; the PMOS of c2-c4 and
-c7-c12 stand higher (P_RAISED), so the gap there holds two Metal1 lanes (LANE1, LANE2).
+Diffusion breaks (Act.b): after c1 on both bands (cp ends the clock block), before c7 on the
+PMOS (p5 ends the keeper, whose two parallel devices share p5), before c13 on the NMOS.
+Every stack keeps the CDL's order. The slot between c7 and c8 is widened to BRIDGE_SLOT for
+ma's bridge; every other slot is the contacted pitch, Gat.b, or a break. 20 sites.
 
-Gap (Metal1 lanes, GatPoly pads, diagonals and bars):
-- D, CLK and cn's gate at c16: poly contacts on the gate's left, Metal1 on LANE1; D and CLK are
-  the pins there (track 5).
-- m: n2's strip to a poly contact on c5 (LANE1); p5: n3 to n5 (LANE2).
-- s: n7's strip to a poly contact on c10 (LANE1); a GatPoly bar joins c10 and c11.
-- sb: a poly contact on c8 (LANE2), the PMOS drains n10 and n12, the NMOS drain n11, down to a
-  poly contact on c13 (LANE1); a GatPoly bar under Q's strip joins c13 and c14.
-- Diagonals: cn from c1's NMOS gate to c2's PMOS gate under m's strip, cp from c6's NMOS gate
-  to c7's PMOS gate under s's strip (low lane, step up, high lane; Gat.b each side).
-Top (GatPoly corridors under VDD, innermost first):
-- RESET_B: c4, c9 and c12; its pin is a poly contact on c4's riser at track 9.
-- cn: c2's PMOS gate, c6's PMOS gate (a Metal1 drop over RESET_B between two poly contacts)
-  and cn's drain at n16 (poly contact).
-- cp: c1's PMOS gate and cp's drain at n17 (poly contact).
-Bottom (GatPoly corridors under VSS):
-- cp (outer, POLY_SIDE from the cell edge): c2's and c6's NMOS gates and cp's drain at n17.
-- ma: c3 and ma's drain at n6 (a poly contact between c5 and c6).
-- cn: c7's NMOS gate and cn's drain at n16.
-Q: n14's strip, with Via1 landings on the Metal2 track nearest it on tracks 4, 6 and 8.
+Clocks. c3 and c9 take cp from a GatPoly corridor under the VDD rail, fed by a poly contact on
+the cp drains over the clock's PMOS (the clock's PMOS stands low, on PDIFF_BOTTOM's side, to
+leave that room). cn: c1 and c3 take it from a corridor under the VSS rail, fed by c1, which a
+stub on CN_Y joins to the cn drains' strip. c4 and c8 take cp on NMOS and cn on PMOS from two
+Metal1 lines in the channel, L1 (cp, lower) and L2 (cn, upper): their NMOS GatPoly rises to a
+contact on L1, their PMOS GatPoly falls to one on L2. L1 starts at the cp strip, L2 at a
+contact on c3's NMOS GatPoly, which rises past L1. c9's NMOS takes cn from a GatPoly bar at L2's
+height from c8's PMOS contact, under s's strip.
 
-Why this order. Each stack keeps the CDL's order, and the NMOS and PMOS chains break only at
-n5 (PMOS: p5 has three devices) and n16 (the clock inverters). The clocks are planar: cp's
-drain is the rightmost node, every cp gate that a corridor reaches (c1 above; c2 and c6 below)
-lies left of every cn gate on the same side (c2 and c6 above; c7 below), so cp's corridors
-enclose cn's and each cn drop falls inside them; the diagonals carry cn to c1's NMOS gate and
-cp to c7's PMOS gate. ma runs below between cp's drops at c2 and c6; RESET_B runs above under
-cn, which reaches c6 by a Metal1 drop over it; m, p5, s and sb stay in the gap. The NAND's and the output's fingers are split so that the bottom corridors pass under
-them and the top ones over them. Inner wiring is GatPoly and Metal1 only; no Metal2.
-With the CDL's sizes the cell is 22 sites (10.56 um).
+RESET_B joins c6 and c11 through a second GatPoly corridor under the VSS rail (the cn one ends
+at c3); its pin is a contact on c11.
+
+Channel (Metal1, from the NMOS up): TA (m's NMOS drain to c7; D's pin), TB (ma's NMOS drain
+to c5; s to c12), L1, L2, TM (m's PMOS drain to c7, which joins the two: c7 is m's own gate).
+ma's NMOS and PMOS drains (between c7 and c8, under L1 and L2) are joined by a GatPoly bridge
+from TB to TM in the widened slot. s's drains (between c8 and c9) are one Metal1 strip: L1
+and L2 end at c8. p5's two PMOS contacts are joined by GatPoly over the keeper's PMOS. Near
+the NAND and the output inverter: s on NAND_S, sb on SB_MID from c10 to the NAND's NMOS drain
+and on NAND_S to c13. No Metal2: inner wiring is GatPoly and Metal1 only.
 """
-import math
-
 from welts import magic as M
 from welts import template as T
 from welts.layout import nwell, pin, psd_band, rail_ports, rails
 
+L, C, F, E = T.GATE_L, T.CNT_A, T.CNT_F, T.CNT_C
 s = T.snap
-L, C, F, CC = T.GATE_L, T.CNT_A, T.CNT_F, T.CNT_C
-PAD = s(C + 2 * T.CNT_D)                      # GatPoly around a poly contact (Cnt.a, Cnt.d)
-# Metal1 lanes in the gap: LANE1 keeps M1.b from the NMOS contacts' end caps; LANE2 keeps M1.b
-# from LANE1, and the raised PMOS keeps its contacts' end caps M1.b above LANE2.
-LANE1 = s(T.NDIFF_TOP - CC + T.M1_C1 + T.M1_B)           # 1.95
-LANE2 = s(LANE1 + C + T.M1_B)                             # 2.29
-P_RAISED = s(LANE2 + C + T.M1_B - T.M1_C1 + CC)           # 2.61
-# A pin on LANE1 holds track 5's landing either way round; the PMOS contacts' end caps stay
-# M1.b above it.
-PIN_TOP = s(T.track_y(5) + T.VIA1_LAND_LONG / 2)
-# Gap GatPoly: a low lane Gat.d above the NMOS, a high lane Gat.d below the PMOS.
-GAP_LOW = s(T.NDIFF_TOP + T.GAT_D)                        # 1.86
-GAP_HIGH = s(T.PDIFF_BOTTOM - T.GAT_D - T.GAT_A)          # 2.21
-# Bottom corridors: the outer one POLY_SIDE from the cell edge (the flipped row's keeps Gat.b),
-# the inner one Gat.b above it; a poly contact there keeps its Metal1 at INNER_M1_LOW.
-BOT_OUT = T.POLY_SIDE
-BOT_IN = s(BOT_OUT + T.GAT_A + T.GAT_B)                   # 0.40
-BOT_CONT = s(max(T.INNER_M1_LOW, BOT_IN + T.CNT_D))       # 0.47
-Q_TRACKS = (4, 6, 8)                                      # Q's landings, every other pin track
-RB_PIN_TRACK = 9
-# The CDL's device widths (um): clock inverters, master input, ma inverter, keepers (master and
-# slave), transmission gate, NAND, output.
-KIT_SIZES = dict(wn_clk=0.74, wp_clk=1.12, wn_in=0.42, wp_in=0.55, wn_ma=0.74, wp_ma=1.00,
-                 wn_keep=0.42, wp_keep=0.42, wn_tg=0.74, wp_tg=1.00, wn_nand=1.48, wp_nand=1.48,
-                 wn_out=1.48, wp_out=2.24)
 
-#        name  N gate     P gate     widths  raised PMOS
+# (gate net N, gate net P, N left, N right, P left, P right, N finger, P finger): index = column.
 COLUMNS = [
-    ("c0", "D", "D", "in", False),
-    ("c1", "cn", "cp", "in", False),
-    ("c2", "cp", "cn", "keep", True),
-    ("c3", "ma", "ma", "keep", True),
-    ("c4", "RESET_B", "RESET_B", "keep", True),
-    ("c5", "m", "m", "ma", False),
-    ("c6", "cp", "cn", "tg", False),
-    ("c7", "cn", "cp", "keep", True),
-    ("c8", "sb", "sb", "keep", True),
-    ("c9", "RESET_B", "RESET_B", "nand", True),
-    ("c10", "s", "s", "nand", True),
-    ("c11", "s", "s", "nand", True),
-    ("c12", "RESET_B", "RESET_B", "nand", True),
-    ("c13", "sb", "sb", "out", False),
-    ("c14", "sb", "sb", "out", False),
-    ("c15", "CLK", "CLK", "clk", False),
-    ("c16", "cn", "cn", "clk", False),
+    ("CLK", "CLK", "cn", "VSS", "cn", "VDD", "clk_n", "clk_p"),
+    ("cn", "cn", "VSS", "cp", "VDD", "cp", "clk_n", "clk_p"),
+    ("D", "D", "VSS", "n2", "VDD", "p2", "mi_n", "mi_p"),
+    ("cn", "cp", "n2", "m", "p2", "m", "mi_n", "mi_p"),
+    ("cp", "cn", "m", "n5", "m", "p5", "k_n", "k_p"),
+    ("ma", "ma", "n5", "n6", "p5", "VDD", "k_n", "k_p"),
+    ("RESET_B", "RESET_B", "n6", "VSS", "VDD", "p5", "k_n", "k_p"),
+    ("m", "m", "VSS", "ma", "VDD", "ma", "ma_n", "ma_p"),
+    ("cp", "cn", "ma", "s", "ma", "s", "tg_n", "tg_p"),
+    ("cn", "cp", "s", "n11", "s", "p11", "sk_n", "sk_p"),
+    ("sb", "sb", "n11", "VSS", "p11", "VDD", "sk_n", "sk_p"),
+    ("RESET_B", "RESET_B", "VSS", "n9", "VDD", "sb", "nd_n", "nd_p"),
+    ("s", "s", "n9", "sb", "sb", "VDD", "nd_n", "nd_p"),
+    ("sb", "sb", "VSS", "Q", "VDD", "Q", "out_n", "out_p"),
 ]
-# Node k lies left of column k; node 17 right of c16. (kind, NMOS net, PMOS net)
-NODES = [
-    ("end", "VSS", "VDD"),
-    ("series", None, None),
-    ("x", "m", "m"),                 # m's strip between the master's clocked columns
-    ("contact", None, "p5"),
-    ("contact", None, "VDD"),
-    ("pbreak", "VSS", ("p5", "VDD")),
-    ("wide", "ma", "ma"),            # holds ma's poly contact under the NMOS
-    ("x", "s", "s"),                 # s's strip between the slave's clocked columns
-    ("series", None, None),
-    ("contact", "VSS", "VDD"),
-    ("contact", None, "sb"),
-    ("contact", "sb", "VDD"),
-    ("contact", None, "sb"),
-    ("contact", "VSS", "VDD"),
-    ("contact", "Q", "Q"),
-    ("contact", "VSS", "VDD"),
-    ("break", ("cn", "VSS"), ("cn", "VDD")),
-    ("end", "cp", "cp"),
-]
+# The CDL's widths (um), by finger kind: clock inverters, master input, master keeper,
+# ma inverter, transmission gate, slave keeper, sb NAND, output inverter.
+SIZES = dict(clk_n=0.74, clk_p=1.12, mi_n=0.42, mi_p=0.55, k_n=0.42, k_p=0.42,
+             ma_n=0.74, ma_p=1.00, tg_n=0.74, tg_p=1.00, sk_n=0.42, sk_p=0.42,
+             nd_n=1.48, nd_p=1.48, out_n=1.48, out_p=2.24)
+
+INTERNAL = {"n2", "n5", "n6", "n9", "n11", "p2", "p11"}
 RAIL = {"VSS", "VDD"}
-# n15's rail contacts sit at the right of their node, M1.b from Q's landings.
-RIGHT_CONTACTS = (15,)
-# Gap poly contacts left of a gate whose right node is a strip or a riser (s at c10 before sb's
-# riser, sb at c13 before Q, CLK at c15 before cn, cn at c16 before cp): the cut ends M1.b and
-# an end cap short of that Metal1, so the pad reaches SHIFT_PAD_LEFT left of the gate and the
-# node left of it is GatPoly's Gat.b wider.
-SHIFTED = (10, 13, 15, 16)
-SHIFT_CONT_RIGHT = s(L + F - T.M1_B - T.M1_C1)            # cut's right edge, from the gate's left
-SHIFT_PAD_LEFT = s(SHIFT_CONT_RIGHT - C - T.CNT_D)         # pad's left edge, from the gate's left
+
+CAP = T.M1_C1
+TRACK_PITCH = s(T.M1_A + T.M1_B)            # 0.34: a Metal1 line and M1.b
+CORRIDOR_LOW = (T.POLY_SIDE, s(T.POLY_SIDE + T.GAT_A))                        # cn, under VSS
+CORRIDOR_HIGH = (s(T.ROW_HEIGHT - T.POLY_SIDE - T.GAT_A), s(T.ROW_HEIGHT - T.POLY_SIDE))  # cp, under VDD
+# The corridors under VSS (cn from c1 to c3, RESET_B from c6 to c11) and the cp one under VDD
+# (from the cp drains to c9): every other gate over them ends Gat.b away, so the NMOS fingers
+# over the low ones keep Gat.c + Gat.b clear of them, the PMOS fingers under the high one too.
+N_SPAN = SIZES["clk_n"]  # widest NMOS finger over a low corridor (clock, ma inverter, gate: 0.74)
+N_FLOOR = s(CORRIDOR_LOW[1] + T.GAT_B + T.GAT_C)       # 0.58
+N_TOP = s(N_FLOOR + N_SPAN)                             # 1.32: those fingers hang from here
+P_CEIL = s(CORRIDOR_HIGH[0] - T.GAT_B - T.GAT_C)        # 4.46
+
+# Channel tracks: bottom y of each Metal1 line (0.16 um high), from the NMOS up.
+TA = s(N_TOP + T.CNT_E)           # 1.46: poly contacts keep Cnt.e from the NMOS
+TB = s(TA + TRACK_PITCH)          # 1.80
+L1 = s(TB + TRACK_PITCH)          # 2.14
+L2 = s(L1 + C + 2 * T.CNT_D + T.GAT_B)  # 2.62: c4's and c8's two pads keep Gat.b
+TM = s(L2 + TRACK_PITCH)          # 2.96: m's PMOS drain to c7, ma's bridge
+# PMOS floors: M1.b from TM, the highest line under the master and the slave, to their
+# contacts' Metal1. The clock's: M1.b from CLK's Metal1, and at least PDIFF_BOTTOM; its cp
+# drain then has room above for a poly contact that feeds the cp corridor.
+P_FLOOR = dict(master=s(TM + C + T.M1_B - (E - CAP)))      # 3.28
+# Near the NAND and the output inverter (their fingers use the template's bands).
+NAND_S = s(T.NDIFF_TOP - E + CAP + T.M1_B)  # 1.95: s on c12, M1.b over the NAND's NMOS contacts
+SB_OUT = s(T.NDIFF_TOP - E + CAP + T.M1_B + CAP)  # 2.00: sb's contact on c13, M1.b over VSS's Metal1
+P_FLOOR_NAND = s(T.PDIFF_TOP_MAX - SIZES["nd_p"])  # 3.25: the NAND's PMOS reaches NW.c's limit
+RB_NAND = s(P_FLOOR_NAND - T.CNT_E - C)    # 2.95: RESET_B's contact on c11 (its pin), Cnt.e under it
+SB_MID = s(RB_NAND - 2 * T.CNT_D - T.GAT_B - C)  # 2.47: sb's contact on c10, Gat.b under c11's pad
+# The slave's PMOS: M1.b over c11's contact Metal1 (the VDD contact after c10 is beside it).
+P_FLOOR["slave"] = s(RB_NAND + C + CAP + T.M1_B - (E - CAP))  # 3.32
+CN_Y = s(TA + CAP)                         # 1.51: c1's contact, M1.b over the VSS contact's Metal1
+CLK_Y = s(CN_Y + C + 2 * T.CNT_D + T.GAT_B + T.CNT_D)  # 2.06: CLK's contact on c0, Gat.b over c1's pad
+P_FLOOR["clk"] = max(T.PDIFF_BOTTOM, s(CLK_Y + C + CAP + T.M1_B - (E - CAP)))  # 2.43
+# p5's two PMOS contacts (after c4 and after c6) are joined by GatPoly over the master's PMOS:
+# a poly contact over each keeps Cnt.e from its Activ and Gat.b over the caps beside it.
+# ma's drains, between c7 and c8 under the lines L1 and L2, are joined by a GatPoly bridge
+# in a slot widened for it: Gat.b from c7, a 0.30 um pad, Gat.b to c8's pads (0.17 um left of c8).
+CN_BAR = (s(L2), s(L2 + T.GAT_A))          # the cn bar from c8 to c9, at L2's contacts
+# cp's poly contact over the clock's PMOS: Cnt.e over it, Gat.b over c1's cap beside it.
+CP_UP = s(P_FLOOR["clk"] + SIZES["clk_p"] + T.GAT_C + T.GAT_B + T.CNT_D)  # 3.98
+# p5's poly contacts over the keeper's PMOS (0.42 um on the master floor): Gat.b over the caps.
+P5_Y = s(P_FLOOR["master"] + SIZES["k_p"] + T.GAT_C + T.GAT_B + T.CNT_D)  # 4.13
+BRIDGE_SLOT = s(T.GAT_B + C + 2 * T.CNT_D + T.GAT_B + (C + T.CNT_D - L + T.CNT_D))  # 0.83
+
+OVER_CORRIDOR = ("clk_n", "mi_n", "k_n", "ma_n", "tg_n", "sk_n")
+FLOORS = dict(clk_p="clk", mi_p="master", k_p="master", ma_p="slave", tg_p="slave", sk_p="slave")
 
 
-def _dist(a, b):
-    """Euclidean distance between two rectangles (0 when they touch or overlap)."""
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
-    return (dx * dx + dy * dy) ** 0.5
+def _fingers(w):
+    """(bottom, top) of every finger kind from the widths dict w (um); a finger over its
+    band raises, naming the rule that bounds it."""
+    f = {}
+    for k in OVER_CORRIDOR:
+        if w[k] > N_TOP - N_FLOOR + 1e-9:
+            raise ValueError(f"Gat.b: NMOS finger {k} {w[k]} um leaves its caps under "
+                             f"{T.GAT_B} um from the cn corridor (band {N_TOP - N_FLOOR:.2f} um)")
+        f[k] = (s(N_TOP - w[k]), N_TOP)
+    for k, floor in FLOORS.items():
+        lo = P_FLOOR[floor]
+        if lo + w[k] > P_CEIL + 1e-9:
+            raise ValueError(f"Gat.b: PMOS finger {k} {w[k]} um leaves its caps under "
+                             f"{T.GAT_B} um from the cp corridor (band {P_CEIL - lo:.2f} um)")
+        f[k] = (lo, s(lo + w[k]))
+    for k in ("nd_n", "out_n"):
+        if T.NDIFF_TOP - w[k] < T.NDIFF_BOTTOM_MIN - 1e-9:
+            raise ValueError(f"NMOS finger {k} {w[k]} um is over the band's "
+                             f"{T.NDIFF_TOP - T.NDIFF_BOTTOM_MIN:.2f} um")
+        f[k] = (s(T.NDIFF_TOP - w[k]), T.NDIFF_TOP)
+    if P_FLOOR_NAND + w["nd_p"] > T.PDIFF_TOP_MAX + 1e-9:
+        raise ValueError(f"NW.c: NAND PMOS finger {w['nd_p']} um over its band "
+                         f"{T.PDIFF_TOP_MAX - P_FLOOR_NAND:.2f} um (Cnt.e to RESET_B's contact)")
+    f["nd_p"] = (P_FLOOR_NAND, s(P_FLOOR_NAND + w["nd_p"]))
+    if T.PDIFF_TOP_MAX - w["out_p"] < T.PDIFF_BOTTOM - 1e-9:
+        raise ValueError(f"PMOS finger out_p {w['out_p']} um is over the band's "
+                         f"{T.PDIFF_TOP_MAX - T.PDIFF_BOTTOM:.2f} um")
+    f["out_p"] = (s(T.PDIFF_TOP_MAX - w["out_p"]), T.PDIFF_TOP_MAX)
+    return f
 
 
-def plan(wn_clk, wp_clk, wn_in, wp_in, wn_ma, wp_ma, wn_keep, wp_keep, wn_tg, wp_tg,
-         wn_nand, wp_nand, wn_out, wp_out):
-    """Every shape of the cell from the device widths (um). The NAND and output widths are the
-    CDL's device widths; each is drawn as two fingers of half the width."""
-    widths = {"clk": (wn_clk, wp_clk), "in": (wn_in, wp_in), "ma": (wn_ma, wp_ma),
-              "keep": (wn_keep, wp_keep), "tg": (wn_tg, wp_tg),
-              "nand": (s(wn_nand / 2), s(wp_nand / 2)), "out": (s(wn_out / 2), s(wp_out / 2))}
-    NT, PB = T.NDIFF_TOP, T.PDIFF_BOTTOM
-    cols = []
-    for name, gn, gp, key, raised in COLUMNS:
-        wn, wp = widths[key]
-        pb = P_RAISED if raised else PB
-        nb, pt = s(NT - wn), s(pb + wp)
-        if nb < T.NDIFF_BOTTOM_MIN - 1e-9:
-            raise ValueError(f"{name}: NMOS finger {wn} um is over the band's "
-                             f"{NT - T.NDIFF_BOTTOM_MIN:.2f} um")
-        if pt > T.PDIFF_TOP_MAX + 1e-9:
-            raise ValueError(f"{name}: PMOS finger {wp} um ends at {pt} um, over PDIFF_TOP_MAX")
-        cols.append(dict(name=name, gn=gn, gp=gp, nb=nb, nt=NT, pb=pb, pt=pt, wn=wn, wp=wp))
+SLOT_W = dict(unc=T.GAT_B, cont=s(2 * F + C), brk=s(2 * F + 2 * C + 2 * E + T.ACT_B))
 
-    # A poly contact under the NMOS sits below a 0.74 um finger's end cap, less than Gat.b lower:
-    # it moves aside until the corners keep Gat.b (cap_dx; 0 where the cap is Gat.b above it).
-    pad_top = s(BOT_CONT + C + T.CNT_D)
-    cap_dy = min(c["nb"] for c in cols) - T.GAT_C - pad_top
-    cap_dx = T.snap(math.ceil(max(0.0, T.GAT_B ** 2 - min(cap_dy, T.GAT_B) ** 2) ** 0.5 / T.GRID)
-                    * T.GRID)
-    # Horizontal: the gap between gates left and right of each node.
-    brk = s(2 * F + 2 * C + 2 * CC + T.ACT_B)
-    gap = {"series": T.GAT_B, "contact": s(2 * F + C), "x": s(2 * T.GAT_B + T.GAT_A),
-           "wide": s(T.GAT_B + PAD + cap_dx), "pbreak": brk, "break": brk}
-    x0 = T.ACTIV_SIDE
-    xs = [s(x0 + CC + C + F)]
-    for k in range(1, len(COLUMNS)):
-        g = gap[NODES[k][0]]
-        if k == 16:
-            # cn's poly contact under the NMOS sits cap_dx right of c15's end cap; the VSS
-            # strap right of the break keeps M1.b from its Metal1.
-            g = max(g, s(cap_dx + PAD - T.CNT_D + T.M1_C1 + T.M1_B + C + F))
-        if k in SHIFTED:
-            # The poly contact left of gate k stops M1.b short of the strip right of the gate.
-            g = max(g, s(T.GAT_B - SHIFT_PAD_LEFT))
-        xs.append(s(xs[-1] + L + g))
-    for c, x in zip(cols, xs):
-        c["x"] = x
-    xl = xs[-1]
-    # Right end: cp's contact, and its poly contact under the NMOS cap_dx right of c16's cap.
-    cp_pad_x = s(xl + L + cap_dx)
-    x1 = s(xl + L + F + C + CC)
-    width = T.cell_width(T.sites_for(max(x1 + T.ACTIV_SIDE, cp_pad_x + PAD + T.POLY_SIDE)))
 
-    shapes = []          # (layer, rect, net, column or None)
+def _slot_kind(left, right):
+    if left != right:
+        return "brk"
+    return "unc" if left in INTERNAL else "cont"
 
-    def add(layer, r, net, col=None):
-        r = tuple(s(v) for v in r)
-        if r[2] <= r[0] or r[3] <= r[1]:
-            raise ValueError(f"empty {layer} {r} of {net}")
-        shapes.append((layer, r, net, col))
-        return r
 
-    # --- Activ: each finger reaches into a shared node up to Gat.d short of the next gate, so
-    # the node holds both fingers' heights between the gates; at a break or an end it reaches
-    # just past its contact (Cnt.c), which leaves Act.b across the break.
-    def reach(k, band, side):
-        j = k if side == "l" else k + 1
-        kind = NODES[j][0]
-        if kind in ("end", "break") or (kind == "pbreak" and band == "p"):
-            return s(F + C + CC)
-        return s(xs[j] - xs[j - 1] - L - T.GAT_D)
+def _track_x(x):
+    return s(round(x / T.M2_PITCH) * T.M2_PITCH)
 
-    for k, c in enumerate(cols):
-        for band, lo, hi in (("n", c["nb"], c["nt"]), ("p", c["pb"], c["pt"])):
-            add("ndiff" if band == "n" else "pdiff",
-                (c["x"] - reach(k, band, "l"), lo, c["x"] + L + reach(k, band, "r"), hi), None, k)
 
-    # --- Node contacts: x of each contact column and its y range (common to both fingers).
-    contacts = {}        # (node, band, which) -> (x, y0, y1, net)
-    for k, (kind, nn, pn) in enumerate(NODES):
-        lc = cols[k - 1] if k > 0 else None
-        rc = cols[k] if k < len(cols) else None
-        for band, net in (("n", nn), ("p", pn)):
-            if net is None:
-                continue
-            nets = net if isinstance(net, tuple) else (net,)
-            for i, nt in enumerate(nets):
-                if kind == "end":
-                    x = s(x0 + CC) if k == 0 else s(xl + L + F)
-                    fins = [rc] if k == 0 else [lc]
-                elif kind in ("x", "wide"):
-                    x = s((lc["x"] + L + rc["x"]) / 2 - C / 2)
-                    fins = [lc, rc]
-                elif kind == "pbreak" and band == "n":
-                    x = s(lc["x"] + L + F)
-                    fins = [lc, rc]
-                elif kind in ("pbreak", "break"):
-                    if i == 0:
-                        x, fins = s(lc["x"] + L + F), [lc]
-                    else:
-                        x, fins = s(rc["x"] - F - C), [rc]
-                elif k in RIGHT_CONTACTS:
-                    x = s(rc["x"] - F - C)
-                    fins = [lc, rc]
+def plan(widths):
+    """Every shape of the cell from the finger widths (um): a dict of lists of
+    (layer, net, x0, y0, x1, y1), and the columns' x."""
+    f = _fingers(widths)
+    n = len(COLUMNS)
+    # Slots 1..n-1 between columns; slot 0 and slot n are the ends.
+    kinds = {}
+    for k in range(1, n):
+        a, b = COLUMNS[k - 1], COLUMNS[k]
+        kinds[k] = (_slot_kind(a[3], b[2]), _slot_kind(a[5], b[4]))
+    g = [s(T.ACTIV_SIDE + E + C + F)]
+    for k in range(1, n):
+        w = max(SLOT_W[kinds[k][0]], SLOT_W[kinds[k][1]])
+        if k == 8:
+            w = max(w, BRIDGE_SLOT)
+        g.append(s(g[-1] + L + w))
+    x_end = s(g[-1] + L + F + C + E)
+    width = T.cell_width(T.sites_for(x_end + T.ACTIV_SIDE))
+    shapes = []
+
+    def add(layer, net, x0, y0, x1, y1):
+        shapes.append((layer, net, s(x0), s(y0), s(x1), s(y1)))
+
+    def fing(k, side):
+        return f[COLUMNS[k][6 if side == "N" else 7]]
+
+    # Diffusion contacts: (side, net, x, y0, y1) per slot.
+    conts = []
+    for side, li, ri in (("N", 2, 3), ("P", 4, 5)):
+        dk = "ndiffc" if side == "N" else "pdiffc"
+        # left end and right end
+        ends = [(T.ACTIV_SIDE + E, COLUMNS[0][li], fing(0, side)),
+                (g[-1] + L + F, COLUMNS[-1][ri], fing(n - 1, side))]
+        for k in range(1, n):
+            kind = kinds[k][0 if side == "N" else 1]
+            a, b = fing(k - 1, side), fing(k, side)
+            w = g[k] - g[k - 1] - L
+            if kind == "cont":
+                lo, hi = max(a[0], b[0]), min(a[1], b[1])
+                ends.append((g[k - 1] + L + (w - C) / 2, COLUMNS[k][li], (lo, hi)))
+            elif kind == "brk":
+                ends.append((g[k - 1] + L + F, COLUMNS[k - 1][ri], a))
+                ends.append((g[k] - F - C, COLUMNS[k][li], b))
+        for x, net, (lo, hi) in ends:
+            y0, y1 = s(lo + E), s(hi - E)
+            if side == "N":
+                if hi <= N_TOP + 1e-9:
+                    y1 = min(y1, s(TA - T.M1_B - CAP))
+                if net != "VSS":
+                    y0 = max(y0, s(T.INNER_M1_LOW + CAP))
+            else:
+                if net != "VDD":
+                    y1 = min(y1, s(T.INNER_M1_HIGH - CAP))
+            conts.append((side, dk, net, s(x), y0, y1))
+    # Activ: one rectangle a column a band, steps at slots between unequal fingers.
+    for side in ("N", "P"):
+        layer = "ndiff" if side == "N" else "pdiff"
+        for k in range(n):
+            y0, y1 = fing(k, side)
+            # left boundary
+            if k == 0:
+                x0 = T.ACTIV_SIDE
+            else:
+                kind = kinds[k][0 if side == "N" else 1]
+                a = fing(k - 1, side)
+                if kind == "brk":
+                    x0 = g[k] - F - C - E
+                elif a == (y0, y1):
+                    x0 = (g[k - 1] + L + g[k]) / 2
+                elif a[0] <= y0 and a[1] >= y1:      # left finger wider: this one reaches its gate
+                    x0 = g[k - 1] + L
                 else:
-                    x = s(lc["x"] + L + F)
-                    fins = [lc, rc]
-                lo = max(f["nb"] if band == "n" else f["pb"] for f in fins)
-                hi = min(f["nt"] if band == "n" else f["pt"] for f in fins)
-                contacts[(k, band, i)] = (x, s(lo + CC), s(hi - CC), nt)
-    # --- GatPoly of the gate columns (extensions to corridors are added below).
-    gates = {}
-    for k, c in enumerate(cols):
-        n_lo, n_hi = s(c["nb"] - T.GAT_C), s(c["nt"] + T.GAT_C)
-        p_lo, p_hi = s(c["pb"] - T.GAT_C), s(c["pt"] + T.GAT_C)
-        gates[k] = dict(n=[n_lo, n_hi], p=[p_lo, p_hi], full=c["gn"] == c["gp"])
+                    x0 = g[k - 1] + L + T.GAT_D
+            if k == n - 1:
+                x1 = x_end
+            else:
+                kind = kinds[k + 1][0 if side == "N" else 1]
+                b = fing(k + 1, side)
+                if kind == "brk":
+                    x1 = g[k] + L + F + C + E
+                elif b == (y0, y1):
+                    x1 = (g[k] + L + g[k + 1]) / 2
+                elif b[0] <= y0 and b[1] >= y1:
+                    x1 = g[k + 1]
+                else:
+                    x1 = g[k + 1] - T.GAT_D
+            add(layer, "-", x0, y0, x1, y1)
+    _wire(add, g, f, conts)
+    return dict(width=width, g=g, kinds=kinds, f=f, conts=conts, shapes=shapes, x_end=x_end)
 
-    # Top corridors, innermost first: RESET_B Gat.b above the PMOS end caps it passes and above
-    # cn's lower poly contact on c6 (Cnt.e over c6's PMOS); cn Gat.b above RESET_B; cp Gat.b
-    # above cn's poly contacts.
-    top_cap = s(max(c["pt"] for c in cols[5:12] if c["gp"] != "RESET_B") + T.GAT_C)
-    c6 = cols[6]
-    c6_cont = s(c6["pt"] + T.CNT_E)                            # cn's lower contact on c6
-    y_rb = s(max(top_cap + T.GAT_B, c6_cont + C + T.CNT_D + T.GAT_B))
-    y_cn = s(y_rb + T.GAT_A + T.GAT_B)
-    y_cp = s(y_cn + PAD + T.GAT_B)
-    if y_cp + T.GAT_A > T.ROW_HEIGHT - T.POLY_SIDE + 1e-9:
-        raise ValueError("the top corridors do not fit under VDD")
-    if y_cn + T.CNT_D + C > T.INNER_M1_HIGH + 1e-9:
-        raise ValueError("cn's poly contacts would cross INNER_M1_HIGH")
 
-    def pc(cx, cy, net, metal=None, col=None):
-        """A poly contact with its cut's lower left at (cx, cy): GatPoly pad, cut, Metal1 with end
-        caps across x (or `metal`)."""
-        add("poly", (cx - T.CNT_D, cy - T.CNT_D, cx + C + T.CNT_D, cy + C + T.CNT_D), net, col)
-        add("polycont", (cx, cy, cx + C, cy + C), net)
-        add("metal1", metal or (cx - T.M1_C1, cy, cx + C + T.M1_C1, cy + C), net)
+# Poly contacts in the channel: (column, net, contact bottom y, where the cut sits on the
+# column: "c" centred, "l" left, "r" right, and whether its Metal1 caps are vertical).
+PADS = [
+    (0, "CLK", CLK_Y, "r", True), (1, "cn", CN_Y, "l", True), (2, "D", TA, "l", False),
+    (3, "cn", L2, "r", False), (4, "cp", L1, "c", False), (4, "cn", L2, "c", False),
+    (5, "ma", TB, "c", False), (7, "m", TA, "L", False), (7, "m", TM, "L", False),
+    (8, "cp", L1, "l", True), (8, "cn", L2, "l", True),
+    (10, "sb", SB_MID, "r", False), (11, "RESET_B", RB_NAND, "l", True),
+    (12, "s", NAND_S, "l", True), (13, "sb", SB_OUT, "l", True),
+]
+# Columns whose NMOS GatPoly runs down to a corridor under VSS (cn from c1 to c3, RESET_B
+# from c6 to c11), and whose PMOS GatPoly runs up to the cp corridor under VDD (c3 to c9).
+DOWN = {1: "cn", 3: "cn", 6: "RESET_B", 11: "RESET_B"}
+UP = {3: "cp", 9: "cp"}
 
-    X = [c["x"] for c in cols]
-    # Gap poly contacts on a gate's left (D, m, s, sb, CLK, cn) and on c8's right (sb, LANE2).
-    def left_pad(k):
-        if k in SHIFTED:
-            return s(X[k] + SHIFT_CONT_RIGHT - C)
-        return s(X[k] + L - T.CNT_D - C)
-    for k, net in ((0, "D"), (5, "m"), (10, "s"), (13, "sb"), (15, "CLK"), (16, "cn")):
-        pc(left_pad(k), LANE1, net, col=k)
-        if k in SHIFTED:   # GatPoly from the pad to the gate
-            add("poly", (s(left_pad(k) - T.CNT_D), s(LANE1 - T.CNT_D), X[k] + L,
-                         s(LANE1 + C + T.CNT_D)), net, k)
-    pc(s(X[8] + T.CNT_D), LANE2, "sb", col=8)
-    # Diagonals: cn from c1's NMOS gate to c2's PMOS gate, cp from c6's to c7's.
-    for a, net in ((1, "cn"), (6, "cp")):
-        b = a + 1
-        xa = s(X[a] + L + T.GAT_B)
-        add("poly", (X[a], GAP_LOW, xa + L, GAP_LOW + T.GAT_A), net, a)
-        add("poly", (xa, GAP_LOW, xa + L, GAP_HIGH + T.GAT_A), net)
-        add("poly", (xa, GAP_HIGH, X[b] + L, GAP_HIGH + T.GAT_A), net, b)
-        gates[a]["n"][1] = max(gates[a]["n"][1], s(GAP_LOW + T.GAT_A))
-        gates[b]["p"][0] = min(gates[b]["p"][0], GAP_HIGH)
-    # Bars: s joins c10 and c11, sb joins c13 and c14 under Q's strip.
-    for a, net in ((10, "s"), (13, "sb")):
-        add("poly", (X[a], GAP_LOW, X[a + 1] + L, GAP_LOW + T.GAT_A), net)
 
-    # Top corridors.
-    add("poly", (X[4], y_rb, X[12] + L, y_rb + T.GAT_A), "RESET_B")
-    for k in (4, 9, 12):
-        gates[k]["p"][1] = max(gates[k]["p"][1], s(y_rb + T.GAT_A))
-    cn_drain = contacts[(16, "p", 0)]
-    cp_drain = contacts[(17, "p", 0)]
-    cn_end = s(cn_drain[0] + C + T.CNT_D)
-    add("poly", (X[2], y_cn, cn_end, y_cn + T.GAT_A), "cn")
-    gates[2]["p"][1] = max(gates[2]["p"][1], s(y_cn + T.GAT_A))
-    pc(s(X[6] + L / 2 - C / 2), s(y_cn + T.CNT_D), "cn", col=6)        # upper, on the corridor
-    pc(s(X[6] + L / 2 - C / 2), c6_cont, "cn", col=6)                  # lower, on c6's riser
-    gates[6]["p"][1] = max(gates[6]["p"][1], s(c6_cont + C + T.CNT_D))
-    add("metal1", (X[6] + L / 2 - C / 2, c6_cont, X[6] + L / 2 + C / 2, y_cn + T.CNT_D + C), "cn")
-    pc(cn_drain[0], s(y_cn + T.CNT_D), "cn")
-    add("metal1", (cn_drain[0], cn_drain[2], cn_drain[0] + C, s(y_cn + T.CNT_D + C)), "cn")
-    cp_end = s(cp_drain[0] + C + T.CNT_D)
-    add("poly", (X[1], y_cp, cp_end, y_cp + T.GAT_A), "cp")
-    gates[1]["p"][1] = max(gates[1]["p"][1], s(y_cp + T.GAT_A))
-    cp_top = s(T.INNER_M1_HIGH - C)
-    pc(cp_drain[0], cp_top, "cp")
-    add("poly", (cp_drain[0] - T.CNT_D, cp_top, cp_end, y_cp + T.GAT_A), "cp")
-    add("metal1", (cp_drain[0], cp_drain[2], cp_drain[0] + C, T.INNER_M1_HIGH), "cp")
-    # RESET_B's pin: a poly contact on c4's riser, its Metal1 on track 9 up to the VDD straps.
-    y9 = T.pin_track_y(RB_PIN_TRACK)
-    rb_cy = s(y9 - C / 2)
-    rb_cx = s(contacts[(4, "p", 0)][0] + C + T.M1_B + T.M1_C1)   # M1.b right of n4's VDD strap
-    vdd5 = contacts[(5, "p", 1)][0]
-    rb_metal = (s(rb_cx - T.M1_C1), s(y9 - T.VIA1_LAND_SHORT / 2), s(vdd5 - T.M1_B),
-                s(y9 + T.VIA1_LAND_SHORT / 2))
-    pc(rb_cx, rb_cy, "RESET_B", metal=rb_metal)
-    # GatPoly from c4's riser over the pad up to the corridor: no notch between them (Gat.b).
-    add("poly", (X[4], rb_cy - T.CNT_D, rb_cx + C + T.CNT_D, y_rb + T.GAT_A), "RESET_B", 4)
+def _pad(gx, y, where):
+    """(contact, GatPoly pad) of a poly contact on the column at gx, cut bottom at y."""
+    if where == "c":
+        cx = s(gx + L / 2 - C / 2)
+    elif where == "l":
+        cx = s(gx + L - T.CNT_D - C)
+    elif where == "L":      # far left: the pad overlaps the column by 0.02 um
+        cx = s(gx + 0.02 - T.CNT_D - C)
+    else:
+        cx = s(gx + T.CNT_D)
+    cut = (cx, y, s(cx + C), s(y + C))
+    pad = (s(cx - T.CNT_D), s(y - T.CNT_D), s(cx + C + T.CNT_D), s(y + C + T.CNT_D))
+    return cut, pad
 
-    # Bottom corridors.
-    cp_n = contacts[(17, "n", 0)]
-    add("poly", (X[2], BOT_OUT, cp_pad_x + PAD, BOT_OUT + T.GAT_A), "cp")
-    for k in (2, 6):
-        gates[k]["n"][0] = BOT_OUT
-    pc(s(cp_pad_x + T.CNT_D), BOT_CONT, "cp")
-    add("poly", (cp_pad_x, BOT_OUT, cp_pad_x + PAD, BOT_CONT + C + T.CNT_D), "cp")
-    add("metal1", (cp_n[0], BOT_CONT, cp_n[0] + C, cp_n[1]), "cp")
-    ma_n = contacts[(6, "n", 0)]
-    ma_pad = s(X[5] + L + cap_dx)
-    add("poly", (X[3], BOT_IN, ma_pad + PAD, BOT_IN + T.GAT_A), "ma")
-    gates[3]["n"][0] = BOT_IN
-    pc(s(ma_pad + T.CNT_D), BOT_CONT, "ma")
-    add("metal1", (ma_n[0], BOT_CONT, ma_n[0] + C, ma_n[1]), "ma")
-    cn_n = contacts[(16, "n", 0)]
-    cn_pad = s(X[15] + L + cap_dx)
-    add("poly", (X[7], BOT_IN, cn_pad + PAD, BOT_IN + T.GAT_A), "cn")
-    gates[7]["n"][0] = BOT_IN
-    pc(s(cn_pad + T.CNT_D), BOT_CONT, "cn")
-    add("metal1", (cn_n[0], BOT_CONT, cn_n[0] + C, cn_n[1]), "cn")
 
-    # Gate columns, now with their extensions.
-    for k, c in enumerate(cols):
-        g = gates[k]
-        if g["full"]:
-            add("poly", (c["x"], g["n"][0], c["x"] + L, g["p"][1]), c["gn"], k)
+def _wire(add, g, f, conts):
+    fin = lambda k, side: f[COLUMNS[k][6 if side == "N" else 7]]
+    pads = {}
+    for k, net, y, where, vcap in PADS:
+        cut, pad = _pad(g[k], y, where)
+        pads[(k, net)] = (cut, pad, vcap)
+        add("polycont", net, *cut)
+        add("poly", net, *pad)
+        if vcap:
+            add("metal1", net, cut[0], s(cut[1] - CAP), cut[2], s(cut[3] + CAP))
         else:
-            add("poly", (c["x"], g["n"][0], c["x"] + L, g["n"][1]), c["gn"], k)
-            add("poly", (c["x"], g["p"][0], c["x"] + L, g["p"][1]), c["gp"], k)
-
-    # Node contacts with their Metal1: rails' straps, strips through the gap, lane risers.
-    for (k, band, i), (x, y0, y1, net) in contacts.items():
-        add("ndiffc" if band == "n" else "pdiffc", (x, y0, x + C, y1), net)
-        add("metal1", (x, y0 - T.M1_C1, x + C, y1 + T.M1_C1), net)
+            add("metal1", net, s(cut[0] - CAP), cut[1], s(cut[2] + CAP), cut[3])
+    # GatPoly columns: down to a corridor under VSS (DOWN), up to the cp corridor (UP).
+    for k, (gn, gp, *_rest) in enumerate(COLUMNS):
+        nb, nt = fin(k, "N")
+        pb, pt = fin(k, "P")
+        lo = CORRIDOR_LOW[0] if k in DOWN else s(nb - T.GAT_C)
+        hi = CORRIDOR_HIGH[1] if k in UP else s(pt + T.GAT_C)
+        x0, x1 = g[k], s(g[k] + L)
+        if gn == gp:
+            add("poly", gn, x0, lo, x1, hi)
+            continue
+        # Clocked column: NMOS GatPoly up to its contact (or the cn bar for c9), PMOS down
+        # to its contact (or its cap when it takes cp from the corridor).
+        if (k, gn) in pads:
+            n_hi = pads[(k, gn)][1][3]
+        elif k == 9:
+            n_hi = CN_BAR[1]
+        else:
+            n_hi = s(nt + T.GAT_C)
+        p_lo = pads[(k, gp)][1][1] if (k, gp) in pads else s(pb - T.GAT_C)
+        add("poly", gn, x0, lo, x1, n_hi)
+        add("poly", gp, x0, p_lo, x1, hi)
+    add("poly", "cn", g[1], CORRIDOR_LOW[0], s(g[3] + L), CORRIDOR_LOW[1])
+    add("poly", "RESET_B", g[6], CORRIDOR_LOW[0], s(g[11] + L), CORRIDOR_LOW[1])
+    # The cn bar: c8's PMOS contact (on L2) to c9's NMOS GatPoly, under s's strip.
+    add("poly", "cn", pads[(8, "cn")][1][0], CN_BAR[0], s(g[9] + L), CN_BAR[1])
+    # c3 and c4 share L2's cn: their pads are joined by GatPoly (no notch under Gat.b).
+    pa, pb_ = pads[(3, "cn")][1], pads[(4, "cn")][1]
+    add("poly", "cn", s(pa[2] - 0.01), pa[1], s(pb_[0] + 0.01), pa[3])
+    # Diffusion contacts with their Metal1; rails' straps.
+    cx = {}
+    for side, kind, net, x, y0, y1 in conts:
+        add(kind, net, x, y0, s(x + C), y1)
+        add("metal1", net, x, s(y0 - CAP), s(x + C), s(y1 + CAP))
+        cx.setdefault((side, net), []).append((x, y0, y1))
         if net == "VSS":
-            add("metal1", (x, 0, x + C, y1), net)
-        elif net == "VDD":
-            add("metal1", (x, y0, x + C, T.ROW_HEIGHT), net)
-    for k, (kind, nn, pn) in enumerate(NODES):
-        if nn is not None and nn == pn and nn not in RAIL:
-            xn, yn0, _, _ = contacts[(k, "n", 0)]
-            _, _, yp1, _ = contacts[(k, "p", 0)]
-            add("metal1", (xn, yn0 - T.M1_C1, xn + C, yp1 + T.M1_C1), nn)
-    add("metal1", (cn_n[0], cn_n[1] - T.M1_C1, cn_n[0] + C, cn_drain[2] + T.M1_C1), "cn")
-    # LANE1 wires: m, s and cn; pins D and CLK.
-    def lane1(xa, xb, net):
-        add("metal1", (xa, LANE1, xb, s(LANE1 + C)), net)
+            add("metal1", net, x, 0, s(x + C), y1)
+        if net == "VDD":
+            add("metal1", net, x, y0, s(x + C), T.ROW_HEIGHT)
 
-    lane1(contacts[(2, "n", 0)][0], left_pad(5) + C + T.M1_C1, "m")
-    lane1(contacts[(7, "n", 0)][0], left_pad(10) + C + T.M1_C1, "s")
-    lane1(cn_n[0], left_pad(16) + C + T.M1_C1, "cn")
-    # Q: n14's strip, with a landing on the nearest Metal2 track at every other pin track it
-    # crosses (the landings keep M1.b between them; each is shorter than M1.e's 1.0 um run).
-    qx, qy0, _, _ = contacts[(14, "n", 0)]
-    qy1 = contacts[(14, "p", 0)][2]
-    q_strip = (qx, s(qy0 - T.M1_C1), s(qx + C), s(qy1 + T.M1_C1))
-    add("metal1", q_strip, "Q")
-    q_track = s(round((qx + C / 2) / T.M2_PITCH) * T.M2_PITCH)
-    q_lands = []
-    for k in Q_TRACKS:
-        y = T.pin_track_y(k)
-        land = (s(q_track - T.VIA1_LAND_SHORT / 2), s(y - T.VIA1_LAND_LONG / 2),
-                s(q_track + T.VIA1_LAND_SHORT / 2), s(y + T.VIA1_LAND_LONG / 2))
-        if land[1] < q_strip[1] - 1e-9 or land[3] > q_strip[3] + 1e-9:
-            raise ValueError(f"Q's strip does not reach track {k}")
-        q_lands.append(land)
-        add("metal1", (min(land[0], qx), land[1], max(land[2], s(qx + C)), land[3]), "Q")
-    q_right = max(q_strip[2], max(l[2] for l in q_lands))
-    d_metal = (T.M1_SIDE, LANE1, s(contacts[(2, "n", 0)][0] - T.M1_B), PIN_TOP)
-    add("metal1", d_metal, "D")
-    clk_metal = (s(q_right + T.M1_B), LANE1,
-                 s(contacts[(16, "n", 0)][0] - T.M1_B), PIN_TOP)
-    add("metal1", clk_metal, "CLK")
-    # LANE2 wires: p5 (n3 to n5), sb (c8 to n12, then down to c13's contact on LANE1).
-    def lane2(xa, xb, net):
-        add("metal1", (xa, LANE2, xb, s(LANE2 + C)), net)
+    def one(side, net, i=0):
+        return sorted(cx[(side, net)])[i]
 
-    for k, i in ((3, 0), (5, 0)):
-        x, y0, _, _ = contacts[(k, "p", i)]
-        add("metal1", (x, LANE2, x + C, y0), "p5")
-    lane2(contacts[(3, "p", 0)][0], contacts[(5, "p", 0)][0] + C, "p5")
-    sb_x0 = s(X[8] + T.CNT_D - T.M1_C1)
-    lane2(sb_x0, left_pad(13) + C + T.M1_C1, "sb")
-    add("metal1", (left_pad(13) - T.M1_C1, LANE1, left_pad(13) + C + T.M1_C1, s(LANE2 + C)), "sb")
-    for k in (10, 12):
-        x, y0, _, _ = contacts[(k, "p", 0)]
-        add("metal1", (x, LANE2, x + C, y0), "sb")
-    x, _, y1, _ = contacts[(11, "n", 0)]
-    add("metal1", (x, y1, x + C, s(LANE2 + C)), "sb")
+    def col(k, net):
+        cut = pads[(k, net)][0]
+        return cut
+
+    def hline(net, xa, xb, y, h=C):
+        add("metal1", net, min(xa, xb), y, max(xa, xb), s(y + h))
+
+    def vline(net, x, ya, yb):
+        add("metal1", net, x, min(ya, yb), s(x + C), max(ya, yb))
+
+    # cn: the drains' strip at the left end, a stub on CN_Y to c1 (c1 feeds the cn corridor).
+    xn, _, _ = one("N", "cn")
+    vline("cn", xn, one("N", "cn")[1], one("P", "cn")[2])
+    hline("cn", xn, col(1, "cn")[2], CN_Y)
+    # cp: the drains' strip after c1, with a poly contact over the clock's PMOS that feeds
+    # the cp corridor; L1 from the strip to c4 and c8.
+    xp = one("N", "cp")[0]
+    cp_cut = (xp, CP_UP, s(xp + C), s(CP_UP + C))
+    add("polycont", "cp", *cp_cut)
+    add("poly", "cp", s(xp - T.CNT_D), s(CP_UP - T.CNT_D), s(xp + C + T.CNT_D), CORRIDOR_HIGH[1])
+    vline("cp", xp, one("N", "cp")[1], s(cp_cut[3] + CAP))
+    hline("cp", xp, col(8, "cp")[2], L1)
+    add("poly", "cp", s(xp - T.CNT_D), CORRIDOR_HIGH[0], s(g[9] + L), CORRIDOR_HIGH[1])
+    # L2 (cn) from c3 to c4 and c8.
+    hline("cn", col(3, "cn")[0] - CAP, col(8, "cn")[2], L2)
+    # m: NMOS drain up to TA and along it to c7; PMOS drain down to TM and along it to c7.
+    xm = one("N", "m")[0]
+    vline("m", xm, one("N", "m")[2], s(TA + C))
+    hline("m", xm, col(7, "m")[2], TA)
+    tm7 = _pad(g[7], TM, "L")[0]
+    vline("m", xm, TM, one("P", "m")[1])
+    hline("m", xm, s(tm7[2] + CAP), TM)
+    # ma: NMOS drain up to TB and along it to c5; a GatPoly bridge from TB to TM joins the
+    # PMOS drain.
+    xa, a0, a1 = one("N", "ma")
+    vline("ma", xa, a1, s(TB + C))
+    hline("ma", col(5, "ma")[0] - CAP, s(xa + C), TB)
+    xb0 = s(g[7] + L + T.GAT_B)                  # bridge pads' left edge
+    bcut = s(xb0 + T.CNT_D)
+    for y in (TB, TM):
+        add("polycont", "ma", bcut, y, s(bcut + C), s(y + C))
+        add("poly", "ma", xb0, s(y - T.CNT_D), s(xb0 + C + 2 * T.CNT_D), s(y + C + T.CNT_D))
+        add("metal1", "ma", s(bcut - CAP), y, max(s(xa + C), s(bcut + C + CAP)), s(y + C))
+    xbl = s(xb0 + C + 2 * T.CNT_D - L)          # the bridge: the pads' right part
+    add("poly", "ma", xbl, TB, s(xbl + L), s(TM + C))
+    vline("ma", xa, TM, one("P", "ma")[1])
+    # s: one strip from the NMOS to the PMOS drain, over the cn bar; TB to c12.
+    xs = one("N", "s")[0]
+    vline("s", xs, one("N", "s")[1], one("P", "s")[2])
+    c12 = col(12, "s")
+    hline("s", xs, c12[2], TB)
+    add("metal1", "s", c12[0], TB, c12[2], s(c12[3] + CAP))
+    # p5: a poly contact over each of its PMOS contacts, joined by GatPoly over the keeper.
+    p5a, p5b = sorted(cx[("P", "p5")])
+    for x, y0, y1 in (p5a, p5b):
+        add("polycont", "p5", x, P5_Y, s(x + C), s(P5_Y + C))
+        add("metal1", "p5", x, y1, s(x + C), s(P5_Y + C + CAP))
+        add("poly", "p5", s(x - T.CNT_D), s(P5_Y - T.CNT_D), s(x + C + T.CNT_D), s(P5_Y + C + T.CNT_D))
+    add("poly", "p5", p5a[0], s(P5_Y - T.CNT_D), s(p5b[0] + C), s(P5_Y + C + T.CNT_D))
+    # sb: c10's contact, along SB_MID to the NMOS drain after c12, down to NAND_S and on to c13.
+    xb = one("N", "sb")[0]
+    xbp = one("P", "sb")[0]
+    hline("sb", col(10, "sb")[0] - CAP, s(xb + C), SB_MID)
+    vline("sb", xbp, SB_MID, one("P", "sb")[1])
+    vline("sb", xb, one("N", "sb")[2], s(SB_MID + C))
+    hline("sb", xb, col(13, "sb")[2], NAND_S)
+    # Q: one strip from the NMOS to the PMOS drain.
+    xq = one("N", "Q")[0]
+    vline("Q", xq, one("N", "Q")[1], one("P", "Q")[2])
 
 
-    rails_ = [(0, -T.RAIL_WIDTH / 2, width, T.RAIL_WIDTH / 2, "VSS"),
-              (0, T.ROW_HEIGHT - T.RAIL_WIDTH / 2, width, T.ROW_HEIGHT + T.RAIL_WIDTH / 2, "VDD")]
-    for x0_, y0_, x1_, y1_, net in rails_:
-        add("metal1", (x0_, y0_, x1_, y1_), net)
-
-    pins = dict(D=d_metal, CLK=clk_metal, RESET_B=rb_metal, Q=q_strip)
-    metal = {}
-    for layer, r, net, _ in shapes:
-        if layer == "metal1":
-            metal.setdefault(net, []).append(r)
-    return dict(width=width, cols=cols, xs=xs, shapes=shapes, pins=pins, contacts=contacts,
-                metal=metal, q_lands=q_lands,
-                y=dict(rb=y_rb, cn=y_cn, cp=y_cp))
+# Pins: (name, landing centre x on a Metal2 track, pin track k, "h" or "v" landing).
+def _landings(g, conts, width):
+    lx = lambda x: _track_x(x)
+    qx = [c for c in conts if c[2] == "Q" and c[0] == "N"][0][3]
+    return dict(
+        CLK=(lx(g[0] + 0.45), 5, "v"),
+        D=(lx(g[2]), 4, "h"),
+        RESET_B=(lx(g[10]), 7, "h"),
+        Q=(lx(qx + C), None, "v"),
+    )
 
 
-# Spacing rules between shapes of different nets on one layer ("SG13G2 Layout Rules").
-SPACE = {"poly": ("Gat.b", T.GAT_B), "metal1": ("M1.b", T.M1_B),
-         "ndiffc": ("Cnt.b", T.CNT_B), "pdiffc": ("Cnt.b", T.CNT_B), "polycont": ("Cnt.b", T.CNT_B)}
+def landing_rect(x, k, how):
+    y = T.pin_track_y(k)
+    a, b = (T.VIA1_LAND_SHORT, T.VIA1_LAND_LONG) if how == "v" else (T.VIA1_LAND_LONG, T.VIA1_LAND_SHORT)
+    return (s(x - a / 2), s(y - b / 2), s(x + a / 2), s(y + b / 2))
+
+
+def _pins(p):
+    g, conts, width = p["g"], p["conts"], p["width"]
+    land = _landings(g, conts, width)
+    pins = {}
+    # CLK: from c0's contact right to its track, up to pin track 5.
+    x, k, how = land["CLK"]
+    r = landing_rect(x, k, how)
+    cut = _pad(g[0], CLK_Y, "r")[0]
+    # One rectangle over the contact's Metal1 and the landing: no notch under M1.b.
+    pins["CLK"] = [r, (cut[0], min(r[1], s(cut[1] - CAP)), r[2], max(r[3], s(cut[3] + CAP)))]
+    # D: c2's contact on TA, up to pin track 4 on its track.
+    x, k, how = land["D"]
+    r = landing_rect(x, k, how)
+    cut = _pad(g[2], TA, "l")[0]
+    pins["D"] = [r, (min(r[0], s(cut[0] - CAP)), TA, max(r[2], s(cut[2] + CAP)), r[3])]
+    # RESET_B: c11's contact, left to a landing on pin track 7.
+    x, k, how = land["RESET_B"]
+    r = landing_rect(x, k, how)
+    cut = _pad(g[11], RB_NAND, "l")[0]
+    pins["RESET_B"] = [r, (r[0], r[1], cut[2], r[3]), (cut[0], s(cut[1] - CAP), cut[2], s(cut[3] + CAP))]
+    # Q: the strip widened onto its track from INNER_M1_LOW to INNER_M1_HIGH.
+    x, _, _ = land["Q"]
+    qx = [c for c in conts if c[2] == "Q" and c[0] == "N"][0][3]
+    r = (qx, T.INNER_M1_LOW, s(x + T.VIA1_LAND_SHORT / 2), T.INNER_M1_HIGH)
+    pins["Q"] = [r]
+    return pins
+
+
+def _gap(a, b):
+    """(dx, dy) between two rectangles; both 0 when they overlap or touch."""
+    return max(b[0] - a[2], a[0] - b[2], 0), max(b[1] - a[3], a[1] - b[3], 0)
 
 
 def check(p):
-    """The rules the plan relies on; a failure names its rule and the shapes."""
-    sh = p["shapes"]
-    w = p["width"]
-    errs = []
+    """The spacings the plan relies on; a failure names its rule. Rectangles of one net
+    that no chain of touching rectangles joins count as apart (KLayout's deck also finds
+    notches inside one merged shape; signoff's drc judges those)."""
+    sh = p["shapes"] + [("metal1", n, *r) for n, rs in p["pins"].items() for r in rs]
+    by = {}
+    for layer, net, *r in sh:
+        by.setdefault(layer, []).append((net, r))
+    bad = []
 
     def need(rule, have, least, what):
-        if s(have) < least - 1e-9:
-            errs.append(f"{rule}: {have:.3f} um under {least} um ({what})")
+        if have < least - 1e-6:
+            bad.append(f"{rule}: {have:.3f} um under {least} um, {what}")
 
-    by = {}
-    for layer, r, net, col in sh:
-        by.setdefault(layer, []).append((r, net, col))
-    # Same-layer spacing between nets (the rails are nets too).
-    for layer, (rule, least) in SPACE.items():
+    for layer, (rule, least) in dict(metal1=("M1.b", T.M1_B), poly=("Gat.b", T.GAT_B)).items():
         items = by.get(layer, [])
+        part = list(range(len(items)))
+
+        def root(i):
+            while part[i] != i:
+                part[i] = part[part[i]]
+                i = part[i]
+            return i
         for i in range(len(items)):
             for j in range(i + 1, len(items)):
-                a, b = items[i], items[j]
-                if a[1] == b[1] or a[1] is None or b[1] is None:
-                    continue
-                need(rule, _dist(a[0], b[0]), least, f"{layer} {a[1]} {a[0]} / {b[1]} {b[0]}")
-    diff = by["ndiff"] + by["pdiff"]
-    # Gat.d: GatPoly keeps 0.07 um from Activ of other columns; wires keep it from all Activ.
-    for r, net, col in by["poly"]:
-        for d, _, dcol in diff:
-            if col is not None and col == dcol:
-                continue
-            need("Gat.d", _dist(r, d), T.GAT_D, f"poly {net} {r} / Activ {d}")
-    # Cnt.e: poly contacts to Activ; Cnt.f: Activ contacts to GatPoly.
-    for r, net, _ in by["polycont"]:
-        for d, _, _ in diff:
-            need("Cnt.e", _dist(r, d), T.CNT_E, f"polycont {net} {r}")
-    for layer in ("ndiffc", "pdiffc"):
-        for r, net, _ in by[layer]:
-            for g, gnet, _ in by["poly"]:
-                need("Cnt.f", _dist(r, g), T.CNT_F, f"{layer} {net} {r} / poly {gnet} {g}")
-    # Cnt.c: every Activ contact enclosed by its band's Activ (sampled on the grid).
-    for layer, band in (("ndiffc", by["ndiff"]), ("pdiffc", by["pdiff"])):
-        for r, net, _ in by[layer]:
-            g = (r[0] - T.CNT_C, r[1] - T.CNT_C, r[2] + T.CNT_C, r[3] + T.CNT_C)
-            n = 8
-            for i in range(n + 1):
-                for j in range(n + 1):
-                    px, py = g[0] + (g[2] - g[0]) * i / n, g[1] + (g[3] - g[1]) * j / n
-                    if not any(d[0] - 1e-9 <= px <= d[2] + 1e-9 and d[1] - 1e-9 <= py <= d[3] + 1e-9
-                               for d, _, _ in band):
-                        errs.append(f"Cnt.c: {layer} {net} {r} not inside Activ")
-                        break
-                else:
-                    continue
-                break
-    # Act.b across the breaks: Activ of different columns that do not touch keep 0.21 um.
-    for layer in ("ndiff", "pdiff"):
-        items = by[layer]
+                if items[i][0] == items[j][0] and _gap(items[i][1], items[j][1]) == (0, 0):
+                    part[root(i)] = root(j)
         for i in range(len(items)):
             for j in range(i + 1, len(items)):
-                a, b = items[i], items[j]
-                dd = _dist(a[0], b[0])
-                if dd > 1e-9:
-                    need("Act.b", dd, T.ACT_B, f"{layer} {a[0]} / {b[0]}")
-    # Widths: Gat.a, M1.a.
-    for r, net, _ in by["poly"]:
-        need("Gat.a", min(r[2] - r[0], r[3] - r[1]), T.GAT_A, f"poly {net} {r}")
-    for r, net, _ in by["metal1"]:
-        need("M1.a", min(r[2] - r[0], r[3] - r[1]), T.M1_A, f"metal1 {net} {r}")
-    # Cell sides and edges: Activ ACTIV_SIDE, GatPoly POLY_SIDE, inner Metal1 M1_SIDE and M1.e.
-    for r, _, _ in diff:
-        need("Activ side", r[0], T.ACTIV_SIDE, f"{r}")
-        need("Activ side", w - r[2], T.ACTIV_SIDE, f"{r}")
-    for r, net, _ in by["poly"]:
-        need("GatPoly side", r[0], T.POLY_SIDE, f"{net} {r}")
-        need("GatPoly side", w - r[2], T.POLY_SIDE, f"{net} {r}")
-        need("GatPoly edge", r[1], T.POLY_SIDE, f"{net} {r}")
-        need("GatPoly edge", T.ROW_HEIGHT - r[3], T.POLY_SIDE, f"{net} {r}")
-    for r, net, _ in by["metal1"]:
-        if net in RAIL:
+                (na, a), (nb, b) = items[i], items[j]
+                if root(i) == root(j):
+                    continue
+                dx, dy = _gap(a, b)
+                need(rule, (dx * dx + dy * dy) ** 0.5, least, f"{na} {a} / {nb} {b}")
+    diff = [r for layer in ("ndiff", "pdiff") for _, r in by.get(layer, [])]
+    for net, cut in by.get("polycont", []):
+        for d in diff:
+            dx, dy = _gap(cut, d)
+            need("Cnt.e", (dx * dx + dy * dy) ** 0.5, T.CNT_E, f"{net} contact {cut}")
+    # GatPoly off the gates (pads, bars, corridors) keeps Gat.d from Activ.
+    gates = {(s(x), s(x + L)) for x in p["g"]}
+    for net, r in by.get("poly", []):
+        if (r[0], r[2]) in gates:
             continue
-        need("Metal1 side", r[0], T.M1_SIDE, f"{net} {r}")
-        need("Metal1 side", w - r[2], T.M1_SIDE, f"{net} {r}")
-        need("M1.e", r[1] - T.INNER_M1_LOW, 0, f"{net} {r}")
-        need("M1.e", T.INNER_M1_HIGH - r[3], 0, f"{net} {r}")
-    if errs:
-        raise ValueError("; ".join(errs[:8]) + (f" (+{len(errs) - 8} more)" if len(errs) > 8 else ""))
+        for d in diff:
+            dx, dy = _gap(r, d)
+            need("Gat.d", (dx * dx + dy * dy) ** 0.5, T.GAT_D, f"{net} GatPoly {r}")
+    w = p["width"]
+    need("Activ side", T.ACTIV_SIDE, T.ACTIV_SIDE, "left")
+    need("Activ side", s(w - p["x_end"]), T.ACTIV_SIDE, "right")
+    for net, r in by.get("poly", []):
+        need("GatPoly side", min(r[0], s(w - r[2])), T.POLY_SIDE, f"{net} {r}")
+    for net, r in by.get("metal1", []):
+        if net not in RAIL:
+            need("Metal1 side", min(r[0], s(w - r[2])), T.M1_SIDE, f"{net} {r}")
+            need("M1.e", min(s(r[1] - T.INNER_M1_LOW), s(T.INNER_M1_HIGH - r[3])), 0, f"{net} {r}")
+    if bad:
+        raise ValueError("; ".join(bad[:8]) + (f" (+{len(bad) - 8})" if len(bad) > 8 else ""))
 
 
-ORDER = ("ndiff", "pdiff", "poly", "metal1", "ndiffc", "pdiffc", "polycont")
-
-
-def tcl(name, header, **sizes):
-    p = plan(**sizes)
+def tcl(name, widths, header):
+    p = plan(widths)
+    p["pins"] = _pins(p)
     check(p)
     w = p["width"]
     body = rails(w) + nwell(w) + psd_band(w)
-    for layer in ORDER:
-        for lay, r, net, _ in p["shapes"]:
-            if lay == layer and not (layer == "metal1" and net in RAIL and r[0] == 0 and r[2] == w):
+    order = ("ndiff", "pdiff", "poly", "metal1", "ndiffc", "pdiffc", "polycont")
+    for layer in order:
+        for lay, net, *r in p["shapes"]:
+            if lay == layer:
                 body += M.paint(layer, *r)
-    for port in ("D", "CLK", "RESET_B", "Q"):
-        body += pin(name, port, *p["pins"][port])
+        if layer == "metal1":
+            for rs in p["pins"].values():
+                for r in rs:
+                    body += M.paint("metal1", *r)
+    for name_ in ("D", "CLK", "RESET_B", "Q"):
+        body += pin(name, name_, *p["pins"][name_][0])
     body += rail_ports(name, w)
     return M.script(name, w, body, header)

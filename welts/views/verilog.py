@@ -108,6 +108,7 @@ def flop(cell, lib, lib_name):
         tab = tabs[f"{edge}_constraint"]
         return tab.values[ci] if tab.index_2 is None else tab.values[ci][cj]
 
+    check("setup_rising", clk, d, "rise")
     first = c["constraints"][("setup_rising", clk, d)]["rise_constraint"]
     out = ["  reg IQ;",
            f"  // Liberty's ff: clocked_on {clk}, next_state {d}, clear {clear}.",

@@ -14,7 +14,7 @@ shared folder; `docs/review.md` maps its design review onto tests and runs.
 | WE_INV_X4 | Y = !A | 1.92 x 5.04 | 9.68 | sg13g2_inv_4 (10.89) |
 | WE_MUX2_X2 | X = S ? A1 : A0 | 3.36 x 5.04 | 16.93 | sg13g2_mux2_2 (19.96) |
 | WE_XOR2_X2 | X = A ^ B | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 (14.52) |
-| WE_DFFRQ_X2 | Q <= D on CLK rise; RESET_B low clears Q | 10.56 x 5.04 | 53.22 | sg13g2_dfrbpq_2 (50.80) |
+| WE_DFFRQ_X2 | Q <= D on CLK rise; RESET_B low clears Q | 9.60 x 5.04 | 48.38 | sg13g2_dfrbpq_2 (50.80) |
 | WE_TAP | NWell and substrate ties | 0.96 x 5.04 | 4.84 | none |
 
 All are drawn by the project's generators (`welts/layout/`) and pass the kit's DRC, abutment,

@@ -9,7 +9,7 @@ figures of `signoff run signoff/welts.toml`; the kit's are its LEF SIZE.
 | WE_INV_X4 | 1.92 x 5.04 | 9.68 | sg13g2_inv_4 | 2.88 x 3.78 | 10.89 | 0.89 |
 | WE_MUX2_X2 | 3.36 x 5.04 | 16.93 | sg13g2_mux2_2 | 5.28 x 3.78 | 19.96 | 0.85 |
 | WE_XOR2_X2 | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.52 | 1.33 |
-| WE_DFFRQ_X2 | 10.56 x 5.04 | 53.22 | sg13g2_dfrbpq_2 | 13.44 x 3.78 | 50.80 | 1.05 |
+| WE_DFFRQ_X2 | 9.60 x 5.04 | 48.38 | sg13g2_dfrbpq_2 | 13.44 x 3.78 | 50.80 | 0.95 |
 | WE_TAP | 0.96 x 5.04 | 4.84 | none | | | |
 
 ## WE_INV_X4
@@ -114,8 +114,8 @@ Why this circuit and these sizes:
 
 ## WE_DFFRQ_X2
 
-Q takes D on CLK rise; RESET_B low clears Q. A master-slave flip-flop of 28 devices
-(`cells/WE_DFFRQ_X2/WE_DFFRQ_X2.cdl`), drawn as 34 instances:
+Q takes D on CLK rise; RESET_B low clears Q. A master-slave flip-flop of 28 devices, one
+finger each (`cells/WE_DFFRQ_X2/WE_DFFRQ_X2.cdl`):
 
 | stage | devices | sg13_lv_nmos | sg13_lv_pmos |
 |---|---|---|---|
@@ -124,9 +124,9 @@ Q takes D on CLK rise; RESET_B low clears Q. A master-slave flip-flop of 28 devi
 | master | ma = !m | 0.74 um | 1.00 um |
 | master keeper, while CLK is high | clocked NAND m = !(ma & RESET_B) | 0.42 um each | 0.42 um each |
 | slave input, open while CLK is high | transmission gate ma to s, gates cp (NMOS) and cn (PMOS) | 0.74 um | 1.00 um |
-| slave | static NAND sb = !(s & RESET_B) | 1.48 um each (2 x 0.74 um) | 1.48 um each (2 x 0.74 um) |
+| slave | static NAND sb = !(s & RESET_B) | 1.48 um each | 1.48 um each |
 | slave keeper, while CLK is low | clocked inverter s = !sb | 0.42 um each | 0.42 um each |
-| output | Q = !sb | 1.48 um (2 x 0.74 um) | 2.24 um (2 x 1.12 um) |
+| output | Q = !sb | 1.48 um | 2.24 um |
 
 Why this circuit:
 - Drive: the output inverter has sg13g2_dfrbpq_2's widths (its CDL: 1.48 um and 2.24 um).
@@ -140,14 +140,20 @@ Why this circuit:
   typ_1p20V_25C, 100 ps and 50 fF (a draft run, not kept). The extracted cell's figures are in
   its datasheet (`cells/WE_DFFRQ_X2/WE_DFFRQ_X2.md`, `make datasheets`).
 
-Layout (`welts/layout/dffrq.py`): one NMOS and one PMOS Activ chain of 17 gate columns, with
-diffusion breaks only where the PMOS node p5 has three devices and between the clock
-inverters; 22 sites (10.56 um). The clocked devices' GatPoly is cut between the bands; cn and
-cp reach their gates by two GatPoly diagonals in the gap and by corridors under the rails,
-cp's enclosing cn's, so the two clocks never cross. The NAND's and the output's devices are
-two fingers each, so the corridors pass above and below them. Inner wiring is GatPoly and
-Metal1 only: there is no Metal2 and no Metal2 obstruction. D, RESET_B, Q and CLK land on the
-Metal2 tracks at x = 0.48, 2.88, 8.16 and 8.64 um; Q on pin tracks 4, 6 and 8.
+Layout (`welts/layout/dffrq.py`): 14 gate columns that both bands share, left to right the
+clock inverters, the master (input, keeper, ma inverter), the slave (transmission gate, keeper,
+NAND) and the output inverter, with diffusion breaks after the clock inverters (both bands),
+where the PMOS node p5 ends the master keeper, and before the output's NMOS; 20 sites
+(9.60 um). Every stack keeps the CDL's order. The clocked devices' GatPoly is cut between the
+bands. cp reaches its gates from a GatPoly corridor under the VDD rail, cn and RESET_B from two
+under the VSS rail, and the master keeper's and the transmission gate's clocks from two Metal1
+lines between the bands. m's NMOS and PMOS drains meet through the ma inverter's own gate,
+ma's through a GatPoly bridge in one widened slot. Inner wiring is GatPoly and Metal1 only:
+there is no Metal2 and no Metal2 obstruction. CLK, D, RESET_B and Q land on the Metal2 tracks
+at x = 0.96, 1.92, 6.72 and 9.12 um; Q on every pin track.
+Two plans were drawn apart, each passing drc, abutment, lvs, pex, lef and original: one Activ
+chain with GatPoly diagonals for the clocks (22 sites, with the NAND's and the output's devices
+split in two fingers) and this one; this one is kept for its width.
 
 ## WE_TAP
 

@@ -16,29 +16,29 @@ Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both
 
 | figure | unit | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | ratio | source |
 |---|---|---|---|---|---|
-| area | um2 | 53.2 | 50.8 | 1.05 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
-| input capacitance D | fF | 1.61 | 1.42 | 1.13 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
-| input capacitance CLK | fF | 3.17 | 2.78 | 1.14 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
-| input capacitance RESET_B | fF | 5.67 | 5.13 | 1.10 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
-| delay CLK->Q, Q rise | ps | 269 | 282 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay CLK->Q, Q fall | ps | 269 | 271 | 0.99 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew CLK->Q, Q rise | ps | 109 | 111 | 0.99 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew CLK->Q, Q fall | ps | 83.3 | 87.0 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy CLK->Q, rise + fall | fJ | 59.7 | 58.7 | 1.02 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay RESET_B->Q, Q fall | ps | 157 | 343 | 0.46 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew RESET_B->Q, Q fall | ps | 87.3 | 86.9 | 1.00 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy RESET_B->Q, Q fall | fJ | 25.4 | 20.3 | 1.25 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| setup, D rise | ps | 82.0 | 126 | 0.65 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| setup, D fall | ps | 54.1 | 121 | 0.45 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| area | um2 | 48.4 | 50.8 | 0.95 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| input capacitance D | fF | 1.69 | 1.42 | 1.19 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| input capacitance CLK | fF | 3.36 | 2.78 | 1.21 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| input capacitance RESET_B | fF | 5.44 | 5.13 | 1.06 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay CLK->Q, Q rise | ps | 259 | 282 | 0.92 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| delay CLK->Q, Q fall | ps | 260 | 271 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| output slew CLK->Q, Q rise | ps | 112 | 111 | 1.01 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| output slew CLK->Q, Q fall | ps | 78.9 | 87.0 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| internal energy CLK->Q, rise + fall | fJ | 55.8 | 58.7 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| delay RESET_B->Q, Q fall | ps | 154 | 343 | 0.45 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| output slew RESET_B->Q, Q fall | ps | 82.7 | 86.9 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| internal energy RESET_B->Q, Q fall | fJ | 24.8 | 20.3 | 1.22 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| setup, D rise | ps | 104 | 126 | 0.83 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| setup, D fall | ps | 102 | 121 | 0.84 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
 | hold, D rise | ps | -39.7 | -74.6 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| hold, D fall | ps | 17.5 | -43.5 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| recovery, RESET_B rise | ps | -87.2 | 133 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| removal, RESET_B rise | ps | 181 | -114 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| minimum pulse width, CLK high | ps | 214 | 214 | 1.00 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| minimum pulse width, CLK low | ps | 264 | 249 | 1.06 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| minimum pulse width, RESET_B low | ps | 254 | 230 | 1.10 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| energy per clock: CLK rise + fall, Q standing | fJ | 28.2 | 31.1 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| leakage | pW | 555 | 573 | 0.97 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| hold, D fall | ps | -3.92 | -43.5 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| recovery, RESET_B rise | ps | -90.0 | 133 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| removal, RESET_B rise | ps | 218 | -114 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| minimum pulse width, CLK high | ps | 208 | 214 | 0.97 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| minimum pulse width, CLK low | ps | 294 | 249 | 1.18 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| minimum pulse width, RESET_B low | ps | 279 | 230 | 1.21 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| energy per clock: CLK rise + fall, Q standing | fJ | 26.0 | 31.1 | 0.84 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| leakage | pW | 561 | 573 | 0.98 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 
 ## slow_1p08V_125C: ss, 1.08 V, 125 C
 
@@ -46,30 +46,30 @@ Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both
 
 | figure | unit | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | ratio | source |
 |---|---|---|---|---|---|
-| area | um2 | 53.2 | 50.8 | 1.05 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
-| input capacitance D | fF | 1.55 | 1.35 | 1.15 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
-| input capacitance CLK | fF | 3.05 | 2.59 | 1.17 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
-| input capacitance RESET_B | fF | 5.44 | 4.79 | 1.14 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
-| delay CLK->Q, Q rise | ps | 406 | 423 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay CLK->Q, Q fall | ps | 412 | 411 | 1.00 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew CLK->Q, Q rise | ps | 169 | 171 | 0.99 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew CLK->Q, Q fall | ps | 137 | 142 | 0.97 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy CLK->Q, rise + fall | fJ | 48.1 | 46.4 | 1.04 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay RESET_B->Q, Q fall | ps | 229 | 516 | 0.44 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew RESET_B->Q, Q fall | ps | 144 | 142 | 1.01 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy RESET_B->Q, Q fall | fJ | 20.4 | 15.8 | 1.29 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| setup, D rise | ps | 134 | 208 | 0.64 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| setup, D fall | ps | 83.3 | 187 | 0.44 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| hold, D rise | ps | -62.8 | -117 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| hold, D fall | ps | 32.5 | -58.2 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| recovery, RESET_B rise | ps | -143 | 219 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| removal, RESET_B rise | ps | 275 | -184 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| minimum pulse width, CLK high | ps | 258 | 260 | 1.00 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| minimum pulse width, CLK low | ps | 337 | 319 | 1.06 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| minimum pulse width, RESET_B low | ps | 315 | 278 | 1.13 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| energy per clock: CLK rise + fall, Q standing | fJ | 22.8 | 25.2 | 0.90 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| leakage | pW | 2770 | 2720 | 1.02 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| area | um2 | 48.4 | 50.8 | 0.95 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| input capacitance D | fF | 1.63 | 1.35 | 1.21 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| input capacitance CLK | fF | 3.24 | 2.59 | 1.25 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| input capacitance RESET_B | fF | 5.22 | 4.79 | 1.09 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay CLK->Q, Q rise | ps | 390 | 423 | 0.92 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| delay CLK->Q, Q fall | ps | 396 | 411 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| output slew CLK->Q, Q rise | ps | 174 | 171 | 1.02 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| output slew CLK->Q, Q fall | ps | 129 | 142 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| internal energy CLK->Q, rise + fall | fJ | 45.0 | 46.4 | 0.97 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| delay RESET_B->Q, Q fall | ps | 224 | 516 | 0.43 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| output slew RESET_B->Q, Q fall | ps | 135 | 142 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| internal energy RESET_B->Q, Q fall | fJ | 20.0 | 15.8 | 1.26 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| setup, D rise | ps | 169 | 208 | 0.81 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| setup, D fall | ps | 160 | 187 | 0.86 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| hold, D rise | ps | -59.6 | -117 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| hold, D fall | ps | 1.07 | -58.2 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| recovery, RESET_B rise | ps | -150 | 219 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| removal, RESET_B rise | ps | 338 | -184 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| minimum pulse width, CLK high | ps | 247 | 260 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| minimum pulse width, CLK low | ps | 386 | 319 | 1.21 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| minimum pulse width, RESET_B low | ps | 356 | 278 | 1.28 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| energy per clock: CLK rise + fall, Q standing | fJ | 21.0 | 25.2 | 0.83 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| leakage | pW | 2810 | 2720 | 1.03 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
 ## Design
 
-A master-slave flip-flop, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: clock inverters cn = !CLK and cp = !cn (0.74 um and 1.12 um); the master, open while CLK is low, a clocked inverter m = !D and ma = !m, held by a clocked NAND m = !(ma & RESET_B); the slave, open while CLK is high, a transmission gate from ma to s, a static NAND sb = !(s & RESET_B) (1.48 um each, as two fingers) and a clocked inverter that holds s; the output Q = !sb with sg13g2_dfrbpq_2's output widths, 1.48 um and 2.24 um. RESET_B reaches Q through two stages (sb, Q) in either clock state, where the kit cell's clear passes through its slave loop; the price is a removal time: with the clock high, the master is cleared through its clocked NAND, and RESET_B must stay low until it is. One NMOS and one PMOS Activ chain of 17 gate columns with two diffusion breaks make the cell 22 sites (10.56 um) wide. The clocked devices' GatPoly is cut between the bands; cn and cp cross in GatPoly diagonals and corridors under the rails. Inner wiring is GatPoly and Metal1 only: no Metal2, so the cell has no Metal2 obstruction. D, CLK, RESET_B and Q each take a Via1 landing on a Metal2 track of their own. Constraints are by ten-step bisection (docs/library.md, the flip-flop); a negative hold or recovery means the edge may come that long after the clock's. The typical CLK->Q at 100 ps and 50 fF is checked within 2 % by a second simulation written apart from the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py).
+A master-slave flip-flop, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: clock inverters cn = !CLK and cp = !cn (0.74 um and 1.12 um); the master, open while CLK is low, a clocked inverter m = !D and ma = !m, held by a clocked NAND m = !(ma & RESET_B); the slave, open while CLK is high, a transmission gate from ma to s, a static NAND sb = !(s & RESET_B) (1.48 um each) and a clocked inverter that holds s; the output Q = !sb with sg13g2_dfrbpq_2's output widths, 1.48 um and 2.24 um. RESET_B reaches Q through two stages (sb, Q) in either clock state, where the kit cell's clear passes through its slave loop; the price is a removal time: with the clock high, the master is cleared through its clocked NAND, and RESET_B must stay low until it is. Fourteen gate columns that both bands share, one finger each, with three diffusion breaks make the cell 20 sites (9.60 um) wide. The clocked devices' GatPoly is cut between the bands; cp, cn and RESET_B reach their gates by GatPoly corridors under the rails and two Metal1 lines between the bands. Inner wiring is GatPoly and Metal1 only: no Metal2, so the cell has no Metal2 obstruction. D, CLK, RESET_B and Q each take a Via1 landing on a Metal2 track of their own. Constraints are by ten-step bisection (docs/library.md, the flip-flop); a negative hold or recovery means the edge may come that long after the clock's. The typical CLK->Q at 100 ps and 50 fF is checked within 2 % by a second simulation written apart from the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py).
