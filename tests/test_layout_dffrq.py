@@ -101,3 +101,22 @@ def test_check_names_the_rule_of_a_broken_spacing(monkeypatch):
                                         for k, n, y, w, v in dffrq.PADS])
     with pytest.raises(ValueError, match="Gat.b|M1.b"):
         fits()
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_activ_just_past_the_cell_side_fails(end):
+    # The first column's Activ reaching 0.005 um past ACTIV_SIDE from the left side, or the
+    # last one's from the right (where the plan leaves more room): the side is measured on
+    # the drawn Activ, not taken on trust.
+    p = fits()
+    shapes = [k for k, sh in enumerate(p["shapes"]) if sh[0] in ("ndiff", "pdiff")]
+    if end == "left":
+        k = min(shapes, key=lambda i: p["shapes"][i][2])
+        layer, net, x0, y0, x1, y1 = p["shapes"][k]
+        p["shapes"][k] = (layer, net, T.snap(T.ACTIV_SIDE - 0.005), y0, x1, y1)
+    else:
+        k = max(shapes, key=lambda i: p["shapes"][i][4])
+        layer, net, x0, y0, x1, y1 = p["shapes"][k]
+        p["shapes"][k] = (layer, net, x0, y0, T.snap(p["width"] - T.ACTIV_SIDE + 0.005), y1)
+    with pytest.raises(ValueError, match="Activ side"):
+        dffrq.check(p)

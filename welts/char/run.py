@@ -109,24 +109,19 @@ def work(job):
     if task["kind"] == "seq":
         deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem,
                            task["nodeset"], task.get("options", G.OPTIONS))
-        S.run(_folder, stem, deck)
-        out = []
-        for k, pt in enumerate(task["points"]):
-            path = _folder / f"{stem}.{k}.txt"
-            w = S.read_wrdata(path, [f"v({p.lower()})" for p in ins + outs]
-                              + [f"i(v{p.lower()})" for p in ins] + ["i(vvdd)", "i(vvss)"])
-            try:
-                m = seq.measure(w, pt, c["vdd"], ins)
-            except M.MeasureError as e:
-                raise M.MeasureError(f"{task['cell']} {c['name']} {task['what']} point {pt['index']}: {e}")
-            path.unlink()
-            out.append(dict(index=pt["index"], **m))
-        return out
-    a, y, side, in_edge, out_edge = task["arc"]
-    deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem)
+        what = task["what"]
+
+        def measure(w, pt):
+            return seq.measure(w, pt, c["vdd"], ins)
+    else:
+        a, y, side, in_edge, out_edge = task["arc"]
+        deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem)
+        what = task["arc"]
+
+        def measure(w, pt):
+            return M.edge(w, a, y, in_edge, out_edge, c["vdd"], pt["loads"][y])
     S.run(_folder, stem, deck)
-    vecs = [f"v({p.lower()})" for p in ins + outs] + [f"i(v{p.lower()})" for p in ins]
-    vecs += ["i(vvdd)", "i(vvss)"]
+    vecs = S.tran_vectors(ins, outs)
     out = []
     for k, pt in enumerate(task["points"]):
         path = _folder / f"{stem}.{k}.txt"
@@ -134,9 +129,9 @@ def work(job):
         if abs(w["time"][-1] - pt["stop_ns"] * 1e-9) > 1e-15:
             raise S.SpiceError(f"{path}: ends at {w['time'][-1]:.4g} s, not at the stop time")
         try:
-            m = M.edge(w, a, y, in_edge, out_edge, c["vdd"], pt["loads"][y])
+            m = measure(w, pt)
         except M.MeasureError as e:
-            raise M.MeasureError(f"{task['cell']} {c['name']} {task['arc']} point {pt['index']}: {e}")
+            raise M.MeasureError(f"{task['cell']} {c['name']} {what} point {pt['index']}: {e}")
         path.unlink()
         out.append(dict(index=pt["index"], **m))
     return out

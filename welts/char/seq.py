@@ -96,9 +96,8 @@ def stored(cell, level):
 
 
 def measure(w, pt, vdd, inputs):
-    """The figures of one run of a sequence (see the module's note)."""
-    if abs(w["time"][-1] - pt["stop_ns"] * 1e-9) > 1e-15:
-        raise M.MeasureError(f"the run ends at {w['time'][-1]:.4g} s, not at the stop time")
+    """The figures of one run of a sequence (see the module's note); welts.char.run has
+    checked that the run reached its stop time."""
     kind, *args = pt["measure"]
     (out, load), = pt["loads"].items()
     if abs(w[f"v({out.lower()})"][0] - vdd * pt["stored"]) > G.SETTLED * vdd:

@@ -44,6 +44,12 @@ def _fixture(cell, ports, netlist, vdd, inputs, outputs):
     return lines
 
 
+def tran_vectors(inputs, outputs):
+    """The vectors that a transient deck saves and writes, in its wrdata order."""
+    return ([f"v({p.lower()})" for p in inputs + outputs] + [f"i(v{p.lower()})" for p in inputs]
+            + ["i(vvdd)", "i(vvss)"])
+
+
 def tran_deck(corner, cell, ports, netlist, inputs, outputs, points, stem, nodeset=None,
               options=G.OPTIONS):
     """A deck that runs every point of a chunk and writes STEM.N.txt for point N.
@@ -51,8 +57,7 @@ def tran_deck(corner, cell, ports, netlist, inputs, outputs, points, stem, nodes
     A point is dict(waves={pin: [(t_ns, v)]}, loads={pin: pF}, stop_ns). nodeset
     {output: share of vdd} starts a storing cell's operating point in its stored state.
     """
-    vecs = ["v(%s)" % p.lower() for p in inputs + outputs]
-    vecs += ["i(v%s)" % p.lower() for p in inputs] + ["i(vvdd)", "i(vvss)"]
+    vecs = tran_vectors(inputs, outputs)
     lines = [models.header(corner, f"welts.char {cell} at {corner['name']}: {stem}")]
     lines += _fixture(cell, ports, netlist, corner["vdd"], inputs, outputs)
     lines += [f".nodeset v({p.lower()})={corner['vdd'] * v:g}" for p, v in (nodeset or {}).items()]

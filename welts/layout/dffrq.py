@@ -199,7 +199,7 @@ def plan(widths):
         shapes.append((layer, net, s(x0), s(y0), s(x1), s(y1)))
 
     def fing(k, side):
-        return f[COLUMNS[k][6 if side == "N" else 7]]
+        return _finger(f, k, side)
 
     # Diffusion contacts: (side, net, x, y0, y1) per slot.
     conts = []
@@ -297,8 +297,14 @@ def _pad(gx, y, where):
     return cut, pad
 
 
+def _finger(f, k, side):
+    """(bottom, top) of column k's finger on side "N" or "P"."""
+    return f[COLUMNS[k][6 if side == "N" else 7]]
+
+
 def _wire(add, g, f, conts):
-    fin = lambda k, side: f[COLUMNS[k][6 if side == "N" else 7]]
+    def fin(k, side):
+        return _finger(f, k, side)
     pads = {}
     for k, net, y, where, vcap in PADS:
         cut, pad = _pad(g[k], y, where)
@@ -521,8 +527,8 @@ def check(p):
             dx, dy = _gap(r, d)
             need("Gat.d", (dx * dx + dy * dy) ** 0.5, T.GAT_D, f"{net} GatPoly {r}")
     w = p["width"]
-    need("Activ side", T.ACTIV_SIDE, T.ACTIV_SIDE, "left")
-    need("Activ side", s(w - p["x_end"]), T.ACTIV_SIDE, "right")
+    need("Activ side", min(r[0] for r in diff), T.ACTIV_SIDE, "left")
+    need("Activ side", s(w - max(r[2] for r in diff)), T.ACTIV_SIDE, "right")
     for net, r in by.get("poly", []):
         need("GatPoly side", min(r[0], s(w - r[2])), T.POLY_SIDE, f"{net} {r}")
     for net, r in by.get("metal1", []):
