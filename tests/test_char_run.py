@@ -3,6 +3,8 @@ import pytest
 
 from welts import cells
 from welts.char import grid as G
+from welts.char import library
+from welts.char import logic as L
 from welts.char import models
 from welts.char import run as R
 
@@ -11,13 +13,13 @@ TYP = models.corner("typ_1p20V_25C")
 
 def test_slowest_picks_the_largest_delay_in_either_order():
     a, b = dict(delay=0.10, slew=0.3), dict(delay=0.12, slew=0.2)
-    assert R.slowest([a, b]) is b
-    assert R.slowest([b, a]) is b
+    assert L.slowest([a, b]) is b
+    assert L.slowest([b, a]) is b
 
 
 def test_slowest_of_nothing_fails():
     with pytest.raises(ValueError):
-        R.slowest([])
+        L.slowest([])
 
 
 def test_inverter_runs():
@@ -30,14 +32,14 @@ def test_every_built_cell_keeps_the_run_budget():
     # DR6: the characteriser prints these counts; each cell and corner stays in budget.
     for c in models.corners():
         for name in cells.built():
-            tran, ops = R.runs(R.plan(name, c))
+            tran, ops = R.runs(library.plan(name, c))
             assert tran + ops <= G.RUN_BUDGET, (name, c["name"])
 
 
 def test_every_worker_of_eight_has_four_tasks():
     # Architecture section 5: arcs are cut into chunks so that every worker has at
     # least four tasks on the 8-core machine of the CI budget.
-    tasks = [t for c in models.corners() for n in cells.built() for t in R.plan(n, c)]
+    tasks = [t for c in models.corners() for n in cells.built() for t in library.plan(n, c)]
     assert len(tasks) >= 4 * 8
     assert all(len(t["points"]) <= G.CHUNK for t in tasks if t["kind"] == "tran")
 

@@ -59,7 +59,7 @@ def test_searches_and_run_count():
 def test_the_flip_flop_keeps_its_run_budget():
     # DR6: the characteriser prints these counts, and each corner stays in budget.
     for c in models.corners():
-        tran, ops = R.runs(R.plan(NAME, c))
+        tran, ops = R.runs(Q.plan(NAME, c))
         assert (tran, ops) == (98 + 98 + 42, 12)
         assert tran + ops + Q.search_runs(NAME, c) <= G.SEQ_RUN_BUDGET
 

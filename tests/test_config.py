@@ -10,8 +10,7 @@ import tomllib
 import pytest
 
 from welts import cells
-from welts.views.datasheet import lef_size
-from welts.views.lef import parse
+from welts.lef import macro_size, parse
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -64,7 +63,7 @@ def test_kit_areas_and_ratios():
         if kit is None:
             continue
         kname, kw, kh, karea, ratio = kit
-        assert lef_size(text, kname) == (kw, kh)
+        assert macro_size(text, kname) == (kw, kh)
         assert round(kw * kh, 2) == karea
         # The ratio is ours over the kit's: a swapped ratio (1.12) would fail.
         assert round(w * h / (kw * kh), 2) == ratio
@@ -72,4 +71,4 @@ def test_kit_areas_and_ratios():
 
 def test_a_missing_size_fails():
     with pytest.raises(ValueError):
-        lef_size("MACRO nokit\nEND nokit\n", "nokit")
+        macro_size("MACRO nokit\nEND nokit\n", "nokit")

@@ -14,7 +14,7 @@ from welts.char import grid as G
 from welts.char import liberty
 from welts.char import models
 from welts.views import datasheet as D
-from welts.views.lef import LefError, parse as parse_lef
+from welts.lef import LefError, macro_size, parse as parse_lef
 from tests.synthetic import tables
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -109,7 +109,7 @@ def test_outside_the_table_fails(kit):
 def test_rows_are_ours_over_the_kit_s(ours, kit, kit_lef):
     inv = cells.cell("WE_INV_X4")
     size = sizes()["WE_INV_X4"]
-    kit_size = D.lef_size(kit_lef, "sg13g2_inv_4")
+    kit_size = macro_size(kit_lef, "sg13g2_inv_4")
     for c in CORNERS:
         k = SCALE[c["name"]]
         rows = {r[0]: r for r in D.rows(inv, "sg13g2_inv_4", c, ours[c["name"]], kit[c["name"]],
@@ -201,9 +201,9 @@ def test_a_liberty_of_another_corner_fails(ours, kit):
 
 def test_lef_size_stays_in_its_macro():
     text = "MACRO nokit\nEND nokit\nMACRO other\n  SIZE 1.0 BY 2.0 ;\nEND other\n"
-    assert D.lef_size(text, "other") == (1.0, 2.0)
+    assert macro_size(text, "other") == (1.0, 2.0)
     with pytest.raises(ValueError):
-        D.lef_size(text, "nokit")
+        macro_size(text, "nokit")
 
 
 def test_three_significant_digits():

@@ -1,72 +1,7 @@
-"""python -m welts.char [OUT]: every built cell at every corner into OUT/welts_CORNER.lib.
-
-Reads build/extracted/CELL.spice (signoff extract) and build/cells/CELL.lef (the area);
-runs in build/char/. Every cell's tables run in one pass of the worker pool; a flip-flop's
-constraint searches then run their reference and their bisection steps, one pass each.
-Prints the run count of each cell and corner (DR6) and the wall times.
-"""
-import os
-import pathlib
+"""python -m welts.char [OUT]: every built cell at every corner into OUT/welts_CORNER.lib."""
 import sys
-import time
 
-from welts import cells
-from welts.char import grid as G
-from welts.char import liberty
-from welts.char import models
-from welts.char import run as R
-from welts.char import seq
-from welts.views.lef import parse as parse_lef
-
-
-def area(name):
-    w, h = parse_lef(pathlib.Path(f"build/cells/{name}.lef").read_text())["size"]
-    return round(w * h, 4)
-
-
-def main(out="build/lib"):
-    t0 = time.monotonic()
-    names = cells.built()
-    netlists = {}
-    for n in names:
-        p = pathlib.Path(f"build/extracted/{n}.spice")
-        if not p.is_file():
-            raise SystemExit(f"welts.char: no {p}: run make extract first")
-        netlists[n] = str(p)
-    areas = {n: area(n) for n in names}
-    corners = models.corners()
-    tasks = [t for c in corners for n in names for t in R.plan(n, c)]
-    workers = len(os.sched_getaffinity(0))   # nproc: the cores this process may use
-    print(f"welts.char: {len(tasks)} tasks on {workers} workers")
-    results = R.execute(tasks, netlists, "build/char", workers)
-    print(f"welts.char: tables in {time.monotonic() - t0:.1f} s")
-    found = {}
-    for n in names:
-        if cells.cell(n).get("ff"):
-            t1 = time.monotonic()
-            found[n] = seq.constraints(n, corners, lambda ts: R.execute(ts, netlists, "build/char", workers))
-            print(f"welts.char: {n} constraint searches in {time.monotonic() - t1:.1f} s")
-    for c in corners:
-        tables = []
-        for n in names:
-            pairs = [(t, r) for t, r in zip(tasks, results)
-                     if t["cell"] == n and t["corner"]["name"] == c["name"]]
-            tran, ops = R.runs([t for t, _ in pairs])
-            search = seq.search_runs(n, c) if n in found else 0
-            budget = G.SEQ_RUN_BUDGET if n in found else G.RUN_BUDGET
-            if tran + ops + search > budget:
-                raise SystemExit(f"welts.char: {n} at {c['name']}: {tran + ops + search} runs, "
-                                 f"over the budget of {budget} (DR6)")
-            print(f"welts.char: {n} {c['name']}: {tran} transient runs, {ops} operating points, "
-                  f"{search} search runs, {len(pairs)} chunks of tables")
-            ts, rs = [t for t, _ in pairs], [r for _, r in pairs]
-            tables.append(seq.tables(n, c, ts, rs, found[n][c["name"]]) if n in found
-                          else R.tables(n, c, ts, rs))
-        path = pathlib.Path(out) / f"welts_{c['name']}.lib"
-        liberty.write(path, c, tables, areas)
-        print(f"welts.char: wrote {path}")
-    print(f"welts.char: wall time {time.monotonic() - t0:.1f} s")
-
+from welts.char.library import main
 
 if __name__ == "__main__":
     main(*sys.argv[1:])

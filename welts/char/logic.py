@@ -123,3 +123,18 @@ def sense(cell, a, y):
     if all(e != o for e, o in ups):
         return "negative_unate"
     return "non_unate"
+
+
+def slowest(candidates):
+    """At one grid point, the candidate (a dict with 'delay') of the largest delay.
+
+    Candidates are the side states and input edges that give one output edge; the
+    Liberty takes the slowest (architecture section 5). Ties keep the first.
+    """
+    if not candidates:
+        raise ValueError("no side state to choose from")
+    best = candidates[0]
+    for c in candidates[1:]:
+        if c["delay"] > best["delay"]:
+            best = c
+    return best

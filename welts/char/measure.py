@@ -130,3 +130,22 @@ def trace(w, related, rel_edge, out, want, vdd):
     end = abs(vo[-1] - level) <= G.SETTLED * vdd
     stand = max(abs(v - level) for v in vo[k:]) / vdd
     return dict(delay=delay, end=end, stand=stand)
+
+
+def sequence(w, pt, vdd):
+    """The figures of one run of a flip-flop's sequence, by the point's `measure` entry."""
+    kind, *args = pt["measure"]
+    (out, load), = pt["loads"].items()
+    if abs(w[f"v({out.lower()})"][0] - vdd * pt["stored"]) > G.SETTLED * vdd:
+        raise MeasureError(f"{out} starts at {w[f'v({out.lower()})'][0]:.4g} V: the operating "
+                           f"point lost the stored {pt['stored']}")
+    if kind == "edge":
+        pin, in_edge, out_edge, t0 = args
+        return edge(w, pin, out, in_edge, out_edge, vdd, load, t0)
+    if kind == "passive":
+        pin, first, ta, tb = args
+        return passive(w, pin, first, ta, tb, vdd)
+    if kind == "trace":
+        related, rel_edge, want = args
+        return trace(w, related, rel_edge, out, want, vdd)
+    raise MeasureError(f"no measure {kind}")

@@ -16,7 +16,6 @@ from welts.char import grid as G
 from welts.char import logic as L
 from welts.char import measure as M
 from welts.char import models
-from welts.char import seq
 from welts.char import spice as S
 
 
@@ -37,13 +36,10 @@ def waves(cell, vdd, pin, edge, side, slew_ns):
 
 
 def plan(name, corner):
-    """Tasks of one cell at one corner: [dict(kind, cell, corner, key, points|states)].
-
-    A flip-flop's tasks are those of its delay, energy and leakage tables (welts.char.seq);
-    its constraint searches run after them, step by step."""
+    """Tasks of one combinational cell at one corner: [dict(kind, cell, corner, arc, points|states)]."""
     cell = cells.cell(name)
     if cell.get("ff"):
-        return seq.plan(name, corner)
+        raise ValueError(f"{name} is a flip-flop: welts.char.seq plans its runs")
     vdd = corner["vdd"]
     outputs, inputs = pins(cell, "output"), pins(cell, "input")
     tasks = []
@@ -112,7 +108,7 @@ def work(job):
         what = task["what"]
 
         def measure(w, pt):
-            return seq.measure(w, pt, c["vdd"], ins)
+            return M.sequence(w, pt, c["vdd"])
     else:
         a, y, side, in_edge, out_edge = task["arc"]
         deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem)
@@ -147,21 +143,6 @@ def execute(tasks, netlists, base, workers=None):
         return pool.map(work, jobs, chunksize=1)
 
 
-def slowest(candidates):
-    """At one grid point, the candidate (a dict with 'delay') of the largest delay.
-
-    Candidates are the side states and input edges that give one output edge; the
-    Liberty takes the slowest (architecture section 5). Ties keep the first.
-    """
-    if not candidates:
-        raise ValueError("no side state to choose from")
-    best = candidates[0]
-    for c in candidates[1:]:
-        if c["delay"] > best["delay"]:
-            best = c
-    return best
-
-
 def tables(name, corner, tasks, results):
     """The Liberty content of one cell at one corner, from its tasks' results."""
     cell = cells.cell(name)
@@ -185,7 +166,7 @@ def tables(name, corner, tasks, results):
     for (a, y, out_edge), grid in sorted(points.items()):
         if len(grid) != len(slews) * len(loads):
             raise ValueError(f"{name} {a}->{y} {out_edge}: {len(grid)} points, not 49")
-        pick = {ij: slowest(c) for ij, c in grid.items()}
+        pick = {ij: L.slowest(c) for ij, c in grid.items()}
         t = arcs.setdefault((a, y), {})
         for key in ("delay", "slew", "energy"):
             t[(key, out_edge)] = [[pick[(i, j)][key] for j in range(len(loads))]

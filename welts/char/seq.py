@@ -23,6 +23,7 @@ All searches of every corner move one step together: each step is one pass of th
 """
 from welts import cells
 from welts.char import grid as G
+from welts.char import logic as L
 from welts.char import measure as M
 
 
@@ -93,26 +94,6 @@ def stored(cell, level):
     out = {q: level}
     out.update({f"xdut.{n}": (v if level else 1 - v) for n, v in cell["ff"]["nodes"].items()})
     return out
-
-
-def measure(w, pt, vdd, inputs):
-    """The figures of one run of a sequence (see the module's note); welts.char.run has
-    checked that the run reached its stop time."""
-    kind, *args = pt["measure"]
-    (out, load), = pt["loads"].items()
-    if abs(w[f"v({out.lower()})"][0] - vdd * pt["stored"]) > G.SETTLED * vdd:
-        raise M.MeasureError(f"{out} starts at {w[f'v({out.lower()})'][0]:.4g} V: the operating "
-                             f"point lost the stored {pt['stored']}")
-    if kind == "edge":
-        pin, in_edge, out_edge, t0 = args
-        return M.edge(w, pin, out, in_edge, out_edge, vdd, load, t0)
-    if kind == "passive":
-        pin, first, ta, tb = args
-        return M.passive(w, pin, first, ta, tb, vdd)
-    if kind == "trace":
-        related, rel_edge, want = args
-        return M.trace(w, related, rel_edge, out, want, vdd)
-    raise M.MeasureError(f"no measure {kind}")
 
 
 def _settle(load, drive):
@@ -420,7 +401,6 @@ def tables(name, corner, tasks, results, found):
     found: [(search, limit, reference)] of this corner. Delay tables keep the slowest side
     state at each point (architecture section 5); a pulse width, the longest of its sides.
     """
-    from welts.char import run as R
     cell = cells.cell(name)
     clk, d, rst, q = roles(cell)
     vdd = corner["vdd"]
@@ -442,7 +422,7 @@ def tables(name, corner, tasks, results, found):
     for (rel, edge), g in sorted(grid.items()):
         if len(g) != len(G.SLEWS_NS) * len(loads):
             raise ValueError(f"{name} {rel}->{q} {edge}: {len(g)} points, not 49")
-        pick = {ij: R.slowest(c) for ij, c in g.items()}
+        pick = {ij: L.slowest(c) for ij, c in g.items()}
         t = arcs.setdefault((rel, q), {})
         for key in ("delay", "slew", "energy"):
             t[(key, edge)] = [[pick[(i, j)][key] for j in range(len(loads))]
