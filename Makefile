@@ -16,7 +16,7 @@ ifeq ($(strip $(CELLS)),)
 $(error no built cells from `$(PYTHON) -m welts.cells built`: is $(PYTHON) on PATH?)
 endif
 SRC := $(wildcard welts/*.py welts/layout/*.py welts/views/lef.py)
-CHAR_SRC := $(wildcard welts/char/*.py) welts/cells.py welts/views/lef.py
+CHAR_SRC := $(wildcard welts/char/*.py) welts/cells.py welts/lef.py
 # The corners, from the locked limits file (welts.char.models reads the same file).
 CORNERS := $(shell $(PYTHON) -m welts.char.models)
 ifeq ($(strip $(CORNERS)),)
@@ -34,7 +34,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets forms signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets forms midpoints signoff test views clean
 
 all: signoff
 
@@ -87,6 +87,11 @@ build/forms/%.out: benches/forms/%.sp | $(VENV)/ready
 	mkdir -p build/forms
 	$(PY) -c 'from welts.char import models; models.spiceinit("build/forms")'
 	cd build/forms && PDK=ihp-sg13g2 ngspice -b ../../$< > $*.out 2>&1
+
+# Liberty between its load points against ngspice at typ (DR18); tests/test_char_midpoints.py
+# runs the same on the committed Liberty. Not part of signoff.
+midpoints: $(TYP_LIB)
+	$(PY) -m welts.char.midpoints $(TYP_LIB)
 
 # 6. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
 signoff: cells extract lib verilog datasheets

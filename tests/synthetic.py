@@ -27,7 +27,7 @@ def flop(name, linear, cap, leak, k=1.0):
     the 12 states of seq.plan's order (CLK, D, RESET_B slowest first, Q where it can be 1)."""
     cell = cells.cell(name)
     slews = list(G.SLEWS_NS)
-    loads = list(G.loads(cell["drive"]))
+    loads = list(G.loads(name))
     tab = {key: [[k * (c + a * s + b * l) for l in loads] for s in slews]
            for key, (c, a, b) in linear.items()}
     states = [dict(CLK=cv, D=dv, RESET_B=rv, Q=qv) for cv in (0, 1) for dv in (0, 1)
@@ -64,7 +64,7 @@ def tables(name, linear, cap, leak, k=1.0):
     if len(leak) != len(states):
         raise ValueError(f"{name}: {len(leak)} leakage figures for {len(states)} states")
     slews = list(G.SLEWS_NS)
-    loads = list(G.loads(cell["drive"])) if cell["logic"] else []
+    loads = list(G.loads(name)) if L.arcs(cell) else []
     tab = {key: [[k * (c + a * s + b * l) for l in loads] for s in slews]
            for key, (c, a, b) in linear.items()}
     pairs = sorted({(x, y) for x, y, _, _, _ in L.arcs(cell)})

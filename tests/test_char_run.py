@@ -1,4 +1,4 @@
-"""The plan of runs (DR6), the slowest side state, and the tables of a cell."""
+"""The plan of runs (DR6), the worst side state, and the tables of a cell."""
 import pytest
 
 from welts import cells
@@ -11,21 +11,25 @@ from welts.char import run as R
 TYP = models.corner("typ_1p20V_25C")
 
 
-def test_slowest_picks_the_largest_delay_in_either_order():
-    a, b = dict(delay=0.10, slew=0.3), dict(delay=0.12, slew=0.2)
-    assert L.slowest([a, b]) is b
-    assert L.slowest([b, a]) is b
+def test_worst_takes_each_figure_s_largest_in_either_order():
+    # The slower state has the smaller slew and energy: each figure comes from its own worst.
+    a = dict(delay=0.10, slew=0.30, energy=0.004)
+    b = dict(delay=0.12, slew=0.20, energy=0.003)
+    want = dict(delay=0.12, slew=0.30, energy=0.004)
+    assert L.worst([a, b]) == want
+    assert L.worst([b, a]) == want
 
 
-def test_slowest_of_nothing_fails():
+def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
-        L.slowest([])
+        L.worst([])
 
 
 def test_inverter_runs():
     tran, ops = R.runs(R.plan("WE_INV_X4", TYP))
-    # One arc, two edges, 7 slews x 7 loads; two input states.
-    assert (tran, ops) == (2 * 49, 2)
+    # One arc, two edges, 7 slews x 9 loads; two input states.
+    assert len(G.loads("WE_INV_X4")) == 9
+    assert (tran, ops) == (2 * 7 * 9, 2)
 
 
 def test_every_built_cell_keeps_the_run_budget():
@@ -60,7 +64,7 @@ def fake_results(tasks, delay_of):
     return out
 
 
-def test_tables_take_the_slowest_side_state_at_each_point():
+def test_tables_take_the_worst_side_state_at_each_point():
     tasks = R.plan("WE_MUX2_X2", TYP)
     # At (0, 0) the side state A1=0 is slower; everywhere else A1=1 is.
     def delay(arc, ij):
@@ -72,7 +76,7 @@ def test_tables_take_the_slowest_side_state_at_each_point():
     t = R.tables("WE_MUX2_X2", TYP, tasks, fake_results(tasks, delay))
     rise = t["arcs"][("A0", "X")][("delay", "rise")]
     assert rise[0][0] == 0.2 and rise[3][4] == 0.2
-    # The slew comes with the chosen state, not from another one.
+    # fake_results gives each state a slew of twice its delay: the largest is the slower's.
     assert t["arcs"][("A0", "X")][("slew", "rise")][3][4] == 0.4
 
 

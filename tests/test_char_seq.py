@@ -60,8 +60,10 @@ def test_the_flip_flop_keeps_its_run_budget():
     # DR6: the characteriser prints these counts, and each corner stays in budget.
     for c in models.corners():
         tran, ops = R.runs(Q.plan(NAME, c))
-        assert (tran, ops) == (98 + 98 + 42, 12)
-        assert tran + ops + Q.search_runs(NAME, c) <= G.SEQ_RUN_BUDGET
+        # CLK->Q and RESET_B->Q, two edges or two clock states, 7 slews x 8 loads each; the
+        # own energy of three pins in two side states, 7 slews each; 12 leakage states.
+        assert (tran, ops) == (2 * 56 + 2 * 56 + 42, 12)
+        assert tran + ops + Q.search_runs(NAME, c) == 1582 <= G.SEQ_RUN_BUDGET
 
 
 def test_every_search_point_can_be_drawn_from_its_first_step_to_its_far_end():

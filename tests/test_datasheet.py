@@ -77,23 +77,21 @@ def section(text, corner):
     return out
 
 
-def test_kit_cell_rise_at_the_common_point_by_hand(kit):
+def test_the_point_is_a_grid_point_of_the_kit_s_table(kit):
     t = liberty.cell(kit["typ_1p20V_25C"], "sg13g2_inv_4")["timing"][("A", "Y")]
-    # sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_inv_4, cell_rise: slews 0.0966 and 0.174 ns
-    # (index_1[1:3]), loads 0.001 and 0.0936 pF (index_2[0:2]).
-    s0, s1, l0, l1 = 0.0966, 0.174, 0.001, 0.0936
-    v00, v01, v10, v11 = 0.031066, 0.126824, 0.0379709, 0.16034   # v[slew][load], ns
+    # sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_inv_4, cell_rise at index_1[1] = 0.0966 ns and
+    # index_2[1] = 0.0936 pF, read by hand from the file.
     rise = t["cell_rise"]
-    assert rise.index_1[1:3] == [s0, s1] and rise.index_2[0:2] == [l0, l1]
-    assert [rise.values[1][0], rise.values[1][1], rise.values[2][0], rise.values[2][1]] == [v00, v01, v10, v11]
-    u = (G.DATASHEET_SLEW_NS - s0) / (s1 - s0)
-    w = (G.DATASHEET_LOAD_PF - l0) / (l1 - l0)
-    hand = (1 - u) * (1 - w) * v00 + (1 - u) * w * v01 + u * (1 - w) * v10 + u * w * v11
-    got = liberty.at(rise, G.DATASHEET_SLEW_NS, G.DATASHEET_LOAD_PF)
-    assert got == pytest.approx(hand, rel=TOL)
-    # A swapped edge is caught: cell_fall at the same point is further off than the tolerance.
-    fall = liberty.at(t["cell_fall"], G.DATASHEET_SLEW_NS, G.DATASHEET_LOAD_PF)
-    assert abs(fall - hand) > TOL * hand
+    assert (G.POINT_SLEW_NS, G.POINT_LOAD_PF["WE_INV_X4"]) == (0.0966, 0.0936)
+    assert liberty.entry(rise, 0.0966, 0.0936) == 0.126824
+    # A swapped edge is caught: cell_fall there is another number.
+    assert liberty.entry(t["cell_fall"], 0.0966, 0.0936) != 0.126824
+    # Between grid points, on either axis, nothing is read.
+    for slew, load in ((0.100, 0.0936), (0.0966, 0.050)):
+        with pytest.raises(liberty.LibertyError, match="not a grid point"):
+            liberty.entry(rise, slew, load)
+    with pytest.raises(liberty.LibertyError):
+        liberty.entry1(rise, 0.0966)
 
 
 def test_outside_the_table_fails(kit):
@@ -101,54 +99,51 @@ def test_outside_the_table_fails(kit):
     i1, i2 = rise.index_1, rise.index_2
     liberty.at(rise, i1[-1], i2[0])            # the table's own corner is inside
     with pytest.raises(liberty.LibertyError):
-        liberty.at(rise, i1[-1] + (i1[-1] - i1[-2]), G.DATASHEET_LOAD_PF)
+        liberty.at(rise, i1[-1] + (i1[-1] - i1[-2]), 0.050)
     with pytest.raises(liberty.LibertyError):
-        liberty.at(rise, G.DATASHEET_SLEW_NS, i2[0] * 0.99)
+        liberty.at(rise, 0.100, i2[0] * 0.99)
 
 
 def test_rows_are_ours_over_the_kit_s(ours, kit, kit_lef):
     inv = cells.cell("WE_INV_X4")
     size = sizes()["WE_INV_X4"]
-    kit_size = macro_size(kit_lef, "sg13g2_inv_4")
+    kw, kh = macro_size(kit_lef, "sg13g2_inv_4")
+    slew, load = G.POINT_SLEW_NS, G.POINT_LOAD_PF["WE_INV_X4"]
     for c in CORNERS:
         k = SCALE[c["name"]]
-        rows = {r[0]: r for r in D.rows(inv, "sg13g2_inv_4", c, ours[c["name"]], kit[c["name"]],
-                                         size, kit_size)}
+        rows = {r[0]: r for r in D.rows(inv, ["sg13g2_inv_4"], c, ours[c["name"]], kit[c["name"]],
+                                         size, kw * kh)}
         assert list(rows) == ["area", "input capacitance A", "delay A->Y, Y rise",
                               "delay A->Y, Y fall", "output slew A->Y, Y rise",
                               "output slew A->Y, Y fall", "internal energy A->Y, rise + fall",
                               "leakage"]
-        # Ours by hand from LINEAR, in ps, fF, fJ and pW.
-        want = {"delay A->Y, Y rise": 80.0, "delay A->Y, Y fall": 65.0,
-                "output slew A->Y, Y rise": 78.0, "output slew A->Y, Y fall": 61.0,
-                "internal energy A->Y, rise + fall": 11.0, "input capacitance A": 11.5,
+        # Ours by hand from LINEAR at 0.0966 ns and 0.0936 pF, in ps, fF, fJ and pW.
+        want = {"delay A->Y, Y rise": 122.92, "delay A->Y, Y fall": 99.20,
+                "output slew A->Y, Y rise": 129.98, "output slew A->Y, Y fall": 99.90,
+                "internal energy A->Y, rise + fall": 12.676, "input capacitance A": 11.5,
                 "leakage": 240.0}
         for fig, v in want.items():
             assert rows[fig][2] == pytest.approx(k * v, rel=1e-5), (c["name"], fig)
         kc = liberty.cell(kit[c["name"]], "sg13g2_inv_4")
         kt = kc["timing"][("A", "Y")]
-        assert rows["delay A->Y, Y rise"][3] == pytest.approx(
-            1e3 * liberty.at(kt["cell_rise"], G.DATASHEET_SLEW_NS, G.DATASHEET_LOAD_PF))
+        assert rows["delay A->Y, Y rise"][3] == 1e3 * liberty.entry(kt["cell_rise"], slew, load)
         assert rows["leakage"][3] == kc["leakage"]
-        assert rows["area"][2:4] == (size[0] * size[1], kit_size[0] * kit_size[1])
-        assert rows["delay A->Y, Y rise"][4].endswith(f"sg13g2_stdcell_{c['name']}.lib, interpolated")
+        assert rows["area"][2:4] == (size[0] * size[1], kw * kh)
+        assert rows["delay A->Y, Y rise"][4].endswith(f"sg13g2_stdcell_{c['name']}.lib")
 
 
 def test_page_ratio_is_ours_over_the_kit_s(ours, kit, kit_lef):
     text = D.page(cells.cell("WE_INV_X4"), CORNERS, ours, kit, sizes()["WE_INV_X4"], kit_lef)
     assert text.splitlines()[0] == D.HEADER
-    assert "at 100 ps input slew and 50 fF load" in text
-    # The kit's cell_rise at the common point, by hand as in the first test (ns).
-    u = (G.DATASHEET_SLEW_NS - 0.0966) / (0.174 - 0.0966)
-    w = (G.DATASHEET_LOAD_PF - 0.001) / (0.0936 - 0.001)
-    kit_rise = 1e3 * ((1 - u) * (1 - w) * 0.031066 + (1 - u) * w * 0.126824
-                      + u * (1 - w) * 0.0379709 + u * w * 0.16034)
+    assert "at 96.6 ps input slew and 93.6 fF load (sg13g2_inv_4's second load)" in text
+    # The kit's cell_rise at the point, as in the first test (ps).
+    kit_rise = 126.824
     row = section(text, "typ_1p20V_25C")["delay A->Y, Y rise"]
-    assert row[0] == "ps" and row[1] == "80.0"
+    assert row[0] == "ps" and row[1] == "123"
     assert float(row[2]) == pytest.approx(kit_rise, rel=TOL)
-    assert float(row[3]) == pytest.approx(80.0 / kit_rise, abs=0.01)
+    assert float(row[3]) == pytest.approx(122.92 / kit_rise, abs=0.01)
     # A swapped ratio (kit / ours) would fail.
-    assert abs(float(row[3]) - kit_rise / 80.0) > 0.01
+    assert abs(float(row[3]) - kit_rise / 122.92) > 0.01
     # docs/library.md gives the area ratio 0.89 from the LEF sizes; swapped it would be 1.12.
     assert section(text, "slow_1p08V_125C")["area"][3] == "0.89"
 
@@ -187,7 +182,7 @@ def test_a_kit_name_not_in_the_kit_s_files_fails(ours, kit, kit_lef):
     c = CORNERS[0]
     inv = cells.cell("WE_INV_X4")
     with pytest.raises(liberty.LibertyError):
-        D.rows(inv, "nokit", c, ours[c["name"]], kit[c["name"]], (1.0, 1.0), (1.0, 1.0))
+        D.rows(inv, ["nokit"], c, ours[c["name"]], kit[c["name"]], (1.0, 1.0), 1.0)
     with pytest.raises(LefError):
         D.page(dict(inv, kit="nokit"), [c], ours, kit, sizes()["WE_INV_X4"], kit_lef)
 
@@ -224,16 +219,17 @@ def test_flop_rows_read_each_constraint_and_the_clock_energy_at_the_common_point
     c = CORNERS[0]
     path = tmp_path / f"welts_{c['name']}.lib"
     liberty.write(path, c, [synthetic("WE_DFFRQ_X2", 1.0)], {"WE_DFFRQ_X2": 1.0})
-    got = {r[0]: r for r in D.rows(cells.cell("WE_DFFRQ_X2"), "sg13g2_dfrbpq_2", c,
-                                   liberty.read_file(path), kit[c["name"]], (10.0, 5.04), (13.44, 3.78))}
-    s = G.DATASHEET_SLEW_NS
+    got = {r[0]: r for r in D.rows(cells.cell("WE_DFFRQ_X2"), ["sg13g2_dfrbpq_2"], c,
+                                   liberty.read_file(path), kit[c["name"]], (10.0, 5.04), 50.8)}
+    s = 0.0186          # constraint point: the first constraint slew on both pins
     a, b, k = FLOP_CONSTRAINTS[("setup", "D", "CLK", "fall")]
     assert got["setup, D fall"][2] == pytest.approx(1e3 * (a + b * s + k * s), rel=1e-6)
     a, b, k = FLOP_CONSTRAINTS[("removal", "RESET_B", "CLK", "rise")]
     assert got["removal, RESET_B rise"][2] == pytest.approx(1e3 * (a + b * s + k * s), rel=1e-6)
     a, b = FLOP_PULSES[("CLK", "fall")]
     assert got["minimum pulse width, CLK low"][2] == pytest.approx(1e3 * (a + b * s), rel=1e-6)
-    # The clock's own energy: the synthetic energy planes at the lightest load, rise + fall.
+    # The clock's own energy at 96.6 ps: the synthetic energy planes at the lightest load, rise + fall.
+    s = 0.0966
     e = sum(LINEAR[("energy", x)][0] + LINEAR[("energy", x)][1] * s + LINEAR[("energy", x)][2] * 0.001
             for x in ("rise", "fall"))
     assert got["energy per clock: CLK rise + fall, Q standing"][2] == pytest.approx(1e3 * e, rel=1e-6)

@@ -1,10 +1,8 @@
-"""The datasheet's clock-to-Q of WE_DFFRQ_X2, checked by a second simulation.
+"""The datasheet's clock-to-Q of WE_DFFRQ_X2 against a second simulation (tests/cases/dff_clk_q.sp).
 
-tests/cases/dff_clk_q.sp is a deck written apart from welts.char: its own history (a
-clear, then clock edges), a 1 ps step and ngspice's .meas. It runs on the extracted
-netlist (make extract) at typ_1p20V_25C, 100 ps clock slew and 50 fF; the committed
-Liberty, interpolated at that point as the datasheet does, must agree within 2 %: a
-factor of 2 or a swapped edge shows.
+The deck is written apart from welts.char (its own history, a 1 ps step, ngspice's .meas)
+and runs on the extracted netlist at the datasheet's point; the committed Liberty must
+agree within 2 %, so a factor of 2 or a swapped edge shows.
 """
 import pathlib
 import shutil
@@ -42,7 +40,7 @@ def test_clock_to_q_equals_the_liberty_at_the_datasheet_point(extracted, tmp_pat
     got = measured(r.stdout + r.stderr)
     arc = liberty.cell(liberty.read_file(LIB), "WE_DFFRQ_X2")["timing"][("CLK", "Q")]
     for edge in ("rise", "fall"):
-        table = liberty.at(arc[f"cell_{edge}"], G.DATASHEET_SLEW_NS, G.DATASHEET_LOAD_PF)
+        table = liberty.at(arc[f"cell_{edge}"], G.POINT_SLEW_NS, G.POINT_LOAD_PF["WE_DFFRQ_X2"])
         assert got[f"clk_q_{edge}"] * 1e9 == pytest.approx(table, rel=0.02), edge
 
 

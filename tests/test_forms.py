@@ -108,11 +108,11 @@ def test_a_forms_delay_agrees_with_the_characteriser(tmp_path):
         side = {"A1": a1, "S": 0}
         tasks.append(dict(kind="tran", cell="WE_MUX2_X2", corner=typ,
                           arc=("A0", "X", side, "rise", "rise"),
-                          points=[dict(index=(0, 0), loads={"X": G.DATASHEET_LOAD_PF},
+                          points=[dict(index=(0, 0), loads={"X": G.FORMS_LOAD_PF},
                                        waves=R.waves(cell, typ["vdd"], "A0", "rise", side,
-                                                     G.DATASHEET_SLEW_NS),
-                                       stop_ns=G.stop_ns(G.DATASHEET_SLEW_NS,
-                                                         G.DATASHEET_LOAD_PF, cell["drive"]))]))
+                                                     G.FORMS_SLEW_NS),
+                                       stop_ns=G.stop_ns(G.FORMS_SLEW_NS,
+                                                         G.FORMS_LOAD_PF, cell["drive"]))]))
     res = R.execute(tasks, {"WE_MUX2_X2": netlist}, tmp_path / "char", workers=2)
     slowest = max(r[0]["delay"] for r in res) * 1e3
     assert slowest == pytest.approx(f["figures"]["static_a0_rise_ps"], rel=0.01)

@@ -52,7 +52,7 @@ def test_round_trip(written):
     assert t["sense"] == "negative_unate"
     src = inverter_tables()["arcs"][("A", "Y")]
     for kind, key in (("cell_rise", ("delay", "rise")), ("fall_transition", ("slew", "fall"))):
-        assert t[kind].index_1 == list(G.SLEWS_NS) and t[kind].index_2 == list(G.loads(4))
+        assert t[kind].index_1 == list(G.SLEWS_NS) and t[kind].index_2 == list(G.loads("WE_INV_X4"))
         for got, want in zip(t[kind].values, src[key]):
             assert got == pytest.approx(want, rel=1e-5)
     p = inv["power"][("A", "Y")]["fall_power"]
@@ -64,7 +64,7 @@ def test_round_trip(written):
 
 def test_rise_and_fall_are_not_swapped(written):
     t = LIB.cell(LIB.read_file(written), "WE_INV_X4")["timing"][("A", "Y")]
-    slew, load = G.SLEWS_NS[1], G.loads(4)[1]
+    slew, load = G.SLEWS_NS[1], G.loads("WE_INV_X4")[1]
     rise = value(LINEAR, ("delay", "rise"), slew, load)
     fall = value(LINEAR, ("delay", "fall"), slew, load)
     assert abs(rise - fall) > 0.01
@@ -283,3 +283,21 @@ def test_one_index_interpolation_by_hand_and_just_outside():
             LIB.at1(t, s)
     with pytest.raises(LIB.LibertyError):
         LIB.at1(LIB.Table([0.1, 0.3], [1, 2], [[1, 2], [3, 4]]), 0.2)
+
+
+def test_tie_cell_outputs_are_constants_with_no_arc_or_state(tmp_path):
+    p = tmp_path / "welts_typ_1p20V_25C.lib"
+    tie = tables("WE_TIEHL", LINEAR, {}, (58.0,))
+    LIB.write(p, TYP, [inverter_tables(), tie], {"WE_INV_X4": 9.6768, "WE_TIEHL": 9.6768})
+    text = p.read_text()
+    c = LIB.cell(LIB.read(text), "WE_TIEHL")
+    assert {k: v["function"] for k, v in c["pins"].items()} == {"HI": "1", "LO": "0"}
+    assert c["timing"] == {} and c["leakage"] == 58.0 and c["leakage_states"] == {}
+    assert 'when : ""' not in text
+
+
+def test_each_table_size_has_its_templates(written):
+    text = written.read_text()
+    n = len(G.loads("WE_INV_X4"))
+    assert f"lu_table_template (delay_7x{n})" in text and f"power_lut_template (energy_7x{n})" in text
+    assert text.count(f"cell_rise (delay_7x{n})") == 1

@@ -1,18 +1,18 @@
-* WE_DFFRQ_X2 clock to Q at typ_1p20V_25C, 100 ps clock slew, 50 fF: a second simulation of
+* WE_DFFRQ_X2 clock to Q at typ_1p20V_25C, 96.6 ps clock slew, 46.8 fF: a second simulation of
 * the datasheet's figure, written apart from welts.char (tests/test_dff_second_simulation.py).
 * Its own history: RESET_B clears Q, D waits at 1, CLK rises at 2 ns (Q rises); D falls at
 * 3 ns, CLK falls at 4 ns and rises at 6 ns (Q falls). A 1 ps step, straight ramps.
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .include dut.spice
-.param ramp={100p/0.6}
+.param ramp={96.6p/0.6}
 vvdd vdd 0 1.2
 vvss vss 0 0
 vrb rb 0 pwl(0 0 0.5n 0 {0.5n+ramp} 1.2)
 vd d 0 pwl(0 1.2 3n 1.2 {3n+ramp} 0)
 vclk clk 0 pwl(0 0 2n 0 {2n+ramp} 1.2 4n 1.2 {4n+ramp} 0 6n 0 {6n+ramp} 1.2)
 xdut d clk rb q vdd vss WE_DFFRQ_X2
-cl q 0 50f
+cl q 0 46.8f
 .option noinit
 .control
 tran 1p 8n

@@ -1,18 +1,34 @@
-"""Every number of the characterisation (architecture section 5); one place for each.
-
-Indices follow the kit's Liberty (sg13g2_stdcell_typ_1p20V_25C.lib, lu_table_template
-TIMING_DELAY_7x7ds1), so WELTS tables cover the kit's range and the datasheet can set a
-cell beside its kit cell at one point. Times are in ns, capacitances in pF, as in the
-kit's Liberty units.
-"""
+"""Every number of the characterisation; times in ns, capacitances in pF, as the kit's Liberty."""
 
 # Input slews (20-80 %, ns): the kit's index_1 for every cell.
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 
-# Output loads (pF): the kit's index_2 is 0.001 pF, then six loads that scale with drive
-# (sg13g2_inv_1: 0.0234 ... 0.3; sg13g2_inv_4: 0.0936 ... 1.2).
+# Output loads (pF) of each cell's tables, from 1 fF to drive x 300 fF, the kit's range. The
+# points between were placed on a dense sweep of each cell at typ_1p20V_25C (37 loads a slew
+# row) so that linear interpolation half way between neighbours, on each slew row, stays within
+# MIDPOINT_PCT or MIDPOINT_PS of ngspice; the kit's own spacing (1 fF, then drive x 23.4 fF)
+# read 13 % low half way along its first step (DR18). Each index holds its kit cell's second
+# load, the point of the datasheet and of the Verilog specify block (POINT_LOAD_PF).
+LOADS_PF = {
+    "WE_INV_X4": (0.001, 0.0075, 0.020, 0.045, 0.0936, 0.19, 0.36, 0.72, 1.2),
+    "WE_MUX2_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.15, 0.30, 0.60),
+    "WE_XOR2_X2": (0.001, 0.0065, 0.020, 0.0234, 0.033, 0.045, 0.083, 0.167, 0.33, 0.60),
+    "WE_DFFRQ_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.15, 0.30, 0.60),
+    "WE_BUF_X8": (0.001, 0.015, 0.040, 0.090, 0.1872, 0.38, 0.72, 1.44, 2.4),
+}
 MIN_LOAD_PF = 0.001
-LOADS_PF_PER_DRIVE = (0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+MIDPOINT_PCT = 3.0
+MIDPOINT_PS = 2.0
+
+# The forms decks' point (benches/forms/, .param slew and cl), before layout.
+FORMS_SLEW_NS = 0.100
+FORMS_LOAD_PF = 0.050
+
+# Datasheet and specify point: the second slew, and the kit cell's second load, which both
+# Liberty files hold, so that neither side is interpolated.
+POINT_SLEW_NS = SLEWS_NS[1]
+POINT_LOAD_PF = {"WE_INV_X4": 0.0936, "WE_MUX2_X2": 0.0468, "WE_XOR2_X2": 0.0234,
+                 "WE_DFFRQ_X2": 0.0468, "WE_BUF_X8": 0.1872}
 
 # Thresholds as the kit's: delay at 50 %, slew from 20 % to 80 % of the swing, and an
 # input ramp whose 20-80 % time is the slew (a straight ramp: full swing = slew / 0.6).
@@ -38,8 +54,8 @@ SETTLED = 0.01
 OPTIONS = "noinit klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=0.5"
 
 # Points of an arc run in chunks of one slew row: each chunk is one ngspice process that
-# loads the models once and runs seven loads in a .control loop.
-CHUNK = len(LOADS_PF_PER_DRIVE) + 1
+# loads the models once and runs the row's loads in a .control loop.
+CHUNK = max(len(v) for v in LOADS_PF.values())
 
 # Run budget per cell and corner (DR6): the architecture's CI budget holds about 1,000
 # runs a corner for the cells other than the flip-flop.
@@ -81,24 +97,26 @@ SEARCH_OPTIONS = OPTIONS.replace("trtol=0.5", "trtol=7")
 # and for each of the 120 constraint searches one reference run and BISECT_STEPS steps.
 SEQ_RUN_BUDGET = 1600
 
-# The datasheet's common point: between grid points of WELTS and of the kit, so that
-# both sides are interpolated. 100 ps of input slew, 50 fF of load.
-DATASHEET_SLEW_NS = 0.100
-DATASHEET_LOAD_PF = 0.050
-
-# The Verilog specify delays: the typical Liberty's grid point (1-based) at the second
-# slew (96.6 ps) and the second load (drive x 23.4 fF).
-SPECIFY_POINT = (2, 2)
 # A flip-flop's timing checks: the typical Liberty's constraint point (1-based) at the
-# first constrained and related slews (18.6 ps each), the slews nearest SPECIFY_POINT's.
+# first constrained and related slews (18.6 ps each), the slews nearest POINT_SLEW_NS.
 SPECIFY_CONSTRAINT_POINT = (1, 1)
 
 
-def loads(drive):
-    """The seven output loads (pF) of a cell of this drive."""
-    if drive < 1:
-        raise ValueError(f"a cell with an output has a drive of 1 or more, not {drive}")
-    return (MIN_LOAD_PF,) + tuple(round(drive * c, 6) for c in LOADS_PF_PER_DRIVE)
+def loads(name):
+    """The output loads (pF) of a cell's tables."""
+    if name not in LOADS_PF:
+        raise ValueError(f"{name} has no load index in welts.char.grid")
+    out = LOADS_PF[name]
+    if out[0] != MIN_LOAD_PF or list(out) != sorted(set(out)):
+        raise ValueError(f"{name}: loads {out} do not rise from {MIN_LOAD_PF} pF")
+    if POINT_LOAD_PF[name] not in out:
+        raise ValueError(f"{name}: loads {out} do not hold the point {POINT_LOAD_PF[name]} pF")
+    return out
+
+
+def point(name):
+    """(slew index, load index) of a cell's datasheet and specify point."""
+    return SLEWS_NS.index(POINT_SLEW_NS), loads(name).index(POINT_LOAD_PF[name])
 
 
 def ramp_ns(slew_ns):

@@ -1,10 +1,4 @@
-"""Liberty: the writer of the WELTS library, a reader, and table interpolation.
-
-The writer takes the tables of welts.char.run and writes one library a corner, in the
-kit's units (ns, pF, pW, pJ for internal energy) and thresholds. The reader parses with
-liberty-parser and then refuses what the project's files must hold and don't: a cell,
-pin, table or index that is missing, or a table whose shape does not fit its indices.
-"""
+"""Liberty: the WELTS library's writer, a strict reader, and table interpolation."""
 import math
 import pathlib
 from collections import namedtuple
@@ -46,7 +40,28 @@ def _table(kind, template, slews, loads, values, pad):
     return out
 
 
-def library_header(corner):
+def templates(tables):
+    """One delay and one energy template for each load count that the cells' tables use."""
+    out, seen = [], set()
+    slews = _row(G.SLEWS_NS)
+    for t in tables:
+        n = len(t["loads"])
+        if not t["arcs"] or n in seen:
+            continue
+        seen.add(n)
+        loads = _row(t["loads"])
+        out += [f"  lu_table_template (delay_7x{n}) {{",
+                "    variable_1 : input_net_transition;",
+                "    variable_2 : total_output_net_capacitance;",
+                f"    index_1 ({slews});", f"    index_2 ({loads});", "  }",
+                f"  power_lut_template (energy_7x{n}) {{",
+                "    variable_1 : input_transition_time;",
+                "    variable_2 : total_output_net_capacitance;",
+                f"    index_1 ({slews});", f"    index_2 ({loads});", "  }"]
+    return out
+
+
+def library_header(corner, tables=()):
     name = f"welts_{corner['name']}"
     v, t = _num(corner["vdd"]), _num(corner["temp"])
     slews = _row(G.SLEWS_NS)
@@ -85,18 +100,7 @@ def library_header(corner):
         f"    voltage : {v};",
         "  }",
         f"  default_operating_conditions : {name};",
-        "  lu_table_template (delay_7x7) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({slews});",
-        f"    index_2 ({_row(G.loads(1))});",
-        "  }",
-        "  power_lut_template (energy_7x7) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({slews});",
-        f"    index_2 ({_row(G.loads(1))});",
-        "  }",
+        *templates(tables),
         "  power_lut_template (energy_7) {",
         "    variable_1 : input_transition_time;",
         f"    index_1 ({slews});",
@@ -194,11 +198,11 @@ def flop_lines(t, area):
         out += ["      timing () {", f'        related_pin : "{rel}";',
                 f"        timing_sense : {sense};", f"        timing_type : {typ};"]
         for k in kinds:
-            out += _table(f"cell_{k}", "delay_7x7", slews, loads, tab[("delay", k)], pad)
-            out += _table(f"{k}_transition", "delay_7x7", slews, loads, tab[("slew", k)], pad)
+            out += _table(f"cell_{k}", f"delay_7x{len(loads)}", slews, loads, tab[("delay", k)], pad)
+            out += _table(f"{k}_transition", f"delay_7x{len(loads)}", slews, loads, tab[("slew", k)], pad)
         out += ["      }", "      internal_power () {", f'        related_pin : "{rel}";']
         for k in kinds:
-            out += _table(f"{k}_power", "energy_7x7", slews, loads, tab[("energy", k)], pad)
+            out += _table(f"{k}_power", f"energy_7x{len(loads)}", slews, loads, tab[("energy", k)], pad)
         out.append("      }")
     out += ["    }", "  }"]
     return out
@@ -210,11 +214,12 @@ def cell_lines(t, area):
         return flop_lines(t, area)
     cell = t["cell"]
     leak = t["leakage"]
+    inputs = [p for p, d in cell["pins"] if d == "input"]
     out = [f"  cell ({t['name']}) {{", f"    area : {_num(area)};"]
     if not cell["pins"]:
         out.append("    dont_use : true;")
     out.append(f"    cell_leakage_power : {_num(sum(s['leak'] for s in leak) / len(leak))};")
-    if cell["pins"]:
+    if inputs:
         for s in leak:
             out += ["    leakage_power () {", f'      when : "{L.when(s["state"])}";',
                     f"      value : {_num(s['leak'])};", "    }"]
@@ -227,8 +232,9 @@ def cell_lines(t, area):
                     f"      fall_capacitance : {_num(c['fall'])};",
                     f"      max_transition : {_num(t['slews'][-1])};"]
         else:
-            out += [f'      function : "{cell["logic"][p]}";',
-                    f"      max_capacitance : {_num(t['loads'][-1])};"]
+            out.append(f'      function : "{cell["logic"][p]}";')
+            if inputs:
+                out.append(f"      max_capacitance : {_num(t['loads'][-1])};")
             for (a, y), tab in sorted(t["arcs"].items()):
                 if y != p:
                     continue
@@ -237,10 +243,10 @@ def cell_lines(t, area):
                         "        timing_type : combinational;"]
                 for kind, key in (("cell_rise", ("delay", "rise")), ("rise_transition", ("slew", "rise")),
                                   ("cell_fall", ("delay", "fall")), ("fall_transition", ("slew", "fall"))):
-                    out += _table(kind, "delay_7x7", t["slews"], t["loads"], tab[key], " " * 8)
+                    out += _table(kind, f"delay_7x{len(t['loads'])}", t["slews"], t["loads"], tab[key], " " * 8)
                 out += ["      }", "      internal_power () {", f'        related_pin : "{a}";']
                 for kind, key in (("rise_power", ("energy", "rise")), ("fall_power", ("energy", "fall"))):
-                    out += _table(kind, "energy_7x7", t["slews"], t["loads"], tab[key], " " * 8)
+                    out += _table(kind, f"energy_7x{len(t['loads'])}", t["slews"], t["loads"], tab[key], " " * 8)
                 out.append("      }")
         out.append("    }")
     out.append("  }")
@@ -249,7 +255,7 @@ def cell_lines(t, area):
 
 def write(path, corner, tables, areas):
     """Write the library of one corner: tables in the cell table's order, areas in um2."""
-    lines = library_header(corner)
+    lines = library_header(corner, tables)
     for t in tables:
         lines += cell_lines(t, areas[t["name"]])
     lines.append("}")
@@ -474,3 +480,24 @@ def at(table, slew, load):
     v = table.values
     return ((1 - u) * (1 - w) * v[i][j] + u * (1 - w) * v[i + 1][j]
             + (1 - u) * w * v[i][j + 1] + u * w * v[i + 1][j + 1])
+
+
+def _position(index, x, name):
+    for k, v in enumerate(index):
+        if abs(v - x) <= 1e-9 * max(1.0, abs(x)):
+            return k
+    raise LibertyError(f"{name} {x} is not a grid point of the table ({index})")
+
+
+def entry(table, slew, load):
+    """The table's own value at a grid point (slew, load); a point between grid points raises."""
+    if table.index_2 is None:
+        raise LibertyError("a table with one index: use entry1()")
+    return table.values[_position(table.index_1, slew, "slew")][_position(table.index_2, load, "load")]
+
+
+def entry1(table, slew):
+    """A one-index table's own value at a grid point."""
+    if table.index_2 is not None:
+        raise LibertyError("a table with two indices: use entry()")
+    return table.values[_position(table.index_1, slew, "slew")]

@@ -125,16 +125,13 @@ def sense(cell, a, y):
     return "non_unate"
 
 
-def slowest(candidates):
-    """At one grid point, the candidate (a dict with 'delay') of the largest delay.
+def worst(candidates):
+    """At one grid point, the largest delay, slew and energy over the candidates.
 
-    Candidates are the side states and input edges that give one output edge; the
-    Liberty takes the slowest (architecture section 5). Ties keep the first.
+    Candidates are the side states and input edges that give one output edge. Each figure is
+    taken apart: the slew of the slowest state would jump where two states' delays cross, and
+    a table cannot be interpolated across a jump.
     """
     if not candidates:
         raise ValueError("no side state to choose from")
-    best = candidates[0]
-    for c in candidates[1:]:
-        if c["delay"] > best["delay"]:
-            best = c
-    return best
+    return {k: max(c[k] for c in candidates) for k in ("delay", "slew", "energy")}

@@ -1,11 +1,4 @@
-"""The plan of runs, the pool of workers, and the tables of each cell.
-
-A task is one chunk: an ngspice process for one cell at one corner, either the seven
-loads of one slew row of one arc in one side state, or every input state's operating
-point. A pool of nproc workers runs them, each worker in its own folder under
-build/char/; the tables are then put together in a fixed order, so the result does
-not depend on which worker ran what.
-"""
+"""Runs of combinational cells, the pool of workers, and the tables of a cell."""
 import multiprocessing
 import os
 import pathlib
@@ -35,8 +28,11 @@ def waves(cell, vdd, pin, edge, side, slew_ns):
     return out
 
 
-def plan(name, corner):
-    """Tasks of one combinational cell at one corner: [dict(kind, cell, corner, arc, points|states)]."""
+def plan(name, corner, loads=None):
+    """Tasks of one combinational cell at one corner: [dict(kind, cell, corner, arc, points|states)].
+
+    A task is one chunk: one slew row of one arc in one side state, or every input state's
+    operating point. loads: the row's loads in pF, the cell's index unless given."""
     cell = cells.cell(name)
     if cell.get("ff"):
         raise ValueError(f"{name} is a flip-flop: welts.char.seq plans its runs")
@@ -45,10 +41,10 @@ def plan(name, corner):
     tasks = []
     for arc in L.arcs(cell):
         a, y, side, in_edge, out_edge = arc
-        loads = G.loads(cell["drive"])
+        row = loads or G.loads(name)
         for i, slew in enumerate(G.SLEWS_NS):
             points = []
-            for j, load in enumerate(loads):
+            for j, load in enumerate(row):
                 points.append(dict(
                     index=(i, j), waves=waves(cell, vdd, a, in_edge, side, slew),
                     loads={p: (load if p == y else G.MIN_LOAD_PF) for p in outputs},
@@ -161,12 +157,13 @@ def tables(name, corner, tasks, results):
     if leakage is None:
         raise ValueError(f"{name} at {corner['name']}: no operating points")
     slews = list(G.SLEWS_NS)
-    loads = list(G.loads(cell["drive"])) if points else []   # a tap has no drive and no arc
+    loads = list(G.loads(name)) if points else []   # a tap, fill or tie has no arc
     arcs = {}
     for (a, y, out_edge), grid in sorted(points.items()):
         if len(grid) != len(slews) * len(loads):
-            raise ValueError(f"{name} {a}->{y} {out_edge}: {len(grid)} points, not 49")
-        pick = {ij: L.slowest(c) for ij, c in grid.items()}
+            raise ValueError(f"{name} {a}->{y} {out_edge}: {len(grid)} points, "
+                             f"not {len(slews)} x {len(loads)}")
+        pick = {ij: L.worst(c) for ij, c in grid.items()}
         t = arcs.setdefault((a, y), {})
         for key in ("delay", "slew", "energy"):
             t[(key, out_edge)] = [[pick[(i, j)][key] for j in range(len(loads))]

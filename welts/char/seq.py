@@ -1,26 +1,4 @@
-"""The flip-flop's characterisation: sequences, constraint searches and tables.
-
-A run of a flip-flop is a sequence: the inputs' start levels, the stored level (a
-.nodeset on Q and the slave loop, so the operating point starts in that state) and a list of edges, each a pin,
-the time of its 50 % crossing, its new level and its slew (a straight ramp). A run
-measures one thing (`measure` of a point):
-- ("edge", pin, in_edge, out_edge, t0_ns): a delay, slew and energy table entry;
-- ("passive", pin, first_edge, t_a_ns, t_b_ns): a pin's own energy, two edges, Q standing;
-- ("trace", related, rel_edge, want): what Q does after the related edge (a constraint).
-Leakage is an operating point of each state, with the stored state set by .nodeset.
-
-Constraints are found by bisection (architecture section 5, DR6): each search has a
-bracket [lo, hi] of the gap between the two edges' 50 % crossings (for a pulse, its
-width), one reference run at hi (removal needs none), and then exactly BISECT_STEPS runs, each at the middle
-of what is left. A step passes when Q crosses 50 % towards its new level no later than
-the reference's delay plus PUSH_OUT of it, and has settled there by the end of the run;
-for removal, where Q must stand, when Q moves by at most STAND of the swing. The limit is
-the last passing gap. A search whose steps never fail or never pass has a bracket that
-does not hold its limit, and fails, except a pulse that passes at its own edges' length:
-a pulse is no shorter than its edges.
-
-All searches of every corner move one step together: each step is one pass of the worker pool.
-"""
+"""The flip-flop's characterisation: sequences, constraint searches and tables."""
 from welts import cells
 from welts.char import grid as G
 from welts.char import logic as L
@@ -104,12 +82,16 @@ def _chunks(task, points, size):
     return [dict(task, points=points[k:k + size]) for k in range(0, len(points), size)]
 
 
-def plan(name, corner):
-    """The tasks of the delay, energy and leakage tables of a flip-flop at one corner."""
+def plan(name, corner, loads=None):
+    """The tasks of the delay, energy and leakage tables of a flip-flop at one corner.
+
+    A run is a sequence: the inputs' start levels, the stored level (a .nodeset on Q and the
+    slave loop) and straight ramps placed by their 50 % times. loads: the delay tables'
+    loads in pF, the cell's index unless given."""
     cell = cells.cell(name)
     clk, d, rst, q = roles(cell)
     vdd, drive, fast = corner["vdd"], cell["drive"], G.SLEWS_NS[0]
-    loads, rf = G.loads(drive), ramp(G.SLEWS_NS[0])
+    loads, rf = loads or G.loads(name), ramp(G.SLEWS_NS[0])
     base = dict(kind="seq", cell=name, corner=corner)
     tasks = []
     # Clock to Q: Q holds the other level, D waits at the new one; CLK rises.
@@ -398,13 +380,13 @@ def constraints(name, corners, execute):
 def tables(name, corner, tasks, results, found):
     """The Liberty content of a flip-flop at one corner.
 
-    found: [(search, limit, reference)] of this corner. Delay tables keep the slowest side
-    state at each point (architecture section 5); a pulse width, the longest of its sides.
+    found: [(search, limit, reference)] of this corner. Delay tables keep the worst side
+    state of each figure at each point (logic.worst); a pulse width, the longest of its sides.
     """
     cell = cells.cell(name)
     clk, d, rst, q = roles(cell)
     vdd = corner["vdd"]
-    loads = list(G.loads(cell["drive"]))
+    loads = list(G.loads(name))
     grid, passive, leakage = {}, {}, []
     for task, res in zip(tasks, results):
         what = task.get("what", ("op",))
@@ -421,8 +403,9 @@ def tables(name, corner, tasks, results, found):
     arcs = {}
     for (rel, edge), g in sorted(grid.items()):
         if len(g) != len(G.SLEWS_NS) * len(loads):
-            raise ValueError(f"{name} {rel}->{q} {edge}: {len(g)} points, not 49")
-        pick = {ij: L.slowest(c) for ij, c in g.items()}
+            raise ValueError(f"{name} {rel}->{q} {edge}: {len(g)} points, "
+                             f"not {len(G.SLEWS_NS)} x {len(loads)}")
+        pick = {ij: L.worst(c) for ij, c in g.items()}
         t = arcs.setdefault((rel, q), {})
         for key in ("delay", "slew", "energy"):
             t[(key, edge)] = [[pick[(i, j)][key] for j in range(len(loads))]

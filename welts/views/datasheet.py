@@ -1,14 +1,4 @@
-"""The datasheet of each built cell, beside its nearest kit cell (architecture section 3).
-
-    python -m welts.views.datasheet OUT     (writes OUT/CELL.md for every built cell)
-
-Ours are read from build/lib/welts_CORNER.lib (make lib) and build/cells/CELL.lef
-(make cells); the kit's from its Liberty of the same corner and its LEF. Delay, slew
-and energy are read on both sides at one common point (welts.char.grid), between grid
-points of both tables, so both are interpolated the same way (welts.char.liberty.at).
-Figures are rounded to 3 significant digits for reading; ratios come from the
-unrounded values and are ours over the kit's.
-"""
+"""The datasheet of each built cell, beside its nearest kit cell."""
 import math
 import pathlib
 import re
@@ -17,6 +7,7 @@ import sys
 from welts import cells
 from welts.char import grid as G
 from welts.char import liberty
+from welts.char import logic as L
 from welts.char import models
 from welts.lef import macro_size, parse as parse_lef
 
@@ -150,30 +141,49 @@ def check_corner(lib, corner, what):
         raise liberty.LibertyError(f"{what} is at {v} V, {t} C, not {corner['name']}")
 
 
-def _point(table):
-    return liberty.at(table, G.DATASHEET_SLEW_NS, G.DATASHEET_LOAD_PF)
+def kit_names(cell):
+    """The kit cells a cell stands beside: one, or a pair such as "sg13g2_tiehi + sg13g2_tielo"."""
+    return [k.strip() for k in cell["kit"].split("+")]
 
 
-def rows(cell, kit_name, corner, ours, kit, size, kit_size):
-    """[(figure, unit, ours, kit, source)] of one cell beside its kit cell at one corner.
+def timed(cell):
+    """Whether a cell has timing arcs: a flip-flop, or an output that an input moves."""
+    return bool(cell.get("ff") or L.arcs(cell))
 
-    ours and kit are parsed Liberty libraries; size and kit_size the LEF (w, h) in um.
-    A cell missing from either Liberty, an arc or input the kit cell lacks, fails.
+
+def rows(cell, kit_names, corner, ours, kit, size, kit_area):
+    """[(figure, unit, ours, kit, source)] of one cell beside its kit cells at one corner.
+
+    ours and kit are parsed Liberty libraries; size our LEF (w, h) in um, kit_area the kit
+    cells' LEF area in um2. A pair of kit cells (a tie cell) is set beside ours by area
+    and leakage, each the pair's sum. Delay, slew and energy are read at the cell's point
+    (welts.char.grid.point), which must be a grid point of both tables. A cell missing from
+    either Liberty, an arc or input the kit cell lacks, or a point between grid points, fails.
     """
     name = cell["name"]
-    a, k = liberty.cell(ours, name), liberty.cell(kit, kit_name)
+    a = liberty.cell(ours, name)
+    ks = [liberty.cell(kit, n) for n in kit_names]
     src = f"make lib (welts.char) on {SPICE.format(cell=name)}"
     klib = f"sg13g2_stdcell_{corner['name']}.lib"
-    interp = f"{src}; {klib}, interpolated"
-    out = [("area", "um2", size[0] * size[1], kit_size[0] * kit_size[1],
-            f"make cells (LEF SIZE); {KIT_LEF_NAME} SIZE")]
+    both = f"{src}; {klib}"
+    out = [("area", "um2", size[0] * size[1], kit_area, f"make cells (LEF SIZE); {KIT_LEF_NAME} SIZE")]
+    if not timed(cell):
+        return out + [("leakage", "pW", a["leakage"], sum(k["leakage"] for k in ks), both)]
+    if len(ks) != 1:
+        raise liberty.LibertyError(f"{name} has arcs: it is set beside one kit cell, not {kit_names}")
+    kit_name, k = kit_names[0], ks[0]
+    slew, load = G.POINT_SLEW_NS, G.POINT_LOAD_PF[name]
+
+    def point(table):
+        return liberty.entry(table, slew, load)
+
     for p, d in cell["pins"]:
         if d != "input":
             continue
         if p not in k["pins"]:
             raise liberty.LibertyError(f"{kit_name} has no input {p}")
         out.append((f"input capacitance {p}", "fF", 1e3 * a["pins"][p]["capacitance"],
-                    1e3 * k["pins"][p]["capacitance"], f"{src}; {klib}"))
+                    1e3 * k["pins"][p]["capacitance"], both))
     if not a["timing"]:
         raise liberty.LibertyError(f"{name} has no timing arc in our Liberty")
     for arc in sorted(a["timing"]):
@@ -189,23 +199,23 @@ def rows(cell, kit_name, corner, ours, kit, size, kit_size):
             if table not in tk:
                 raise liberty.LibertyError(f"{kit_name}: no {table} {label}")
             edge = "rise" if "rise" in table else "fall"
-            out.append((f"{fig} {label}, {arc[1]} {edge}", "ps", 1e3 * _point(ta[table]),
-                        1e3 * _point(tk[table]), interp))
+            out.append((f"{fig} {label}, {arc[1]} {edge}", "ps", 1e3 * point(ta[table]),
+                        1e3 * point(tk[table]), both))
         pa, pk = a["power"][arc], k["power"][arc]
-        both = [e for e in ("rise_power", "fall_power") if e in pa]
-        if any(e not in pk for e in both):
-            raise liberty.LibertyError(f"{kit_name}: no {' and '.join(both)} {label}")
-        what = "rise + fall" if len(both) == 2 else f"{arc[1]} {both[0].split('_')[0]}"
+        edges = [e for e in ("rise_power", "fall_power") if e in pa]
+        if any(e not in pk for e in edges):
+            raise liberty.LibertyError(f"{kit_name}: no {' and '.join(edges)} {label}")
+        what = "rise + fall" if len(edges) == 2 else f"{arc[1]} {edges[0].split('_')[0]}"
         out.append((f"internal energy {label}, {what}", "fJ",
-                    1e3 * sum(_point(pa[e]) for e in both), 1e3 * sum(_point(pk[e]) for e in both),
-                    interp))
+                    1e3 * sum(point(pa[e]) for e in edges), 1e3 * sum(point(pk[e]) for e in edges),
+                    both))
     if cell.get("ff"):
-        out += flop_rows(a, k, kit_name, interp)
-    out.append(("leakage", "pW", a["leakage"], k["leakage"], f"{src}; {klib}"))
+        out += flop_rows(a, k, kit_name, both)
+    out.append(("leakage", "pW", a["leakage"], k["leakage"], both))
     return out
 
 
-# A flip-flop's constraints, read at the common slew on both axes (data and clock).
+# A flip-flop's constraints, read at the constraint point (welts.char.grid) that both hold.
 FLOP_CONSTRAINTS = (("setup", "setup_rising", "rise_constraint", "D rise"),
                     ("setup", "setup_rising", "fall_constraint", "D fall"),
                     ("hold", "hold_rising", "rise_constraint", "D rise"),
@@ -220,9 +230,11 @@ def flop_rows(a, k, kit_name, src):
     """Constraints, pulse widths and the energy of a clock cycle of a flip-flop and its kit cell.
 
     Energy per clock: the clock pin's own rise plus fall energy (Q standing, D steady), from
-    each Liberty's CLK internal_power without `when`.
+    each Liberty's CLK internal_power without `when`, at the point's slew.
     """
-    s = G.DATASHEET_SLEW_NS
+    s = G.POINT_SLEW_NS
+    ci, cj = (k - 1 for k in G.SPECIFY_CONSTRAINT_POINT)
+    cs = G.CONSTRAINT_SLEWS_NS
     out = []
     for fig, kind, table, label in FLOP_CONSTRAINTS:
         pin = "D" if label.startswith("D") else "RESET_B"
@@ -231,7 +243,7 @@ def flop_rows(a, k, kit_name, src):
             tabs = side["constraints"].get((kind, "CLK", pin), {})
             if table not in tabs:
                 raise liberty.LibertyError(f"{who}: no {kind} {table} of {pin}")
-            got.append(1e3 * liberty.at(tabs[table], s, s))
+            got.append(1e3 * liberty.entry(tabs[table], cs[ci], cs[cj]))
         out.append((f"{fig}, {label}", "ps", got[0], got[1], src))
     for pin, table, label in FLOP_PULSES:
         got = []
@@ -239,14 +251,14 @@ def flop_rows(a, k, kit_name, src):
             tabs = side["constraints"].get(("min_pulse_width", pin, pin), {})
             if table not in tabs:
                 raise liberty.LibertyError(f"{who}: no min_pulse_width {table} of {pin}")
-            got.append(1e3 * liberty.at1(tabs[table], s))
+            got.append(1e3 * liberty.entry1(tabs[table], cs[ci]))
         out.append((f"minimum pulse width, {label}", "ps", got[0], got[1], src))
     got = []
     for side, who in ((a, "ours"), (k, kit_name)):
         own = side["own_power"].get("CLK", {})
         if sorted(own) != ["fall_power", "rise_power"]:
             raise liberty.LibertyError(f"{who}: no CLK internal_power without `when`")
-        got.append(1e3 * (liberty.at1(own["rise_power"], s) + liberty.at1(own["fall_power"], s)))
+        got.append(1e3 * (liberty.entry1(own["rise_power"], s) + liberty.entry1(own["fall_power"], s)))
     out.append(("energy per clock: CLK rise + fall, Q standing", "fJ", got[0], got[1], src))
     return out
 
@@ -309,9 +321,21 @@ def form_section(f):
                       sig(fig[f"tg_{pin}_fj"])])
     out = ["### Form", "", percent(f["reason"], fig), "",
            f"Both forms before layout, from `make forms` ({f['deck']}, typ_1p20V_25C, "
-           f"{1e3 * G.DATASHEET_SLEW_NS:g} ps input slew, {1e3 * G.DATASHEET_LOAD_PF:g} fF, the same "
+           f"{1e3 * G.FORMS_SLEW_NS:g} ps input slew, {1e3 * G.FORMS_LOAD_PF:g} fF, the same "
            f"output drive). {f['note']}", ""]
     return out + _table(["figure", "unit", "static", "transmission gate"], rows_)
+
+
+def point_text(cell, kname):
+    """Where the datasheet reads the tables: grid points that both Liberty files hold."""
+    out = (f"Delay, slew and energy at {1e3 * G.POINT_SLEW_NS:g} ps input slew and "
+           f"{1e3 * G.POINT_LOAD_PF[cell['name']]:g} fF load ({kname}'s second load), a grid "
+           "point of both Liberty files, so neither is interpolated.")
+    if cell.get("ff"):
+        cs = G.CONSTRAINT_SLEWS_NS[G.SPECIFY_CONSTRAINT_POINT[0] - 1]
+        out += (f" Constraints and pulse widths at {1e3 * cs:g} ps on both pins, the clock's own "
+                f"energy at {1e3 * G.POINT_SLEW_NS:g} ps, likewise grid points of both.")
+    return out
 
 
 def page(cell, corners, ours, kit, size, kit_lef):
@@ -332,29 +356,32 @@ def page(cell, corners, ours, kit, size, kit_lef):
                 + [f"make lib (welts.char) on {spice}"]]
         out += _table(["figure", "unit"] + [c["name"] for c in corners] + ["source"], body)
     else:
-        kname = cell["kit"]
-        kit_size = macro_size(kit_lef, kname)
-        out += [f"Nearest kit cell: {kname}.", "",
+        knames = kit_names(cell)
+        kname = " + ".join(knames)
+        kit_area = sum(w * h for w, h in (macro_size(kit_lef, n) for n in knames))
+        near = (f"Nearest kit cell: {kname}." if len(knames) == 1 else
+                f"Nearest kit cells: {' and '.join(knames)}; each kit figure is the pair's sum.")
+        out += [near, "",
                 f"Figures: ours from {OUR_LIB} (make lib, welts.char on {spice}) and "
                 f"{OUR_LEF.format(cell=name)} (make cells); the kit's from "
                 f"$PDK_ROOT/{models.KIT}/{KIT_DIR}: sg13g2_stdcell_CORNER.lib and {KIT_LEF_NAME}."]
         first = corners[0]["name"]
-        cond = sorted({k[1] for k in liberty.cell(kit[first], kname)["conditional"]})
+        cond = sorted({k[1] for n in knames for k in liberty.cell(kit[first], n)["conditional"]})
         if cond:
-            # Ours has one group a pin pair, the slowest side state; the kit's group without
+            # Ours has one group a pin pair, the worst side state; the kit's group without
             # `when` is the one a tool takes when no state is known.
-            out += ["", f"Each of our arcs is the slowest side state. {kname} also has groups "
-                    f"with `when` from {', '.join(cond)}; its figures here are those of its group "
-                    "without `when`."]
+            out += ["", f"Each of our figures is that of the worst side state. {kname} also has "
+                    f"groups with `when` from {', '.join(cond)}; its figures here are those of its "
+                    "group without `when`."]
         for c in corners:
             check_corner(kit[c["name"]], c, f"sg13g2_stdcell_{c['name']}.lib")
             body = [[f, u, sig(a), sig(k), ratio_text(a, k), s]
-                    for f, u, a, k, s in rows(cell, kname, c, ours[c["name"]], kit[c["name"]],
-                                              size, kit_size)]
-            out += ["", f"## {_corner_line(c)}", "",
-                    f"Delay, slew and energy at {1e3 * G.DATASHEET_SLEW_NS:g} ps input slew and "
-                    f"{1e3 * G.DATASHEET_LOAD_PF:g} fF load, interpolated in both Liberty files "
-                    f"(welts.char.liberty.at). Ratio: {name} / {kname}.", ""]
+                    for f, u, a, k, s in rows(cell, knames, c, ours[c["name"]], kit[c["name"]],
+                                              size, kit_area)]
+            out += ["", f"## {_corner_line(c)}", ""]
+            if timed(cell):
+                out += [point_text(cell, knames[0]), ""]
+            out += [f"Ratio: {name} / {kname}.", ""]
             out += _table(["figure", "unit", name, kname, "ratio", "source"], body)
     out += ["", "## Design", "", DESIGN[name]]
     if name in FORMS:

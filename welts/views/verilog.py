@@ -1,21 +1,4 @@
-"""The Verilog view of each built cell: function from welts.cells, delays from the Liberty.
-
-    python -m welts.views.verilog build/lib/welts_typ_1p20V_25C.lib build/cells
-
-writes build/cells/CELL.v for every built cell. The function is the cell table's `logic`
-as a continuous assignment. The specify block holds one path a timing arc, `(A => Y) =
-(RISE, FALL);`, in the form OpenSTA's write_sdf gives a combinational IOPATH, so an SDF
-annotates it (DR7). RISE and FALL are cell_rise and cell_fall of the typical Liberty at
-grid.SPECIFY_POINT, in ns. A cell with no logic and no pins (the tap) is a module with no
-ports and its supplies, as sky130_fd_sc_hd's tap cells are.
-
-A flip-flop (an `ff` entry in welts.cells) is an always block on the clock's rise and the
-clear's fall. Its paths are edge-sensitive, as OpenSTA writes their IOPATHs (DR7):
-`(posedge CLK => (Q +: D))` and `(negedge RESET_B => (Q +: 1'b0))`. Its timing checks
-($setuphold, $recrem, $width) take the typical Liberty's constraints at
-grid.SPECIFY_CONSTRAINT_POINT. Icarus reads the checks and does not act on them; the
-gate-level bench says so (DR7).
-"""
+"""The Verilog view of each built cell: function from welts.cells, delays from the Liberty."""
 import pathlib
 import re
 import sys
@@ -61,11 +44,10 @@ def specify(cell, lib, lib_name):
     have = liberty.cell(lib, name)["timing"]
     if sorted(have) != want:
         raise VerilogError(f"{name}: Liberty arcs {sorted(have)}, function arcs {want}")
-    i, j = (k - 1 for k in G.SPECIFY_POINT)
+    i, j = G.point(name)
     first = have[want[0]]["cell_rise"]
     out = ["  specify",
-           f"    // {lib_name} at grid point {G.SPECIFY_POINT}: input slew"
-           f" {first.index_1[i]:.6g} ns, load {first.index_2[j]:.6g} pF.",
+           f"    // {lib_name} at input slew {first.index_1[i]:.6g} ns, load {first.index_2[j]:.6g} pF.",
            "    // (RISE, FALL) = delay to the output's rise, to the output's fall (ns)."]
     for a, y in want:
         t = have[(a, y)]
@@ -97,7 +79,7 @@ def flop(cell, lib, lib_name):
     want = [(clk, q), (rst, q)]
     if sorted(c["timing"]) != sorted(want):
         raise VerilogError(f"{name}: Liberty arcs {sorted(c['timing'])}, not {sorted(want)}")
-    i, j = (k - 1 for k in G.SPECIFY_POINT)
+    i, j = G.point(name)
     ci, cj = (k - 1 for k in G.SPECIFY_CONSTRAINT_POINT)
     up, clr = c["timing"][(clk, q)], c["timing"][(rst, q)]
 
@@ -117,8 +99,8 @@ def flop(cell, lib, lib_name):
            f"    else IQ <= {d};",
            f"  assign {q} = IQ;",
            "  specify",
-           f"    // {lib_name}: delays at grid point {G.SPECIFY_POINT} (input slew"
-           f" {up['cell_rise'].index_1[i]:.6g} ns, load {up['cell_rise'].index_2[j]:.6g} pF),",
+           f"    // {lib_name}: delays at input slew {up['cell_rise'].index_1[i]:.6g} ns,"
+           f" load {up['cell_rise'].index_2[j]:.6g} pF,",
            f"    // (RISE, FALL) of the output in ns; limits at constraint grid point"
            f" {G.SPECIFY_CONSTRAINT_POINT}",
            f"    // (constrained slew {first.index_1[ci]:.6g} ns, related slew {first.index_2[cj]:.6g} ns).",

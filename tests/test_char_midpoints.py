@@ -1,0 +1,114 @@
+"""Liberty between load points (DR18): every midpoint of every cell at typ, and the judge's own cases."""
+import pathlib
+
+import pytest
+
+from welts import cells
+from welts.char import grid as G
+from welts.char import liberty
+from welts.char import midpoints as MP
+from welts.char import models
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TYP_LIB = ROOT / "lib/welts_typ_1p20V_25C.lib"
+TYP = models.corner("typ_1p20V_25C")
+
+
+def row(table_ps, ngspice_ps):
+    return dict(error_ps=table_ps - ngspice_ps, limit_ps=MP.limit_ps(ngspice_ps),
+                ok=abs(table_ps - ngspice_ps) <= MP.limit_ps(ngspice_ps))
+
+
+def test_the_limit_is_3_percent_or_2_ps_whichever_is_larger():
+    # 3 % of 200 ps is 6 ps; under 66.7 ps the 2 ps floor holds.
+    assert MP.limit_ps(200.0) == pytest.approx(6.0)
+    assert MP.limit_ps(50.0) == pytest.approx(2.0)
+    assert MP.limit_ps(-200.0) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("ngspice, inside, past", [(200.0, 5.99, 6.01), (50.0, 1.99, 2.01)])
+def test_a_case_just_past_each_limit_fails(ngspice, inside, past):
+    for sign in (1, -1):
+        assert row(ngspice + sign * inside, ngspice)["ok"]
+        assert not row(ngspice + sign * past, ngspice)["ok"]
+
+
+def test_worst_is_the_furthest_past_its_limit_in_either_order():
+    # b's error is smaller in ps but larger against its own limit.
+    a, b = row(206.0, 200.0), row(53.0, 50.0)
+    assert MP.worst([a, b]) is b and MP.worst([b, a]) is b
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MP.MidpointError):
+        MP.worst([])
+
+
+def test_midpoints_lie_half_way():
+    assert MP.between([0.001, 0.010, 0.030]) == pytest.approx([0.0055, 0.020])
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return liberty.read_file(TYP_LIB)
+
+
+def fake_sims(name, lib_cell, value):
+    """A simulated figure for every arc, edge, slew row and midpoint."""
+    n_mid = len(MP.load_index(lib_cell, name)) - 1
+    out = {}
+    for (rel, y) in lib_cell["timing"]:
+        for edge in ("rise", "fall"):
+            out[(rel, y, edge)] = {(i, j): dict(delay=value, slew=value, energy=0.0)
+                                   for i in range(len(G.SLEWS_NS)) for j in range(n_mid)}
+    return out
+
+
+def test_a_missing_run_fails(committed):
+    c = liberty.cell(committed, "WE_INV_X4")
+    sims = fake_sims("WE_INV_X4", c, 0.1)
+    del sims[("A", "Y", "fall")][(3, 2)]
+    with pytest.raises(MP.MidpointError, match="no run"):
+        MP.compare("WE_INV_X4", c, sims)
+    del sims[("A", "Y", "rise")]
+    with pytest.raises(MP.MidpointError, match="no midpoint runs"):
+        MP.compare("WE_INV_X4", c, sims)
+
+
+def test_short_results_fail(committed):
+    c = liberty.cell(committed, "WE_INV_X4")
+    tasks = MP.plan("WE_INV_X4", TYP, c)
+    with pytest.raises(MP.MidpointError):
+        MP.simulated("WE_INV_X4", tasks, [[]] * (len(tasks) - 1))
+    with pytest.raises(MP.MidpointError):
+        MP.simulated("WE_INV_X4", tasks, [[]] * len(tasks))
+
+
+def test_a_garbled_liberty_fails(tmp_path):
+    bad = tmp_path / "welts_typ_1p20V_25C.lib"
+    bad.write_text(TYP_LIB.read_text()[:5000])
+    with pytest.raises(liberty.LibertyError):
+        MP.run(bad, "typ_1p20V_25C", ["WE_INV_X4"], tmp_path / "runs", 1)
+
+
+def test_the_plan_runs_each_arc_at_every_slew_row_and_midpoint(committed):
+    c = liberty.cell(committed, "WE_INV_X4")
+    tasks = MP.plan("WE_INV_X4", TYP, c)
+    mids = MP.between(G.loads("WE_INV_X4"))
+    assert len(tasks) == 2 * len(G.SLEWS_NS)
+    for t in tasks:
+        assert [p["loads"]["Y"] for p in t["points"]] == pytest.approx(mids)
+
+
+def test_every_midpoint_of_every_cell_at_typ(extracted, tmp_path, capsys):
+    # ngspice on the extracted netlists against the committed typical Liberty, which
+    # signoff's rebuilt holds to the one just built; every arc, edge, slew row and midpoint.
+    names = MP.timed_cells()
+    assert names == [n for n in cells.built() if n in G.LOADS_PF]
+    found = MP.run(TYP_LIB, "typ_1p20V_25C", names, tmp_path, extracted=extracted)
+    misses = []
+    with capsys.disabled():
+        for n, rows in found.items():
+            print(f"\n{n}: {len(rows)} midpoints; worst {MP.line(MP.worst(rows))}")
+            misses += [MP.line(r) for r in rows if not r["ok"]]
+    assert not misses, "\n".join(misses)
