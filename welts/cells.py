@@ -35,7 +35,7 @@ CELLS = [
          pins=(), kit=None, group="central", logic=None, built=True),
     dict(name="WE_BUF_X8", family="buf", drive=8, function="X = A",
          pins=(("A", "input"), ("X", "output")), kit="sg13g2_buf_8",
-         group="second", logic={"X": "A"}, built=False),
+         group="second", logic={"X": "A"}, built=True),
     dict(name="WE_TIEHL", family="tie", drive=1, function="HI = 1, LO = 0",
          pins=(("HI", "output"), ("LO", "output")), kit="sg13g2_tiehi + sg13g2_tielo",
          group="second", logic={"HI": "1", "LO": "0"}, built=False),

@@ -11,6 +11,7 @@ figures of `signoff run signoff/welts.toml`; the kit's are its LEF SIZE.
 | WE_XOR2_X2 | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.52 | 1.33 |
 | WE_DFFRQ_X2 | 9.60 x 5.04 | 48.38 | sg13g2_dfrbpq_2 | 13.44 x 3.78 | 50.80 | 0.95 |
 | WE_TAP | 0.96 x 5.04 | 4.84 | none | | | |
+| WE_BUF_X8 | 3.84 x 5.04 | 19.35 | sg13g2_buf_8 | 6.24 x 3.78 | 23.59 | 0.82 |
 
 ## WE_INV_X4
 
@@ -164,6 +165,41 @@ stay joined across the rail where two taps sit diagonally (`docs/template.md`, T
 No devices: its CDL is an empty `.SUBCKT WE_TAP VDD VSS`, since LVS takes the ties as
 wires. Its LEF class is CORE WELLTAP. Blocks place it with
 `tapcell -distance 18 -endcap_master WE_TAP` (`docs/template.md`, the tap and the latch-up limit).
+
+## WE_BUF_X8
+
+X = A from two inverter stages, net1 = !A and X = !net1, all at L = 0.13 um.
+
+| stage | device | fingers x width | total W | sg13g2_buf_8 (its CDL) |
+|---|---|---|---|---|
+| first | sg13_lv_nmos | 2 x 1.12 um | 2.24 um | 2.22 um, 3 fingers |
+| first | sg13_lv_pmos | 2 x 1.70 um | 3.40 um | 3.36 um, 3 fingers |
+| output | sg13_lv_nmos | 4 x 1.50 um | 6.00 um | 5.92 um, 8 fingers |
+| output | sg13_lv_pmos | 4 x 2.30 um | 9.20 um | 8.96 um, 8 fingers |
+
+Each total is at least the kit cell's, so the drive is at least that of sg13g2_buf_8. The output
+fingers are WE_INV_X4's, close to the limits of the bands (1.52 um and 2.32 um).
+
+Each band is one Activ strip with seven contact columns c0 to c6 and six gates between them
+(`welts/layout/buf.py` gives every coordinate). Left to right, columns and gates in turn, they
+are source, A, net1, A, source, net1, X, net1, source, net1, X, net1, source. The two
+first-stage fingers keep to the gap side of each band, and the strip steps out to the output's
+fingers past the second gate's end caps (Gat.d), so c2's contacts cover only the narrow part.
+The cell is 8 sites (3.84 um) wide, since the strip is 3.36 um long and 7 sites leave 3.00 um
+inside the ACTIV_SIDE insets.
+
+Everything between the stages lies in the gap between the bands, on track 5, where the source
+columns' Metal1 stops at the diffusion. A's poly contact sits over c0 with the GatPoly bar of
+the first two gates, as in WE_INV_X4. The output gates are joined by a GatPoly bar whose poly
+contact sits just right of the second gate (Gat.b) over c2. net1 is c1's Metal1 strip from NMOS
+to PMOS drain, with a Metal1 bar in the gap across the second gate to that contact. X is the
+two drain strips on c3 and c5, joined by a Metal1 bar in the gap over c4. Inner wiring is
+GatPoly and Metal1 only.
+
+| pin | Metal1 | Via1 landings (Metal2 track, pin tracks) |
+|---|---|---|
+| A | pad over c0 in the gap | x = 0.48 um, track 5 |
+| X | strips on c3 and c5, 0.46 to 4.58 um | x = 1.92 and 2.88 um, tracks 2 to 10 |
 
 ## Characterisation
 
