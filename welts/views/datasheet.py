@@ -64,6 +64,16 @@ DESIGN = {
         "recovery means the edge may come that long after the clock's. The typical CLK->Q "
         "at 100 ps and 50 fF is checked within 2 % by a second simulation written apart from "
         "the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py)."),
+    "WE_BUF_X8": (
+        "Two inverter stages, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: net1 = !A in two "
+        "fingers (2 x 1.12 um and 2 x 1.70 um) and X = !net1 in four (4 x 1.50 um and 4 x 2.30 um). "
+        "Each total is at least sg13g2_buf_8's (its CDL: 2.22 um and 3.36 um, 5.92 um and 8.96 um). "
+        "One Activ strip a band holds both stages and steps from the first stage's fingers to the "
+        "output's at the source column they share, so the cell is 8 sites (3.84 um) wide. The wiring "
+        "between the stages lies in the gap between the bands; inner wiring is GatPoly and Metal1 "
+        "only. A lands on the Metal2 track at x = 0.48 um, X on those at 1.92 and 2.88 um on every "
+        "pin track. The load index reaches 2.4 pF, sg13g2_buf_8's range, and the output's "
+        "max_capacitance is its last load."),
     "WE_TAP": (
         "Two sites (0.96 um). An NWell tie (N+Activ in the NWell) with a contact column to "
         "VDD, and a substrate tie (pSD over P+Activ) with a contact column to VSS. No "
