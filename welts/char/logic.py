@@ -1,9 +1,4 @@
-"""Liberty functions of the cell table, and the arcs that follow from them.
-
-A function is Liberty's syntax over the cell's input pins: ! (not), & (and), ^ (xor),
-| (or), parentheses, 0 and 1; & binds tighter than ^, ^ tighter than |. Anything else
-is refused, so a garbled function fails here and not in a table.
-"""
+"""Liberty functions of the cell table, and the arcs that follow from them."""
 import itertools
 import re
 
@@ -33,7 +28,12 @@ def _tokens(text):
 
 
 def parse(text, pins):
-    """A function of a dict {pin: 0 or 1}, from Liberty text over `pins`."""
+    """A function of a dict {pin: 0 or 1}, from Liberty text over `pins`.
+
+    The syntax is ! (not), & (and), ^ (xor), | (or), parentheses, 0 and 1, with & binding
+    tighter than ^ and ^ tighter than |. Anything else is refused, so a garbled function
+    fails here and not in a table.
+    """
     toks = _tokens(text)
     pos = [0]
 

@@ -1,12 +1,9 @@
-"""Delay, slew, energy and charge of one run, from its waveforms.
-
-Times are in seconds here and in ns in the results; levels are shares of vdd. Every
-measure fails (MeasureError) rather than guess: an edge that is missing, an output
-that has not settled by the end of the run, or a run that starts off its rail.
-"""
+"""Delay, slew, energy and charge of one run, from its waveforms."""
 from welts.char import grid as G
 
 
+# Raised rather than a guess, for a missing edge, an output not settled by the end of
+# the run, or a run that starts off its rail.
 class MeasureError(ValueError):
     pass
 
@@ -66,7 +63,7 @@ def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS):
     """
     t, vin, vout = w["time"], w[f"v({pin.lower()})"], w[f"v({out.lower()})"]
     up_in, up_out = in_edge == "rise", out_edge == "rise"
-    t0 = t0_ns * 1e-9
+    t0 = t0_ns * 1e-9  # seconds here, ns in the results
     k0 = _index(t, t0)
     settled(vin[k0], 0.0 if up_in else vdd, vdd, f"{pin} at the start")
     settled(vout[k0], 0.0 if up_out else vdd, vdd, f"{out} at the start")

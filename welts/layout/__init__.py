@@ -1,8 +1,4 @@
-"""Layout generators: one module a family. Each returns the cell's Magic Tcl text.
-
-Shared pieces of every row cell live here: the rails, the NWell band, the pSD band
-and contact columns. All numbers come from welts.template.
-"""
+"""Layout generators, one module a family, and the shapes every row cell shares."""
 from welts import cells
 from welts import magic as M
 from welts import template as T

@@ -1,10 +1,4 @@
-"""The inverter family: two fingers sharing one drain column.
-
-Plan, left to right: source, gate, drain (Y), gate, source. The drain column is
-Y's one Metal1 strip from the NMOS to the PMOS drain, on a Metal2 track. The gates
-join in the gap between the bands, where a poly contact left of Y takes A on
-Metal1 track 5 (y = NWELL_Y). Sources run to their rails.
-"""
+"""WE_INV_X4's layout: two fingers a side on one drain column."""
 from welts import magic as M
 from welts import template as T
 from welts.layout import contact_column, nwell, pin, psd_band, rail_ports, rails

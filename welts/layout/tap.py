@@ -1,10 +1,4 @@
-"""WE_TAP: an ntap in the NWell band tied to VDD and a ptap below it tied to VSS.
-
-Two sites wide, so that each tie takes a contact column and keeps its side inset:
-the ntap ACTIV_SIDE from the sides (pSD.d1 to a neighbour's pSD band, Act.b to the
-next tap), the ptap PTAP_SIDE from every edge (pSD.b between the pSD that Magic grows
-around it and the next tap's, beside or across the rail).
-"""
+"""WE_TAP's layout: an NWell tie to VDD and a substrate tie to VSS."""
 from welts import magic as M
 from welts import template as T
 from welts.layout import contact_column, nwell, rail_ports, rails

@@ -1,36 +1,4 @@
-"""The static XOR2 family: X = A ^ B as a NOR2 (n = !(A | B)) into an AOI21 (X = !((A & B) | n)).
-
-Plan, left to right, five gate columns g1 to g5 and six diffusion slots s0 to s5:
-
-    column     g1      g2      g3      g4      g5
-    gate       B       A       A       B       n
-    NMOS       B nor   A nor   A aoi   B aoi   n aoi
-    PMOS       B nor   A nor   A aoi   B aoi   n aoi
-
-    slot       s0      s1      s2         s3      s4      s5
-    NMOS       VSS     n       VSS        y       X       VSS
-    PMOS       VDD     m       n | p      VDD     p       X
-
-The NMOS is one strip; its NOR part (g1, g2) is the narrow NOR finger at the top of the band,
-its AOI part a full finger. The PMOS breaks at s2 (Act.b), since its graph has four nodes of
-odd degree: the NOR finger at the foot of the band on the left, the AOI finger on the right.
-y and m need no contact, but each keeps the contacted pitch of the drain across the gap
-(VDD over y, n under m). So the diffusion is 3.36 um long and the cell 8 sites: 7 sites
-leave 3.00 um between the ACTIV_SIDE insets, under the 3.16 um that the PMOS's five gates,
-six contacts and one break take even at the tightest pitch.
-
-Wiring, bottom to top:
-- B: a Metal1 line on pin track 2, under the narrow NOR NMOS, from a poly contact on g1 to a
-  rise over y (s3) into the gap, where a poly contact takes g4 at the foot of the gap.
-- VSS: s0 and s5 run to the rail; s2 has one row of contacts below B's line.
-- A: g2 and g3 joined by a GatPoly bar at the foot of the gap; a poly contact on g2 above the
-  NOR PMOS takes A's Metal1 line on the first pin track there.
-- n: the NOR NMOS drain (s1) and PMOS drain (s2) and a Metal1 line along the top of the gap to a
-  poly contact on g5 at the top of the gap.
-- X: the NMOS drain (s4) jogs over g5 below n's contact to the PMOS drain (s5), a strip on the
-  Metal2 track nearest it up to INNER_M1_HIGH.
-- p: s2 and s4 joined by a Metal1 line above n's line, under the VDD contacts of s3.
-"""
+"""WE_XOR2_X2's layout: X = A ^ B as a NOR2 into an AOI21."""
 from welts import magic as M
 from welts import template as T
 from welts.layout import contact_column, nwell, pin, psd_band, rail_ports, rails

@@ -30,8 +30,10 @@ Why these sizes:
   diffusion is 1.32 um wide and the cell 4 sites (1.92 um), against 6 sites for the kit's
   4-finger plan on its 3.78 um row.
 - The drain column's Metal1 is 0.21 um wide, a whole Via1 landing on the Metal2 track at
-  x = 0.96 um, and spans tracks 2 to 10. A's poly contact sits over the left source column in the
-  gap between the bands, with a Metal1 pad that holds a Via1 landing at x = 0.48 um on track 5.
+  x = 0.96 um, and spans tracks 2 to 10. Left to right each Activ strip is source, gate,
+  drain (Y), gate, source. The two gates are joined in the gap between the bands by GatPoly
+  that also holds A's poly contact, over the left source column, with a Metal1 pad that holds
+  a Via1 landing at x = 0.48 um on track 5.
 - Drain contacts keep M1.e (0.22 um) from the rails; source contacts run the whole finger and
   their Metal1 joins the rail.
 
@@ -47,24 +49,41 @@ output inverter X = !n. One finger a device, L = 0.13 um:
 | each of four branch devices a side | 0.74 um | 1.00 um | 0.74 um, 1.00 um |
 | output inverter | 1.48 um | 2.24 um | 1.48 um, 2.24 um in 2 fingers |
 
+The plan in Cont columns (c) and gates (g), left to right:
+
+| | c0 | g0 | c1 | g1 | g2 | c3 | g3 | g4 | c5 | g5 | c6 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| NMOS | Sb | S | VSS | Sb | A0 | n | A1 | S | VSS | n | X |
+| PMOS | Sb | S | VDD | S | A0 | n | A1 | Sb | VDD | n | X |
+
 Why this plan (`welts/layout/mux2.py` gives every coordinate):
 - Sizes are the kit cell's for each role. The output inverter's fingers fit the bands in one
   finger each: the NMOS band holds 1.52 um, the PMOS band 2.32 um below the NW.c limit at the
   cell top (4.73 um).
-- One Activ strip a side, left to right: Sb drain, S, VSS/VDD, Sb under S, A0, n, A1, S under Sb,
-  VSS/VDD, n, X. The nodes inside each branch need no Cont (Gat.b between the gates), and the
-  four branch drains share the one column n, a Metal1 strip from NMOS to PMOS drain. The cell is
-  7 sites (3.36 um) wide; the Activ steps at the two source columns from one stage's fingers
-  to the next.
-- The mirror PMOS crosses S and Sb over between the NMOS and PMOS gates of two columns. GatPoly
-  pays for it: an S corridor under the VSS rail, an Sb corridor above the PMOS from a contact
-  on the Sb drain column, and an S bar between the bands over the contact of the left column's
-  NMOS gate. The AOI22 PMOS would need no crossing but puts its middle node on three Cont
-  columns, joined by Metal1 across the VDD straps and n.
+- One Activ strip a side holds every device, in the columns above. The nodes inside each
+  branch need no Cont (Gat.b between the gates), and the four branch drains share the one
+  column c3, n's Metal1 strip from NMOS to PMOS drain. The cell is 7 sites (3.36 um)
+  wide. The Activ steps at the two source columns (Gat.d past g0 and g4) from one stage's
+  fingers to the next.
+- Every NMOS finger hangs from the top of its band. The select inverter's and the branches'
+  PMOS stand 0.75 um above it, which holds g1's NMOS contact and the S bar in the gap, and the
+  output PMOS reaches down from the NW.c limit. The band height this frees below the NMOS and
+  above the PMOS takes the pins and wires.
+- The mirror PMOS crosses S and Sb over between the NMOS and PMOS gates of g1 and g4. GatPoly
+  pays for it, and the cell is no wider for it. An S corridor runs under the VSS rail from g0
+  to g4's NMOS gate, an Sb corridor above the PMOS from a contact on c0's strip to g4's PMOS
+  gate, and an S bar in the gap from g0 to g1's PMOS gate, over the contact of g1's NMOS gate.
+  The corridors pass under the source columns' Metal1 straps. The AOI22 form, whose PMOS is
+  S parallel to A1 in series with Sb parallel to A0, would need no crossing. It puts the PMOS
+  middle node on three Cont columns (or n on two NMOS ends and one PMOS column), joined by
+  Metal1 across the VDD straps and n.
 - Pins, each on its own Metal2 track: S (x = 0.48 um) and A0 (x = 1.44 um) on track 2 under
-  the NMOS, A1 (x = 1.92 um) on track 9 above the PMOS, X on its drain column with Via1 landings
-  out to x = 2.88 um on tracks 2, 4, 6, 8 and 10. Each landing is under 0.30 um high, so it
-  keeps M1.b, not M1.e, from the source column beside it.
+  the NMOS, A1 (x = 1.92 um) on track 9 (the lowest pin track that keeps Cnt.e above the
+  branch PMOS), X on its drain column with Via1 landings out to x = 2.88 um on tracks 2, 4, 6,
+  8 and 10. The Metal1 of S and A0 runs down to INNER_M1_LOW, A1's up to INNER_M1_HIGH. Each X
+  landing is under 0.30 um high, so it keeps M1.b, not M1.e, from the source column beside it.
+- Inside the cell, Sb reaches g1's NMOS gate by a Metal1 wire in the gap from c0's strip, and
+  n reaches g5 by a wire on track 5 in the gap from c3's strip.
 - Form: static, not transmission gate. `make forms` (benches/forms/mux2.sp, before layout,
   typ_1p20V_25C, 100 ps and 50 fF, both forms with this output inverter) gives the static
   form's data path as fast (A0 to X rise 7 % sooner, fall 1 % later) with 9 % less energy on
@@ -92,6 +111,13 @@ X = !((A & B) | n). One finger each, L = 0.13 um:
 | sg13_lv_pmos x 2 | AOI21 | A, B | VDD and p, in parallel | 2.24 um | 1.12 um |
 | sg13_lv_pmos | AOI21 | n | p and X | 2.24 um | 1.12 um |
 
+The plan in diffusion slots (s) and gates (g), left to right:
+
+| | s0 | g1 | s1 | g2 | s2 | g3 | s3 | g4 | s4 | g5 | s5 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| NMOS | VSS | B | n | A | VSS | A | y | B | X | n | VSS |
+| PMOS | VDD | B | m | A | n, break, p | A | VDD | B | p | n | X |
+
 Why this circuit and these sizes:
 - Drive: X is the AOI21's output, and each of its devices is twice as wide as the kit
   cell's, so each pull-up and pull-down path has twice the kit's width at the same length.
@@ -100,17 +126,25 @@ Why this circuit and these sizes:
   typ_1p20V_25C, 100 ps and 50 fF, both forms at this output drive) gives a slowest edge
   within 3 % of the transmission-gate form's, 40 % less energy on A and 24 % less on B, and
   two devices fewer. The datasheet has the table.
-- Plan, left to right: gates B, A (NOR2) and A, B, n (AOI21). The NMOS is one strip; its
-  NOR2 part is the narrow finger at the top of the band and steps down to the full AOI21
-  finger past the second gate's end cap (Gat.d). The PMOS breaks once (Act.b), since its
-  graph has four nodes of odd degree (VDD, p, n, X); the NOR2 finger sits at the foot of
-  the band left of the break. Five gates, six contact columns and the break take 3.36 um,
-  so the cell is 8 sites (3.84 um): 7 sites leave 3.00 um inside the ACTIV_SIDE insets.
+- Plan, left to right: gates B, A (NOR2) and A, B, n (AOI21), as in the table above. The NMOS
+  is one strip. Its NOR2 part is the narrow finger at the top of the band and steps down to
+  the full AOI21 finger past the second gate's end cap (Gat.d). The PMOS breaks once (Act.b)
+  at s2, since its graph has four nodes of odd degree (VDD, p, n, X), and the NOR2 finger sits
+  at the foot of the band left of the break. y and m need no contact, but each keeps the
+  contacted pitch because the other band has a contact across from it (VDD over y, n under
+  m). Five gates, six contact columns and the break take 3.36 um, so the cell is 8 sites
+  (3.84 um). Seven sites leave 3.00 um inside the ACTIV_SIDE insets, and even at the
+  tightest pitch the PMOS would take 3.16 um.
 - Wiring is GatPoly and Metal1 only. B is a Metal1 line on pin track 2 under the narrow
-  NOR2 NMOS; A is a Metal1 line on track 9 above the NOR2 PMOS, with the two A gates joined
-  by GatPoly in the gap; n runs along the top of the gap to a poly contact on the fifth gate;
-  X is the strip at the right-hand drain column, and its pin spans tracks 7 to 10. A, B and X each have a
-  whole Via1 landing on a Metal2 track of their own (`tests/test_layout_xor2.py`).
+  NOR2 NMOS, from a poly contact on g1 to a rise over y into the gap, where a second poly
+  contact takes g4. VSS at s2 is one row of contacts below B's line. A is a Metal1 line on
+  track 9 above the NOR2 PMOS, from a poly contact on g2, with the two A gates joined by
+  GatPoly at the foot of the gap.
+  n runs from the NOR2 drains (s1, s2) along the top of the gap to a poly contact on g5.
+  X's NMOS drain (s4) jogs over g5, below n's contact, to the strip at the PMOS drain (s5),
+  and its pin spans tracks 7 to 10. A Metal1 line above n's joins p at s2 and s4, under the
+  VDD contacts of s3. A, B and X each have a whole Via1 landing on a Metal2 track of their
+  own (`tests/test_layout_xor2.py`).
 
 ## WE_DFFRQ_X2
 
@@ -155,12 +189,65 @@ Two plans were drawn apart, each passing drc, abutment, lvs, pex, lef and origin
 chain with GatPoly diagonals for the clocks (22 sites, with the NAND's and the output's devices
 split in two fingers) and this one; this one is kept for its width.
 
+The gate columns, left to right:
+
+| column | gate, NMOS / PMOS | NMOS, left and right | PMOS, left and right |
+|---|---|---|---|
+| c0 | CLK | cn, VSS | cn, VDD |
+| c1 | cn | VSS, cp | VDD, cp |
+| c2 | D | VSS, n2 | VDD, p2 |
+| c3 | cn / cp (master input) | n2, m | p2, m |
+| c4 | cp / cn (master keeper) | m, n5 | m, p5 |
+| c5 | ma | n5, n6 | p5, VDD |
+| c6 | RESET_B | n6, VSS | VDD, p5 |
+| c7 | m (ma inverter) | VSS, ma | VDD, ma |
+| c8 | cp / cn (transmission gate) | ma, s | ma, s |
+| c9 | cn / cp (slave keeper) | s, n11 | s, p11 |
+| c10 | sb | n11, VSS | p11, VDD |
+| c11 | RESET_B | VSS, n9 | VDD, sb |
+| c12 | s | n9, sb | sb, VDD |
+| c13 | sb (output) | VSS, Q | VDD, Q |
+
+The slot between two columns is the contacted pitch, Gat.b where its node needs no Cont, or a
+break, and the one between c7 and c8 is widened for ma's bridge. The clocks and RESET_B
+reach their gates as follows.
+- cp reaches the PMOS of c3 and c9 through the corridor under VDD, fed by a poly contact on
+  the cp drains' strip above the clock's PMOS. The clock's PMOS stands at the foot of its band
+  to leave room for that contact.
+- cn enters the GatPoly at a poly contact on c1, joined to the cn drains' strip by a short
+  Metal1 stub, and reaches c3's NMOS through a corridor under VSS. The RESET_B corridor joins
+  c6 and c11, and RESET_B's pin is its poly contact on c11.
+- c4 and c8 take cp on their NMOS from L1 and cn on their PMOS from L2, the two Metal1 lines
+  between the bands. Their NMOS GatPoly rises to a contact on L1 and their PMOS GatPoly falls
+  to one on L2. L1 starts at the cp strip, L2 at a contact on c3's NMOS GatPoly, which rises
+  past L1.
+- c9's NMOS takes cn from a GatPoly bar at L2's height from c8's PMOS contact, under s's strip.
+
+The channel carries five Metal1 lines, from the NMOS up.
+
+| line | net |
+|---|---|
+| TA | m's NMOS drain to c7, and D's contact on c2 |
+| TB | ma's NMOS drain to c5, and s to c12 |
+| L1 | cp to c4 and c8 |
+| L2 | cn to c4 and c8 |
+| TM | m's PMOS drain to c7 |
+
+c7 is m's own gate, so it joins m's two drains. ma's drains, between c7 and c8, are joined by a
+GatPoly bridge from TB to TM, and s's drains, between c8 and c9, by one Metal1 strip where L1
+and L2 have ended. p5's two PMOS contacts are joined by GatPoly over the keeper's PMOS. sb runs
+from c10 to the NAND's NMOS drain and on, lower, to c13.
+
 ## WE_TAP
 
 Two sites (0.96 um). An NWell tie (N+Activ in the NWell, 2.34 to 4.70 um) with a contact
 column to VDD, and a substrate tie (pSD over P+Activ, 0.19 to 1.76 um) with a contact column
-to VSS. A pSD strip 0.31 um high (pSD.a) runs along the VDD rail, so that the cells' pSD bands
-stay joined across the rail where two taps sit diagonally (`docs/template.md`, TAP_PSD_Y0).
+to VSS. The NWell tie keeps ACTIV_SIDE from the cell's sides, for pSD.d1 to a neighbour's pSD
+band and Act.b to the next tap. The substrate tie keeps PTAP_SIDE from the sides and the VSS
+edge, for pSD.b between the pSD that Magic grows around it and the next tap's, beside or
+across the rail. A pSD strip 0.31 um high (pSD.a) runs along the VDD rail, so that the cells'
+pSD bands stay joined across the rail where two taps sit diagonally (`docs/template.md`,
+TAP_PSD_Y0).
 No devices: its CDL is an empty `.SUBCKT WE_TAP VDD VSS`, since LVS takes the ties as
 wires. Its LEF class is CORE WELLTAP. Blocks place it with
 `tapcell -distance 18 -endcap_master WE_TAP` (`docs/template.md`, the tap and the latch-up limit).
