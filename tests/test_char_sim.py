@@ -6,6 +6,7 @@ import copy
 
 import pytest
 
+from welts.char import grid as G
 from welts.char import models
 from welts.char import run as R
 
@@ -22,14 +23,14 @@ def row(tasks, edge, slew_index):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_tmax_10_ps_agrees_with_1_ps(extracted, tmp_path, edge):
     # DR6: the 10 ps time step gives each delay of one arc within 0.5 ps of a 1 ps run,
-    # over the second slew row (96.6 ps) and all seven loads.
+    # over the second slew row (96.6 ps) and all of its loads.
     coarse = row(R.plan("WE_INV_X4", TYP), edge, 1)
     fine = copy.deepcopy(coarse)
     for p in fine["points"]:
         p["tmax_ns"] = 0.001
     nets = {"WE_INV_X4": str(extracted / "WE_INV_X4.spice")}
     a, b = R.execute([coarse, fine], nets, tmp_path, workers=2)
-    assert len(a) == len(b) == 7
+    assert len(a) == len(b) == len(G.loads("WE_INV_X4"))
     for x, y in zip(a, b):
         assert abs(x["delay"] - y["delay"]) * 1000 <= 0.5, (x["index"], x["delay"], y["delay"])
         assert abs(x["slew"] - y["slew"]) * 1000 <= 0.5, (x["index"], x["slew"], y["slew"])

@@ -299,8 +299,8 @@ Its numbers live in `welts/char/grid.py`; the method, in short:
 | models | the kit's `.spiceinit` (OSDI psp103) in each run folder, `PDK=ihp-sg13g2`; the corner sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT, cornerDIO | the same lines as signoff's decks (`tests/test_char_models.py`) |
 | input | a straight ramp; its 20-80 % time is the table's slew | signoff's driver waveform, the kit's slew thresholds |
 | delay, slew | 50 % to 50 %; output 20 % to 80 % | as the kit's Liberty |
-| grid | slews 18.6 ps to 2.51 ns; loads 1 fF, then drive x 23.4 fF to drive x 300 fF | the kit's index_1 and index_2, so WE_INV_X4's grid is sg13g2_inv_4's |
-| side states | every state of the other inputs that lets the input move the output; at each point the slowest | architecture section 5 |
+| grid | slews 18.6 ps to 2.51 ns, the kit's index_1; 8 to 10 loads a cell from 1 fF to drive x 300 fF (below) | the kit's range, and no more than 3 % or 2 ps off ngspice half way between loads |
+| side states | every state of the other inputs that lets the input move the output; at each point the largest delay, the largest slew and the largest energy, each apart | a figure that switches with the slowest state jumps, and no table can be read across a jump |
 | pin capacitance | charge drawn from the input's source over its whole edge, over vdd; mean of all runs of that edge | signoff's "charge over swing" |
 | leakage | one operating point per input state, power of all sources; the cell's figure is the mean | |
 | internal energy | the supplies' energy from the edge to the end of the run, less leakage, less C vdd^2 of the load when the output rises | signoff's definition |
@@ -312,7 +312,39 @@ table is positive there; the sum of rise and fall, which signoff's arcs check co
 within 1 % of its ngspice run (signoff run in `.ci/run` of the characteriser's first commit:
 9.339 against 9.323 fJ at typ_1p20V_25C, 7.974 against 7.960 fJ at slow_1p08V_125C, at 18.6 ps
 and 1 fF). Each cell's datasheet (`cells/CELL/CELL.md`, made by
-`make datasheets`) sets its figures beside the nearest kit cell's at 100 ps and 50 fF.
+`make datasheets`) sets its figures beside the nearest kit cell's at 96.6 ps and the kit cell's
+second load (93.6 fF for sg13g2_inv_4), a grid point of both Liberty files, so neither side is
+interpolated; a flip-flop's constraints at 18.6 ps on both pins, likewise a grid point of both.
+
+### Between load points
+
+A tool reads Liberty between grid points by linear interpolation, and signoff's arcs check
+compares only at grid points. The kit's load index (1 fF, then drive x 23.4 fF up to drive x
+300 fF) leaves a long first step over which delay bends: with it, WE_INV_X4's fall delay at
+96.6 ps and 50 fF read 64.7 ps against 74.5 ps in ngspice (DR18). Each cell now has its own
+index (`welts/char/grid.py`, LOADS_PF), placed on a dense sweep at typ_1p20V_25C (37 loads a
+slew row, every arc) so that half way between neighbouring loads every delay and slew table
+stays within 3 % or 2 ps of ngspice, on every slew row. Each index holds the kit cell's second
+load, the datasheets' point.
+
+| cell | loads (fF) |
+|---|---|
+| WE_INV_X4 | 1, 7.5, 20, 45, 93.6, 190, 360, 720, 1200 |
+| WE_MUX2_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 |
+| WE_XOR2_X2 | 1, 6.5, 20, 23.4, 33, 45, 83, 167, 330, 600 |
+| WE_DFFRQ_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 |
+| WE_BUF_X8 | 1, 15, 40, 90, 187.2, 380, 720, 1440, 2400 |
+
+WE_XOR2_X2 needs ten: its worst side state changes with the load at different points on each
+slew row, and each change is a bend in the table. The flip-flop keeps eight, which holds its
+runs within the budget of 1,600 a corner (`tests/test_char_seq.py`).
+
+`tests/test_char_midpoints.py` runs ngspice at every midpoint of every slew row of every cell
+(`welts/char/midpoints.py`, also `make midpoints`) and compares the committed typical Liberty
+read there. The worst midpoint of each cell, before (the kit's index) and after:
+
+MIDPOINT_TABLE
+
 
 ### The flip-flop
 
