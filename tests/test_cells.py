@@ -19,7 +19,8 @@ def test_the_table_holds_the_architecture_s_cells():
 
 
 def test_built_cells_have_generators():
-    assert cells.built() == ["WE_INV_X4", "WE_MUX2_X2", "WE_XOR2_X2", "WE_DFFRQ_X2", "WE_TAP"]
+    assert cells.built() == ["WE_INV_X4", "WE_MUX2_X2", "WE_XOR2_X2", "WE_DFFRQ_X2", "WE_TAP",
+                             "WE_TIEHL", "WE_FILL1", "WE_FILL2", "WE_FILL4"]
     for name in cells.built():
         assert name in GENERATORS, name
 

@@ -9,7 +9,8 @@ read it. Cells with no combinational output (the flip-flop, tap, fill) have None
 clear); its output's function is the stored state IQ. Its `nodes` are the slave loop's
 nets of the hand CDL, with their levels while IQ is 1, and `master` the master loop's, with
 their levels while the master holds 1: the characteriser starts a run or an operating point
-in a stored state by a .nodeset on them, since the output is outside the loops.
+in a stored state by a .nodeset on them, since the output is outside the loops. A fill
+cell's `sites` is its width in sites, which its generator reads.
 """
 
 SUPPLIES = (("VDD", "inout", "power"), ("VSS", "inout", "ground"))
@@ -38,13 +39,13 @@ CELLS = [
          group="second", logic={"X": "A"}, built=False),
     dict(name="WE_TIEHL", family="tie", drive=1, function="HI = 1, LO = 0",
          pins=(("HI", "output"), ("LO", "output")), kit="sg13g2_tiehi + sg13g2_tielo",
-         group="second", logic={"HI": "1", "LO": "0"}, built=False),
+         group="second", logic={"HI": "1", "LO": "0"}, built=True),
     dict(name="WE_FILL1", family="fill", drive=0, function="fill, no logic, 1 site",
-         pins=(), kit="sg13g2_fill_1", group="second", logic=None, built=False),
+         pins=(), kit="sg13g2_fill_1", group="second", logic=None, sites=1, built=True),
     dict(name="WE_FILL2", family="fill", drive=0, function="fill, no logic, 2 sites",
-         pins=(), kit="sg13g2_fill_2", group="second", logic=None, built=False),
+         pins=(), kit="sg13g2_fill_2", group="second", logic=None, sites=2, built=True),
     dict(name="WE_FILL4", family="fill", drive=0, function="fill, no logic, 4 sites",
-         pins=(), kit="sg13g2_fill_4", group="second", logic=None, built=False),
+         pins=(), kit="sg13g2_fill_4", group="second", logic=None, sites=4, built=True),
     dict(name="WE_NAND2_X2", family="nand2", drive=2, function="Y = !(A & B)",
          pins=(("A", "input"), ("B", "input"), ("Y", "output")), kit="sg13g2_nand2_2",
          group="third", logic={"Y": "!(A&B)"}, built=False),

@@ -30,6 +30,7 @@ M1_B = 0.18           # M1.b   Metal1 space
 M1_C1 = 0.05          # M1.c1  Metal1 end-cap enclosure of Cont
 M1_D = 0.09           # M1.d   Metal1 area (um2)
 M1_E = 0.22           # M1.e   Metal1 space beside a line wider than 0.30 um
+NW_A = 0.62           # NW.a   NWell width
 NW_C = 0.31           # NW.c   NWell enclosure of P+Activ
 NW_D = 0.31           # NW.d   NWell space to N+Activ
 NW_E = 0.24           # NW.e   NWell enclosure of an NWell tie (N+Activ)

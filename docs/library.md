@@ -11,6 +11,10 @@ figures of `signoff run signoff/welts.toml`; the kit's are its LEF SIZE.
 | WE_XOR2_X2 | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.52 | 1.33 |
 | WE_DFFRQ_X2 | 9.60 x 5.04 | 48.38 | sg13g2_dfrbpq_2 | 13.44 x 3.78 | 50.80 | 0.95 |
 | WE_TAP | 0.96 x 5.04 | 4.84 | none | | | |
+| WE_TIEHL | 1.92 x 5.04 | 9.68 | sg13g2_tiehi | 1.92 x 3.78 | 7.26 | 1.33 |
+| WE_FILL1 | 0.48 x 5.04 | 2.42 | sg13g2_fill_1 | 0.48 x 3.78 | 1.81 | 1.33 |
+| WE_FILL2 | 0.96 x 5.04 | 4.84 | sg13g2_fill_2 | 0.96 x 3.78 | 3.63 | 1.33 |
+| WE_FILL4 | 1.92 x 5.04 | 9.68 | sg13g2_fill_4 | 1.92 x 3.78 | 7.26 | 1.33 |
 
 ## WE_INV_X4
 
@@ -164,6 +168,65 @@ stay joined across the rail where two taps sit diagonally (`docs/template.md`, T
 No devices: its CDL is an empty `.SUBCKT WE_TAP VDD VSS`, since LVS takes the ties as
 wires. Its LEF class is CORE WELLTAP. Blocks place it with
 `tapcell -distance 18 -endcap_master WE_TAP` (`docs/template.md`, the tap and the latch-up limit).
+
+## WE_TIEHL
+
+HI = 1 and LO = 0 from one cell, so that no input of a block is tied straight to a rail. Four
+devices, one finger each, L = 0.13 um (`cells/WE_TIEHL/WE_TIEHL.cdl`):
+
+| device | type | drain | gate | source | W | kit (its CDL) |
+|---|---|---|---|---|---|---|
+| MPO | sg13_lv_pmos | HI | LO | VDD | 1.155 um | sg13g2_tiehi's output PMOS, 1.155 um |
+| MNO | sg13_lv_nmos | LO | HI | VSS | 0.88 um | sg13g2_tielo's output NMOS, 0.88 um |
+| MPK | sg13_lv_pmos | HI | HI | VDD | 1.155 um | |
+| MNK | sg13_lv_nmos | LO | LO | VSS | 0.88 um | |
+
+MPO and MNO hold the outputs, each gated by the other output. HI meets only PMOS drains and LO
+only NMOS drains, so the only DC state is HI = VDD and LO = 0. MPK and MNK are diode-connected
+starters: a cell that powers up with HI low or LO high is pulled over by them, and in the
+final state they sit at Vgs = 0. The starters take the strip width of their output device.
+The kit gives the two levels in two cells, sg13g2_tiehi and sg13g2_tielo, of 7.26 um2 each
+(14.52 um2 together), and WE_TIEHL gives both in 9.68 um2.
+
+Layout (`welts/layout/tie.py`): WE_INV_X4's four sites (1.92 um), with two gate columns that
+both bands share. The NMOS is VSS, g1, LO, g2, VSS and the PMOS VDD, g1, HI, g2, VDD, with
+g1 = HI (MNO and MPK) and g2 = LO (MNK and MPO). The middle column is split, and the gap holds
+two Metal1 lines on pin tracks: HI's on track 5 (y = 2.10 um) from the PMOS drain down to a
+poly contact on g1, LO's on track 4 (1.68 um) from the NMOS drain up to a poly contact on g2.
+To make room for LO's line the NMOS Activ ends at 1.415 um, below NDIFF_TOP (Cnt.e from LO's
+contact, M1.b between the line and the VSS source metal), so the NMOS finger may be up to
+1.145 um. The PMOS starts at PDIFF_BOTTOM. Inner wiring is GatPoly and Metal1 only.
+
+| pin | Metal2 track | pin track |
+|---|---|---|
+| HI | x = 0.48 um | 5 (y = 2.10 um) |
+| LO | x = 1.44 um | 4 (y = 1.68 um) |
+
+Each line reaches out to its track with a whole Via1 landing (`tests/test_layout_tie.py`).
+
+## WE_FILL1, WE_FILL2, WE_FILL4
+
+Fill cells close the gaps that placement leaves in a row. A gap of one site leaves the NWell
+of the cells beside it 0.48 - 2 x 0.13 = 0.22 um apart, under NW.b (0.62 um). A wider gap cuts
+a cell's NWell off from the ntap of the nearest WE_TAP (LU.a). Each fill cell is 1, 2 or 4
+sites (its `sites` in `welts/cells.py`) of rails, the NWell band with its overhang and the
+full-width pSD band, drawn by `welts/layout/fill.py` with no device and no Activ. Their CDL is
+an empty `.SUBCKT WE_FILLn VDD VSS` and their LEF class CORE SPACER.
+
+Without logic, signoff judges them with `benches/fill.sp`, as it judges WE_TAP. A fill ties no
+well, so its extracted netlist puts most of each rail's capacitance on an untied substrate
+node that the netlist grounds. Ramping VDD alone would then miss an open VSS. The bench ramps
+each rail in turn, and a cell's rail capacitance is the smaller of the two:
+
+| cell | VDD (fF) | VSS (fF) | row `fillN_rail_capacitance`, min (fF) | static current at vdd (pA) |
+|---|---|---|---|---|
+| WE_FILL1 | 0.069 | 0.083 | 0.03 | 0.005 |
+| WE_FILL2 | 0.100 | 0.127 | 0.05 | 0.011 |
+| WE_FILL4 | 0.164 | 0.217 | 0.08 | 0.031 |
+
+Each minimum is about half the extracted figure. The netlist with either rail cut off from its
+port gives 0 fF (an ngspice run of the bench on edited copies). The static-current rows allow at
+most 1 pA.
 
 ## Characterisation
 
