@@ -1,10 +1,6 @@
-* WE_FILL1, WE_FILL2, WE_FILL4 bench: what a fill cell must do, on its extracted netlist (signoff supplies models and cells)
-* A fill cell carries the rails, the NWell and the pSD band across a gap in a row and has no
-* device. What this bench can judge is that both rails are there and stay apart: each rail's
-* capacitance, which an open VDD or VSS would not have, and no static current at vdd.
-* A fill ties no well, so its netlist puts most of each rail's capacitance on an untied
-* substrate node that the netlist grounds. VDD's charge alone would then miss an open VSS,
-* so each rail is ramped in turn and the cell's figure is the smaller of the two.
+* WE_FILL1, WE_FILL2, WE_FILL4 bench: both rails present and apart, on the extracted netlists
+* A fill ties no well, so most of each rail's capacitance goes to a grounded substrate node and
+* VDD's charge alone would miss an open VSS: each rail is ramped in turn, the smaller counts.
 xfill1 vdd1 vss1 WE_FILL1
 xfill2 vdd2 vss2 WE_FILL2
 xfill4 vdd4 vss4 WE_FILL4

@@ -1,12 +1,11 @@
-"""Synthetic tables in the shape of welts.char.run.tables(), for tests that write Liberty.
-
-Each table is linear in slew and load, value = k x (c + a x slew in ns + b x load in pF),
-so bilinear interpolation gives it exactly and a test knows every figure by hand.
-"""
+"""Synthetic tables, linear in slew and load, in the shape of welts.char.run.tables()."""
 from welts import cells
 from welts.char import grid as G
 from welts.char import logic as L
 
+
+# Each table's value = k x (c + a x slew in ns + b x load in pF), so bilinear interpolation
+# is exact and a test knows every figure by hand.
 
 # A flip-flop's constraints (ns) = c + a x constrained slew + b x related slew, each
 # kind and edge apart; a pulse width = c + a x slew.

@@ -1,7 +1,4 @@
-"""welts.char on WE_INV_X4's extracted netlist: time step (DR6) and the pool.
-
-These run ngspice; the netlist comes from make extract (the extracted fixture).
-"""
+"""welts.char on WE_INV_X4's extracted netlist: time step (DR6) and the pool."""
 import copy
 
 import pytest

@@ -1,8 +1,4 @@
-"""signoff/welts.toml and the docs follow the cell table; the library's areas follow the LEF.
-
-The areas in docs/library.md are signoff's CELL.area_um2; here they are computed a second
-way, from the committed LEF SIZE, and the kit cell's from the kit's own LEF.
-"""
+"""signoff/welts.toml and docs/library.md follow the cell table and the LEF sizes."""
 import os
 import pathlib
 import tomllib
@@ -32,17 +28,21 @@ def test_every_committed_view_has_a_rebuilt_pair():
     assert ("lib/welts_*.lib", "build/lib/welts_*.lib") in pairs
 
 
-def library_rows():
-    """(cell, w, h, area, kit, kit_w, kit_h, kit_area, ratio) of docs/library.md's first table."""
+def library_rows(text=None):
+    """(cell, w, h, area, kit) of docs/library.md's first table; kit is None or
+    ([(kit cell, w, h)], kit area, ratio), a pair of kit cells written "a + b"."""
     rows = []
-    for line in (ROOT / "docs/library.md").read_text().splitlines():
+    for line in (text or (ROOT / "docs/library.md").read_text()).splitlines():
         f = [x.strip() for x in line.strip("|").split("|")]
         if len(f) == 7 and f[0].startswith("WE_"):
             w, h = (float(x) for x in f[1].split(" x "))
             kit = None
             if f[3] != "none":
-                kw, kh = (float(x) for x in f[4].split(" x "))
-                kit = (f[3], kw, kh, float(f[5]), float(f[6]))
+                names, sizes = f[3].split(" + "), f[4].split(" + ")
+                if len(names) != len(sizes):
+                    raise ValueError(f"{f[0]}: {len(names)} kit cells, {len(sizes)} sizes")
+                parts = [(n, *(float(x) for x in z.split(" x "))) for n, z in zip(names, sizes)]
+                kit = (parts, float(f[5]), float(f[6]))
             rows.append((f[0], w, h, float(f[2]), kit))
     return rows
 
@@ -62,11 +62,19 @@ def test_kit_areas_and_ratios():
     for name, w, h, area, kit in library_rows():
         if kit is None:
             continue
-        kname, kw, kh, karea, ratio = kit
-        assert macro_size(text, kname) == (kw, kh)
-        assert round(kw * kh, 2) == karea
+        parts, karea, ratio = kit
+        assert " + ".join(p[0] for p in parts) == cells.cell(name)["kit"]
+        for kname, kw, kh in parts:
+            assert macro_size(text, kname) == (kw, kh)
+        total = sum(kw * kh for _, kw, kh in parts)
+        assert round(total, 2) == karea
         # The ratio is ours over the kit's: a swapped ratio (1.12) would fail.
-        assert round(w * h / (kw * kh), 2) == ratio
+        assert round(w * h / total, 2) == ratio
+
+
+def test_a_pair_with_one_size_fails():
+    with pytest.raises(ValueError):
+        library_rows("| WE_TIEHL | 1.92 x 5.04 | 9.68 | a + b | 1.92 x 3.78 | 7.26 | 1.33 |")
 
 
 def test_a_missing_size_fails():

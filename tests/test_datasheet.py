@@ -1,9 +1,4 @@
-"""The datasheet writer (welts.views.datasheet) on the kit's real Liberty and LEF.
-
-Ours are synthetic Liberty files written by welts.char.liberty.write into tmp_path, with
-tables linear in slew and load, so bilinear interpolation gives their figure exactly and
-the expected value is known by hand. Nothing here reads build/.
-"""
+"""The datasheet writer on the kit's Liberty and LEF, beside synthetic Liberty of ours."""
 import pathlib
 import re
 
@@ -241,3 +236,41 @@ def test_flop_rows_read_each_constraint_and_the_clock_energy_at_the_common_point
 def test_ratio_text_only_where_both_are_above_zero():
     assert D.ratio_text(0.2, 0.1) == "2.00" and D.ratio_text(0.1, 0.2) == "0.50"
     assert D.ratio_text(-0.05, 0.1) == D.ratio_text(0.05, -0.1) == "-"
+
+
+def inverter_lib(tmp_path):
+    path = tmp_path / "welts_inv.lib"
+    liberty.write(path, CORNERS[0], [synthetic("WE_INV_X4", 1.0)], {"WE_INV_X4": 9.6768})
+    return path
+
+
+def test_a_tie_cell_stands_beside_the_kit_pair_s_sums(tmp_path, kit, kit_lef):
+    c = CORNERS[0]
+    path = tmp_path / f"welts_{c['name']}.lib"
+    tie = tables("WE_TIEHL", LINEAR, {}, (50.0,))
+    liberty.write(path, c, [tie], {"WE_TIEHL": 9.6768})
+    ours = liberty.read_file(path)
+    names = D.kit_names(cells.cell("WE_TIEHL"))
+    assert names == ["sg13g2_tiehi", "sg13g2_tielo"]
+    got = {r[0]: r for r in D.rows(cells.cell("WE_TIEHL"), names, c, ours, kit[c["name"]],
+                                   (1.92, 5.04), 14.5152)}
+    assert list(got) == ["area", "leakage"]
+    # sg13g2_tiehi 58.0661 pW + sg13g2_tielo 57.848 pW at typ, read by hand from the file.
+    assert got["leakage"][2:4] == (50.0, pytest.approx(58.0661 + 57.848))
+    assert got["area"][3] == 14.5152
+    # A cell with arcs is never set beside a pair.
+    with pytest.raises(liberty.LibertyError, match="one kit cell"):
+        D.rows(cells.cell("WE_INV_X4"), ["sg13g2_inv_4", "sg13g2_inv_2"], c,
+               liberty.read_file(inverter_lib(tmp_path)), kit[c["name"]], (1.0, 1.0), 1.0)
+
+
+def test_a_fill_cell_has_area_and_leakage_only_and_no_ratio_against_zero(tmp_path, kit, kit_lef):
+    c = CORNERS[0]
+    path = tmp_path / f"welts_{c['name']}.lib"
+    liberty.write(path, c, [tables("WE_FILL1", LINEAR, {}, ())], {"WE_FILL1": 2.4192})
+    page = D.page(cells.cell("WE_FILL1"), [c], {c["name"]: liberty.read_file(path)}, kit,
+                  (0.48, 5.04), kit_lef)
+    rows = section(page, c["name"])
+    assert list(rows) == ["area", "leakage"]
+    assert rows["area"][1:4] == ["2.42", "1.81", "1.33"]
+    assert rows["leakage"][1:4] == ["0", "0", "-"]

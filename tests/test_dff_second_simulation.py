@@ -1,9 +1,4 @@
-"""The datasheet's clock-to-Q of WE_DFFRQ_X2 against a second simulation (tests/cases/dff_clk_q.sp).
-
-The deck is written apart from welts.char (its own history, a 1 ps step, ngspice's .meas)
-and runs on the extracted netlist at the datasheet's point; the committed Liberty must
-agree within 2 %, so a factor of 2 or a swapped edge shows.
-"""
+"""WE_DFFRQ_X2's clock-to-Q in the Liberty against a second simulation (tests/cases/dff_clk_q.sp)."""
 import pathlib
 import shutil
 import subprocess

@@ -1,9 +1,4 @@
-"""The forms decks (benches/forms/) against the figures the datasheets quote.
-
-Each deck compares a static form with a transmission-gate form before layout; the
-MUX2 and XOR2 datasheets quote its figures (welts.views.datasheet.FORMS). Running the
-decks again must give those figures, so a change of a deck or of a quoted number fails.
-"""
+"""The forms decks (benches/forms/) run again give the figures the datasheets quote."""
 import pathlib
 import re
 

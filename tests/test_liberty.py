@@ -1,8 +1,4 @@
-"""The Liberty writer and reader of welts.char, and table interpolation.
-
-The writer's output is read back through liberty-parser; a garbled, truncated or
-incomplete file must fail, and so must a point outside a table.
-"""
+"""The Liberty writer and reader of welts.char, and table interpolation."""
 import os
 import pathlib
 

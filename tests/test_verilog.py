@@ -1,10 +1,4 @@
-"""The Verilog view (welts.views.verilog) on a Liberty the test writes.
-
-CI runs the tests before the build, so the Liberty is written here by
-welts.char.liberty.write from synthetic tables, linear in slew and load, with rise and
-fall apart at every point: a swapped edge or a wrong grid point changes a number.
-Icarus (iverilog, vvp) and OpenSTA (sta) must be on PATH; a missing tool fails.
-"""
+"""The Verilog view on synthetic Liberty, in Icarus and with OpenSTA's SDF."""
 import re
 import subprocess
 

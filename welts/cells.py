@@ -1,19 +1,11 @@
-"""The WELTS cell table (architecture section 3): one row a cell.
-
-Every view writer reads this table, so a cell is added in one place. `built` marks
-the cells whose layout generator exists; the others stand in signoff/pending as
-plan:cell:NAME rows. `logic` gives each output's function in Liberty's syntax
-(! & | ^, parentheses, 0 and 1); the characteriser, the Liberty and the Verilog
-read it. Cells with no combinational output (the flip-flop, tap, fill) have None.
-`ff` gives a flip-flop's storage in Liberty's terms (the ff group: clocked_on, next_state,
-clear); its output's function is the stored state IQ. Its `nodes` are the slave loop's
-nets of the hand CDL, with their levels while IQ is 1, and `master` the master loop's, with
-their levels while the master holds 1: the characteriser starts a run or an operating point
-in a stored state by a .nodeset on them, since the output is outside the loops. A fill
-cell's `sites` is its width in sites, which its generator reads.
-"""
+"""The WELTS cell table: one row a cell, read by every generator and view writer."""
 
 SUPPLIES = (("VDD", "inout", "power"), ("VSS", "inout", "ground"))
+
+# logic: each output's Liberty function, None without a combinational output. ff: a flip-flop's
+# storage in Liberty's terms, with the slave loop's (nodes) and master loop's (master) nets and
+# their levels while each holds 1; the characteriser sets them by .nodeset, since Q lies outside
+# the loops. sites: a fill cell's width. Cells not built yet are plan:cell: rows of signoff/pending.
 
 CELLS = [
     dict(name="WE_INV_X4", family="inv", drive=4, function="Y = !A",

@@ -14,7 +14,7 @@ module WE_DFFRQ_X2 (D, CLK, RESET_B, Q);
     else IQ <= D;
   assign Q = IQ;
   specify
-    // welts_typ_1p20V_25C: delays at grid point (2, 2) (input slew 0.0966 ns, load 0.0468 pF),
+    // welts_typ_1p20V_25C: delays at input slew 0.0966 ns, load 0.0468 pF,
     // (RISE, FALL) of the output in ns; limits at constraint grid point (1, 1)
     // (constrained slew 0.0186 ns, related slew 0.0186 ns).
     (posedge CLK => (Q +: D)) = (0.253496, 0.255113);

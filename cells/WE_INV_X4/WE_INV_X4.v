@@ -7,7 +7,7 @@ module WE_INV_X4 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    // welts_typ_1p20V_25C at grid point (2, 2): input slew 0.0966 ns, load 0.0936 pF.
+    // welts_typ_1p20V_25C at input slew 0.0966 ns, load 0.0936 pF.
     // (RISE, FALL) = delay to the output's rise, to the output's fall (ns).
     (A => Y) = (0.112897, 0.0972621);
   endspecify

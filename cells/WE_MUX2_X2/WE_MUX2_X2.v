@@ -9,7 +9,7 @@ module WE_MUX2_X2 (A0, A1, S, X);
   output X;
   assign X = (S&A1) | (~S&A0);
   specify
-    // welts_typ_1p20V_25C at grid point (2, 2): input slew 0.0966 ns, load 0.0468 pF.
+    // welts_typ_1p20V_25C at input slew 0.0966 ns, load 0.0468 pF.
     // (RISE, FALL) = delay to the output's rise, to the output's fall (ns).
     (A0 => X) = (0.175074, 0.192954);
     (A1 => X) = (0.175214, 0.193177);

@@ -8,10 +8,10 @@ module WE_XOR2_X2 (A, B, X);
   output X;
   assign X = A^B;
   specify
-    // welts_typ_1p20V_25C at grid point (2, 2): input slew 0.0966 ns, load 0.0468 pF.
+    // welts_typ_1p20V_25C at input slew 0.0966 ns, load 0.0234 pF.
     // (RISE, FALL) = delay to the output's rise, to the output's fall (ns).
-    (A => X) = (0.237257, 0.182662);
-    (B => X) = (0.245677, 0.185357);
+    (A => X) = (0.168277, 0.154793);
+    (B => X) = (0.177728, 0.157712);
   endspecify
 endmodule
 `endcelldefine

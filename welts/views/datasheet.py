@@ -74,6 +74,29 @@ DESIGN = {
         "only. A lands on the Metal2 track at x = 0.48 um, X on those at 1.92 and 2.88 um on every "
         "pin track. The load index reaches 2.4 pF, sg13g2_buf_8's range, and the output's "
         "max_capacitance is its last load."),
+    "WE_TIEHL": (
+        "HI = 1 and LO = 0 from four devices at L 0.13 um: the output pair MPO (sg13_lv_pmos "
+        "1.155 um, HI to VDD, gated by LO) and MNO (sg13_lv_nmos 0.88 um, LO to VSS, gated by HI), "
+        "the output widths of sg13g2_tiehi and sg13g2_tielo, and two diode-connected starters of "
+        "the same widths. HI meets only PMOS drains and LO only NMOS drains, so the only DC state "
+        "is HI = VDD and LO = 0, and no gate is tied to a rail. Four sites (1.92 um), against two "
+        "kit cells of 7.26 um2 each. HI lands on the Metal2 track at x = 0.48 um (track 5), LO at "
+        "1.44 um (track 4)."),
+    "WE_FILL1": (
+        "1 site (0.48 um) of rails, the NWell band with its overhang and the full-width pSD "
+        "band, with no device and no Activ, so that a gap in a row keeps NW.b and LU.a. Its CDL is "
+        "an empty subcircuit and its LEF class CORE SPACER. signoff judges it with the bench "
+        "benches/fill.sp in place of logic: its static current and the capacitance of each rail."),
+    "WE_FILL2": (
+        "2 sites (0.96 um) of rails, the NWell band with its overhang and the full-width pSD "
+        "band, with no device and no Activ, so that a gap in a row keeps NW.b and LU.a. Its CDL is "
+        "an empty subcircuit and its LEF class CORE SPACER. signoff judges it with the bench "
+        "benches/fill.sp in place of logic: its static current and the capacitance of each rail."),
+    "WE_FILL4": (
+        "4 sites (1.92 um) of rails, the NWell band with its overhang and the full-width pSD "
+        "band, with no device and no Activ, so that a gap in a row keeps NW.b and LU.a. Its CDL is "
+        "an empty subcircuit and its LEF class CORE SPACER. signoff judges it with the bench "
+        "benches/fill.sp in place of logic: its static current and the capacitance of each rail."),
     "WE_TAP": (
         "Two sites (0.96 um). An NWell tie (N+Activ in the NWell) with a contact column to "
         "VDD, and a substrate tie (pSD over P+Activ) with a contact column to VSS. No "

@@ -16,18 +16,24 @@ shared folder; `docs/review.md` maps its design review onto tests and runs.
 | WE_XOR2_X2 | X = A ^ B | 3.84 x 5.04 | 19.35 | sg13g2_xor2_1 (14.52) |
 | WE_DFFRQ_X2 | Q <= D on CLK rise; RESET_B low clears Q | 9.60 x 5.04 | 48.38 | sg13g2_dfrbpq_2 (50.80) |
 | WE_TAP | NWell and substrate ties | 0.96 x 5.04 | 4.84 | none |
+| WE_BUF_X8 | X = A | 3.84 x 5.04 | 19.35 | sg13g2_buf_8 (23.59) |
+| WE_TIEHL | HI = 1, LO = 0 | 1.92 x 5.04 | 9.68 | sg13g2_tiehi + sg13g2_tielo (14.52) |
+| WE_FILL1, WE_FILL2, WE_FILL4 | fill, 1, 2 and 4 sites | 0.48, 0.96, 1.92 x 5.04 | 2.42, 4.84, 9.68 | sg13g2_fill_1, _2, _4 (1.81, 3.63, 7.26) |
 
 All are drawn by the project's generators (`welts/layout/`) and pass the kit's DRC, abutment,
 LVS, extraction, LEF and `original` in `signoff run`. The project's characteriser
 (`welts/char/`) runs ngspice on their extracted netlists and writes Liberty at
-typ_1p20V_25C and slow_1p08V_125C (`lib/`); `welts/views/` writes each cell's Verilog with
+typ_1p20V_25C and slow_1p08V_125C (`lib/`), on load indices chosen for each cell so that a
+table read half way between two loads stays within 3 % or 2 ps of ngspice
+(`tests/test_char_midpoints.py`); `welts/views/` writes each cell's Verilog with
 specify delays from the typical Liberty, and its datasheet beside the nearest kit cell
 (`cells/CELL/CELL.v`, `CELL.md`). WE_DFFRQ_X2's Liberty adds setup, hold, recovery, removal
 and minimum pulse widths, each by a ten-step bisection (`welts/char/seq.py`), and its Verilog
-edge-sensitive paths and timing checks. signoff's logic, liberty and arcs pass for the four logic
-cells; WE_TAP, which has no logic, has a bench (`benches/tap.sp`) with two binding rows in its
-place. The MUX2 and XOR2 datasheets give the reason for their static form from `make forms`
-(`benches/forms/`, both forms before layout). signoff's `faults` plants the MUX select and
+edge-sensitive paths and timing checks. signoff's logic, liberty and arcs pass for the logic
+cells and the tie cell; WE_TAP and the fill cells, which have no logic, have benches
+(`benches/tap.sp`, `benches/fill.sp`) with binding rows in place of logic and arcs. The MUX2
+and XOR2 datasheets give the reason for their static form from `make forms` (`benches/forms/`,
+both forms before layout). signoff's `faults` plants the MUX select and
 data swap (`tests/faults/`) and sees lvs of WE_MUX2_X2 fail.
 Every item not met yet, and every cell, block, bench, fault and release of the plan not built
 yet, is a row of `signoff/pending`.
@@ -48,8 +54,9 @@ The steps of `make`, each one reading only what the one before wrote: `make cell
 GDS and LEF), `make extract` (`signoff extract`), `make lib` (`python -m welts.char`: every
 built cell at every corner into `build/lib/`, on a pool of nproc workers; it prints its runs
 per cell and corner), `make verilog` and `make datasheets` (into `build/cells/`).
-`make forms` runs the forms decks of `benches/forms/` into `build/forms/`; it is not part of
-`make`, and `tests/test_forms.py` runs them again.
+`make forms` runs the forms decks of `benches/forms/` into `build/forms/`, and `make midpoints`
+reads the built typical Liberty half way between its loads against ngspice; neither is part of
+`make`, and `tests/test_forms.py` and `tests/test_char_midpoints.py` run them again.
 
 `make views` copies the built views (Tcl, LEF, site LEF, Verilog, datasheets, Liberty) to
 their committed paths; it is run by hand after a change, never in CI, so that `[[rebuilt]]`
@@ -67,13 +74,14 @@ items; no release is cut while it holds a row.
 ## Layout of the repository
 
     welts/            template.py (every number of the grid), cells.py (the cell table),
-                      magic.py (Tcl writer and runner), layout/ (one generator a family),
+                      magic.py (Tcl writer and runner), lef.py (LEF reader),
+                      layout/ (one generator a family),
                       char/ (the characteriser; grid.py holds its numbers),
                       views/ (LEF finisher and site LEF, Verilog, datasheets)
     cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
     lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib (generated, committed)
-    benches/          ngspice decks of signoff's [[bench]] entries (tap.sp); forms/ (MUX2 and
+    benches/          ngspice decks of signoff's [[bench]] entries (tap.sp, fill.sp); forms/ (MUX2 and
                       XOR2, static against transmission gate, before layout)
     signoff/          welts.toml, the locked *.limits.toml, pending
     docs/             template.md, library.md, review.md, design_review.rst

@@ -406,7 +406,21 @@ runs within the budget of 1,600 a corner (`tests/test_char_seq.py`).
 (`welts/char/midpoints.py`, also `make midpoints`) and compares the committed typical Liberty
 read there. The worst midpoint of each cell, before (the kit's index) and after:
 
-MIDPOINT_TABLE
+| cell | delay before | slew before | delay after | slew after |
+|---|---|---|---|---|
+| WE_INV_X4 | -15.9 % (A->Y fall, 329.4 ps, 47.3 fF) | -13.5 % (Y rise, 329.4 ps, 47.3 fF) | -1.7 % (Y rise, 2507.4 ps, 540 fF) | +1.5 % (Y fall, 640.8 ps, 540 fF) |
+| WE_MUX2_X2 | -4.2 % (A1->X fall, 18.6 ps, 23.9 fF) | -24.9 % (S->X fall, 2507.4 ps, 23.9 fF) | -1.1 % (A0->X fall, 18.6 ps, 5.5 fF) | +1.4 % (A0->X rise, 640.8 ps, 33.4 fF) |
+| WE_XOR2_X2 | +8.8 % (B->X fall, 1263 ps, 23.9 fF) | -51.8 % (B->X fall, 329.4 ps, 23.9 fF) | +2.0 % (B->X fall, 18.6 ps, 125 fF) | -1.4 % (B->X fall, 640.8 ps, 13.25 fF) |
+| WE_DFFRQ_X2 | -3.6 % (RESET_B->Q, 2507.4 ps, 23.9 fF) | -12.0 % (RESET_B->Q, 2507.4 ps, 23.9 fF) | -1.3 % (RESET_B->Q, 18.6 ps, 5.5 fF) | -1.6 % (RESET_B->Q, 1263 ps, 5.5 fF) |
+| WE_BUF_X8 | -4.6 % (X fall, 18.6 ps, 94.1 fF) | +6.5 % (X rise, 329.4 ps, 94.1 fF) | -0.6 % (X fall, 18.6 ps, 8 fF) | +1.4 % (X rise, 2507.4 ps, 283.6 fF) |
+
+Each entry is the midpoint furthest past (or nearest to) its limit, as table less ngspice over
+ngspice. Before: `welts.char.midpoints` on the typical Liberty of commit db2a51b (the kit's
+indices), and for WE_BUF_X8, which that commit did not have, on a typical Liberty characterised
+in a scratch folder on sg13g2_buf_8's index. After: the same on the committed typical Liberty of
+this index, every midpoint within its limit (1,834 midpoints of delay and slew tables). The
+slews before count against the worst slew of any side state, while that Liberty took the slew
+of the slowest state, so they also show the jumps where two states' delays cross.
 
 
 ### The flip-flop
@@ -419,8 +433,8 @@ preamble: a clock rise at the fastest slew that keeps Q, then 0.5 ns to settle.
 
 | table | how | runs a corner |
 |---|---|---|
-| CLK->Q, rise and fall | Q holds the other level, D waits at the new one; CLK rises | 98 |
-| RESET_B->Q, fall (clear) | Q at 1; the clock low, and high after a rise that kept Q; at each point the slower | 98 |
+| CLK->Q, rise and fall | Q holds the other level, D waits at the new one; CLK rises | 112 |
+| RESET_B->Q, fall (clear) | Q at 1; the clock low, and high after a rise that kept Q; at each point the worse | 112 |
 | each input's own energy | two edges of the pin that move no output (CLK with D = Q; D and RESET_B with Q = 0), in two side states, the mean | 42 |
 | leakage | an operating point of each of the 12 states of (CLK, D, RESET_B, Q), with the stored state set by `.nodeset` on both loops | 12 |
 | setup, hold (D rise and fall), recovery, removal (RESET_B rise) | bisection over the gap of the two edges' 50 % crossings, 4 x 4 (constrained slew x related slew) | 96 searches |
@@ -438,8 +452,8 @@ own ramp is stated as the ramp (a pulse is no shorter than its edges). All searc
 corners step together, one pass of the worker pool a step, in chunks of six runs; a step
 decides pass or fail against a reference made with the same options, so it keeps ngspice's
 default truncation tolerance (trtol 7), half the iterations of the tables' 0.5.
-Runs a corner: 250 for the tables and leakage, 1,304 for the searches (120 references less
-the 16 of removal, and 1,200 steps); 1,554 in all, within the budget of 1,600
+Runs a corner: 278 for the tables and leakage, 1,304 for the searches (120 references less
+the 16 of removal, and 1,200 steps); 1,582 in all, within the budget of 1,600
 (`tests/test_char_seq.py`). The plan's estimate was about 1,100; the references and the two
 sides of each pulse width are the difference.
 

@@ -12,7 +12,9 @@ Figures: ours from build/lib/welts_CORNER.lib (make lib, welts.char on build/ext
 
 ## typ_1p20V_25C: tt, 1.2 V, 25 C
 
-Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_DFFRQ_X2 / sg13g2_dfrbpq_2.
+Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's second load), a grid point of both Liberty files, so neither is interpolated. Constraints and pulse widths at 18.6 ps on both pins, the clock's own energy at 96.6 ps, likewise grid points of both.
+
+Ratio: WE_DFFRQ_X2 / sg13g2_dfrbpq_2.
 
 | figure | unit | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | ratio | source |
 |---|---|---|---|---|---|
@@ -20,29 +22,31 @@ Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both
 | input capacitance D | fF | 1.69 | 1.42 | 1.19 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 | input capacitance CLK | fF | 3.36 | 2.78 | 1.21 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 | input capacitance RESET_B | fF | 5.44 | 5.13 | 1.06 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
-| delay CLK->Q, Q rise | ps | 259 | 282 | 0.92 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay CLK->Q, Q fall | ps | 260 | 271 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew CLK->Q, Q rise | ps | 112 | 111 | 1.01 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew CLK->Q, Q fall | ps | 78.9 | 87.0 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy CLK->Q, rise + fall | fJ | 55.8 | 58.7 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay RESET_B->Q, Q fall | ps | 154 | 343 | 0.45 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew RESET_B->Q, Q fall | ps | 82.7 | 86.9 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy RESET_B->Q, Q fall | fJ | 24.8 | 20.3 | 1.22 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| setup, D rise | ps | 104 | 126 | 0.83 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| setup, D fall | ps | 102 | 121 | 0.84 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| hold, D rise | ps | -39.7 | -74.6 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| hold, D fall | ps | -3.92 | -43.5 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| recovery, RESET_B rise | ps | -90.0 | 133 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| removal, RESET_B rise | ps | 218 | -114 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| minimum pulse width, CLK high | ps | 208 | 214 | 0.97 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| minimum pulse width, CLK low | ps | 294 | 249 | 1.18 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| minimum pulse width, RESET_B low | ps | 279 | 230 | 1.21 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| energy per clock: CLK rise + fall, Q standing | fJ | 26.0 | 31.1 | 0.84 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| delay CLK->Q, Q rise | ps | 253 | 277 | 0.92 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay CLK->Q, Q fall | ps | 255 | 267 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew CLK->Q, Q rise | ps | 105 | 104 | 1.01 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew CLK->Q, Q fall | ps | 74.6 | 82.3 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| internal energy CLK->Q, rise + fall | fJ | 55.8 | 58.7 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay RESET_B->Q, Q fall | ps | 150 | 338 | 0.44 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew RESET_B->Q, Q fall | ps | 78.4 | 82.2 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| internal energy RESET_B->Q, Q fall | fJ | 33.0 | 20.3 | 1.63 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| setup, D rise | ps | 92.9 | 112 | 0.83 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| setup, D fall | ps | 104 | 112 | 0.92 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| hold, D rise | ps | -29.7 | -61.1 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| hold, D fall | ps | -5.88 | -34.2 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| recovery, RESET_B rise | ps | -91.6 | 120 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| removal, RESET_B rise | ps | 174 | -100 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| minimum pulse width, CLK high | ps | 80.2 | 89.4 | 0.90 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| minimum pulse width, CLK low | ps | 183 | 131 | 1.39 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| minimum pulse width, RESET_B low | ps | 165 | 109 | 1.51 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| energy per clock: CLK rise + fall, Q standing | fJ | 26.0 | 31.1 | 0.84 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 | leakage | pW | 561 | 573 | 0.98 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 
 ## slow_1p08V_125C: ss, 1.08 V, 125 C
 
-Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_DFFRQ_X2 / sg13g2_dfrbpq_2.
+Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's second load), a grid point of both Liberty files, so neither is interpolated. Constraints and pulse widths at 18.6 ps on both pins, the clock's own energy at 96.6 ps, likewise grid points of both.
+
+Ratio: WE_DFFRQ_X2 / sg13g2_dfrbpq_2.
 
 | figure | unit | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | ratio | source |
 |---|---|---|---|---|---|
@@ -50,24 +54,24 @@ Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both
 | input capacitance D | fF | 1.63 | 1.35 | 1.21 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | input capacitance CLK | fF | 3.24 | 2.59 | 1.25 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | input capacitance RESET_B | fF | 5.22 | 4.79 | 1.09 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
-| delay CLK->Q, Q rise | ps | 390 | 423 | 0.92 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay CLK->Q, Q fall | ps | 396 | 411 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew CLK->Q, Q rise | ps | 174 | 171 | 1.02 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew CLK->Q, Q fall | ps | 129 | 142 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy CLK->Q, rise + fall | fJ | 45.0 | 46.4 | 0.97 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay RESET_B->Q, Q fall | ps | 224 | 516 | 0.43 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew RESET_B->Q, Q fall | ps | 135 | 142 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy RESET_B->Q, Q fall | fJ | 20.0 | 15.8 | 1.26 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| setup, D rise | ps | 169 | 208 | 0.81 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| setup, D fall | ps | 160 | 187 | 0.86 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| hold, D rise | ps | -59.6 | -117 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| hold, D fall | ps | 1.07 | -58.2 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| recovery, RESET_B rise | ps | -150 | 219 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| removal, RESET_B rise | ps | 338 | -184 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| minimum pulse width, CLK high | ps | 247 | 260 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| minimum pulse width, CLK low | ps | 386 | 319 | 1.21 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| minimum pulse width, RESET_B low | ps | 356 | 278 | 1.28 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| energy per clock: CLK rise + fall, Q standing | fJ | 21.0 | 25.2 | 0.83 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| delay CLK->Q, Q rise | ps | 381 | 415 | 0.92 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay CLK->Q, Q fall | ps | 389 | 404 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew CLK->Q, Q rise | ps | 164 | 161 | 1.02 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew CLK->Q, Q fall | ps | 122 | 134 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| internal energy CLK->Q, rise + fall | fJ | 45.0 | 46.4 | 0.97 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay RESET_B->Q, Q fall | ps | 217 | 508 | 0.43 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew RESET_B->Q, Q fall | ps | 128 | 134 | 0.95 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| internal energy RESET_B->Q, Q fall | fJ | 26.5 | 15.8 | 1.67 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| setup, D rise | ps | 156 | 191 | 0.82 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| setup, D fall | ps | 164 | 178 | 0.92 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| hold, D rise | ps | -46.3 | -100 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| hold, D fall | ps | -1.12 | -48.9 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| recovery, RESET_B rise | ps | -146 | 203 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| removal, RESET_B rise | ps | 286 | -166 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| minimum pulse width, CLK high | ps | 127 | 144 | 0.88 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| minimum pulse width, CLK low | ps | 294 | 214 | 1.37 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| minimum pulse width, RESET_B low | ps | 257 | 166 | 1.55 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| energy per clock: CLK rise + fall, Q standing | fJ | 21.0 | 25.2 | 0.83 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 2810 | 2720 | 1.03 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
 ## Design

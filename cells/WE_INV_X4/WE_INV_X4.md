@@ -12,32 +12,36 @@ Figures: ours from build/lib/welts_CORNER.lib (make lib, welts.char on build/ext
 
 ## typ_1p20V_25C: tt, 1.2 V, 25 C
 
-Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_INV_X4 / sg13g2_inv_4.
+Delay, slew and energy at 96.6 ps input slew and 93.6 fF load (sg13g2_inv_4's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_INV_X4 / sg13g2_inv_4.
 
 | figure | unit | WE_INV_X4 | sg13g2_inv_4 | ratio | source |
 |---|---|---|---|---|---|
 | area | um2 | 9.68 | 10.9 | 0.89 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
 | input capacitance A | fF | 11.7 | 11.2 | 1.04 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
-| delay A->Y, Y rise | ps | 74.5 | 82.7 | 0.90 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay A->Y, Y fall | ps | 65.6 | 78.3 | 0.84 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew A->Y, Y rise | ps | 64.1 | 69.7 | 0.92 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew A->Y, Y fall | ps | 47.2 | 57.2 | 0.82 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy A->Y, rise + fall | fJ | 10.9 | 11.2 | 0.97 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| delay A->Y, Y rise | ps | 113 | 127 | 0.89 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay A->Y, Y fall | ps | 97.3 | 118 | 0.83 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew A->Y, Y rise | ps | 99.8 | 110 | 0.91 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew A->Y, Y fall | ps | 70.6 | 88.9 | 0.79 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| internal energy A->Y, rise + fall | fJ | 11.4 | 12.2 | 0.93 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 | leakage | pW | 242 | 252 | 0.96 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 
 ## slow_1p08V_125C: ss, 1.08 V, 125 C
 
-Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_INV_X4 / sg13g2_inv_4.
+Delay, slew and energy at 96.6 ps input slew and 93.6 fF load (sg13g2_inv_4's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_INV_X4 / sg13g2_inv_4.
 
 | figure | unit | WE_INV_X4 | sg13g2_inv_4 | ratio | source |
 |---|---|---|---|---|---|
 | area | um2 | 9.68 | 10.9 | 0.89 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
 | input capacitance A | fF | 11.2 | 10.6 | 1.06 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
-| delay A->Y, Y rise | ps | 104 | 113 | 0.92 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay A->Y, Y fall | ps | 90.0 | 108 | 0.84 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew A->Y, Y rise | ps | 94.3 | 97.3 | 0.97 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew A->Y, Y fall | ps | 70.6 | 81.9 | 0.86 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy A->Y, rise + fall | fJ | 8.62 | 9.04 | 0.95 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| delay A->Y, Y rise | ps | 156 | 171 | 0.91 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay A->Y, Y fall | ps | 133 | 162 | 0.82 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew A->Y, Y rise | ps | 153 | 158 | 0.97 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew A->Y, Y fall | ps | 112 | 131 | 0.85 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| internal energy A->Y, rise + fall | fJ | 9.48 | 10.3 | 0.92 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 1290 | 1230 | 1.06 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
 ## Design

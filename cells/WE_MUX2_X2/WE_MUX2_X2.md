@@ -10,11 +10,13 @@ Nearest kit cell: sg13g2_mux2_2.
 
 Figures: ours from build/lib/welts_CORNER.lib (make lib, welts.char on build/extracted/WE_MUX2_X2.spice) and build/cells/WE_MUX2_X2.lef (make cells); the kit's from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell: sg13g2_stdcell_CORNER.lib and sg13g2_stdcell.lef.
 
-Each of our arcs is the slowest side state. sg13g2_mux2_2 also has groups with `when` from S; its figures here are those of its group without `when`.
+Each of our figures is that of the worst side state. sg13g2_mux2_2 also has groups with `when` from S; its figures here are those of its group without `when`.
 
 ## typ_1p20V_25C: tt, 1.2 V, 25 C
 
-Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_MUX2_X2 / sg13g2_mux2_2.
+Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_mux2_2's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_MUX2_X2 / sg13g2_mux2_2.
 
 | figure | unit | WE_MUX2_X2 | sg13g2_mux2_2 | ratio | source |
 |---|---|---|---|---|---|
@@ -22,26 +24,28 @@ Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both
 | input capacitance A0 | fF | 2.92 | 2.77 | 1.05 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 | input capacitance A1 | fF | 3.04 | 2.88 | 1.06 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 | input capacitance S | fF | 5.15 | 5.04 | 1.02 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
-| delay A0->X, X rise | ps | 181 | 212 | 0.85 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay A0->X, X fall | ps | 198 | 244 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew A0->X, X rise | ps | 115 | 116 | 1.00 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew A0->X, X fall | ps | 92.3 | 106 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy A0->X, rise + fall | fJ | 20.2 | 25.9 | 0.78 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay A1->X, X rise | ps | 181 | 211 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay A1->X, X fall | ps | 198 | 245 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew A1->X, X rise | ps | 115 | 117 | 0.98 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew A1->X, X fall | ps | 92.3 | 106 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy A1->X, rise + fall | fJ | 20.6 | 25.9 | 0.80 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay S->X, X rise | ps | 216 | 211 | 1.02 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay S->X, X fall | ps | 230 | 245 | 0.94 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew S->X, X rise | ps | 115 | 115 | 1.00 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew S->X, X fall | ps | 90.2 | 101 | 0.89 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy S->X, rise + fall | fJ | 29.5 | 26.5 | 1.11 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| delay A0->X, X rise | ps | 175 | 206 | 0.85 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay A0->X, X fall | ps | 193 | 239 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew A0->X, X rise | ps | 109 | 109 | 1.00 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew A0->X, X fall | ps | 88.1 | 102 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| internal energy A0->X, rise + fall | fJ | 21.2 | 25.8 | 0.82 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay A1->X, X rise | ps | 175 | 205 | 0.85 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay A1->X, X fall | ps | 193 | 239 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew A1->X, X rise | ps | 109 | 111 | 0.98 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew A1->X, X fall | ps | 88.2 | 102 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| internal energy A1->X, rise + fall | fJ | 20.9 | 25.9 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay S->X, X rise | ps | 210 | 205 | 1.02 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay S->X, X fall | ps | 226 | 240 | 0.94 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew S->X, X rise | ps | 108 | 109 | 0.99 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew S->X, X fall | ps | 86.0 | 96.7 | 0.89 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| internal energy S->X, rise + fall | fJ | 35.2 | 26.5 | 1.33 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 | leakage | pW | 285 | 309 | 0.92 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 
 ## slow_1p08V_125C: ss, 1.08 V, 125 C
 
-Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_MUX2_X2 / sg13g2_mux2_2.
+Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_mux2_2's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_MUX2_X2 / sg13g2_mux2_2.
 
 | figure | unit | WE_MUX2_X2 | sg13g2_mux2_2 | ratio | source |
 |---|---|---|---|---|---|
@@ -49,21 +53,21 @@ Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both
 | input capacitance A0 | fF | 2.80 | 2.60 | 1.08 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | input capacitance A1 | fF | 2.93 | 2.70 | 1.08 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | input capacitance S | fF | 4.96 | 4.63 | 1.07 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
-| delay A0->X, X rise | ps | 268 | 311 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay A0->X, X fall | ps | 294 | 361 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew A0->X, X rise | ps | 180 | 179 | 1.01 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew A0->X, X fall | ps | 149 | 170 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy A0->X, rise + fall | fJ | 16.4 | 19.7 | 0.83 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay A1->X, X rise | ps | 268 | 311 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay A1->X, X fall | ps | 294 | 362 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew A1->X, X rise | ps | 180 | 178 | 1.01 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew A1->X, X fall | ps | 149 | 170 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy A1->X, rise + fall | fJ | 16.7 | 19.8 | 0.84 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay S->X, X rise | ps | 325 | 314 | 1.04 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay S->X, X fall | ps | 347 | 365 | 0.95 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew S->X, X rise | ps | 179 | 178 | 1.01 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew S->X, X fall | ps | 146 | 163 | 0.89 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy S->X, rise + fall | fJ | 23.6 | 21.9 | 1.08 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| delay A0->X, X rise | ps | 259 | 302 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay A0->X, X fall | ps | 287 | 353 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew A0->X, X rise | ps | 170 | 169 | 1.01 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew A0->X, X fall | ps | 142 | 163 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| internal energy A0->X, rise + fall | fJ | 17.1 | 19.7 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay A1->X, X rise | ps | 260 | 302 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay A1->X, X fall | ps | 287 | 353 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew A1->X, X rise | ps | 170 | 168 | 1.01 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew A1->X, X fall | ps | 142 | 163 | 0.87 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| internal energy A1->X, rise + fall | fJ | 16.9 | 19.8 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay S->X, X rise | ps | 317 | 306 | 1.04 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay S->X, X fall | ps | 340 | 358 | 0.95 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew S->X, X rise | ps | 169 | 168 | 1.00 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew S->X, X fall | ps | 139 | 155 | 0.89 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| internal energy S->X, rise + fall | fJ | 28.1 | 21.9 | 1.28 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 1370 | 1360 | 1.01 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
 ## Design

@@ -10,48 +10,52 @@ Nearest kit cell: sg13g2_xor2_1.
 
 Figures: ours from build/lib/welts_CORNER.lib (make lib, welts.char on build/extracted/WE_XOR2_X2.spice) and build/cells/WE_XOR2_X2.lef (make cells); the kit's from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell: sg13g2_stdcell_CORNER.lib and sg13g2_stdcell.lef.
 
-Each of our arcs is the slowest side state. sg13g2_xor2_1 also has groups with `when` from A, B; its figures here are those of its group without `when`.
+Each of our figures is that of the worst side state. sg13g2_xor2_1 also has groups with `when` from A, B; its figures here are those of its group without `when`.
 
 ## typ_1p20V_25C: tt, 1.2 V, 25 C
 
-Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_XOR2_X2 / sg13g2_xor2_1.
+Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_XOR2_X2 / sg13g2_xor2_1.
 
 | figure | unit | WE_XOR2_X2 | sg13g2_xor2_1 | ratio | source |
 |---|---|---|---|---|---|
 | area | um2 | 19.4 | 14.5 | 1.33 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
-| input capacitance A | fF | 6.99 | 5.75 | 1.22 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
-| input capacitance B | fF | 7.01 | 5.14 | 1.37 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
-| delay A->X, X rise | ps | 248 | 379 | 0.65 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay A->X, X fall | ps | 187 | 287 | 0.65 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew A->X, X rise | ps | 227 | 435 | 0.52 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew A->X, X fall | ps | 91.0 | 296 | 0.31 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy A->X, rise + fall | fJ | 20.9 | 15.7 | 1.33 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay B->X, X rise | ps | 256 | 371 | 0.69 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| delay B->X, X fall | ps | 190 | 288 | 0.66 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew B->X, X rise | ps | 234 | 425 | 0.55 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| output slew B->X, X fall | ps | 91.3 | 297 | 0.31 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
-| internal energy B->X, rise + fall | fJ | 24.5 | 14.0 | 1.76 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib, interpolated |
+| input capacitance A | fF | 6.98 | 5.75 | 1.22 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| input capacitance B | fF | 7.01 | 5.14 | 1.36 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay A->X, X rise | ps | 168 | 224 | 0.75 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay A->X, X fall | ps | 155 | 176 | 0.88 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew A->X, X rise | ps | 125 | 220 | 0.57 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew A->X, X fall | ps | 79.4 | 153 | 0.52 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| internal energy A->X, rise + fall | fJ | 30.9 | 15.6 | 1.98 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay B->X, X rise | ps | 178 | 215 | 0.83 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| delay B->X, X fall | ps | 158 | 176 | 0.90 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew B->X, X rise | ps | 125 | 211 | 0.59 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| output slew B->X, X fall | ps | 80.1 | 156 | 0.51 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
+| internal energy B->X, rise + fall | fJ | 31.5 | 14.3 | 2.20 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 | leakage | pW | 283 | 185 | 1.53 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_typ_1p20V_25C.lib |
 
 ## slow_1p08V_125C: ss, 1.08 V, 125 C
 
-Delay, slew and energy at 100 ps input slew and 50 fF load, interpolated in both Liberty files (welts.char.liberty.at). Ratio: WE_XOR2_X2 / sg13g2_xor2_1.
+Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_XOR2_X2 / sg13g2_xor2_1.
 
 | figure | unit | WE_XOR2_X2 | sg13g2_xor2_1 | ratio | source |
 |---|---|---|---|---|---|
 | area | um2 | 19.4 | 14.5 | 1.33 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
 | input capacitance A | fF | 6.68 | 5.31 | 1.26 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | input capacitance B | fF | 6.74 | 4.84 | 1.39 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
-| delay A->X, X rise | ps | 372 | 575 | 0.65 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay A->X, X fall | ps | 278 | 447 | 0.62 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew A->X, X rise | ps | 352 | 671 | 0.52 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew A->X, X fall | ps | 147 | 485 | 0.30 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy A->X, rise + fall | fJ | 16.7 | 12.5 | 1.34 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay B->X, X rise | ps | 384 | 563 | 0.68 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| delay B->X, X fall | ps | 286 | 441 | 0.65 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew B->X, X rise | ps | 362 | 658 | 0.55 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| output slew B->X, X fall | ps | 147 | 485 | 0.30 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
-| internal energy B->X, rise + fall | fJ | 19.6 | 11.1 | 1.76 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib, interpolated |
+| delay A->X, X rise | ps | 247 | 331 | 0.75 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay A->X, X fall | ps | 226 | 264 | 0.86 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew A->X, X rise | ps | 194 | 338 | 0.57 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew A->X, X fall | ps | 127 | 247 | 0.52 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| internal energy A->X, rise + fall | fJ | 24.4 | 12.5 | 1.95 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay B->X, X rise | ps | 262 | 319 | 0.82 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| delay B->X, X fall | ps | 235 | 258 | 0.91 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew B->X, X rise | ps | 194 | 328 | 0.59 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| output slew B->X, X fall | ps | 127 | 247 | 0.51 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
+| internal energy B->X, rise + fall | fJ | 25.0 | 11.5 | 2.17 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 1410 | 862 | 1.64 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
 ## Design
