@@ -54,3 +54,18 @@ def contact_column(kind, x0, y0, y1):
     out = M.paint("metal1", x0, y0 - T.M1_C1, x1, y1 + T.M1_C1)
     out += M.paint(kind, x0, y0, x1, y1)
     return out
+
+
+def paint(layer, rects):
+    """Paint calls for every rectangle of a list."""
+    out = []
+    for r in rects:
+        out += M.paint(layer, *r)
+    return out
+
+
+def keep(need):
+    """Raise on the first (rule, have, least) whose length, snapped, falls under least."""
+    for rule, have, least in need:
+        if T.snap(have) < least - 1e-9:
+            raise ValueError(f"{rule}: {have:.3f} um under {least} um")

@@ -1,7 +1,7 @@
 """The buffer family: two inverter stages on one Activ strip a band."""
 from welts import magic as M
 from welts import template as T
-from welts.layout import contact_column, nwell, pin, psd_band, rail_ports, rails
+from welts.layout import contact_column, keep, nwell, paint, pin, psd_band, rail_ports, rails
 
 
 def track_strip(x, y0, y1):
@@ -145,9 +145,7 @@ def check(p):
         ("Metal1 side", m["a"][0], T.M1_SIDE),
         ("Metal1 side", width - (cols[6] + C), T.M1_SIDE),
     ]
-    for rule, have, least in need:
-        if s(have) < least - 1e-9:
-            raise ValueError(f"{rule}: {have:.3f} um under {least} um")
+    keep(need)
 
 
 def tcl(name, wn_first, wp_first, wn_out, wp_out, header):
@@ -156,16 +154,12 @@ def tcl(name, wn_first, wp_first, wn_out, wp_out, header):
     s = T.snap
     w = p["width"]
     body = rails(w) + nwell(w) + psd_band(w)
-    for r in p["ndiff"]:
-        body += M.paint("ndiff", *r)
-    for r in p["pdiff"]:
-        body += M.paint("pdiff", *r)
-    for r in p["poly"] + [p["a_bar"], p["out_bar"]]:
-        body += M.paint("poly", *r)
+    body += paint("ndiff", p["ndiff"])
+    body += paint("pdiff", p["pdiff"])
+    body += paint("poly", p["poly"] + [p["a_bar"], p["out_bar"]])
 
     # Metal1 first, then the contacts over it; sources run on to their rails.
-    for r in p["metal"].values():
-        body += M.paint("metal1", *r)
+    body += paint("metal1", p["metal"].values())
     for kind, x, y0, y1 in p["contacts"]:
         if x in p["sources"]:
             if kind == "ndiffc":
@@ -173,8 +167,7 @@ def tcl(name, wn_first, wp_first, wn_out, wp_out, header):
             else:
                 body += M.paint("metal1", x, y0, s(x + T.CNT_A), T.ROW_HEIGHT)
         body += contact_column(kind, x, y0, y1)
-    for r in p["pcs"].values():
-        body += M.paint("polycont", *r)
+    body += paint("polycont", p["pcs"].values())
 
     for pin_name, r in p["pins"].items():
         body += pin(name, pin_name, *r)

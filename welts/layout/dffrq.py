@@ -1,7 +1,7 @@
 """WE_DFFRQ_X2's layout: Q takes D on CLK rise, RESET_B low clears Q."""
 from welts import magic as M
 from welts import template as T
-from welts.layout import nwell, pin, psd_band, rail_ports, rails
+from welts.layout import nwell, paint, pin, psd_band, rail_ports, rails
 
 L, C, F, E = T.GATE_L, T.CNT_A, T.CNT_F, T.CNT_C
 s = T.snap
@@ -501,8 +501,7 @@ def tcl(name, widths, header):
                 body += M.paint(layer, *r)
         if layer == "metal1":
             for rs in p["pins"].values():
-                for r in rs:
-                    body += M.paint("metal1", *r)
+                body += paint("metal1", rs)
     for name_ in ("D", "CLK", "RESET_B", "Q"):
         body += pin(name, name_, *p["pins"][name_][0])
     body += rail_ports(name, w)

@@ -1,7 +1,7 @@
 """The fill family: rails, NWell and pSD band across whole sites, no device."""
 from welts import magic as M
 from welts import template as T
-from welts.layout import nwell, psd_band, rail_ports, rails
+from welts.layout import keep, nwell, psd_band, rail_ports, rails
 
 
 def plan(sites):
@@ -11,16 +11,13 @@ def plan(sites):
 
 def check(p):
     """The widths and areas the plan must keep; a failure names its rule."""
-    s = T.snap
     w = p["width"]
     need = [
         ("NW.a", w + 2 * T.NWELL_OVERHANG, T.NW_A),
         ("pSD.a", w, T.PSD_A),
         ("M1.d", w * T.RAIL_WIDTH, T.M1_D),
     ]
-    for rule, have, least in need:
-        if s(have) < least - 1e-9:
-            raise ValueError(f"{rule}: {have:.3f} under {least}")
+    keep(need)
 
 
 def tcl(name, sites, header):

@@ -1,7 +1,7 @@
 """WE_INV_X4's layout: two fingers a side on one drain column."""
 from welts import magic as M
 from welts import template as T
-from welts.layout import contact_column, nwell, pin, psd_band, rail_ports, rails
+from welts.layout import contact_column, keep, nwell, pin, psd_band, rail_ports, rails
 
 
 def plan(wn, wp):
@@ -35,7 +35,6 @@ def plan(wn, wp):
 
 def check(p):
     """The spacings the plan must keep; a failure names its rule."""
-    s = T.snap
     width = p["width"]
     need = [
         ("Cnt.e", p["pc"][1] - p["ndiff"][1], T.CNT_E),
@@ -52,9 +51,7 @@ def check(p):
         ("M1.b", p["cols"][2] - p["y_strip"][1], T.M1_B),
         ("M1.d", (p["a_metal"][2] - p["a_metal"][0]) * (p["a_metal"][3] - p["a_metal"][1]), T.M1_D),
     ]
-    for rule, have, least in need:
-        if s(have) < least - 1e-9:
-            raise ValueError(f"{rule}: {have:.3f} um under {least} um")
+    keep(need)
 
 
 def tcl(name, wn, wp, header):
@@ -72,7 +69,6 @@ def tcl(name, wn, wp, header):
         body += M.paint("poly", g, s(n0 - T.GAT_C), g + T.GATE_L, s(p1 + T.GAT_C))
     body += M.paint("poly", p["pad"][0], p["pad"][1], gates[1] + T.GATE_L, p["pad"][3])
     # Sources: contacts over the whole finger, Metal1 on to the rail.
-    h = T.RAIL_WIDTH / 2
     for x in (cols[0], cols[2]):
         body += M.paint("metal1", x, 0, x + T.CNT_A, s(n1 - c))
         body += contact_column("ndiffc", x, s(n0 + c), s(n1 - c))

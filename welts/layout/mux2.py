@@ -1,7 +1,7 @@
 """WE_MUX2_X2's layout, static form: X = S ? A1 : A0."""
 from welts import magic as M
 from welts import template as T
-from welts.layout import contact_column, nwell, pin, psd_band, rail_ports, rails
+from welts.layout import contact_column, keep, nwell, paint, pin, psd_band, rail_ports, rails
 
 PIN_TRACK_LOW = 2        # S and A0, under the NMOS
 WIRE_TRACK = 5           # n's wire in the gap (y = NWELL_Y, as A of WE_INV_X4)
@@ -251,9 +251,7 @@ def check(p):
         ("M1.b", x_lands[0][0] - (p["c5"] + C), T.M1_B),
         ("M1.b", x_lands[1][1] - x_lands[0][3], T.M1_B),
     ]
-    for rule, have, least in need:
-        if s(have) < least - 1e-9:
-            raise ValueError(f"{rule}: {have:.3f} um under {least} um")
+    keep(need)
 
 
 def tcl(name, wn_inv, wp_inv, wn, wp, wn_out, wp_out, header):
@@ -261,12 +259,9 @@ def tcl(name, wn_inv, wp_inv, wn, wp, wn_out, wp_out, header):
     check(p)
     w = p["width"]
     body = rails(w) + nwell(w) + psd_band(w)
-    for r in p["ndiff"]:
-        body += M.paint("ndiff", *r)
-    for r in p["pdiff"]:
-        body += M.paint("pdiff", *r)
-    for r in p["poly"]:
-        body += M.paint("poly", *r)
+    body += paint("ndiff", p["ndiff"])
+    body += paint("pdiff", p["pdiff"])
+    body += paint("poly", p["poly"])
     # Cont columns; sources' Metal1 runs on to their rail.
     for kind, x, y0, y1, to_rail in p["cols"]:
         if to_rail:
@@ -274,10 +269,8 @@ def tcl(name, wn_inv, wp_inv, wn, wp, wn_out, wp_out, header):
             body += M.paint("metal1", x, ends[0], x + T.CNT_A, ends[1])
         body += contact_column(kind, x, y0, y1)
     for net in ("Sb", "n", "S", "A0", "A1", "X"):
-        for r in p["metal"][net]:
-            body += M.paint("metal1", *r)
-    for r in p["polycont"].values():
-        body += M.paint("polycont", *r)
+        body += paint("metal1", p["metal"][net])
+    body += paint("polycont", p["polycont"].values())
     for port in ("A0", "A1", "S", "X"):
         body += pin(name, port, *p["metal"][port][0])
     body += rail_ports(name, w)

@@ -1,7 +1,7 @@
 """The tie family: HI and LO from a cross-coupled pair with diode-connected starters."""
 from welts import magic as M
 from welts import template as T
-from welts.layout import contact_column, nwell, pin, psd_band, rail_ports, rails
+from welts.layout import contact_column, keep, nwell, paint, pin, psd_band, rail_ports, rails
 
 # Gap lines: HI on the template's contact track, LO one track below
 HI_TRACK = 5
@@ -80,7 +80,6 @@ def plan(wn, wp):
 
 def check(p):
     """The spacings the plan must keep; a failure names its rule."""
-    s = T.snap
     C, L = T.CNT_A, T.GATE_L
     width = p["width"]
     (n0, n1), (p0, p1) = p["ndiff"], p["pdiff"]
@@ -123,9 +122,7 @@ def check(p):
         ("Metal1 side", m["hi_line"][0], T.M1_SIDE),
         ("Metal1 side", width - m["lo_line"][2], T.M1_SIDE),
     ]
-    for rule, have, least in need:
-        if s(have) < least - 1e-9:
-            raise ValueError(f"{rule}: {have:.3f} um under {least} um")
+    keep(need)
 
 
 def tcl(name, wn, wp, header):
@@ -136,10 +133,8 @@ def tcl(name, wn, wp, header):
     body = rails(w) + nwell(w) + psd_band(w)
     body += M.paint("ndiff", p["x0"], p["ndiff"][0], p["x1"], p["ndiff"][1])
     body += M.paint("pdiff", p["x0"], p["pdiff"][0], p["x1"], p["pdiff"][1])
-    for r in p["poly"] + list(p["pads"].values()):
-        body += M.paint("poly", *r)
-    for r in p["metal"].values():
-        body += M.paint("metal1", *r)
+    body += paint("poly", p["poly"] + list(p["pads"].values()))
+    body += paint("metal1", p["metal"].values())
     for kind, x, y0, y1 in p["contacts"].values():
         body += contact_column(kind, x, y0, y1)
     for x, y in p["pcs"].values():

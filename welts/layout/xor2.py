@@ -1,7 +1,7 @@
 """WE_XOR2_X2's layout: X = A ^ B as a NOR2 into an AOI21."""
 from welts import magic as M
 from welts import template as T
-from welts.layout import contact_column, nwell, pin, psd_band, rail_ports, rails
+from welts.layout import contact_column, keep, nwell, paint, pin, psd_band, rail_ports, rails
 
 # The PMOS break at s2: drain contact, Cnt.c, Act.b, Cnt.c, drain contact.
 BREAK = T.snap(2 * T.CNT_A + 2 * T.CNT_C + T.ACT_B)
@@ -136,7 +136,6 @@ def plan(wn_nor, wp_nor, wn_aoi, wp_aoi):
 
 def check(p):
     """The spacings the plan must keep; a failure names its rule."""
-    s = T.snap
     C = T.CNT_A
     (nx0, n_nor_bot, _, top_n), (x_step, n_aoi_bot, x1, _) = p["ndiff"]
     (_, bot_p, nor_end, p_nor_top), (aoi_start, _, _, p_aoi_top) = p["pdiff"]
@@ -205,9 +204,7 @@ def check(p):
         ("Metal1 side", cols["vss0"][1], T.M1_SIDE),
         ("Metal1 side", width - m["x_strip"][2], T.M1_SIDE),
     ]
-    for rule, have, least in need:
-        if s(have) < least - 1e-9:
-            raise ValueError(f"{rule}: {have:.3f} um under {least} um")
+    keep(need)
 
 
 def tcl(name, wn_nor, wp_nor, wn_aoi, wp_aoi, header):
@@ -216,16 +213,11 @@ def tcl(name, wn_nor, wp_nor, wn_aoi, wp_aoi, header):
     s = T.snap
     w = p["width"]
     body = rails(w) + nwell(w) + psd_band(w)
-    for r in p["ndiff"]:
-        body += M.paint("ndiff", *r)
-    for r in p["pdiff"]:
-        body += M.paint("pdiff", *r)
-    for r in p["poly"] + [p["a_bar"]] + list(p["pads"].values()):
-        body += M.paint("poly", *r)
+    body += paint("ndiff", p["ndiff"])
+    body += paint("pdiff", p["pdiff"])
+    body += paint("poly", p["poly"] + [p["a_bar"]] + list(p["pads"].values()))
     # Metal1 first, then the contacts over it; rail-side columns run on to their rails.
-    for r in p["metal"].values():
-        body += M.paint("metal1", *r)
-    h = T.RAIL_WIDTH / 2
+    body += paint("metal1", p["metal"].values())
     for key, (kind, x, y0, y1) in p["cols"].items():
         body += contact_column(kind, x, y0, y1)
         if key in ("vss0", "vss5"):
