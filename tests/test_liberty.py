@@ -297,3 +297,23 @@ def test_each_table_size_has_its_templates(written):
     n = len(G.loads("WE_INV_X4"))
     assert f"lu_table_template (delay_7x{n})" in text and f"power_lut_template (energy_7x{n})" in text
     assert text.count(f"cell_rise (delay_7x{n})") == 1
+
+
+def test_max_capacitance_is_each_output_s_last_load_in_the_committed_liberty():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    for path in sorted((root / "lib").glob("welts_*.lib")):
+        lib = LIB.read_file(path)
+        seen = 0
+        for c in lib.get_groups("cell"):
+            name = str(c.args[0]).strip('"')
+            timing = LIB.cell(lib, name)["timing"]
+            for p in c.get_groups("pin"):
+                pin = str(p.args[0]).strip('"')
+                tables = [t["cell_fall"] for (rel, y), t in timing.items() if y == pin]
+                if not tables:
+                    assert p.get("max_capacitance") is None, (name, pin)
+                    continue
+                assert float(p.get("max_capacitance")) == tables[0].index_2[-1], (path.name, name, pin)
+                seen += 1
+        # INV, MUX2, XOR2, DFF and BUF each have one output with arcs.
+        assert seen == 5, path.name

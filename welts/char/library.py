@@ -49,6 +49,7 @@ def main(out="build/lib"):
             found[n] = seq.constraints(n, corners, lambda ts: R.execute(ts, netlists, "build/char", workers))
             print(f"welts.char: {n} constraint searches in {time.monotonic() - t1:.1f} s")
 
+    total = [0, 0, 0]
     for c in corners:
         tables = []
         for n in names:
@@ -62,10 +63,13 @@ def main(out="build/lib"):
                                  f"over the budget of {budget} (DR6)")
             print(f"welts.char: {n} {c['name']}: {tran} transient runs, {ops} operating points, "
                   f"{search} search runs, {len(pairs)} chunks of tables")
+            total = [total[0] + tran, total[1] + ops, total[2] + search]
             ts, rs = [t for t, _ in pairs], [r for _, r in pairs]
             tables.append(seq.tables(n, c, ts, rs, found[n][c["name"]]) if n in found
                           else R.tables(n, c, ts, rs))
         path = pathlib.Path(out) / f"welts_{c['name']}.lib"
         liberty.write(path, c, tables, areas)
         print(f"welts.char: wrote {path}")
+    print(f"welts.char: {sum(total)} runs in all: {total[0]} transient runs, {total[1]} operating "
+          f"points, {total[2]} search runs")
     print(f"welts.char: wall time {time.monotonic() - t0:.1f} s")

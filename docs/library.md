@@ -369,6 +369,21 @@ Its numbers live in `welts/char/grid.py`; the method, in short:
 | internal energy | the supplies' energy from the edge to the end of the run, less leakage, less C vdd^2 of the load when the output rises | signoff's definition |
 | time step | tmax 10 ps, trtol 0.5, gear | within 0.5 ps of a 1 ps run (`tests/test_char_sim.py`) |
 
+The characteriser's modules (`welts/char/`), each below the view writers of `welts/views/`:
+
+| module | holds |
+|---|---|
+| grid | every number: indices, thresholds, time step, run budgets |
+| logic | Liberty functions, arcs, side states, timing senses, the worst side state |
+| models | the corners of the locked limits file and a deck's model lines |
+| spice | decks, ngspice runs and their wrdata output |
+| measure | delay, slew, energy and charge of one run |
+| liberty | the writer, a strict reader, interpolation |
+| run | combinational cells' runs, the pool of workers, their tables |
+| seq | the flip-flop's sequences, constraint searches and tables |
+| library | every built cell at every corner into Liberty (`python -m welts.char`) |
+| midpoints | Liberty between its load points against ngspice (`make midpoints`) |
+
 WE_INV_X4's `fall_power` is negative at small loads (about -3 fJ): as A rises it pushes charge
 through the sg13_lv_pmos gate capacitance into VDD, which the supply takes back. The kit's
 table is positive there; the sum of rise and fall, which signoff's arcs check compares, is
@@ -383,12 +398,13 @@ interpolated; a flip-flop's constraints at 18.6 ps on both pins, likewise a grid
 
 A tool reads Liberty between grid points by linear interpolation, and signoff's arcs check
 compares only at grid points. The kit's load index (1 fF, then drive x 23.4 fF up to drive x
-300 fF) leaves a long first step over which delay bends: with it, WE_INV_X4's fall delay at
-96.6 ps and 50 fF read 64.7 ps against 74.5 ps in ngspice (DR18). Each cell now has its own
-index (`welts/char/grid.py`, LOADS_PF), placed on a dense sweep at typ_1p20V_25C (37 loads a
-slew row, every arc) so that half way between neighbouring loads every delay and slew table
-stays within 3 % or 2 ps of ngspice, on every slew row. Each index holds the kit cell's second
-load, the datasheets' point.
+300 fF) leaves a long first step over which delay bends. With it, WE_INV_X4's fall delay at
+96.6 ps and 50 fF read 64.7 ps against 74.5 ps in ngspice (the design review's DR18). Each
+cell now has its own index (`welts/char/grid.py`, LOADS_PF). The points were placed on a dense
+sweep at typ_1p20V_25C (36 or 37 loads a slew row over every arc and side state, a run in a
+scratch folder that was not kept), so that half way between neighbouring loads every delay
+and slew table stays within 3 % or 2 ps of ngspice on every slew row. Each index holds the
+kit cell's second load, the datasheets' point.
 
 | cell | loads (fF) |
 |---|---|
@@ -408,11 +424,11 @@ read there. The worst midpoint of each cell, before (the kit's index) and after:
 
 | cell | delay before | slew before | delay after | slew after |
 |---|---|---|---|---|
-| WE_INV_X4 | -15.9 % (A->Y fall, 329.4 ps, 47.3 fF) | -13.5 % (Y rise, 329.4 ps, 47.3 fF) | -1.7 % (Y rise, 2507.4 ps, 540 fF) | +1.5 % (Y fall, 640.8 ps, 540 fF) |
-| WE_MUX2_X2 | -4.2 % (A1->X fall, 18.6 ps, 23.9 fF) | -24.9 % (S->X fall, 2507.4 ps, 23.9 fF) | -1.1 % (A0->X fall, 18.6 ps, 5.5 fF) | +1.4 % (A0->X rise, 640.8 ps, 33.4 fF) |
-| WE_XOR2_X2 | +8.8 % (B->X fall, 1263 ps, 23.9 fF) | -51.8 % (B->X fall, 329.4 ps, 23.9 fF) | +2.0 % (B->X fall, 18.6 ps, 125 fF) | -1.4 % (B->X fall, 640.8 ps, 13.25 fF) |
-| WE_DFFRQ_X2 | -3.6 % (RESET_B->Q, 2507.4 ps, 23.9 fF) | -12.0 % (RESET_B->Q, 2507.4 ps, 23.9 fF) | -1.3 % (RESET_B->Q, 18.6 ps, 5.5 fF) | -1.6 % (RESET_B->Q, 1263 ps, 5.5 fF) |
-| WE_BUF_X8 | -4.6 % (X fall, 18.6 ps, 94.1 fF) | +6.5 % (X rise, 329.4 ps, 94.1 fF) | -0.6 % (X fall, 18.6 ps, 8 fF) | +1.4 % (X rise, 2507.4 ps, 283.6 fF) |
+| WE_INV_X4 | -15.9 % (A->Y, Y fall, 329.4 ps, 47.3 fF) | -13.5 % (A->Y, Y rise, 329.4 ps, 47.3 fF) | -1.7 % (A->Y, Y rise, 2507.4 ps, 540 fF) | +1.5 % (A->Y, Y fall, 640.8 ps, 540 fF) |
+| WE_MUX2_X2 | -4.2 % (A1->X, X fall, 18.6 ps, 23.9 fF) | -24.9 % (S->X, X fall, 2507.4 ps, 23.9 fF) | -1.1 % (A0->X, X fall, 18.6 ps, 5.5 fF) | +1.4 % (A0->X, X rise, 640.8 ps, 33.4 fF) |
+| WE_XOR2_X2 | +8.8 % (B->X, X fall, 1263 ps, 23.9 fF) | -51.8 % (B->X, X fall, 329.4 ps, 23.9 fF) | +2.0 % (B->X, X fall, 18.6 ps, 125 fF) | -1.4 % (B->X, X fall, 640.8 ps, 13.25 fF) |
+| WE_DFFRQ_X2 | -3.6 % (RESET_B->Q, Q fall, 2507.4 ps, 23.9 fF) | -12.0 % (RESET_B->Q, Q fall, 2507.4 ps, 23.9 fF) | -1.3 % (RESET_B->Q, Q fall, 18.6 ps, 5.5 fF) | -1.6 % (RESET_B->Q, Q fall, 1263 ps, 5.5 fF) |
+| WE_BUF_X8 | -4.6 % (A->X, X fall, 18.6 ps, 94.1 fF) | +6.5 % (A->X, X rise, 329.4 ps, 94.1 fF) | -0.6 % (A->X, X fall, 18.6 ps, 8 fF) | +1.4 % (A->X, X rise, 2507.4 ps, 283.6 fF) |
 
 Each entry is the midpoint furthest past (or nearest to) its limit, as table less ngspice over
 ngspice. Before: `welts.char.midpoints` on the typical Liberty of commit db2a51b (the kit's
@@ -421,7 +437,6 @@ in a scratch folder on sg13g2_buf_8's index. After: the same on the committed ty
 this index, every midpoint within its limit (1,834 midpoints of delay and slew tables). The
 slews before count against the worst slew of any side state, while that Liberty took the slew
 of the slowest state, so they also show the jumps where two states' delays cross.
-
 
 ### The flip-flop
 
