@@ -1,6 +1,4 @@
 # WELTS: `make` builds every cell and runs sign-off; `make test` runs the unit tests.
-# Every target but `views` writes only under build/ (and the venv under .venv/).
-# `make views` copies the built views to their committed paths; CI never calls it.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -101,7 +99,8 @@ signoff: cells extract lib verilog datasheets
 test: $(VENV)/ready
 	$(PY) -m pytest -q
 
-# By hand, never in CI: the built views to their committed paths.
+# By hand, never in CI: the built views to their committed paths. Every other target writes
+# only under build/ (and the venv under .venv/).
 views: cells lib verilog datasheets
 	for c in $(CELLS); do cp build/cells/$$c.tcl build/cells/$$c.lef build/cells/$$c.v build/cells/$$c.md cells/$$c/; done
 	cp $(SITE) lef/

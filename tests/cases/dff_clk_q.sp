@@ -1,7 +1,5 @@
-* WE_DFFRQ_X2 clock to Q at typ_1p20V_25C, 96.6 ps clock slew, 46.8 fF: a second simulation of
-* the datasheet's figure, written apart from welts.char (tests/test_dff_second_simulation.py).
-* Its own history: RESET_B clears Q, D waits at 1, CLK rises at 2 ns (Q rises); D falls at
-* 3 ns, CLK falls at 4 ns and rises at 6 ns (Q falls). A 1 ps step, straight ramps.
+* WE_DFFRQ_X2 clock to Q at typ_1p20V_25C, 96.6 ps clock slew, 46.8 fF, apart from welts.char
+* history: clear, D at 1, CLK rises at 2 ns (Q rises); D falls, CLK falls at 4 ns, rises at 6 ns
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .include dut.spice
