@@ -11,7 +11,7 @@ the plan that will. A part not built yet stands in `signoff/pending` as a `plan:
 | DR3 | 2.0 Gb/s cannot be met at typ | | target 1.25 Gb/s at typ in the locked `prbs.limits.toml`; registered one-hot load enable and a four-period multicycle path in the block's SDC; OpenSTA on the routed block, then the rate bench |
 | DR4 | the rate bench cannot fit in CI | | the rate bench: one ngspice run a corner, tmax 10 ps, printing its run count and simulated ns |
 | DR5 | the XOR fault re-runs the flow and the bench | | the XOR-feedback fault as a `command` fault on the gate-level Icarus comparison; its spec-row form with `release = true` |
-| DR6 | characterisation does not fit 2 cores | `welts/char/`: tables of 7 slews and 8 to 10 loads, tmax 10 ps with trtol 0.5 (`welts/char/grid.py`), each arc cut into chunks of one slew row (one ngspice process, a row's loads in a `.control` loop), a pool of nproc workers with one folder each and one ngspice thread; `tests/test_char_sim.py`: 10 ps against 1 ps within 0.5 ps in delay and in slew over the second slew row of WE_INV_X4, both edges; `tests/test_char_run.py`: 126 transient runs and 2 operating points a corner for WE_INV_X4, every built cell within 1,000 runs a corner (WE_MUX2_X2 672 and 8, WE_XOR2_X2 560 and 4, WE_BUF_X8 126 and 2, as `make lib` prints them), at least four tasks a worker on 8 workers; the characteriser prints its runs per cell and corner, and `.ci/run` the `lib` step's time. WE_DFFRQ_X2 (`welts/char/seq.py`): constraints in 4 x 4 tables on the kit's index, each by a search of one reference run and exactly 10 bisection steps (`grid.BISECT_STEPS`), all searches of both corners stepped together on the pool in chunks of six; `tests/test_char_seq.py`: 278 table runs and 1,304 search runs a corner, within its budget of 1,600; a limit found within one step from either side; a bracket that never fails or never passes fails | the budget measured again on 2 cores |
+| DR6 | characterisation does not fit 2 cores | `welts/char/`: tables of 7 slews and 8 to 10 loads, tmax 10 ps with trtol 0.5 (`welts/char/grid.py`), each arc cut into chunks of one slew row (one ngspice process, a row's loads in a `.control` loop), a pool of nproc workers with one folder each and one ngspice thread; `tests/test_char_sim.py`: 10 ps against 1 ps within 0.5 ps in delay and in slew over the second slew row of WE_INV_X4, both edges; `tests/test_char_run.py`: 126 transient runs and 2 operating points a corner for WE_INV_X4, every built cell within 1,000 runs a corner (WE_MUX2_X2 672 and 8, WE_XOR2_X2 560 and 4, WE_BUF_X8 126 and 2, as `make lib` prints them), at least four tasks a worker on 8 workers; the characteriser prints its runs per cell and corner, and `.ci/run` the `lib` step's time. WE_DFFRQ_X2 (`welts/char/seq.py`): constraints in 4 x 4 tables on the kit's index, each by a search of one reference run and exactly 10 bisection steps (`grid.BISECT_STEPS`), all searches of both corners stepped together on the pool in chunks of six; `tests/test_char_seq.py`: 278 table runs and 1,304 search runs a corner, within its budget of 1,600; a limit found within one step from either side; a bracket that never fails or never passes fails | the budget measured again on 2 cores; the 8-core rows, which the lib and test steps outgrew with ten cells and the midpoint test (`plan:budget:eight_cores`) |
 | DR7 | the gate-level run never applies the SDF | `welts/views/verilog.py`: a combinational arc is `(A => Y) = (rise, fall)`, the form of OpenSTA's `(IOPATH A Y ...)`; `tests/test_verilog.py`: OpenSTA 3.1 `write_sdf -include_typ` on a chain of two inverters, Icarus `$sdf_annotate` moves every edge to the SDF's delay, and Icarus prints no SDF warning. Seen there: OpenSTA writes `(VOLTAGE 1.200::1.200)` and `(TEMPERATURE 25.000::25.000)` without a typical value even with `-include_typ`, and Icarus prints `SDF ERROR: ... Chosen value not defined` for those two header lines (they carry no delay); Icarus needs `-ginterconnect` for OpenSTA's INTERCONNECT entries. WE_DFFRQ_X2's paths are edge-sensitive, `(posedge CLK => (Q +: D))` and `(negedge RESET_B => (Q +: 1'b0))`, with `$setuphold`, `$recrem` and `$width` from the typical Liberty (`tests/test_verilog.py`: each value is the Liberty's at its grid point, and the flip-flop's function in Icarus); signoff's liberty check reads the specify delays and limits against the tables | the gate-level bench failing on SDF messages but TIMINGCHECK and those two header lines; the 4 x target run that must miscompare; one probed CLK->Q against its SDF value within 1 ps |
 | DR8 | `[[rebuilt]]` compares each view with itself | `tests/test_make_writes_only_build.py` (make cells, and cells with extract, in a copy change nothing outside build/; `make -n all` copies nothing to cells/, lef/ or lib/); `.ci/tree-clean`, the `tree` step of `.ci/run` after the whole build (lib, verilog, datasheets and signoff included), fails on any file that git sees changed, added or ignored outside build/, with its own tests in the same file (the lib case left the unit tests when WE_DFFRQ_X2's searches made it a second characterisation of several minutes); signoff rebuilt on the Tcl, LEF, Verilog and datasheet of every built cell (WE_INV_X4, WE_MUX2_X2, WE_XOR2_X2, WE_DFFRQ_X2, WE_TAP, WE_BUF_X8, WE_TIEHL, WE_FILL1, WE_FILL2, WE_FILL4), the site LEF and both Liberty files; `make views` is not in `.ci/run` | |
 | DR9 | Magic exits 0 when its script fails | `welts/magic.py` (catch and exit 1, stdin /dev/null, outputs deleted first and required after); `tests/test_magic_runner.py` with `tests/cases/magic_garbled.tcl` and `tests/cases/magic_no_gds.tcl`, both must raise, and a stale GDS that must not pass | |
