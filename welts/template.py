@@ -1,9 +1,4 @@
-"""The WELTS row template: the single source of every number of the cell grid.
-
-Lengths are in um. Each number names the rule of "SG13G2 Layout Rules" or the
-section of the architecture that sets it; docs/template.md says the same in prose.
-Generators, the LEF writer, the P&R platform and the tests read this module.
-"""
+"""The WELTS row template: every number of the cell grid, in um; docs/template.md gives each rule."""
 
 GRID = 0.005          # manufacturing grid (SG13G2 Layout Rules, section 3)
 

@@ -1,6 +1,4 @@
-* WE_BUF_X8: X = A. Schematic written by hand from the circuit, not from the layout.
-* Two inverter stages, L = 0.13 um: net1 = !A in 2 fingers (NMOS 2 x 1.12 um, PMOS 2 x 1.70 um),
-* X = !net1 in 4 fingers (NMOS 4 x 1.50 um, PMOS 4 x 2.30 um); the reasons are in docs/library.md.
+* WE_BUF_X8: X = A, two inverter stages; written by hand from the circuit (docs/library.md).
 .SUBCKT WE_BUF_X8 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 net1 A VSS VSS sg13_lv_nmos m=1 w=2.24u l=0.13u ng=2

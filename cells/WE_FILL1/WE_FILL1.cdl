@@ -1,5 +1,4 @@
-* WE_FILL1: fill, 1 site, no devices. Schematic written by hand.
-* Rails, NWell and pSD band only, so the cell is empty.
+* WE_FILL1: fill, 1 site, no devices; written by hand.
 .SUBCKT WE_FILL1 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS

@@ -1,5 +1,4 @@
-* WE_FILL2: fill, 2 sites, no devices. Schematic written by hand.
-* Rails, NWell and pSD band only, so the cell is empty.
+* WE_FILL2: fill, 2 sites, no devices; written by hand.
 .SUBCKT WE_FILL2 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS

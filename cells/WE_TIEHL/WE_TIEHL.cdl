@@ -1,6 +1,4 @@
-* WE_TIEHL: HI = 1, LO = 0. Schematic written by hand from the circuit, not from the layout.
-* Output pair MPO and MNO, diode-connected starters MPK and MNK (the reasons are in
-* docs/library.md). HI meets only PMOS drains and LO only NMOS drains.
+* WE_TIEHL: HI = 1, LO = 0, output pair and diode-connected starters; written by hand.
 .SUBCKT WE_TIEHL HI LO VDD VSS
 *.PININFO HI:O LO:O VDD:B VSS:B
 MPO HI LO VDD VDD sg13_lv_pmos m=1 w=1.155u l=0.13u ng=1
