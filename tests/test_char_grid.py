@@ -24,13 +24,15 @@ def test_every_cell_with_arcs_has_an_index():
 def test_each_index_covers_its_kit_cell_s_range_and_holds_its_second_load(kit_typ):
     for name in timed():
         kit = liberty.cell(kit_typ, cells.cell(name)["kit"])
-        index = {tuple(t["cell_rise"].index_2) for t in kit["timing"].values() if "cell_rise" in t}
+        rises = [t["cell_rise"] for t in kit["timing"].values() if "cell_rise" in t]
+        index = {(tuple(t.index_1), tuple(t.index_2)) for t in rises}
         assert len(index) == 1, name
-        (k,) = index
+        ((slews, k),) = index
         ours = G.loads(name)
         assert ours[0] <= k[0] and ours[-1] >= k[-1], name
         assert G.POINT_LOAD_PF[name] == k[1], name
-        assert G.SLEWS_NS[G.point(name)[0]] == G.POINT_SLEW_NS == k and False or True
+        # the point's slew: our second slew and the kit's
+        assert G.SLEWS_NS[G.point(name)[0]] == G.POINT_SLEW_NS == slews[1], name
 
 
 def test_the_buffer_reaches_a_clock_tree_s_load(kit_typ):
