@@ -32,7 +32,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets forms midpoints signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets block forms midpoints signoff test views clean
 
 all: signoff
 
@@ -77,7 +77,37 @@ datasheets: $(SHEETS)
 $(SHEETS) &: $(LIBS) $(LEF) welts/views/datasheet.py $(CHAR_SRC) | $(VENV)/ready
 	$(PY) -m welts.views.datasheet build/cells
 
-# 5. forms: the pre-layout comparison of static and transmission-gate forms that the
+# 5. block: WE_PRBS_SER through OpenROAD-flow-scripts on the project's platform,
+# assembled in build/platform/ from flow/platform/, links to the kit's technology
+# LEF and KLayout files, and the cells just built.
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PLATFORM := build/platform
+BLOCK := build/block
+BLOCK_OUT := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v
+NPROC := $(shell nproc)
+
+block: $(BLOCK_OUT)
+
+$(PLATFORM)/ready: $(wildcard flow/platform/*) $(GDS) $(LEF) $(SITE) $(TYP_LIB)
+	rm -rf $(PLATFORM)
+	mkdir -p $(PLATFORM)/lef $(PLATFORM)/gds $(PLATFORM)/lib
+	ln -s $(addprefix ../../,$(wildcard flow/platform/*)) $(PLATFORM)/
+	ln -s $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(PLATFORM)/
+	ln -s $(addprefix $(KIT)/libs.tech/klayout/tech/,sg13g2.lyt sg13g2.lyp sg13g2.map) $(PLATFORM)/
+	ln -s ../../lef/welts_site.lef $(PLATFORM)/lef/
+	ln -s $(addprefix ../../cells/,$(CELLS:=.lef)) $(PLATFORM)/lef/
+	ln -s $(addprefix ../../cells/,$(CELLS:=.gds)) $(PLATFORM)/gds/
+	ln -s ../../lib/$(notdir $(TYP_LIB)) $(PLATFORM)/lib/
+	touch $@
+
+$(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v $(wildcard flow/prbs_ser/*)
+	rm -rf $(BLOCK) build/orfs
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/prbs_ser/config.mk WORK_HOME=$(CURDIR)/build/orfs \
+	  RESULTS_DIR=$(CURDIR)/$(BLOCK) WELTS_ROOT=$(CURDIR) WELTS_PYTHON=$(CURDIR)/$(PY) \
+	  NUM_CORES=$(NPROC) finish
+
+# 6. forms: the pre-layout comparison of static and transmission-gate forms that the
 # MUX2 and XOR2 datasheets quote (benches/forms/, typ_1p20V_25C); not part of signoff.
 FORMS := $(patsubst benches/forms/%.sp,build/forms/%.out,$(wildcard benches/forms/*.sp))
 forms: $(FORMS)
@@ -91,7 +121,7 @@ build/forms/%.out: benches/forms/%.sp | $(VENV)/ready
 midpoints: $(TYP_LIB)
 	$(PY) -m welts.char.midpoints $(TYP_LIB)
 
-# 6. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
+# 7. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
 signoff: cells extract lib verilog datasheets
 	signoff run signoff/welts.toml
 	@echo "open items: signoff/pending"

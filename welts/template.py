@@ -156,3 +156,21 @@ def tie_ok(distance_um):
     if distance_um < 0:
         raise ValueError("a distance is not negative")
     return distance_um <= LU_TIE_UM
+
+
+def value(name):
+    """A number of the template by its name, for the flow's Tcl and make."""
+    v = globals().get(name)
+    if not name.isupper() or not isinstance(v, (int, float)) or isinstance(v, bool):
+        raise LookupError(f"welts.template has no number {name}")
+    return v
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) < 2:
+        sys.exit("usage: python -m welts.template NAME ...")
+    try:
+        print(*(value(n) for n in sys.argv[1:]))
+    except LookupError as e:
+        sys.exit(str(e))

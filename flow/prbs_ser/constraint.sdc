@@ -1,0 +1,15 @@
+# WE_PRBS_SER at 1.25 Gb/s: one clock at the bit rate
+create_clock -name clk -period 0.800 [get_ports clk]
+set_clock_uncertainty 0.025 [get_clocks clk]
+
+set_driving_cell -lib_cell WE_BUF_X8 -pin X [get_ports {clk rst_n}]
+set_input_delay 0.0 -clock clk [get_ports rst_n]
+set_output_delay 0.0 -clock clk [get_ports {sout frame}]
+set_load 0.050 [get_ports {sout frame}]
+
+# A mux's A1 input is taken only on a load edge, every fourth clock, and the load
+# enable that selects it is registered, so the state to next-word paths through A1
+# have four bit periods (and three for hold).
+set word_paths [get_pins {st*_mux/A1 sh*_mux/A1}]
+set_multicycle_path 4 -setup -through $word_paths
+set_multicycle_path 3 -hold -through $word_paths
