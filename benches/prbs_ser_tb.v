@@ -1,0 +1,46 @@
+// WE_PRBS_SER bench: writes sout and frame of every bit period for welts.prbs to compare.
+`timescale 1ns/1ps
+
+`ifndef DUT
+`define DUT prbs_ser
+`endif
+
+module prbs_ser_tb;
+  parameter CYCLES = 266;
+  parameter real PERIOD = 0.8;
+  // sample this long before each rising edge
+  parameter real EARLY = 0.05;
+
+  reg clk = 1'b0;
+  reg rst_n = 1'b0;
+  wire sout, frame;
+  integer fd, t;
+  reg [1023:0] capture;
+
+  `DUT dut (.clk(clk), .rst_n(rst_n), .sout(sout), .frame(frame));
+
+  // rising edges at PERIOD/2 + k*PERIOD
+  always #(PERIOD / 2) clk = ~clk;
+
+  initial begin
+    if (!$value$plusargs("capture=%s", capture))
+      capture = "capture.txt";
+    fd = $fopen(capture, "w");
+    if (fd == 0)
+      $fatal(1, "prbs_ser_tb: cannot write %0s", capture);
+
+    // rst_n rises at 2.6 ns, a quarter period before edge 1 and after a falling edge
+    #(3.25 * PERIOD);
+    rst_n = 1'b1;
+
+    // cycle t ends at edge t+1
+    #(PERIOD / 4 - EARLY);
+    for (t = 0; t < CYCLES; t = t + 1) begin
+      $fwrite(fd, "bit %0d %b %b\n", t, sout, frame);
+      #(PERIOD);
+    end
+    $fclose(fd);
+    $display("prbs_ser_tb: %0d cycles of %0.3f ns", CYCLES, PERIOD);
+    $finish;
+  end
+endmodule
