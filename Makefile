@@ -32,7 +32,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets forms midpoints signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
 
 all: signoff
 
@@ -90,6 +90,15 @@ build/forms/%.out: benches/forms/%.sp | $(VENV)/ready
 # runs the same on the committed Liberty. Not part of signoff.
 midpoints: $(TYP_LIB)
 	$(PY) -m welts.char.midpoints $(TYP_LIB)
+
+# WE_PRBS_SER in Icarus at zero delay against welts.prbs, the RTL and the structural netlist
+# on the cells' Verilog (build/prbs/rtl/, build/prbs/cells/); Yosys's count of the netlist's
+# cells (build/yosys/). Not part of signoff.
+prbs-rtl prbs-cells: prbs-%: | $(VENV)/ready
+	$(PY) -m welts.prbs_sim $*
+
+netlist-cells: | $(VENV)/ready
+	$(PY) -m welts.yosys rtl/prbs_ser_cells.v --top WE_PRBS_SER
 
 # 6. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
 signoff: cells extract lib verilog datasheets

@@ -116,3 +116,13 @@ def test_tree_clean_fails_on_a_file_outside_build(repo, damage):
         (repo / "cells/A.log").write_text("x")
     r = tree_clean(repo)
     assert r.returncode == 1 and "cells/" in r.stderr, r.stdout + r.stderr
+
+
+def test_the_prbs_runs_write_only_build(tmp_path):
+    need_venv()
+    copy_tracked(tmp_path)
+    before = digests(tmp_path)
+    make(tmp_path, "prbs-rtl", "prbs-cells", "netlist-cells")
+    assert (tmp_path / "build/prbs/cells/capture.txt").is_file()
+    assert (tmp_path / "build/yosys/stat.json").is_file()
+    assert digests(tmp_path) == before
