@@ -12,16 +12,24 @@ module prbs_ser_tb;
   parameter real EARLY = 0.05;
 
   reg clk = 1'b0;
-  reg rst_n = 1'b0;
+  reg rst_n;
   wire sout, frame;
   integer fd, t;
   reg [1023:0] capture;
 
   `DUT dut (.clk(clk), .rst_n(rst_n), .sout(sout), .frame(frame));
 
-  // rising edges at PERIOD/2 + k*PERIOD
+  // rising edges at 0.4, 1.2, 2.0, 2.8 ns, ...
   always #(PERIOD / 2) clk = ~clk;
 
+  // reset asserted before the first clock edge, so only the asynchronous clear sets the flops;
+  // released at 2.6 ns, half way between a falling edge and edge 1 at 2.8 ns
+  initial begin
+    #(PERIOD / 8) rst_n = 1'b0;
+    #(3.25 * PERIOD - PERIOD / 8) rst_n = 1'b1;
+  end
+
+  // cycle t ends at edge t+1
   initial begin
     if (!$value$plusargs("capture=%s", capture))
       capture = "capture.txt";
@@ -29,12 +37,7 @@ module prbs_ser_tb;
     if (fd == 0)
       $fatal(1, "prbs_ser_tb: cannot write %0s", capture);
 
-    // rst_n rises at 2.6 ns, a quarter period before edge 1 and after a falling edge
-    #(3.25 * PERIOD);
-    rst_n = 1'b1;
-
-    // cycle t ends at edge t+1
-    #(PERIOD / 4 - EARLY);
+    #(3.5 * PERIOD - EARLY);
     for (t = 0; t < CYCLES; t = t + 1) begin
       $fwrite(fd, "bit %0d %b %b\n", t, sout, frame);
       #(PERIOD);
