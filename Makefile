@@ -13,7 +13,7 @@ CELLS := $(shell $(PYTHON) -m welts.cells built)
 ifeq ($(strip $(CELLS)),)
 $(error no built cells from `$(PYTHON) -m welts.cells built`: is $(PYTHON) on PATH?)
 endif
-SRC := $(wildcard welts/*.py welts/layout/*.py welts/views/lef.py)
+SRC := welts/__init__.py welts/template.py welts/cells.py welts/magic.py welts/lef.py $(wildcard welts/layout/*.py) welts/views/lef.py
 CHAR_SRC := $(wildcard welts/char/*.py) welts/cells.py welts/lef.py
 # The corners, from the locked limits file (welts.char.models reads the same file).
 CORNERS := $(shell $(PYTHON) -m welts.char.models)
@@ -32,7 +32,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets block forms midpoints signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets block forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
 
 all: signoff
 
@@ -120,6 +120,15 @@ build/forms/%.out: benches/forms/%.sp | $(VENV)/ready
 # runs the same on the committed Liberty. Not part of signoff.
 midpoints: $(TYP_LIB)
 	$(PY) -m welts.char.midpoints $(TYP_LIB)
+
+# WE_PRBS_SER in Icarus at zero delay against welts.prbs, the RTL and the structural netlist
+# on the cells' Verilog (build/prbs/rtl/, build/prbs/cells/); Yosys's count of the netlist's
+# cells (build/yosys/). Not part of signoff.
+prbs-rtl prbs-cells: prbs-%: | $(VENV)/ready
+	$(PY) -m welts.prbs_sim $*
+
+netlist-cells: | $(VENV)/ready
+	$(PY) -m welts.yosys rtl/prbs_ser_cells.v --top WE_PRBS_SER
 
 # 7. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
 signoff: cells extract lib verilog datasheets
