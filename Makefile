@@ -100,12 +100,13 @@ $(PLATFORM)/ready: $(wildcard flow/platform/*) $(GDS) $(LEF) $(SITE) $(TYP_LIB)
 	ln -s ../../lib/$(notdir $(TYP_LIB)) $(PLATFORM)/lib/
 	touch $@
 
-$(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v $(wildcard flow/prbs_ser/*)
+$(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v $(wildcard flow/prbs_ser/*) welts/block.py
 	rm -rf $(BLOCK) build/orfs
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/flow/prbs_ser/config.mk WORK_HOME=$(CURDIR)/build/orfs \
 	  RESULTS_DIR=$(CURDIR)/$(BLOCK) WELTS_ROOT=$(CURDIR) WELTS_PYTHON=$(CURDIR)/$(PY) \
 	  NUM_CORES=$(NPROC) finish
+	$(PY) -m welts.block rtl/prbs_ser_cells.v $(BLOCK)/6_final.v $(BLOCK)/6_final.def
 
 # 6. forms: the pre-layout comparison of static and transmission-gate forms that the
 # MUX2 and XOR2 datasheets quote (benches/forms/, typ_1p20V_25C); not part of signoff.

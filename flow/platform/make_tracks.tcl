@@ -1,4 +1,5 @@
-# Metal2 tracks on the 0.48 um sites, Metal1 tracks on the 0.42 um row grid
+# Metal2 tracks on the sites, Metal1 tracks on the row grid, both from the template
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+  make_tracks $layer -x_offset 0.0 -x_pitch $::env(TRACK_X_PITCH) \
+    -y_offset 0.0 -y_pitch $::env(TRACK_Y_PITCH)
 }

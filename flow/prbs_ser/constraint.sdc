@@ -3,7 +3,8 @@ create_clock -name clk -period 0.800 [get_ports clk]
 set_clock_uncertainty 0.025 [get_clocks clk]
 
 set_driving_cell -lib_cell WE_BUF_X8 -pin X [get_ports {clk rst_n}]
-set_input_delay 0.0 -clock clk [get_ports rst_n]
+# rst_n is released a quarter bit before a rising edge, as the benches do
+set_input_delay 0.600 -clock clk [get_ports rst_n]
 set_output_delay 0.0 -clock clk [get_ports {sout frame}]
 set_load 0.050 [get_ports {sout frame}]
 
