@@ -1,4 +1,4 @@
-"""signoff/welts.toml and docs/library.md follow the cell table and the LEF sizes."""
+"""signoff/welts.toml and doc/library.md follow the cell table and the LEF sizes."""
 import os
 import pathlib
 import tomllib
@@ -29,10 +29,10 @@ def test_every_committed_view_has_a_rebuilt_pair():
 
 
 def library_rows(text=None):
-    """(cell, w, h, area, kit) of docs/library.md's first table; kit is None or
+    """(cell, w, h, area, kit) of doc/library.md's first table; kit is None or
     ([(kit cell, w, h)], kit area, ratio), a pair of kit cells written "a + b"."""
     rows = []
-    for line in (text or (ROOT / "docs/library.md").read_text()).splitlines():
+    for line in (text or (ROOT / "doc/library.md").read_text()).splitlines():
         f = [x.strip() for x in line.strip("|").split("|")]
         if len(f) == 7 and f[0].startswith("WE_"):
             w, h = (float(x) for x in f[1].split(" x "))

@@ -139,7 +139,7 @@ def test_page_ratio_is_ours_over_the_kit_s(ours, kit, kit_lef):
     assert float(row[3]) == pytest.approx(122.92 / kit_rise, abs=0.01)
     # A swapped ratio (kit / ours) would fail.
     assert abs(float(row[3]) - kit_rise / 122.92) > 0.01
-    # docs/library.md gives the area ratio 0.89 from the LEF sizes; swapped it would be 1.12.
+    # doc/library.md gives the area ratio 0.89 from the LEF sizes; swapped it would be 1.12.
     assert section(text, "slow_1p08V_125C")["area"][3] == "0.89"
 
 
@@ -202,7 +202,7 @@ def test_three_significant_digits():
 
 
 def test_design_notes_state_docs_numbers():
-    doc = (ROOT / "docs/library.md").read_text()
+    doc = (ROOT / "doc/library.md").read_text()
     assert set(D.DESIGN) == set(cells.built())
     for name, text in D.DESIGN.items():
         for num in re.findall(r"\d+\.\d+", text):

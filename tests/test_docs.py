@@ -1,4 +1,4 @@
-"""docs/template.md states each number of welts/template.py; the two must agree."""
+"""doc/template.md states each number of welts/template.py; the two must agree."""
 import pathlib
 import re
 
@@ -6,7 +6,7 @@ import pytest
 
 from welts import template as T
 
-DOC = pathlib.Path(__file__).resolve().parents[1] / "docs/template.md"
+DOC = pathlib.Path(__file__).resolve().parents[1] / "doc/template.md"
 ROW = re.compile(r"^\| ([A-Z][A-Z0-9_]+) \| ([-0-9.]+)( um)? \|")
 
 

@@ -1,4 +1,4 @@
-"""The WELTS row template: every number of the cell grid, in um; docs/template.md gives each rule."""
+"""The WELTS row template: every number of the cell grid, in um; doc/template.md gives each rule."""
 
 GRID = 0.005          # manufacturing grid (SG13G2 Layout Rules, section 3)
 

@@ -1,4 +1,4 @@
-* WE_BUF_X8: X = A, two inverter stages; written by hand from the circuit (docs/library.md).
+* WE_BUF_X8: X = A, two inverter stages; written by hand from the circuit (doc/library.md).
 .SUBCKT WE_BUF_X8 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 net1 A VSS VSS sg13_lv_nmos m=1 w=2.24u l=0.13u ng=2

@@ -19,7 +19,7 @@ KIT_LEF_NAME = "sg13g2_stdcell.lef"
 OUR_LEF = "build/cells/{cell}.lef"
 SPICE = "build/extracted/{cell}.spice"
 
-# Design notes: facts of docs/library.md, one short paragraph a cell.
+# Design notes: facts of doc/library.md, one short paragraph a cell.
 DESIGN = {
     "WE_INV_X4": (
         "Two fingers on each side share one drain column: sg13_lv_nmos 2 x 1.50 um and "
@@ -60,7 +60,7 @@ DESIGN = {
         "the rails and two Metal1 lines between the bands. Inner wiring is GatPoly and "
         "Metal1 only: no Metal2, so the cell has no Metal2 obstruction. D, CLK, "
         "RESET_B and Q each take a Via1 landing on a Metal2 track of their own. Constraints "
-        "are by ten-step bisection (docs/library.md, the flip-flop); a negative hold or "
+        "are by ten-step bisection (doc/library.md, the flip-flop); a negative hold or "
         "recovery means the edge may come that long after the clock's. The typical CLK->Q "
         "at 100 ps and 50 fF is checked within 2 % by a second simulation written apart from "
         "the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py)."),

@@ -5,7 +5,7 @@ Four cases from a second reading of the plan and the specification. None of the 
 touch is built yet, so nothing was simulated for them in this project; each is held here as a
 rule of the part it binds, and as a ``plan:case:`` row of ``signoff/pending`` until that part
 is built and the rule is a row of its configuration. The first review's findings DR1 to DR12
-are in ``docs/review.md``.
+are in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ that proves a BiCMOS serial link on silicon. Release 0.1 is a 1.2 V row-cell lib
 the project's own 5.04 um template and a PRBS7 + 4:1 serialiser block routed from it;
 release 0.2 adds the receiver, Vref generator and drivers of "A Universal 3.3V 1 GHz BiCMOS
 Transceiver"; release 0.3 is the shuttle top. The plan is `architecture.md` of the project's
-shared folder; `docs/review.md` maps its design review onto tests and runs.
+shared folder; `doc/review.md` maps its design review onto tests and runs.
 
 ## What is built now
 
@@ -84,5 +84,5 @@ items; no release is cut while it holds a row.
     benches/          ngspice decks of signoff's [[bench]] entries (tap.sp, fill.sp); forms/ (MUX2 and
                       XOR2, static against transmission gate, before layout)
     signoff/          welts.toml, the locked *.limits.toml, pending
-    docs/             template.md, library.md, review.md, design_review.rst
+    doc/             template.md, library.md, review.md, design_review.rst
     tests/            test_*.py, cases/ (own inputs), fixtures/, faults/

@@ -1,6 +1,6 @@
 # The WELTS library
 
-Row cells on the template of `docs/template.md`. The cell table is `welts/cells.py`; the cells
+Row cells on the template of `doc/template.md`. The cell table is `welts/cells.py`; the cells
 not drawn yet stand in `signoff/pending` as `plan:cell:` rows. Areas are the `CELL.area_um2`
 figures of `signoff run signoff/welts.toml`; the kit's are its LEF SIZE.
 
@@ -30,7 +30,7 @@ Why these sizes:
 - Drive at least that of sg13g2_inv_4: each total width is at least the kit cell's at the same
   length, with the same P/N ratio (1.53 here, 1.51 there).
 - The 5.04 um row holds an NMOS finger of up to 1.52 um and a PMOS finger of up to 2.32 um
-  (`docs/template.md`), so two fingers reach the kit's totals. With two fingers the one drain
+  (`doc/template.md`), so two fingers reach the kit's totals. With two fingers the one drain
   column is Y's whole Metal1 strip from NMOS to PMOS drain, with no jog round a source; the
   diffusion is 1.32 um wide and the cell 4 sites (1.92 um), against 6 sites for the kit's
   4-finger plan on its 3.78 um row.
@@ -251,11 +251,11 @@ to VSS. The NWell tie keeps ACTIV_SIDE from the cell's sides, for pSD.d1 to a ne
 band and Act.b to the next tap. The substrate tie keeps PTAP_SIDE from the sides and the VSS
 edge, for pSD.b between the pSD that Magic grows around it and the next tap's, beside or
 across the rail. A pSD strip 0.31 um high (pSD.a) runs along the VDD rail, so that the cells'
-pSD bands stay joined across the rail where two taps sit diagonally (`docs/template.md`,
+pSD bands stay joined across the rail where two taps sit diagonally (`doc/template.md`,
 TAP_PSD_Y0).
 No devices: its CDL is an empty `.SUBCKT WE_TAP VDD VSS`, since LVS takes the ties as
 wires. Its LEF class is CORE WELLTAP. Blocks place it with
-`tapcell -distance 18 -endcap_master WE_TAP` (`docs/template.md`, the tap and the latch-up limit).
+`tapcell -distance 18 -endcap_master WE_TAP` (`doc/template.md`, the tap and the latch-up limit).
 
 ## WE_BUF_X8
 

@@ -16,7 +16,7 @@ the plan that will. A part not built yet stands in `signoff/pending` as a `plan:
 | DR8 | `[[rebuilt]]` compares each view with itself | `tests/test_make_writes_only_build.py` (make cells, and cells with extract, in a copy change nothing outside build/; `make -n all` copies nothing to cells/, lef/ or lib/); `.ci/tree-clean`, the `tree` step of `.ci/run` after the whole build (lib, verilog, datasheets and signoff included), fails on any file that git sees changed, added or ignored outside build/, with its own tests in the same file (the lib case left the unit tests when WE_DFFRQ_X2's searches made it a second characterisation of several minutes); signoff rebuilt on the Tcl, LEF, Verilog and datasheet of every built cell (WE_INV_X4, WE_MUX2_X2, WE_XOR2_X2, WE_DFFRQ_X2, WE_TAP, WE_BUF_X8, WE_TIEHL, WE_FILL1, WE_FILL2, WE_FILL4), the site LEF and both Liberty files; `make views` is not in `.ci/run` | |
 | DR9 | Magic exits 0 when its script fails | `welts/magic.py` (catch and exit 1, stdin /dev/null, outputs deleted first and required after); `tests/test_magic_runner.py` with `tests/cases/magic_garbled.tcl` and `tests/cases/magic_no_gds.tcl`, both must raise, and a stale GDS that must not pass | |
 | DR10 | the slow shortfall clashes with the pending rule | the locked `prbs.limits.toml`: rate rows bind at typ, the slow shortfall is a stretch row; `signoff validate signoff/prbs.limits.toml` read it in this session ("The keys, types and limits are valid") | the rate bench, whose slow row prints and gates nothing |
-| DR11 | no single HBT can be the driver's output device | | the study (`docs/study/`): Q3 as parallel npn13G2 under an sg13_hv_nmos cascode; spec rows for each npn13G2's largest VCE and its collector current per emitter |
+| DR11 | no single HBT can be the driver's output device | | the study (`doc/study/`): Q3 as parallel npn13G2 under an sg13_hv_nmos cascode; spec rows for each npn13G2's largest VCE and its collector current per emitter |
 | DR12 | 3.3 V receiver output reaches thin-oxide gates | | the receiver's thick-oxide down-shifter and its spec row: output high level at most VDD + 0.1 V at every corner |
 
 ## Later findings that the second group of cells answers
@@ -30,7 +30,7 @@ the plan that will. A part not built yet stands in `signoff/pending` as a `plan:
 ## Found while drawing WE_MUX2_X2 and WE_XOR2_X2
 
 Two faults of the template, found by signoff's runs on the new cells and mended in
-`welts/template.py` and `docs/template.md`:
+`welts/template.py` and `doc/template.md`:
 
 | finding | failing case | fix | covered by |
 |---|---|---|---|
