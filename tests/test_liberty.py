@@ -70,8 +70,10 @@ def test_rise_and_fall_are_not_swapped(written):
 
 NO_SEMICOLON = pytest.param(
     lambda s: s.replace("area : 9.6768;", "area : 9.6768", 1),
-    marks=pytest.mark.xfail(strict=True, reason="listed miss (doc/review.md): liberty-parser "
-                            "reads a simple attribute without ';', as OpenSTA 3.1 and Yosys do"))
+    marks=pytest.mark.xfail(strict=True, reason="listed miss (doc/design_review.rst): "
+                            "liberty-parser reads a simple attribute without ';', as OpenSTA "
+                            "3.1 and Yosys do"),
+    id="semicolon_lost")
 
 
 @pytest.mark.parametrize("damage", [
