@@ -5,7 +5,8 @@ that proves a BiCMOS serial link on silicon. Release 0.1 is a 1.2 V row-cell lib
 the project's own 5.04 um template and a PRBS7 + 4:1 serialiser block routed from it;
 release 0.2 adds the receiver, Vref generator and drivers of "A Universal 3.3V 1 GHz BiCMOS
 Transceiver"; release 0.3 is the shuttle top. The plan is `architecture.md` of the project's
-shared folder; `doc/review.md` maps its design review onto tests and runs.
+shared folder. `doc/design_review.rst` is the table of its design review's findings, each
+with its failing case, severity, fix and the test or run that covers it.
 
 ## What is built now
 
@@ -81,8 +82,11 @@ items; no release is cut while it holds a row.
     cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
     lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib (generated, committed)
+    rtl/              prbs_ser_cells.v (WE_PRBS_SER, a structural netlist of WE_ cells)
     benches/          ngspice decks of signoff's [[bench]] entries (tap.sp, fill.sp); forms/ (MUX2 and
                       XOR2, static against transmission gate, before layout)
     signoff/          welts.toml, the locked *.limits.toml, pending
-    doc/             template.md, library.md, review.md, design_review.rst
+    doc/              template.md (the template's rules), library.md (the cells' design),
+                      design_review.rst (the review table)
     tests/            test_*.py, cases/ (own inputs), fixtures/, faults/
+    .ci/              run (what CI runs), tree-clean (nothing changed outside build/)
