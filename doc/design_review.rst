@@ -12,11 +12,11 @@ release 0.3's top beyond its level shifting.
 Each row gives the failing case as it was found, the fix now in the plan, the template or the
 cells, and what covers it. A test is named as ``file::case``. A part not built yet is named with
 its ``signoff/pending`` row, which stands until the part is built and its rows are met. For DR13
-to DR16 the fix holds the rule that binds the part, in its own words, and the rule's
-``plan:case:`` row stays pending until that part's configuration carries it. Severity takes three
-grades: ``release`` where the fault would stop a release or a working chip, ``figure`` where a
-figure or a check's verdict would be wrong while every check passes, and ``cost`` where it would
-break the CI budget.
+to DR16 the fix is the rule that binds the part, worded as when it was found, and its
+``plan:case:`` row stays pending until that part's configuration carries the rule. Severity
+takes three grades: ``release`` where the fault would stop a release or a working chip,
+``figure`` where a figure or a check's verdict would be wrong while every check passes, and
+``cost`` where it would break the CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +31,9 @@ break the CI budget.
      - to come (pending row)
    * - DR1
      - the cell set cannot be synthesised
-     - Yosys 0.69 with a Liberty of only INV, BUF, MUX2, XOR2, DFF and tie cells, on a 2-bit
-       counter and a PRBS7: ABC's ``&nf`` asserts (giaNf.c:1330) and ``map`` finds no AND2,
-       NAND2, OR2 or NOR2, so there is no netlist and no block
+     - with a Liberty of only INV, BUF, MUX2, XOR2, DFF and tie cells, Yosys 0.69 on a 2-bit
+       counter and a PRBS7 stops where ABC's ``&nf`` asserts (giaNf.c:1330) and ``map`` finds no
+       AND2, NAND2, OR2 or NOR2, so there is no netlist and no block
      - release
      - WE_PRBS_SER is the structural netlist ``rtl/prbs_ser_cells.v``, flattened by Yosys and
        taken into the flow by ``SYNTH_NETLIST_FILES``. WE_TIEHL drives real inputs. WE_NAND2_X2
@@ -59,9 +59,9 @@ break the CI budget.
      - nothing left
    * - DR3
      - 2.0 Gb/s cannot be met at typ
-     - OpenSTA on the kit's cells in place of ours, ideal clock, no wires: a decoded load enable
-       to the MUX2 select takes 754 ps, state to XOR2 to MUX2 529 ps, a bare shift stage 407 ps
-       at typ (647 ps at slow), against a 500 ps bit
+     - with the kit's cells in place of ours, an ideal clock and no wires, OpenSTA gives 754 ps
+       from a decoded load enable to the MUX2 select, 529 ps from state through XOR2 and MUX2
+       and 407 ps for a bare shift stage at typ (647 ps at slow), against a 500 ps bit
      - release
      - Target 1.25 Gb/s at typ, stretch 2.5 Gb/s with a half-rate last stage. Every mux select
        of ``rtl/prbs_ser_cells.v`` comes straight from a flop, and the PRBS advance is a
