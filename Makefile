@@ -102,7 +102,8 @@ $(PLATFORM)/ready: $(wildcard flow/platform/*) $(GDS) $(LEF) $(SITE) $(TYP_LIB)
 
 $(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v $(wildcard flow/prbs_ser/*) welts/block.py
 	rm -rf $(BLOCK) build/orfs
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	@# plain make, not $$(MAKE): make -n prints the flow's command and does not run the flow
+	make --no-print-directory -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/flow/prbs_ser/config.mk WORK_HOME=$(CURDIR)/build/orfs \
 	  RESULTS_DIR=$(CURDIR)/$(BLOCK) WELTS_ROOT=$(CURDIR) WELTS_PYTHON=$(CURDIR)/$(PY) \
 	  NUM_CORES=$(NPROC) finish
@@ -132,7 +133,7 @@ netlist-cells: | $(VENV)/ready
 	$(PY) -m welts.yosys rtl/prbs_ser_cells.v --top WE_PRBS_SER
 
 # 7. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
-signoff: cells extract lib verilog datasheets
+signoff: cells extract lib verilog datasheets block
 	signoff run signoff/welts.toml
 	@echo "open items: signoff/pending"
 

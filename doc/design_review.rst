@@ -38,10 +38,12 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - WE_PRBS_SER is the structural netlist ``rtl/prbs_ser_cells.v``, flattened by Yosys and
        taken into the flow by ``SYNTH_NETLIST_FILES``. WE_TIEHL drives real inputs. WE_NAND2_X2
        and WE_NOR2_X2 come before any synthesised logic.
-     - ``tests/test_cells.py::test_the_table_holds_the_architecture_s_cells``, a unit test that
-       Yosys flattens ``rtl/prbs_ser_cells.v`` and finds every row cell, and ``make block`` with
-       signoff's ``routed`` on ``build/block/6_final.odb`` and ``6_final.gds`` (every row cell
-       used)
+     - ``tests/test_cells.py::test_the_table_holds_the_architecture_s_cells``,
+       ``tests/test_yosys.py::test_the_block_holds_every_row_cell`` (Yosys flattens
+       ``rtl/prbs_ser_cells.v`` and finds every row cell), ``make block``, whose last step
+       (``welts/block.py``, ``tests/test_block.py``) fails when the routed netlist lost or changed
+       a cell of the structural one, and signoff's ``routed`` on ``build/block/6_final.odb`` and
+       ``6_final.gds`` (every row cell used as now drawn, DRC and LVS)
      - WE_NAND2_X2 and WE_NOR2_X2 (``plan:cell:WE_NAND2_X2``, ``plan:cell:WE_NOR2_X2``)
    * - DR2
      - tapcell's checkerboard breaks LU.a / LU.b
@@ -54,8 +56,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        WE_TAP``
      - ``tests/test_template.py::test_tap_and_tie_distances`` (18 um passes, 18.005 um fails,
        20 um tie limit), signoff's drc with each row cell placed between taps,
-       ``flow/platform/tapcell.tcl`` reading the distance from ``welts/template.py``, and
-       ``routed`` DRC on WE_PRBS_SER
+       ``flow/platform/tapcell.tcl`` with the distance from ``welts/template.py``
+       (``tests/test_platform.py::test_numbers_come_from_the_template`` and
+       ``::test_tcl_hooks_hold_no_number_of_the_template``), and ``routed`` DRC on WE_PRBS_SER
      - nothing left
    * - DR3
      - 2.0 Gb/s cannot be met at typ
@@ -67,7 +70,8 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        of ``rtl/prbs_ser_cells.v`` comes straight from a flop, and the PRBS advance is a
        four-period multicycle path in the block's SDC.
      - ``signoff validate signoff/prbs.limits.toml`` reads the locked rate rows (1.25 Gb/s at
-       typ) as valid
+       typ) as valid. ``flow/prbs_ser/constraint.sdc`` holds the 800 ps clock and the
+       multicycle path (4 for setup, 3 for hold) through the muxes' A1 pins.
      - OpenSTA on the routed block at the target period, then the rate bench
        (``plan:bench:rate``, ``plan:config:prbs.toml``)
    * - DR4
@@ -223,9 +227,10 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - Rule for WE_PRBS_SER. ``frame`` is high exactly while a word's first bit is on ``sout``.
        ``welts/prbs.py`` defines it beside the start state and the bit order, and
        ``rate.errors`` and both Icarus comparisons count its mismatches with those of ``sout``.
-     - ``tests/test_prbs.py`` (``frame`` one bit early and stuck at 0 count as errors) and
-       ``tests/test_prbs_icarus.py`` (the RTL and the structural netlist in Icarus against
-       ``welts/prbs.py``)
+     - ``tests/test_prbs.py::test_each_fault_is_counted`` (``frame`` one bit early and stuck at
+       0 count as errors), ``tests/test_prbs_icarus.py::test_no_mismatch_over_two_periods`` (the
+       RTL and the structural netlist in Icarus against ``welts/prbs.py``) and
+       ``::test_a_frame_one_bit_early_in_the_netlist_is_caught``
      - the gate-level run and the rate bench (``plan:case:prbs_frame_timing``,
        ``plan:bench:prbs_gate_sdf``, ``plan:bench:rate``)
    * - DR17
@@ -294,7 +299,8 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - every check of WE_TIEHL at both corners (``signoff run signoff/welts.toml``),
        ``tests/test_liberty.py::test_tie_cell_outputs_are_constants_with_no_arc_or_state``,
        ``flow/platform/config.mk`` naming WE_TIEHL as ``TIEHI_CELL_AND_PORT`` and
-       ``TIELO_CELL_AND_PORT``, and ``make block`` with ``routed``
+       ``TIELO_CELL_AND_PORT`` (``tests/test_platform.py::test_cells_are_the_table_s``), and
+       ``make block`` with ``routed``
      - nothing left
    * - DR23
      - a second simulation of the kit reference would test a signoff check
