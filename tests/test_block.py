@@ -18,8 +18,22 @@ def test_structural_netlist_reads():
     assert read("structural.v") == {"tie": "WE_TIEHL", "q_reg": "WE_DFFRQ_X2", "y_buf": "WE_BUF_X8"}
 
 
-def test_clock_buffers_may_be_added():
-    assert block.kept(read("structural.v"), read("final_good.v")) == []
+def pins(name):
+    return block.netlist((CASES / name).read_text())
+
+
+def test_clock_buffers_and_a_dummy_load_may_be_added():
+    assert block.kept(read("structural.v"), read("final_good.v"), pins("final_good.v")) == []
+
+
+def test_a_buffer_added_on_a_data_net_fails():
+    assert block.kept(read("structural.v"), read("final_data_buffer.v"), pins("final_data_buffer.v")) \
+        == ["rebuffer1 (WE_BUF_X8) is not fed from clk"]
+
+
+def test_a_clock_buffer_that_drives_a_data_pin_fails():
+    assert block.kept(read("structural.v"), read("final_clock_to_data.v"), pins("final_clock_to_data.v")) \
+        == ["clkbuf_0_clk (WE_BUF_X8) drives more than clock pins"]
 
 
 def test_a_removed_buffer_fails():
@@ -38,13 +52,15 @@ def test_garbled_and_empty_netlists_fail():
     with pytest.raises(block.BlockError):
         read("final_garbled.v")
     with pytest.raises(block.BlockError):
+        read("final_bad_pin.v")
+    with pytest.raises(block.BlockError):
         block.instances("")
     with pytest.raises(block.BlockError):
         block.instances("module top (a);\n input a;\nendmodule\n")
 
 
 def test_def_counts_and_utilisation_by_hand():
-    counts, rows, site, dbu = block.components((CASES / "small.def").read_text())
+    counts, rows, site, dbu = block.components((CASES / "small_def.txt").read_text())
     assert counts == {"WE_TIEHL": 1, "WE_DFFRQ_X2": 1, "WE_BUF_X8": 1, "WE_TAP": 1,
                       "WE_FILL1": 1, "WE_FILL2": 1, "WE_FILL4": 1}
     plan = block.floorplan(counts, rows, site, dbu, block.sizes(counts, LEF))
@@ -56,13 +72,13 @@ def test_def_counts_and_utilisation_by_hand():
 
 
 def test_a_missing_fill_size_is_named():
-    counts, _, _, _ = block.components((CASES / "small_no_fill2.def").read_text())
+    counts, _, _, _ = block.components((CASES / "small_no_fill2_def.txt").read_text())
     assert block.missing_physical(counts) == ["no WE_FILL2 placed"]
 
 
 def test_a_wrong_component_count_or_missing_section_fails():
     with pytest.raises(block.BlockError):
-        block.components((CASES / "small_count_wrong.def").read_text())
+        block.components((CASES / "small_count_wrong_def.txt").read_text())
     with pytest.raises(block.BlockError):
         block.components("UNITS DISTANCE MICRONS 1000 ;\n")
 
@@ -74,7 +90,7 @@ def test_a_master_without_lef_fails():
 
 def test_main_fails_on_a_lost_cell_and_on_a_missing_file(tmp_path):
     args = [str(CASES / "structural.v"), str(CASES / "final_buffer_removed.v"),
-            str(CASES / "small.def"), "--lef", LEF]
+            str(CASES / "small_def.txt"), "--lef", LEF]
     assert block.main(args) == 1
     args[1] = str(CASES / "final_good.v")
     assert block.main(args) == 0

@@ -20,6 +20,11 @@ class BlockError(ValueError):
 
 def instances(text):
     """{instance: master} of a flat gate-level Verilog module."""
+    return {name: master for name, (master, _) in netlist(text).items()}
+
+
+def netlist(text):
+    """{instance: (master, {pin: net})} of a flat gate-level Verilog module."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
     text = re.sub(r"\bendmodule\b", "endmodule;", text)
     if "module" not in text:
@@ -35,15 +40,49 @@ def instances(text):
         master, name = m.group(1), m.group(2).lstrip("\\")
         if name in out:
             raise BlockError(f"instance {name} twice")
-        out[name] = master
+        pins = {}
+        for conn in m.group(3).split(","):
+            c = re.fullmatch(r"\s*\.(\w+)\s*\(\s*(\\\S+|[\w\[\]]*)\s*\)\s*", conn)
+            if not c:
+                raise BlockError(f"{name}: unreadable connection {conn.strip()!r}")
+            pins[c.group(1)] = c.group(2).lstrip("\\")
+        out[name] = (master, pins)
     if not out:
         raise BlockError("no instance in the netlist")
     return out
 
 
-def kept(structural, final):
+def clock_tree(final, added, clock="clk"):
+    """Problems: an added buffer that is not in the tree from the clock port to the flops'
+    CLK pins."""
+    tree = {clock}
+    todo = [clock]
+    while todo:
+        net = todo.pop()
+        for name in added:
+            pins = final[name][1]
+            if pins.get("A") == net and pins.get("X") and pins["X"] not in tree:
+                tree.add(pins["X"])
+                todo.append(pins["X"])
+    out = []
+    for name in sorted(added):
+        pins = final[name][1]
+        if pins.get("A") not in tree:
+            out.append(f"{name} (WE_BUF_X8) is not fed from {clock}")
+            continue
+        # clock tree synthesis balances a branch with a dummy load, its X left open
+        if not pins.get("X"):
+            continue
+        loads = [(n, p) for n, (_, ps) in final.items() for p, net in ps.items()
+                 if net == pins.get("X") and n != name]
+        if not loads or any(p != "CLK" and not (n in added and p == "A") for n, p in loads):
+            out.append(f"{name} (WE_BUF_X8) drives more than clock pins")
+    return out
+
+
+def kept(structural, final, final_netlist=None):
     """Problems: an instance of the structural netlist lost or changed, or an added cell
-    that is not a clock buffer."""
+    that is not a clock buffer (in the clock tree, when the final netlist's pins are given)."""
     out = []
     for name, master in sorted(structural.items()):
         if name not in final:
@@ -53,6 +92,9 @@ def kept(structural, final):
     for name, master in sorted(final.items()):
         if name not in structural and master != CLOCK_BUFFER:
             out.append(f"{name} ({master}) was added")
+    if final_netlist is not None:
+        added = [n for n, m in final.items() if n not in structural and m == CLOCK_BUFFER]
+        out += clock_tree(final_netlist, added)
     return out
 
 
@@ -126,8 +168,9 @@ def main(argv=None):
     ap.add_argument("--lef", default=str(ROOT / "build/cells/{cell}.lef"))
     a = ap.parse_args(argv)
     try:
+        final = netlist(pathlib.Path(a.final_verilog).read_text())
         problems = kept(instances(pathlib.Path(a.structural).read_text()),
-                        instances(pathlib.Path(a.final_verilog).read_text()))
+                        {n: m for n, (m, _) in final.items()}, final)
         counts, rows, site, dbu = components(pathlib.Path(a.final_def).read_text())
         problems += missing_physical(counts)
         plan = floorplan(counts, rows, site, dbu, sizes(counts, a.lef))

@@ -22,4 +22,5 @@ module top (clk,
     .X(clknet_0_clk));
  WE_INV_X4 rebuffer1 (.A(q),
     .Y(y));
+ WE_BUF_X8 clkload0 (.A(clknet_0_clk));
 endmodule

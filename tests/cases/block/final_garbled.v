@@ -20,4 +20,5 @@ module top (clk,
     .X(y));
  WE_BUF_X8 clkbuf_0_clk (.A(clk),
     .X(clknet_0_clk));
+ WE_BUF_X8 clkload0 (.A(clknet_0_clk));
 endmodule

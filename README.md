@@ -36,6 +36,12 @@ cells and the tie cell; WE_TAP and the fill cells, which have no logic, have ben
 and XOR2 datasheets give the reason for their static form from `make forms` (`benches/forms/`,
 both forms before layout). signoff's `faults` plants the MUX select and
 data swap (`tests/faults/`) and sees lvs of WE_MUX2_X2 fail.
+WE_PRBS_SER, a PRBS7 generator and 4:1 serialiser of 46 WELTS cells (`rtl/prbs_ser_cells.v`),
+is placed and routed by OpenROAD-flow-scripts on the project's own platform (`flow/platform/`,
+`flow/prbs_ser/`) with WE_TAP as tap and end cap, a WE_BUF_X8 clock tree and WE_FILL1/2/4
+fill; signoff's `routed` passes DRC and LVS on it with every row cell. Its RTL and its
+structural netlist match the PRBS7 model `welts/prbs.py` in Icarus; `doc/prbs_ser.md`
+describes it.
 Every item not met yet, and every cell, block, bench, fault and release of the plan not built
 yet, is a row of `signoff/pending`.
 
@@ -43,18 +49,25 @@ yet, is a row of `signoff/pending`.
 
 The machine needs: `signoff` (the project's sign-off command), Magic, KLayout, ngspice 45,
 netgen, OpenROAD (OpenSTA as `sta`), Yosys and Icarus Verilog on PATH; the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`;
+OpenROAD-flow-scripts in `$FLOW_HOME`;
 Python 3.11 (`python3.11`); GNU make. `make` builds its own venv in `.venv/` with the
 pinned dependencies of `pyproject.toml`.
 
 ## Commands
 
-    make          # builds every cell and view (build/) and runs signoff run signoff/welts.toml
+    make          # builds every cell, view and the block (build/), runs signoff run signoff/welts.toml
     make test     # the unit tests (pytest); a few build and extract the cells first
 
 The steps of `make`, each one reading only what the one before wrote: `make cells` (Magic:
 GDS and LEF), `make extract` (`signoff extract`), `make lib` (`python -m welts.char`: every
 built cell at every corner into `build/lib/`, on a pool of nproc workers; it prints its runs
-per cell and corner), `make verilog` and `make datasheets` (into `build/cells/`).
+per cell and corner), `make verilog` and `make datasheets` (into `build/cells/`), and
+`make block` (the platform assembled in `build/platform/` with links to the kit's technology
+LEF and KLayout files, then the flow into `build/block/`, then `python -m welts.block`, which
+fails when the routed netlist lost or changed a cell of the structural one).
+`make prbs-rtl` and `make prbs-cells` run the RTL and the structural netlist in Icarus against
+`welts/prbs.py`, and `make netlist-cells` counts the netlist's cells in Yosys; the unit tests
+run all three.
 `make forms` runs the forms decks of `benches/forms/` into `build/forms/`, and `make midpoints`
 reads the built typical Liberty half way between its loads against ngspice; neither is part of
 `make`, and `tests/test_forms.py` and `tests/test_char_midpoints.py` run them again.
@@ -78,15 +91,17 @@ items; no release is cut while it holds a row.
                       magic.py (Tcl writer and runner), lef.py (LEF reader),
                       layout/ (one generator a family),
                       char/ (the characteriser; grid.py holds its numbers),
-                      views/ (LEF finisher and site LEF, Verilog, datasheets)
+                      views/ (LEF finisher and site LEF, Verilog, datasheets),
+                      prbs.py (PRBS7 model), prbs_sim.py (Icarus runs), yosys.py, block.py
     cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
     lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib (generated, committed)
-    rtl/              prbs_ser_cells.v (WE_PRBS_SER, a structural netlist of WE_ cells)
+    rtl/              prbs_ser_cells.v (WE_PRBS_SER, placed), prbs_ser.v (behavioural reference)
+    flow/             platform/ (the project's OpenROAD-flow-scripts platform), prbs_ser/ (config.mk, SDC)
     benches/          ngspice decks of signoff's [[bench]] entries (tap.sp, fill.sp); forms/ (MUX2 and
-                      XOR2, static against transmission gate, before layout)
+                      XOR2, static against transmission gate, before layout); prbs_ser_tb.v (Icarus)
     signoff/          welts.toml, the locked *.limits.toml, pending
     doc/              template.md (the template's rules), library.md (the cells' design),
-                      design_review.rst (the review table)
+                      prbs_ser.md (the block), design_review.rst (the review table)
     tests/            test_*.py, cases/ (own inputs), fixtures/, faults/
     .ci/              run (what CI runs), tree-clean (nothing changed outside build/)

@@ -1,0 +1,115 @@
+# WE_PRBS_SER
+
+WE_PRBS_SER sends a PRBS7 sequence (x^7 + x^6 + 1) on `sout`, one bit per `clk` period, and
+marks each 4-bit word on `frame`. It is the routed block of release 0.1, and it is built only
+from WELTS cells. The target is 1.25 Gb/s (800 ps a bit) at typ_1p20V_25C.
+
+The sequence is s[n] = s[n-6] XOR s[n-7]. It repeats every 127 bits and holds 64 ones in a
+period. `welts/prbs.py` is the model that every bench compares against, cycle for cycle.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `clk` | input | bit clock, rising edge active |
+| `rst_n` | input | asynchronous reset, active low |
+| `sout` | output | serial data, first bit of each word first (through WE_BUF_X8) |
+| `frame` | output | high while a word's first bit is on `sout` (through WE_BUF_X8) |
+
+## Bit order and frame
+
+Edge t is the t-th rising edge of `clk` after `rst_n` rises, and cycle t runs from edge t to
+edge t + 1. Reset leaves the state s[-1..-6] = 0 and s[-7] = 1. The first word is loaded at
+edge 4, so `sout` and `frame` are low in cycles 0 to 3. From then on `sout` carries s[j] in
+cycle 4 + j, and `frame` is high in cycles 4, 8, 12 and so on.
+
+| cycle | 0-3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `sout` | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
+| `frame` | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+
+A receiver that takes the word from `frame` therefore sees 1000, 0011, 0000, 1010, ...
+
+## Structure
+
+`rtl/prbs_ser_cells.v` is the netlist that is placed; `rtl/prbs_ser.v` is the behavioural
+reference with the same ports and timing. ABC cannot map onto the WELTS cell set (no NAND2 or
+NOR2 yet), so the flow takes the structural netlist as it is.
+
+- A 2-bit counter (two flops, two XOR2) counts the word's bits. A MUX2 decodes count 2, and
+  five flops register it as the load enable: one for the state muxes and one for each shift
+  stage. Every mux select therefore comes straight from a flop, and no decoded enable sits in
+  a one-bit path.
+- The state holds s[n-1] to s[n-7] in seven flops, each behind a MUX2 that holds it or loads
+  it. On a load the state moves four bits on. Each new bit is one XOR2 of two state bits,
+  because s[n+3] needs s[n-3] and s[n-4] at most.
+- Every WE_DFFRQ_X2 resets to 0, and the all-zero state locks the sequence up. The seventh
+  state bit is therefore stored inverted (one WE_INV_X4 reads it, one writes it), and reset
+  leaves the legal state 0000001.
+- A 4-bit shift register (MUX2 and flop per stage) loads the new word and shifts it out
+  towards `sout`, with 0 shifted in from WE_TIEHL's LO. A flop on the state's load enable
+  gives `frame`, in step with the word's first bit.
+- WE_TIEHL gives both constants: HI toggles the counter's low bit through its XOR2, and LO
+  feeds the decode mux and the last shift stage.
+
+| cell | in `rtl/prbs_ser_cells.v` | added by the flow | in the routed block |
+|---|---|---|---|
+| WE_DFFRQ_X2 | 19 | | 19 |
+| WE_MUX2_X2 | 12 | | 12 |
+| WE_XOR2_X2 | 6 | | 6 |
+| WE_INV_X4 | 2 | | 2 |
+| WE_BUF_X8 | 2 | 4 (clock tree) | 6 |
+| WE_TIEHL | 1 | | 1 |
+| WE_TAP | | 40 (tap and end cap) | 40 |
+| WE_FILL1 | | 24 | 24 |
+| WE_FILL2 | | 30 | 30 |
+| WE_FILL4 | | 152 | 152 |
+| total | 42 | 250 | 292 |
+
+## Timing constraints
+
+`flow/prbs_ser/constraint.sdc` holds one clock of 800 ps with 25 ps of uncertainty. A mux's
+A1 input is only taken on a load edge, every fourth clock, and the enable that selects it is
+registered. So the paths from the state through the XOR2s into the muxes' A1 pins have four
+bit periods, set as a multicycle path (4 for setup, 3 for hold) through those pins. `rst_n` is
+released a quarter bit before a rising edge, as the benches do it (input delay 600 ps).
+
+## Floorplan and flow
+
+The flow is OpenROAD-flow-scripts on the project's platform. `make block` assembles it in
+`build/platform/` from `flow/platform/`, links to the kit's technology LEF, `sg13g2.lyt`,
+`sg13g2.lyp` and `sg13g2.map`, and the cells, Liberty (typ_1p20V_25C) and site LEF just built.
+The tap distance (18 um) and the track pitches (0.48 um across, 0.42 um up, Metal1 to Metal5)
+come from `welts/template.py`.
+
+| item | value |
+|---|---|
+| die | 63.36 x 70.56 um |
+| core | 53.76 x 60.48 um, 12 rows of 112 sites (3,251 um2) |
+| cells without fill | 1,577 um2, utilisation 48.5 % |
+| power | Metal1 rails on every row, Metal4 and Metal5 stripes 1.84 um wide, pins on Metal5 |
+| signal routing | Metal2 to Metal5, pins on Metal2 and Metal3 |
+| seed | `OR_SEED = 1` |
+
+The flow was written for synthesised netlists, and several of its steps would remove or add
+buffers around a netlist that is placed as written. `flow/prbs_ser/config.mk` turns them off:
+timing-driven placement (it removes the output buffers first), port buffering, the tie-fanout
+repair (it would give each constant load its own WE_TIEHL), and the timing repairs after
+clock tree synthesis and global routing. Antenna repair is off as well, because the library
+has no antenna diode. Sizing has nothing to swap, since each cell has one drive. After the
+flow, `python -m welts.block` checks that every instance of the structural netlist is in the
+final netlist with its own master, and that the only cells added are clock buffers and
+physical cells. It prints the counts above and the utilisation. ORFS's `report_design_area`
+gives the same area (1,577 um2, 49 %).
+
+## Results
+
+| run | result |
+|---|---|
+| `make prbs-rtl` (Icarus, RTL) | 262 bits, 0 `sout` and 0 `frame` mismatches |
+| `make prbs-cells` (Icarus, structural netlist on the cells' Verilog, zero delay) | 262 bits, 0 `sout` and 0 `frame` mismatches |
+| detailed router | 0 violations |
+| signoff `routed` | every row cell used as now drawn, KLayout DRC clean, LVS 768 devices match |
+
+Still to come: OpenSTA on the extracted block at typ and slow, the gate-level run with SDF,
+and the rate bench in ngspice (`signoff/prbs.toml`), each a row of `signoff/pending`.
