@@ -10,16 +10,36 @@ CASES = ROOT / "tests/cases/block"
 LEF = str(ROOT / "cells/{cell}/{cell}.lef")
 
 
+GOOD = (CASES / "final_good.v").read_text()
+# each variant: one edit of the good routed netlist
+VARIANTS = {
+    "buffer_removed": (" WE_BUF_X8 y_buf (.A(q),\n    .X(y));\n", ""),
+    "master_changed": (" WE_BUF_X8 y_buf (.A(q),\n    .X(y));", " WE_INV_X4 y_buf (.A(q),\n    .Y(y));"),
+    "cell_added": ("endmodule", " WE_INV_X4 rebuffer1 (.A(q),\n    .Y(y));\nendmodule"),
+    "data_buffer": (" WE_BUF_X8 y_buf (.A(q),", " WE_BUF_X8 rebuffer1 (.A(q),\n    .X(q_1));\n WE_BUF_X8 y_buf (.A(q_1),"),
+    "clock_to_data": (" WE_DFFRQ_X2 q_reg (.D(a),", " WE_DFFRQ_X2 q_reg (.D(clknet_0_clk),"),
+    "garbled": (" WE_DFFRQ_X2 q_reg (.D(a),", " WE_DFFRQ_X2 q_reg .D(a),"),
+    "bad_pin": (".LO(zero));", ".LO(zero) (x));"),
+}
+
+
+def variant(name):
+    old, new = VARIANTS[name]
+    assert GOOD.count(old) == 1
+    return GOOD.replace(old, new)
+
+
 def read(name):
-    return block.instances((CASES / name).read_text())
+    text = (CASES / name).read_text() if name.endswith(".v") else variant(name)
+    return block.instances(text)
+
+
+def pins(name):
+    return block.netlist((CASES / name).read_text() if name.endswith(".v") else variant(name))
 
 
 def test_structural_netlist_reads():
     assert read("structural.v") == {"tie": "WE_TIEHL", "q_reg": "WE_DFFRQ_X2", "y_buf": "WE_BUF_X8"}
-
-
-def pins(name):
-    return block.netlist((CASES / name).read_text())
 
 
 def test_clock_buffers_and_a_dummy_load_may_be_added():
@@ -27,32 +47,32 @@ def test_clock_buffers_and_a_dummy_load_may_be_added():
 
 
 def test_a_buffer_added_on_a_data_net_fails():
-    assert block.kept(read("structural.v"), read("final_data_buffer.v"), pins("final_data_buffer.v")) \
+    assert block.kept(read("structural.v"), read("data_buffer"), pins("data_buffer")) \
         == ["rebuffer1 (WE_BUF_X8) is not fed from clk"]
 
 
 def test_a_clock_buffer_that_drives_a_data_pin_fails():
-    assert block.kept(read("structural.v"), read("final_clock_to_data.v"), pins("final_clock_to_data.v")) \
+    assert block.kept(read("structural.v"), read("clock_to_data"), pins("clock_to_data")) \
         == ["clkbuf_0_clk (WE_BUF_X8) drives more than clock pins"]
 
 
 def test_a_removed_buffer_fails():
-    assert block.kept(read("structural.v"), read("final_buffer_removed.v")) == ["y_buf (WE_BUF_X8) is missing"]
+    assert block.kept(read("structural.v"), read("buffer_removed")) == ["y_buf (WE_BUF_X8) is missing"]
 
 
 def test_a_changed_master_fails():
-    assert block.kept(read("structural.v"), read("final_master_changed.v")) == ["y_buf is WE_INV_X4, not WE_BUF_X8"]
+    assert block.kept(read("structural.v"), read("master_changed")) == ["y_buf is WE_INV_X4, not WE_BUF_X8"]
 
 
 def test_an_added_cell_other_than_a_clock_buffer_fails():
-    assert block.kept(read("structural.v"), read("final_cell_added.v")) == ["rebuffer1 (WE_INV_X4) was added"]
+    assert block.kept(read("structural.v"), read("cell_added")) == ["rebuffer1 (WE_INV_X4) was added"]
 
 
 def test_garbled_and_empty_netlists_fail():
     with pytest.raises(block.BlockError):
-        read("final_garbled.v")
+        read("garbled")
     with pytest.raises(block.BlockError):
-        read("final_bad_pin.v")
+        read("bad_pin")
     with pytest.raises(block.BlockError):
         block.instances("")
     with pytest.raises(block.BlockError):
@@ -72,13 +92,17 @@ def test_def_counts_and_utilisation_by_hand():
 
 
 def test_a_missing_fill_size_is_named():
-    counts, _, _, _ = block.components((CASES / "small_no_fill2_def.txt").read_text())
+    small = (CASES / "small_def.txt").read_text()
+    small = small.replace("COMPONENTS 7 ;", "COMPONENTS 6 ;")
+    small = "".join(l for l in small.splitlines(True) if "FILLER_1" not in l)
+    counts, _, _, _ = block.components(small)
     assert block.missing_physical(counts) == ["no WE_FILL2 placed"]
 
 
 def test_a_wrong_component_count_or_missing_section_fails():
+    small = (CASES / "small_def.txt").read_text()
     with pytest.raises(block.BlockError):
-        block.components((CASES / "small_count_wrong_def.txt").read_text())
+        block.components(small.replace("COMPONENTS 7 ;", "COMPONENTS 8 ;"))
     with pytest.raises(block.BlockError):
         block.components("UNITS DISTANCE MICRONS 1000 ;\n")
 
@@ -89,7 +113,8 @@ def test_a_master_without_lef_fails():
 
 
 def test_main_fails_on_a_lost_cell_and_on_a_missing_file(tmp_path):
-    args = [str(CASES / "structural.v"), str(CASES / "final_buffer_removed.v"),
+    (tmp_path / "lost.v").write_text(variant("buffer_removed"))
+    args = [str(CASES / "structural.v"), str(tmp_path / "lost.v"),
             str(CASES / "small_def.txt"), "--lef", LEF]
     assert block.main(args) == 1
     args[1] = str(CASES / "final_good.v")
