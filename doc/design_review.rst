@@ -112,8 +112,8 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        search runs a corner, within 1,600), ``::test_bisection_takes_exactly_its_steps`` and
        ``::test_bisection_finds_the_limit_within_one_step``, with ``make lib`` printing runs per
        cell and corner and ``.ci/run`` each step's time
-     - the budget on 2 cores (``plan:budget:two_cores``) and the 8-core rows that the lib and
-       test steps outgrew (``plan:budget:eight_cores``)
+     - the budget on 2 cores (``plan:budget:two_cores``). On 8 cores the lib step took 447,
+       405, 365 and 231 s in the last four CI runs on this machine, against its 6 min row.
    * - DR7
      - the gate-level run never applies the SDF
      - OpenSTA 3.1 ``write_sdf`` writes ``(0.350::0.350)`` and Icarus 13 drops the empty

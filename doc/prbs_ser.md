@@ -87,7 +87,7 @@ come from `welts/template.py`.
 | die | 63.36 x 70.56 um |
 | core | 53.76 x 60.48 um, 12 rows of 112 sites (3,251 um2) |
 | cells without fill | 1,577 um2, utilisation 48.5 % |
-| power | Metal1 rails on every row, Metal4 and Metal5 stripes 1.84 um wide, pins on Metal5 |
+| power | Metal1 rails on every row, Metal4 and Metal5 stripes 1.84 um wide, pins on Metal5 (Metal2 stays free for the pins' vertical access) |
 | signal routing | Metal2 to Metal5, pins on Metal2 and Metal3 |
 | seed | `OR_SEED = 1` |
 
@@ -104,10 +104,14 @@ gives the same area (1,577 um2, 49 %).
 
 ## Results
 
+From `.ci/run` on a clean clone of commit 4b45761 (8 cores), and `make prbs-rtl` and
+`make prbs-cells` on the same sources.
+
 | run | result |
 |---|---|
 | `make prbs-rtl` (Icarus, RTL) | 262 bits, 0 `sout` and 0 `frame` mismatches |
 | `make prbs-cells` (Icarus, structural netlist on the cells' Verilog, zero delay) | 262 bits, 0 `sout` and 0 `frame` mismatches |
+| `make block` (the whole flow and `welts.block`) | 41 s; every structural cell kept |
 | detailed router | 0 violations |
 | signoff `routed` | every row cell used as now drawn, KLayout DRC clean, LVS 768 devices match |
 
