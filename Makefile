@@ -32,7 +32,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets block forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets block spef forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
 
 all: signoff
 
@@ -108,6 +108,22 @@ $(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v $(wildcard flow/prbs_ser/
 	  RESULTS_DIR=$(CURDIR)/$(BLOCK) WELTS_ROOT=$(CURDIR) WELTS_PYTHON=$(CURDIR)/$(PY) \
 	  NUM_CORES=$(NPROC) finish
 	$(PY) -m welts.block rtl/prbs_ser_cells.v $(BLOCK)/6_final.v $(BLOCK)/6_final.def
+
+# Parasitics of the routed block for STA, one SPEF a corner, from the kit's OpenRCX rule sets
+# ihp-sg13g2.{nom,max,min}.magic.rules: nominal at typ, maximum at slow, minimum at fast. The
+# kit's other set, IHP_rcx_patterns.rules, gives 35 to 58 % less capacitance on this block's nets.
+RCX := $(KIT)/libs.tech/librelane/openrcx
+RCX_typ_1p20V_25C := nom
+RCX_slow_1p08V_125C := max
+RCX_fast_1p32V_m40C := min
+SPEFS := $(CORNERS:%=$(BLOCK)/6_final_%.spef)
+
+spef: $(SPEFS)
+$(BLOCK)/6_final_%.spef: $(BLOCK)/6_final.odb flow/prbs_ser/extract.tcl
+	BLOCK=$(BLOCK) SPEF=$@ RCX_RULES=$(RCX)/ihp-sg13g2.$(RCX_$*).magic.rules \
+	  openroad -exit -no_init -no_splash flow/prbs_ser/extract.tcl > $(@:.spef=.rcx.log) 2>&1 \
+	  || { tail -20 $(@:.spef=.rcx.log); exit 1; }
+	test -s $@
 
 # 6. forms: the pre-layout comparison of static and transmission-gate forms that the
 # MUX2 and XOR2 datasheets quote (benches/forms/, typ_1p20V_25C); not part of signoff.
