@@ -22,6 +22,23 @@ module prbs_ser_tb;
   // rising edges at 0.4, 1.2, 2.0, 2.8 ns, ...
   always #(PERIOD / 2) clk = ~clk;
 
+`ifdef SDF
+  // typical values; Icarus applies the delays and ignores every timing check
+  initial begin
+    $sdf_annotate(`SDF, dut);
+    $display("prbs_ser_tb: %0s annotated; Icarus does not check setup and hold", `SDF);
+  end
+`endif
+
+`ifdef PROBE
+  // CLK->Q at the flop's own pins, so no INTERCONNECT delay is in it
+  real clk_at = -1.0;
+  always @(posedge dut.`PROBE.CLK) clk_at = $realtime;
+  always @(dut.`PROBE.Q)
+    if (dut.`PROBE.RESET_B === 1'b1 && clk_at >= 0.0)
+      $display("prbs_ser_tb: probe %b %.6f", dut.`PROBE.Q, $realtime - clk_at);
+`endif
+
   // reset asserted before the first clock edge, so only the asynchronous clear sets the flops;
   // released at 2.6 ns, half way between a falling edge and edge 1 at 2.8 ns
   initial begin
