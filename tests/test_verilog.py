@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from welts import cells
+from welts import sdf as S
 from welts.char import grid as G
 from welts.char import liberty
 from welts.char import logic as L
@@ -155,14 +156,6 @@ IOPATH = re.compile(r"\(INSTANCE (\w+)\)\s*\(DELAY\s*\(ABSOLUTE\s*"
                     r"\(IOPATH A Y \(([\d.]+):([\d.]+):([\d.]+)\) \(([\d.]+):([\d.]+):([\d.]+)\)\)")
 
 
-def header_only(line, sdf):
-    """True for Icarus's one accepted complaint: OpenSTA writes the VOLTAGE and
-    TEMPERATURE header as min::max even with -include_typ, and Icarus, choosing typ,
-    says "Chosen value not defined" there. No delay is on those lines."""
-    m = re.fullmatch(rf"SDF ERROR: {sdf.name}:(\d+): Chosen value not defined\.", line)
-    return bool(m) and sdf.read_text().splitlines()[int(m[1]) - 1].split()[0] in ("(VOLTAGE", "(TEMPERATURE")
-
-
 def edges(out):
     """{(net, value): time in ns} of the edges after the first input edge at 10 ns."""
     got = {}
@@ -207,8 +200,8 @@ def test_sdf_from_opensta_applies(lib, tmp_path):
     # Without the SDF, the specify delays apply, rise to the output's rise.
     near(edges(run(["vvp", "-n", "sim"], tmp_path)), chain(spec, spec))
     out = run(["vvp", "-n", "sim", "+sdf"], tmp_path)
-    assert "SDF WARNING" not in out, out
-    assert not [l for l in out.splitlines() if "SDF" in l and not header_only(l, tmp_path / "top.sdf")], out
+    # only the VOLTAGE and TEMPERATURE lines, which OpenSTA writes as min::max even with -include_typ
+    assert S.messages(out, tmp_path / "top.sdf") == (dict(timingcheck=0, header=2), []), out
     near(edges(out), chain(sdf["u1"], sdf["u2"]))
 
 
