@@ -1,0 +1,2 @@
+# one clock, no period
+create_clock -name clk [get_ports clk]
