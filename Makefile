@@ -32,7 +32,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets block spef forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets block spef forms midpoints prbs-rtl prbs-cells prbs-gate netlist-cells signoff test views clean
 
 all: signoff
 
@@ -148,8 +148,15 @@ prbs-rtl prbs-cells: prbs-%: | $(VENV)/ready
 netlist-cells: | $(VENV)/ready
 	$(PY) -m welts.yosys rtl/prbs_ser_cells.v --top WE_PRBS_SER
 
+# The routed netlist in Icarus with the cells' Verilog and OpenSTA's SDF at typ, into
+# build/prbs/gate/: no mismatch at the SDC's clock, mismatches at 4 x its rate (the delays are
+# applied), and one CLK->Q equal to its SDF value.
+prbs-gate: $(BLOCK)/6_final.v $(BLOCK)/6_final_$(TYP_CORNER).spef $(TYP_LIB) $(VERILOG) \
+  flow/prbs_ser/constraint.sdc flow/prbs_ser/sdf.tcl benches/prbs_ser_tb.v | $(VENV)/ready
+	$(PY) -m welts.prbs_sim gate
+
 # 7. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
-signoff: cells extract lib verilog datasheets block
+signoff: cells extract lib verilog datasheets block prbs-gate
 	signoff run signoff/welts.toml
 	@echo "open items: signoff/pending"
 

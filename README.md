@@ -68,6 +68,10 @@ fails when the routed netlist lost or changed a cell of the structural one).
 `make prbs-rtl` and `make prbs-cells` run the RTL and the structural netlist in Icarus against
 `welts/prbs.py`, and `make netlist-cells` counts the netlist's cells in Yosys; the unit tests
 run all three.
+`make prbs-gate`, part of `make`, runs the routed netlist in Icarus with OpenSTA's SDF at typ
+(into `build/prbs/gate/`). It fails on a mismatch at the SDC's clock, on no mismatch at 4 x that
+rate, on a probed CLK->Q more than 1 ps from its SDF value, and on any SDF message but
+TIMINGCHECK and the VOLTAGE and TEMPERATURE header lines.
 `make forms` runs the forms decks of `benches/forms/` into `build/forms/`, and `make midpoints`
 reads the built typical Liberty half way between its loads against ngspice; neither is part of
 `make`, and `tests/test_forms.py` and `tests/test_char_midpoints.py` run them again.
@@ -92,12 +96,13 @@ items; no release is cut while it holds a row.
                       layout/ (one generator a family),
                       char/ (the characteriser; grid.py holds its numbers),
                       views/ (LEF finisher and site LEF, Verilog, datasheets),
-                      prbs.py (PRBS7 model), prbs_sim.py (Icarus runs), yosys.py, block.py
+                      prbs.py (PRBS7 model), prbs_sim.py (Icarus runs), sdf.py, yosys.py, block.py
     cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
     lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib (generated, committed)
     rtl/              prbs_ser_cells.v (WE_PRBS_SER, placed), prbs_ser.v (behavioural reference)
-    flow/             platform/ (the project's OpenROAD-flow-scripts platform), prbs_ser/ (config.mk, SDC)
+    flow/             platform/ (the project's OpenROAD-flow-scripts platform), prbs_ser/ (config.mk,
+                      SDC, OpenRCX and SDF scripts)
     benches/          ngspice decks of signoff's [[bench]] entries (tap.sp, fill.sp); forms/ (MUX2 and
                       XOR2, static against transmission gate, before layout); prbs_ser_tb.v (Icarus)
     signoff/          welts.toml, the locked *.limits.toml, pending
