@@ -166,6 +166,11 @@ def test_a_missing_netlist_fails(tmp_path, monkeypatch):
     assert prbs_sim.main(["gate", "--out", str(tmp_path / "run")]) == 2
 
 
+def test_fewer_than_two_periods_fail(tmp_path):
+    with pytest.raises(ValueError, match="two PRBS7 periods"):
+        prbs_sim.gate(tmp_path, 2 * prbs.PERIOD - 1)
+
+
 def sta_inputs(tmp_path):
     names = dict(netlist="n.v", lib="l.lib", sdc="c.sdc", spef="p.spef")
     for name in names.values():
@@ -198,7 +203,7 @@ def test_sta_writes_the_sdf(tmp_path):
 def test_main_reports_and_fails_on_a_failure(monkeypatch, capsys):
     def fake(folder, bits):
         return dict(corner="typ_1p20V_25C", sdf=SDF, period=0.8, target=result("prbs_good"),
-                    fast=result("prbs_good"), probe=good_probe(), sdf_delays=CLK_Q,
+                    fast=result("prbs_good"), probe=dict(good_probe(), rises=1, falls=1), sdf_delays=CLK_Q,
                     allowed=dict(timingcheck=19, header=2),
                     failures=prbs_sim.verdict(result("prbs_good"), result("prbs_good"), good_probe(), []))
     monkeypatch.setattr(prbs_sim, "gate", fake)

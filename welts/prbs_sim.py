@@ -162,6 +162,8 @@ def typ_corner():
 
 def gate(folder, bits=BITS):
     """The routed netlist with OpenSTA's SDF at typ: at the target rate, at FAST x it, and a probe."""
+    if bits < 2 * prbs.PERIOD:
+        raise ValueError(f"{bits} bits asked for, the gate-level run needs two PRBS7 periods")
     folder = pathlib.Path(folder)
     corner = typ_corner()
     sdf = S.write(NETLIST, BUILD / f"lib/welts_{corner}.lib", SDC,
@@ -171,7 +173,8 @@ def gate(folder, bits=BITS):
 
     target, out = simulate("gate", folder / "target", bits, period, sdf, PROBE)
     fast, fast_out = simulate("gate", folder / "fast", bits, period / FAST, sdf)
-    probe = probe_check(probed(out), sdf_delays)
+    delays = probed(out)
+    probe = dict(probe_check(delays, sdf_delays), rises=len(delays["rise"]), falls=len(delays["fall"]))
     allowed, other = S.messages(out, sdf, shown=sdf.resolve())
     other += S.messages(fast_out, sdf, shown=sdf.resolve())[1]
     return dict(corner=corner, sdf=sdf, period=period, target=target, fast=fast,
@@ -204,7 +207,8 @@ def main(argv=None):
     print(f"gate 1 x, {r['period'] * 1000:.0f} ps: {prbs.report(r['target'])}")
     print(f"gate {FAST} x, {r['period'] / FAST * 1000:.0f} ps: {prbs.report(r['fast'])} (must miscompare)")
     print(f"gate probe {PROBE} CLK->Q: SDF rise {r['sdf_delays'][0]:.3f} ns, fall {r['sdf_delays'][1]:.3f} ns;"
-          f" worst measured {p['edge']} {p['ns']:.6f} ns, {p['diff_ps']:+.3f} ps (limit {PROBE_LIMIT_PS:g} ps)")
+          f" {p['rises']} rises and {p['falls']} falls measured, the farthest {p['edge']} {p['ns']:.6f} ns,"
+          f" {p['diff_ps']:+.3f} ps (limit {PROBE_LIMIT_PS:g} ps)")
     print(f"gate SDF messages allowed a run: {r['allowed']['header']} on the VOLTAGE and TEMPERATURE"
           f" lines, {r['allowed']['timingcheck']} TIMINGCHECK")
     print("gate: Icarus does not check setup and hold; the SDF's TIMINGCHECK entries are not applied")
