@@ -3,9 +3,14 @@
 These run iverilog and vvp; a machine without them fails, since a check that cannot run is
 not a pass.
 """
+import pathlib
+import subprocess
+
 import pytest
 
 from welts import prbs, prbs_sim
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 BITS = 2 * prbs.PERIOD + 8
 
@@ -48,3 +53,15 @@ def test_an_unknown_run_and_no_bits_fail(tmp_path):
         prbs_sim.sources("gates")
     with pytest.raises(ValueError):
         prbs_sim.run("rtl", tmp_path, 0)
+
+
+def test_the_xor_feedback_fault_fails_the_cells_run(tmp_path, monkeypatch, capsys):
+    top, files = prbs_sim.sources("cells")
+    cut = tmp_path / "prbs_ser_cells.v"
+    cut.write_text(files[0].read_text())
+    r = subprocess.run(["patch", "-s", str(cut), str(ROOT / "tests/faults/xor_feedback_cut.patch")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    monkeypatch.setattr(prbs_sim, "sources", lambda kind: (top, [cut, *files[1:]]))
+    assert prbs_sim.main(["cells", "--out", str(tmp_path / "run")]) == 1
+    assert "mismatches with welts.prbs" in capsys.readouterr().err

@@ -200,6 +200,8 @@ def main(argv=None):
         return 2
     if args.kind != "gate":
         print(f"{args.kind}: {prbs.report(result)}")
+        if result["errors"]:
+            print(f"{args.kind} FAIL: {result['errors']} mismatches with welts.prbs", file=sys.stderr)
         return 1 if result["errors"] else 0
 
     p = r["probe"]
