@@ -100,7 +100,7 @@ $(PLATFORM)/ready: $(wildcard flow/platform/*) $(GDS) $(LEF) $(SITE) $(TYP_LIB)
 	ln -s ../../lib/$(notdir $(TYP_LIB)) $(PLATFORM)/lib/
 	touch $@
 
-$(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v $(wildcard flow/prbs_ser/*) welts/block.py
+$(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v flow/prbs_ser/config.mk flow/prbs_ser/constraint.sdc welts/block.py
 	rm -rf $(BLOCK) build/orfs
 	@# plain make, not $$(MAKE): make -n prints the flow's command and does not run the flow
 	make --no-print-directory -f $(FLOW_HOME)/Makefile \

@@ -82,6 +82,9 @@ def test_without_the_template_make_stops():
 
 
 def test_the_clock_runs_at_the_target_rate():
+    # the default of clk_period, which welts.sta overrides for its sweep
     sdc = (ROOT / "flow/prbs_ser/constraint.sdc").read_text()
-    period = float(re.search(r"create_clock -name clk -period ([0-9.]+)", sdc).group(1))
+    assert "create_clock -name clk -period $clk_period" in sdc
+    period = float(re.search(r"\n\s*set clk_period ([0-9.]+)\n", sdc).group(1))
     assert period == pytest.approx(1 / 1.25)
+    assert "set_input_delay [expr {0.75 * $clk_period}]" in sdc

@@ -1,10 +1,14 @@
-# WE_PRBS_SER at 1.25 Gb/s: one clock at the bit rate
-create_clock -name clk -period 0.800 [get_ports clk]
+# WE_PRBS_SER: one clock at the bit rate
+# The period in ns: 1.25 Gb/s unless the caller has set clk_period (welts.sta sweeps it).
+if {![info exists clk_period]} {
+    set clk_period 0.800
+}
+create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.025 [get_clocks clk]
 
 set_driving_cell -lib_cell WE_BUF_X8 -pin X [get_ports {clk rst_n}]
 # rst_n is released a quarter bit before a rising edge, as the benches do
-set_input_delay 0.600 -clock clk [get_ports rst_n]
+set_input_delay [expr {0.75 * $clk_period}] -clock clk [get_ports rst_n]
 set_output_delay 0.0 -clock clk [get_ports {sout frame}]
 set_load 0.050 [get_ports {sout frame}]
 
