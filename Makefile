@@ -32,7 +32,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets block spef forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets block spef sta forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
 
 all: signoff
 
@@ -124,6 +124,16 @@ $(BLOCK)/6_final_%.spef: $(BLOCK)/6_final.odb flow/prbs_ser/extract.tcl
 	  openroad -exit -no_init -no_splash flow/prbs_ser/extract.tcl > $(@:.spef=.rcx.log) 2>&1 \
 	  || { tail -20 $(@:.spef=.rcx.log); exit 1; }
 	test -s $@
+
+# Static timing of the routed block at each corner (flow/prbs_ser/sta.tcl): worst slacks at the
+# SDC's period and the shortest period by bisection (welts.sta), into build/block/sta_CORNER.txt.
+# A corner short of the target rate is printed; the spec rows of signoff/prbs.limits.toml judge it.
+STAS := $(CORNERS:%=$(BLOCK)/sta_%.txt)
+
+sta: $(STAS)
+$(BLOCK)/sta_%.txt: $(BLOCK)/6_final_%.spef $(BLOCK)/6_final.v build/lib/welts_%.lib \
+  flow/prbs_ser/sta.tcl flow/prbs_ser/constraint.sdc welts/sta.py welts/block.py | $(VENV)/ready
+	$(PY) -m welts.sta $*
 
 # 6. forms: the pre-layout comparison of static and transmission-gate forms that the
 # MUX2 and XOR2 datasheets quote (benches/forms/, typ_1p20V_25C); not part of signoff.
