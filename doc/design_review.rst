@@ -126,9 +126,12 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        OpenSTA writes without a typical value even with ``-include_typ``, and it says that
        Icarus checks no setup or hold.
      - ``tests/test_verilog.py::test_sdf_from_opensta_applies`` (two inverters, every edge moves
-       to the SDF's delay, no SDF warning) and ``::test_flop_specify_is_the_liberty_at_its_points``
-     - the gate-level bench, its miscompare at 4 x the target and one CLK->Q within 1 ps of its
-       SDF value (``plan:bench:prbs_gate_sdf``)
+       to the SDF's delay, no SDF warning) and ``::test_flop_specify_is_the_liberty_at_its_points``;
+       ``make prbs-gate`` in every build (WE_PRBS_SER's final netlist with its SDF: no mismatch at
+       800 ps, a miscompare at 200 ps, ``sh0_reg``'s CLK->Q within 1 ps of the SDF);
+       ``tests/test_prbs_gate.py::test_every_other_sdf_message_fails``,
+       ``::test_a_run_that_passes_at_4_x_fails`` and ``::test_the_probe_limit_is_1_ps_either_side``
+     - nothing left
    * - DR8
      - ``[[rebuilt]]`` compares each view with itself
      - the generators wrote straight into the committed paths, so CI's ``make`` overwrote them

@@ -74,6 +74,48 @@ registered. So the paths from the state through the XOR2s into the muxes' A1 pin
 bit periods, set as a multicycle path (4 for setup, 3 for hold) through those pins. `rst_n` is
 released a quarter bit before a rising edge, as the benches do it (input delay 600 ps).
 
+## Static timing
+
+`make spef` extracts the routed block with OpenRCX, one SPEF a corner, with the kit's rule
+sets `ihp-sg13g2.nom.magic.rules` at typ and `ihp-sg13g2.max.magic.rules` at slow. The kit's
+other set, `IHP_rcx_patterns.rules`, gives 35 to 58 % less capacitance on this block's nets.
+`make sta` then runs OpenSTA at each corner (`flow/prbs_ser/sta.tcl`, driven by
+`python -m welts.sta`) with the corner's Liberty, the final netlist, the SDC with propagated
+clocks and the SPEF. It reports the worst setup and hold slack at 800 ps with their paths, and
+finds the shortest period with no negative setup or recovery slack by bisection in the same
+session (20 steps between 100 and 3,200 ps). Because of the four-bit multicycle paths, the
+shortest period is not the target period less the slack. The SDC takes the period from
+`clk_period` (0.800 ns unless set), and `rst_n`'s input delay stays at 0.75 of it. The figures
+go to `build/block/sta_CORNER.txt`, where the rate bench reads `sta_max_gbps`. Hold does not
+scale with the period, so it is given at 800 ps only.
+
+| corner | sta_max_gbps | shortest period | setup slack at 800 ps | hold slack at 800 ps |
+|---|---|---|---|---|
+| typ_1p20V_25C | 1.703 | 587.1 ps | 212.9 ps | 235.7 ps (`le_state_reg` to `frame_reg`) |
+| slow_1p08V_125C | 1.082 | 923.7 ps | -123.7 ps | 119.1 ps (`rst_n` removal at `st3_reg`) |
+
+At both corners the limiting path is the one-bit path from the word counter through one XOR2
+and the decode MUX2 into the load-enable flops (`cnt0_reg` to `le_sh0_reg`). The slow corner
+falls 0.168 Gb/s short of the target. That is a stretch row, printed and never pending. A sum
+of the typical path by hand, each delay read from the typical Liberty at the slews and net loads
+that STA reports, gives 588.2 ps against STA's 587.1 ps (the hand sum takes each net's whole
+capacitance, where STA takes an effective one behind the wire resistance).
+
+## Gate-level run
+
+`make prbs-gate` simulates the final netlist `build/block/6_final.v` in Icarus with the cells'
+Verilog and an SDF at typ_1p20V_25C. OpenSTA writes the SDF (`flow/prbs_ser/sdf.tcl`) from the
+typical Liberty, the SDC with propagated clocks and the typical SPEF, with `write_sdf
+-include_typ`, because Icarus silently drops an empty typical value. The bench is the one of the
+RTL run, built with `-gspecify -ginterconnect`, and both outputs are compared cycle for cycle
+with `welts/prbs.py`. At 800 ps `sout` follows `clk` by about 0.38 ns (clock tree 0.13 ns,
+CLK->Q 0.175 ns, WE_BUF_X8 0.07 ns). The same netlist at 200 ps must miscompare, since a pass
+there would mean the delays were not applied. The bench also measures `sh0_reg`'s CLK->Q at the
+flop's own pins, which must equal the SDF's IOPATH within 1 ps. Icarus does not check setup and
+hold, and the only SDF messages allowed are TIMINGCHECK and "Chosen value not defined" on the
+VOLTAGE and TEMPERATURE header lines (`welts/sdf.py`). OpenSTA writes RESET_B->Q as 0 unless
+`sta_preset_clear_arcs_enabled` is set, so `sdf.tcl` sets it.
+
 ## Floorplan and flow
 
 The flow is OpenROAD-flow-scripts on the project's platform. `make block` assembles it in
@@ -104,8 +146,8 @@ gives the same area (1,577 um2, 49 %).
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 4b45761 (8 cores), and `make prbs-rtl` and
-`make prbs-cells` on the same sources.
+From `.ci/run` on a clean clone of commit 4b45761 (8 cores) for the block, and `make sta` and
+`make prbs-gate` on commit 7940b80 with the block of that run's sources.
 
 | run | result |
 |---|---|
@@ -114,6 +156,6 @@ From `.ci/run` on a clean clone of commit 4b45761 (8 cores), and `make prbs-rtl`
 | `make block` (the whole flow and `welts.block`) | 41 s; every structural cell kept |
 | detailed router | 0 violations |
 | signoff `routed` | every row cell used as now drawn, KLayout DRC clean, LVS 768 devices match |
-
-Still to come: OpenSTA on the extracted block at typ and slow, the gate-level run with SDF,
-and the rate bench in ngspice (`signoff/prbs.toml`), each a row of `signoff/pending`.
+| `make prbs-gate`, 1 x (800 ps) | 262 bits, 0 `sout` and 0 `frame` mismatches |
+| `make prbs-gate`, 4 x (200 ps) | 107 `sout` and 130 `frame` mismatches (must miscompare) |
+| `sh0_reg` CLK->Q in the gate-level run | rise 0.175 ns, fall 0.188 ns, 66 of each, 0.000 ps from the SDF |
