@@ -32,7 +32,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets block spef forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets block schematic spef forms midpoints prbs-rtl prbs-cells netlist-cells signoff test views clean
 
 all: signoff
 
@@ -108,6 +108,12 @@ $(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v $(wildcard flow/prbs_ser/
 	  RESULTS_DIR=$(CURDIR)/$(BLOCK) WELTS_ROOT=$(CURDIR) WELTS_PYTHON=$(CURDIR)/$(PY) \
 	  NUM_CORES=$(NPROC) finish
 	$(PY) -m welts.block rtl/prbs_ser_cells.v $(BLOCK)/6_final.v $(BLOCK)/6_final.def
+
+# The block's schematic for LVS (signoff/prbs.toml): the final netlist over the cells' CDL,
+# never from the layout.
+schematic: $(BLOCK)/WE_PRBS_SER.spice
+$(BLOCK)/WE_PRBS_SER.spice: $(BLOCK)/6_final.v $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) welts/schematic.py welts/block.py | $(VENV)/ready
+	$(PY) -m welts.schematic $< $@
 
 # Parasitics of the routed block for STA, one SPEF a corner, from the kit's OpenRCX rule sets
 # ihp-sg13g2.{nom,max,min}.magic.rules: nominal at typ, maximum at slow, minimum at fast. The
