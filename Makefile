@@ -32,7 +32,7 @@ TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets block spef sta forms midpoints prbs-rtl prbs-cells prbs-gate netlist-cells signoff test views clean
+.PHONY: all venv cells extract lib verilog datasheets block schematic spef sta forms midpoints prbs-rtl prbs-cells prbs-gate netlist-cells signoff signoff-welts signoff-prbs test views clean
 
 all: signoff
 
@@ -109,6 +109,12 @@ $(BLOCK_OUT) &: $(PLATFORM)/ready rtl/prbs_ser_cells.v flow/prbs_ser/config.mk f
 	  NUM_CORES=$(NPROC) finish
 	$(PY) -m welts.block rtl/prbs_ser_cells.v $(BLOCK)/6_final.v $(BLOCK)/6_final.def
 
+# The block's schematic for LVS (signoff/prbs.toml): the final netlist over the cells' CDL,
+# never from the layout.
+schematic: $(BLOCK)/WE_PRBS_SER.spice
+$(BLOCK)/WE_PRBS_SER.spice: $(BLOCK)/6_final.v $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) welts/schematic.py welts/block.py | $(VENV)/ready
+	$(PY) -m welts.schematic $< $@
+
 # Parasitics of the routed block for STA, one SPEF a corner, from the kit's OpenRCX rule sets
 # ihp-sg13g2.{nom,max,min}.magic.rules: nominal at typ, maximum at slow, minimum at fast. The
 # kit's other set, IHP_rcx_patterns.rules, gives 35 to 58 % less capacitance on this block's nets.
@@ -165,10 +171,16 @@ prbs-gate: $(BLOCK)/6_final.v $(BLOCK)/6_final_$(TYP_CORNER).spef $(TYP_LIB) $(V
   flow/prbs_ser/constraint.sdc flow/prbs_ser/sdf.tcl benches/prbs_ser_tb.v | $(VENV)/ready
 	$(PY) -m welts.prbs_sim gate
 
-# 7. signoff: the whole run; SIGNOFF OPEN exits 0 while every failing item is pending.
-signoff: cells extract lib verilog datasheets block prbs-gate
-	signoff run signoff/welts.toml
+# 7. signoff: the cells and the routed block, then WE_PRBS_SER on its extracted netlist with
+# the rate bench; SIGNOFF OPEN exits 0 while every failing item is pending.
+signoff: signoff-welts signoff-prbs
 	@echo "open items: signoff/pending"
+
+signoff-welts: cells extract lib verilog datasheets block
+	signoff run signoff/welts.toml
+
+signoff-prbs: block schematic sta prbs-gate
+	signoff run signoff/prbs.toml
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q

@@ -1,4 +1,4 @@
-"""Every planted fault of signoff/welts.toml still applies to the tree it was written against."""
+"""Every planted fault of the signoff configurations still applies to the tree it was written against."""
 import pathlib
 import subprocess
 import tomllib
@@ -14,13 +14,17 @@ def applies(patch, cwd=ROOT):
     return r.returncode == 0
 
 
-def faults():
-    return tomllib.loads((ROOT / "signoff/welts.toml").read_text())["fault"]
+CONFIGS = ("signoff/welts.toml", "signoff/prbs.toml")
 
 
-def test_each_fault_patch_applies_and_says_it_is_a_test_bug():
-    assert faults()
-    for f in faults():
+def faults(config=CONFIGS[0]):
+    return tomllib.loads((ROOT / config).read_text())["fault"]
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_each_fault_patch_applies_and_says_it_is_a_test_bug(config):
+    assert faults(config)
+    for f in faults(config):
         patch = ROOT / f["patch"]
         assert patch.read_text().startswith("Deliberate test bug"), f["name"]
         assert applies(patch), f"{f['name']}: {f['patch']} no longer applies"
