@@ -71,9 +71,11 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        four-period multicycle path in the block's SDC.
      - ``signoff validate signoff/prbs.limits.toml`` reads the locked rate rows (1.25 Gb/s at
        typ) as valid. ``flow/prbs_ser/constraint.sdc`` holds the 800 ps clock and the
-       multicycle path (4 for setup, 3 for hold) through the muxes' A1 pins.
-     - OpenSTA on the routed block at the target period, then the rate bench
-       (``plan:bench:rate``, ``plan:config:prbs.toml``)
+       multicycle path (4 for setup, 3 for hold) through the muxes' A1 pins. ``make sta``
+       (``welts/sta.py``, ``tests/test_sta.py``) finds 1.703 Gb/s at typ on the extracted block,
+       and ``signoff run signoff/prbs.toml`` holds ``target_rate`` and ``runs_at_target`` (the
+       rate bench at 1.25 Gb/s, 135 bits, no error) at typ.
+     - nothing left
    * - DR4
      - the rate bench cannot fit in CI
      - 16 DFFs (512 MOSFETs) took 248 s for 20 ns at 1 ps steps, and 135 bits with a five-rate
@@ -82,9 +84,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - One ngspice run a corner with tmax 10 ps (typ at the target over 135 bits, slow at
        0.95 x its STA rate and fast at the target over 32 bits each). The highest rate comes
        from OpenSTA on the routed parasitics.
-     - nothing yet
-     - the rate bench printing its run count and simulated ns, with its wall time in CI
-       (``plan:bench:rate``)
+     - the rate bench (``welts/rate.py``, ``benches/rate.sp``) prints its simulated ns and wall
+       time, and ``.ci/run`` the ``prbs`` step's time (``doc/prbs_ser.md``)
+     - the 2-core budget (``plan:budget:two_cores``)
    * - DR5
      - the XOR fault re-runs the flow and the bench
      - signoff plants a fault in a copy and re-runs its build and check, which for the spec row
@@ -92,9 +94,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - cost
      - The fault is a ``command`` fault on an Icarus comparison (seconds). Its spec-row form is
        ``release = true``.
-     - nothing yet
-     - the ``faults`` item naming the catching command (``plan:fault:xor_feedback_cut``,
-       ``plan:config:prbs.toml``)
+     - ``faults`` in ``signoff run signoff/prbs.toml``: ``xor_feedback_cut`` caught by
+       ``make prbs-cells``
+     - the spec-row form with ``release = true`` (``plan:fault:xor_feedback_cut_rate``)
    * - DR6
      - characterisation does not fit 2 cores
      - 7 x 7 constraint grids and 12 bisection steps need about 3,900 runs a corner for the DFF
@@ -162,8 +164,10 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - release
      - The rate rows bind at typ only (``corners``, with the reason). The slow shortfall is a
        stretch row, printed and never pending.
-     - ``signoff validate signoff/prbs.limits.toml`` ("The keys, types and limits are valid")
-     - the rate bench, whose slow row prints and gates nothing (``plan:bench:rate``)
+     - ``signoff validate signoff/prbs.limits.toml`` ("The keys, types and limits are valid"), and
+       ``signoff run signoff/prbs.toml``, which prints ``slow_rate`` and ``stretch_rate`` as
+       stretch rows
+     - nothing left. The rate bench's slow row prints and gates nothing.
    * - DR11
      - no single HBT can be the driver's output device
      - 0.8 V into 25 ohm needs 32 mA, npn13G2 carries 3.5 mA an emitter and npn13G2V 0.5 mA, and
@@ -233,9 +237,10 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - ``tests/test_prbs.py::test_each_fault_is_counted`` (``frame`` one bit early and stuck at
        0 count as errors), ``tests/test_prbs_icarus.py::test_no_mismatch_over_two_periods`` (the
        RTL and the structural netlist in Icarus against ``welts/prbs.py``) and
-       ``::test_a_frame_one_bit_early_in_the_netlist_is_caught``
-     - the gate-level run and the rate bench (``plan:case:prbs_frame_timing``,
-       ``plan:bench:prbs_gate_sdf``, ``plan:bench:rate``)
+       ``::test_a_frame_one_bit_early_in_the_netlist_is_caught``, ``make prbs-gate`` (``sout``
+       and ``frame`` of the final netlist with its SDF), and ``rate.errors`` of the rate bench
+       (``welts/rate.py`` counts both outputs with ``welts.prbs.compare``)
+     - nothing left
    * - DR17
      - a one-site gap breaks NW.b, and clock tree synthesis has no buffer
      - the NWell reaches 0.13 um past each cell side, so cells one 0.48 um site apart leave
@@ -259,7 +264,7 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        loads within 3 % or 2 ps of ngspice.
      - ``tests/test_char_midpoints.py::test_every_midpoint_of_every_cell_at_typ`` (every arc,
        edge, slew row and midpoint at typ_1p20V_25C), also run by ``make midpoints``
-     - the block's slow rate run at 0.95 x its STA rate (``plan:bench:rate``)
+     - nothing left. The block's slow rate run at 0.95 x its STA rate is the second check.
    * - DR19
      - the datasheets compare with a characterisation that is not ours
      - sg13g2_dfrbpq_2's Liberty gives CLK->Q 276.8 / 266.7 ps at 96.6 ps and 46.8 fF, and its
@@ -278,9 +283,10 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        the run passes on both copies and ``faults`` fails on a working block
      - release
      - The fault's check is the structural netlist's Icarus run, which reads the patched source.
-     - nothing yet
-     - the XOR-feedback fault on the structural netlist's Icarus run of
-       ``tests/test_prbs_icarus.py`` (``plan:fault:xor_feedback_cut``)
+     - ``tests/faults/xor_feedback_cut.patch`` in ``signoff/prbs.toml``, whose check is
+       ``make prbs-cells`` (257 ``sout`` mismatches with the patch), and
+       ``tests/test_prbs_icarus.py::test_the_xor_feedback_fault_fails_the_cells_run``
+     - nothing left
    * - DR21
      - the 2-core CI budget cannot close by cutting characterisation alone
      - the plan's 2-core rows summed to 91 min, 71 min without characterisation, against

@@ -40,8 +40,12 @@ WE_PRBS_SER, a PRBS7 generator and 4:1 serialiser of 46 WELTS cells (`rtl/prbs_s
 is placed and routed by OpenROAD-flow-scripts on the project's own platform (`flow/platform/`,
 `flow/prbs_ser/`) with WE_TAP as tap and end cap, a WE_BUF_X8 clock tree and WE_FILL1/2/4
 fill; signoff's `routed` passes DRC and LVS on it with every row cell. Its RTL and its
-structural netlist match the PRBS7 model `welts/prbs.py` in Icarus; `doc/prbs_ser.md`
-describes it.
+structural netlist match the PRBS7 model `welts/prbs.py` in Icarus, and so does the routed
+netlist with its SDF. `signoff/prbs.toml` judges the block on its extracted netlist: DRC, LVS
+against the final netlist written over the cells' CDL, and the rate bench (`welts/rate.py`,
+ngspice at every corner against `welts/prbs.py`), with the XOR-feedback fault planted.
+OpenSTA on the extracted block gives 1.703 Gb/s at typ against the 1.25 Gb/s target.
+`doc/prbs_ser.md` describes it.
 Every item not met yet, and every cell, block, bench, fault and release of the plan not built
 yet, is a row of `signoff/pending`.
 
@@ -55,7 +59,8 @@ pinned dependencies of `pyproject.toml`.
 
 ## Commands
 
-    make          # builds every cell, view and the block (build/), runs signoff run signoff/welts.toml
+    make          # builds every cell, view and the block (build/), then signoff run on
+                  # signoff/welts.toml and signoff/prbs.toml
     make test     # the unit tests (pytest); a few build and extract the cells first
 
 The steps of `make`, each one reading only what the one before wrote: `make cells` (Magic:
@@ -68,6 +73,10 @@ fails when the routed netlist lost or changed a cell of the structural one).
 `make prbs-rtl` and `make prbs-cells` run the RTL and the structural netlist in Icarus against
 `welts/prbs.py`, and `make netlist-cells` counts the netlist's cells in Yosys; the unit tests
 run all three.
+`make spef` extracts the routed block with OpenRCX at each corner, `make sta` times it in
+OpenSTA (`python -m welts.sta`, `build/block/sta_CORNER.txt` with `sta_max_gbps`), and
+`make schematic` writes its final netlist as SPICE over the cells' CDL for LVS
+(`python -m welts.schematic`).
 `make prbs-gate`, part of `make`, runs the routed netlist in Icarus with OpenSTA's SDF at typ
 (into `build/prbs/gate/`). It fails on a mismatch at the SDC's clock, on no mismatch at 4 x that
 rate, on a probed CLK->Q more than 1 ps from its SDF value, and on any SDF message but
@@ -96,16 +105,17 @@ items; no release is cut while it holds a row.
                       layout/ (one generator a family),
                       char/ (the characteriser; grid.py holds its numbers),
                       views/ (LEF finisher and site LEF, Verilog, datasheets),
-                      prbs.py (PRBS7 model), prbs_sim.py (Icarus runs), sdf.py, yosys.py, block.py
+                      prbs.py (PRBS7 model), prbs_sim.py (Icarus runs), sdf.py, yosys.py, block.py,
+                      sta.py, schematic.py, rate.py (the block's STA, LVS netlist and rate bench)
     cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
     lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib (generated, committed)
     rtl/              prbs_ser_cells.v (WE_PRBS_SER, placed), prbs_ser.v (behavioural reference)
     flow/             platform/ (the project's OpenROAD-flow-scripts platform), prbs_ser/ (config.mk,
-                      SDC, OpenRCX and SDF scripts)
-    benches/          ngspice decks of signoff's [[bench]] entries (tap.sp, fill.sp); forms/ (MUX2 and
-                      XOR2, static against transmission gate, before layout); prbs_ser_tb.v (Icarus)
-    signoff/          welts.toml, the locked *.limits.toml, pending
+                      SDC, OpenRCX, STA and SDF scripts)
+    benches/          ngspice decks of signoff's [[bench]] entries (tap.sp, fill.sp, rate.sp); forms/
+                      (MUX2 and XOR2, static against transmission gate, before layout); prbs_ser_tb.v (Icarus)
+    signoff/          welts.toml, prbs.toml, the locked *.limits.toml, pending
     doc/              template.md (the template's rules), library.md (the cells' design),
                       prbs_ser.md (the block), design_review.rst (the review table)
     tests/            test_*.py, cases/ (own inputs), fixtures/, faults/
