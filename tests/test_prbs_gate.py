@@ -152,6 +152,22 @@ def test_the_target_period_is_the_sdc_s():
     assert prbs_sim.target_period_ns() == 0.8
 
 
+def test_a_literal_period_and_a_variable_s_default_both_read(tmp_path):
+    (tmp_path / "a.sdc").write_text("create_clock -name clk -period 0.650 [get_ports clk]\n")
+    assert prbs_sim.target_period_ns(tmp_path / "a.sdc") == 0.65
+    (tmp_path / "b.sdc").write_text("set clk_period 1.1\ncreate_clock -name clk -period $clk_period [get_ports clk]\n")
+    assert prbs_sim.target_period_ns(tmp_path / "b.sdc") == 1.1
+
+
+@pytest.mark.parametrize("text", ["create_clock -name clk -period $clk_period [get_ports clk]\n",
+                                  "set clk_period 0.8\nset clk_period 0.9\ncreate_clock -period $clk_period\n",
+                                  "set clk_period fast\ncreate_clock -period $clk_period\n"])
+def test_a_variable_period_without_one_numeric_default_fails(tmp_path, text):
+    (tmp_path / "c.sdc").write_text(text)
+    with pytest.raises(ValueError):
+        prbs_sim.target_period_ns(tmp_path / "c.sdc")
+
+
 def test_an_sdc_without_a_period_or_missing_fails(tmp_path):
     with pytest.raises(ValueError):
         prbs_sim.target_period_ns(CASES / "prbs_no_period.sdc")

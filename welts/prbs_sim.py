@@ -101,10 +101,19 @@ def target_period_ns(sdc=SDC):
     sdc = pathlib.Path(sdc)
     if not sdc.is_file():
         raise RuntimeError(f"no {sdc}")
-    periods = re.findall(r"^\s*create_clock\b.*?-period\s+(\d+(?:\.\d+)?)", sdc.read_text(), re.M)
-    if len(periods) != 1:
-        raise ValueError(f"{sdc}: {len(periods)} create_clock periods, 1 expected")
-    return float(periods[0])
+    text = sdc.read_text()
+    clocks = re.findall(r"^\s*create_clock\b.*?-period\s+(\S+)", text, re.M)
+    if len(clocks) != 1:
+        raise ValueError(f"{sdc}: {len(clocks)} create_clock periods, 1 expected")
+    # the period may come from the default of clk_period, which welts.sta overrides
+    if clocks[0] == "$clk_period":
+        clocks = re.findall(r"^\s*set clk_period\s+(\S+)\s*$", text, re.M)
+        if len(clocks) != 1:
+            raise ValueError(f"{sdc}: {len(clocks)} values of clk_period, 1 expected")
+    try:
+        return float(clocks[0])
+    except ValueError:
+        raise ValueError(f"{sdc}: period {clocks[0]!r} is not a number")
 
 
 def probed(output):
