@@ -1,7 +1,4 @@
-"""The gate-level run's checks: Icarus's SDF messages, the probed CLK->Q and the 4 x rule (DR7).
-
-None needs a built block; the write tests run sta on small scripts.
-"""
+"""The gate-level run's checks (DR7): Icarus's SDF messages, the probed CLK->Q, the 4 x rule."""
 import pathlib
 import re
 

@@ -116,6 +116,21 @@ hold, and the only SDF messages allowed are TIMINGCHECK and "Chosen value not de
 VOLTAGE and TEMPERATURE header lines (`welts/sdf.py`). OpenSTA writes RESET_B->Q as 0 unless
 `sta_preset_clear_arcs_enabled` is set, so `sdf.tcl` sets it.
 
+## Rate bench
+
+`signoff/prbs.toml` judges the block on the netlist that signoff extracts from its GDS, with
+LVS against the final netlist written as SPICE over the cells' CDL (`make schematic`,
+`welts/schematic.py`). Taps and fill hold no device, so that netlist leaves them out. The rate
+bench (`welts/rate.py` with `benches/rate.sp`) runs the extracted block in ngspice once at each
+corner, with one thread and tmax 10 ps. The clock is a straight 50 ps ramp at the corner's VDD.
+`rst_n` is released a quarter bit before a rising edge, as in the Icarus bench, and `sout` and
+`frame` each drive 50 fF, the SDC's `set_load`. Both outputs are sampled at VDD/2, 1/16 of a
+bit before each rising edge, and the capture is compared with `welts.prbs`. Mismatches of
+either output count in `rate.errors`. Typ runs at the 1.25 Gb/s target over 135 bits (one
+period and 8 bits), fast at the target over 32 bits, and slow at 0.95 x its STA rate over 32
+bits, which makes it a second check of that figure. The cells have no fast Liberty yet, so the
+block has no STA there and the bench prints no `sta_max_gbps` at fast.
+
 ## Floorplan and flow
 
 The flow is OpenROAD-flow-scripts on the project's platform. `make block` assembles it in
@@ -146,16 +161,31 @@ gives the same area (1,577 um2, 49 %).
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 4b45761 (8 cores) for the block, and `make sta` and
-`make prbs-gate` on commit 7940b80 with the block of that run's sources.
+From `.ci/run` on a clean clone of commit 96b5f67 (8 cores), and `make prbs-rtl` and
+`make prbs-cells` on commit ee35b7b (the same RTL and netlist).
 
 | run | result |
 |---|---|
 | `make prbs-rtl` (Icarus, RTL) | 262 bits, 0 `sout` and 0 `frame` mismatches |
 | `make prbs-cells` (Icarus, structural netlist on the cells' Verilog, zero delay) | 262 bits, 0 `sout` and 0 `frame` mismatches |
-| `make block` (the whole flow and `welts.block`) | 41 s; every structural cell kept |
+| `make block` (the whole flow and `welts.block`) | 44 s; every structural cell kept |
 | detailed router | 0 violations |
 | signoff `routed` | every row cell used as now drawn, KLayout DRC clean, LVS 768 devices match |
 | `make prbs-gate`, 1 x (800 ps) | 262 bits, 0 `sout` and 0 `frame` mismatches |
 | `make prbs-gate`, 4 x (200 ps) | 107 `sout` and 130 `frame` mismatches (must miscompare) |
 | `sh0_reg` CLK->Q in the gate-level run | rise 0.175 ns, fall 0.188 ns, 66 of each, 0.000 ps from the SDF |
+
+The rate bench and STA in `.ci/run` on a clean clone of commit 96b5f67 (8 cores), signoff's
+`spec` in `signoff run signoff/prbs.toml` (SIGNOFF PASS):
+
+| corner | rate | bits | errors | sta_max_gbps | simulated | wall time |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.25 Gb/s | 135 | 0 | 1.703 | 113.6 ns | 334 s |
+| slow_1p08V_125C | 1.028 Gb/s (0.95 x 1.082) | 32 | 0 | 1.082 (stretch row, 0.168 short of 1.25) | 37.9 ns | 94 s |
+| fast_1p32V_m40C | 1.25 Gb/s | 32 | 0 | none (no fast Liberty) | 31.2 ns | 89 s |
+
+The three corners ran side by side, so the `prbs` step took 340 s. The XOR-feedback fault
+(`tests/faults/xor_feedback_cut.patch`) was caught by `make prbs-cells` in signoff's `faults`.
+
+Still to come: the fast corner's Liberty, and with it the block's STA and hold at fast
+(`plan:corner:fast_1p32V_m40C`).
