@@ -85,8 +85,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        0.95 x its STA rate and fast at the target over 32 bits each). The highest rate comes
        from OpenSTA on the routed parasitics.
      - the rate bench (``welts/rate.py``, ``benches/rate.sp``) prints its simulated ns and wall
-       time, and ``.ci/run`` the ``prbs`` step's time (``doc/prbs_ser.md``)
-     - the 2-core budget (``plan:budget:two_cores``)
+       time, and ``.ci/run`` the ``prbs`` step's time (``doc/prbs_ser.md``). The step took
+       340 s on 8 cores and 439 s on 2 (``doc/ci.md``), against rows of 8 and 15 min.
+     - nothing left
    * - DR5
      - the XOR fault re-runs the flow and the bench
      - signoff plants a fault in a copy and re-runs its build and check, which for the spec row
@@ -114,8 +115,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        search runs a corner, within 1,600), ``::test_bisection_takes_exactly_its_steps`` and
        ``::test_bisection_finds_the_limit_within_one_step``, with ``make lib`` printing runs per
        cell and corner and ``.ci/run`` each step's time
-     - the budget on 2 cores (``plan:budget:two_cores``). On 8 cores the lib step took 447,
-       405, 365 and 231 s in the last four CI runs on this machine, against its 6 min row.
+     - the test step on 2 cores (``plan:budget:two_cores``). The lib step took 1,025 s on 2
+       cores against its 20 min row (``doc/ci.md``), and on 8 cores 447, 405, 365, 231 and 251 s
+       in the last five CI runs on this machine, against its 6 min row.
    * - DR7
      - the gate-level run never applies the SDF
      - OpenSTA 3.1 ``write_sdf`` writes ``(0.350::0.350)`` and Icarus 13 drops the empty
@@ -296,8 +298,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - The budget table holds measured rows (WELTS architecture, section 10). The 2-core run is
        measured once the block's runs exist, and the kit reference leaves out the kit
        flip-flop's constraints if they would break the budget.
-     - ``.ci/run`` prints each step's wall time
-     - the 2-core measurement (``plan:budget:two_cores``)
+     - ``.ci/run`` prints each step's wall time, and ``doc/ci.md`` holds one run on 8 cores
+       (13 min 15 s) and one on 2 (31 min 4 s)
+     - the 2-core test step, 233 s against its 3 min row (``plan:budget:two_cores``)
    * - DR22
      - constants before a tie cell
      - without WE_TIEHL the structural netlist's constant inputs are ``1'b0`` and ``1'b1``, ORFS

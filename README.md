@@ -117,6 +117,6 @@ items; no release is cut while it holds a row.
                       (MUX2 and XOR2, static against transmission gate, before layout); prbs_ser_tb.v (Icarus)
     signoff/          welts.toml, prbs.toml, the locked *.limits.toml, pending
     doc/              template.md (the template's rules), library.md (the cells' design),
-                      prbs_ser.md (the block), design_review.rst (the review table)
+                      prbs_ser.md (the block), ci.md (CI step times), design_review.rst (the review table)
     tests/            test_*.py, cases/ (own inputs), fixtures/, faults/
     .ci/              run (what CI runs), tree-clean (nothing changed outside build/)
