@@ -15,7 +15,8 @@ $(error no built cells from `$(PYTHON) -m welts.cells built`: is $(PYTHON) on PA
 endif
 SRC := welts/__init__.py welts/template.py welts/cells.py welts/magic.py welts/lef.py $(wildcard welts/layout/*.py) welts/views/lef.py
 CHAR_SRC := $(wildcard welts/char/*.py) welts/cells.py welts/lef.py
-# The corners, from the locked limits file (welts.char.models reads the same file).
+# The corners that signoff judges: the locked limits file's and those signoff/welts.toml adds
+# (welts.char.models, which the characteriser reads too).
 CORNERS := $(shell $(PYTHON) -m welts.char.models)
 ifeq ($(strip $(CORNERS)),)
 $(error no corners from `$(PYTHON) -m welts.char.models`)
@@ -28,6 +29,7 @@ LEF := $(CELLS:%=build/cells/%.lef)
 SITE := build/lef/welts_site.lef
 SPICE := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/welts_%.lib)
+CORNER_STAMP := build/lib/corners.txt
 TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
@@ -65,8 +67,13 @@ $(SPICE) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) signoff/welts.toml
 
 # 3. lib: welts.char on the extracted netlists, every corner, into build/lib/.
 lib: $(LIBS)
-$(LIBS) &: $(SPICE) $(LEF) $(CHAR_SRC) signoff/welts.limits.toml | $(VENV)/ready
+$(LIBS) &: $(SPICE) $(LEF) $(CHAR_SRC) $(CORNER_STAMP) | $(VENV)/ready
 	$(PY) -m welts.char build/lib
+
+# The stamp is rewritten only when a corner changes, so that other edits of the
+# configuration do not characterise again.
+$(CORNER_STAMP): signoff/welts.toml signoff/welts.limits.toml welts/char/models.py | $(VENV)/ready
+	$(PY) -m welts.char.models --stamp $@
 
 # 4. verilog and datasheets: from the cell table and the Liberty, into build/cells/.
 verilog: $(VERILOG)

@@ -36,16 +36,76 @@ def test_header_gives_temperature_and_vdd():
     assert ".temp 125" in h and ".param vdd=1.08" in h
 
 
-def test_corners_come_from_the_locked_limits():
-    got = [(c["name"], c["process"], c["vdd"], c["temp"], c["res"]) for c in models.corners()]
-    assert got == [("typ_1p20V_25C", "tt", 1.2, 25.0, "typ"),
-                   ("slow_1p08V_125C", "ss", 1.08, 125.0, "wcs")]
+def test_corners_are_the_locked_two_and_the_project_s_fast():
+    got = [(c["name"], c["process"], c["vdd"], c["temp"], c["res"], c["cap"], c["hbt"])
+           for c in models.corners()]
+    assert got == [("typ_1p20V_25C", "tt", 1.2, 25.0, "typ", "typ", "typ"),
+                   ("slow_1p08V_125C", "ss", 1.08, 125.0, "wcs", "wcs", "wcs"),
+                   ("fast_1p32V_m40C", "ff", 1.32, -40.0, "bcs", "bcs", "bcs")]
 
 
-def write(tmp_path, text):
-    p = tmp_path / "limits.toml"
-    p.write_text(text)
+LOCKED = """kind = "cells"
+kit = "ihp-sg13g2"
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+"""
+FAST = """[[corner]]
+name = "fast_1p32V_m40C"
+process = "ff"
+vdd = 1.32
+temp = -40
+res = "bcs"
+"""
+
+
+def project(tmp_path, own, locked=LOCKED):
+    """A project file that includes a limits file, both under tmp_path."""
+    (tmp_path / "x.limits.toml").write_text(locked)
+    p = tmp_path / "x.toml"
+    p.write_text(f'include = "{tmp_path / "x.limits.toml"}"\n' + own)
     return p
+
+
+def test_the_project_file_adds_a_corner_after_the_locked_ones(tmp_path):
+    got = models.corners(project(tmp_path, FAST))
+    assert [(c["name"], c["res"], c["cap"]) for c in got] == [
+        ("typ_1p20V_25C", "typ", "typ"), ("fast_1p32V_m40C", "bcs", "typ")]
+
+
+def test_a_corner_in_both_files_is_the_locked_one_with_its_lib(tmp_path):
+    own = '[[corner]]\nname = "typ_1p20V_25C"\nlib = ["a.lib"]\n'
+    assert models.corners(project(tmp_path, own)) == models.corners(project(tmp_path, ""))
+    # restating a locked value unchanged is allowed, as signoff allows it
+    same = '[[corner]]\nname = "typ_1p20V_25C"\nvdd = 1.2\n'
+    assert models.corners(project(tmp_path, same))[0]["vdd"] == 1.2
+
+
+@pytest.mark.parametrize("own", [
+    '[[corner]]\nname = "typ_1p20V_25C"\nvdd = 1.32\n',
+    '[[corner]]\nname = "typ_1p20V_25C"\nres = "bcs"\n',
+    '[[corner]]\nname = "typ_1p20V_25C"\nres = "typ"\n',
+])
+def test_a_corner_in_both_files_that_changes_or_adds_a_value_fails(tmp_path, own):
+    with pytest.raises(models.CornerError, match="typ_1p20V_25C"):
+        models.corners(project(tmp_path, own))
+
+
+@pytest.mark.parametrize("own", [
+    FAST.replace('"ff"', '"nokit"'),
+    FAST.replace('process = "ff"\n', ""),
+    FAST.replace("vdd = 1.32", 'vdd = "1.32"'),
+    FAST.replace("temp = -40\n", ""),
+    FAST.replace('name = "fast_1p32V_m40C"\n', ""),
+    FAST.replace('res = "bcs"', 'res = "nokit"'),
+    FAST.replace('[[corner]]', '[corner]'),
+    FAST.replace("temp = -40", "temp = -40 C"),
+])
+def test_an_unknown_process_or_a_garbled_corner_fails(tmp_path, own):
+    with pytest.raises(models.CornerError):
+        models.corners(project(tmp_path, own))
 
 
 @pytest.mark.parametrize("text", [
@@ -56,12 +116,33 @@ def write(tmp_path, text):
 ])
 def test_a_wrong_limits_file_fails(tmp_path, text):
     with pytest.raises(models.CornerError):
-        models.corners(write(tmp_path, text))
+        models.corners(project(tmp_path, "", text))
 
 
-def test_a_corner_missing_from_the_limits_fails(tmp_path):
+def test_a_missing_include_or_another_kit_fails(tmp_path):
+    p = tmp_path / "x.toml"
+    p.write_text(f'include = "{tmp_path / "none.limits.toml"}"\n')
     with pytest.raises(models.CornerError):
-        models.corner("fast_1p32V_m40C")
+        models.corners(p)
+    with pytest.raises(models.CornerError):
+        models.corners(project(tmp_path, 'kit = "nokit"\n'))
+
+
+def test_a_corner_missing_from_the_configuration_fails():
+    with pytest.raises(models.CornerError):
+        models.corner("nokit_1p20V_25C")
+
+
+def test_the_stamp_changes_only_with_the_corners(tmp_path):
+    p = tmp_path / "corners.txt"
+    models.stamp(p)
+    text, mtime = p.read_text(), p.stat().st_mtime_ns
+    assert text.splitlines()[2] == "fast_1p32V_m40C ff 1.32 V -40 C res bcs cap bcs hbt bcs"
+    models.stamp(p)
+    assert p.stat().st_mtime_ns == mtime
+    p.write_text("typ_1p20V_25C tt 1.2 V 25 C res typ cap typ hbt typ\n")
+    models.stamp(p)
+    assert p.read_text() == text
 
 
 def test_spiceinit_is_the_kit_s_with_one_thread(tmp_path):

@@ -82,6 +82,13 @@ def test_the_sta_summary_is_read_only_where_the_cells_have_liberty(tmp_path):
         rate.sta_summary("slow_1p08V_125C", str(tmp_path / "none_{corner}.txt"), cells)
 
 
+def test_every_cell_corner_needs_its_sta_summary(tmp_path):
+    # the cells have Liberty at typ, slow and fast, so a missing fast summary fails
+    for name in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
+        with pytest.raises(rate.RateError, match="no STA summary"):
+            rate.sta_summary(name, str(tmp_path / "none_{corner}.txt"))
+
+
 @pytest.mark.parametrize("name, bits", [("typ_1p20V_25C", 135), ("fast_1p32V_m40C", 32)])
 def test_typ_and_fast_run_at_the_target(name, bits):
     # the STA rate does not move them

@@ -1,48 +1,116 @@
 """Corners and the model lines of a deck.
 
-The corners are the locked signoff/welts.limits.toml (architecture section 1): the
-characteriser reads them there, so the Liberty and signoff name the same conditions.
-Each deck loads the kit's corner sections with the lines that signoff's own decks
-use (tests/test_char_models.py compares them with a deck that `signoff run` wrote),
-and runs in a folder that holds the kit's .spiceinit (OSDI psp103) with PDK=ihp-sg13g2.
+The corners are those that signoff judges the library at (architecture section 1): the
+locked signoff/welts.limits.toml's, then those that signoff/welts.toml adds, merged by name
+as signoff merges them. Each deck loads the kit's corner sections with the lines that
+signoff's own decks use (tests/test_char_models.py compares them with a deck that
+`signoff run` wrote), and runs in a folder that holds the kit's .spiceinit (OSDI psp103)
+with PDK=ihp-sg13g2.
 """
 import os
 import pathlib
+import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff/welts.limits.toml"
+CONFIG = ROOT / "signoff/welts.toml"
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff")
 SPREADS = ("typ", "bcs", "wcs")
+# What a second entry of an included file's corner may add (signoff help block, Corners).
+FILES = ("lib", "extra_lib", "rcx")
 
 
 class CornerError(ValueError):
     pass
 
 
-def corners(path=LIMITS):
-    """[dict(name, process, vdd, temp, res, cap, hbt)] of the limits file, in its order."""
-    data = tomllib.loads(pathlib.Path(path).read_text())
-    if data.get("kit") != KIT:
-        raise CornerError(f"{path}: kit {data.get('kit')!r}, not {KIT}")
-    out = []
-    for c in data.get("corner", []):
-        k = dict(name=c["name"], process=c["process"], vdd=float(c["vdd"]),
-                 temp=float(c["temp"]), res=c.get("res", "typ"), cap=c.get("cap", "typ"),
-                 hbt=c.get("hbt", "typ"))
-        if k["process"] not in PROCESSES:
-            raise CornerError(f"{k['name']}: process {k['process']!r}")
-        for s in ("res", "cap", "hbt"):
-            if k[s] not in SPREADS:
-                raise CornerError(f"{k['name']}: {s} {k[s]!r}")
-        out.append(k)
+def _read(path, seen=()):
+    """(kit, [corner entry]) of a configuration and the files it includes, merged by name.
+
+    Included files come first, so a locked corner binds; a later entry of the same name may
+    add only its files, and a value it restates must be equal.
+    """
+    path = pathlib.Path(path)
+    if not path.is_absolute():
+        path = ROOT / path
+    if path.resolve() in seen:
+        raise CornerError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, ValueError) as e:
+        raise CornerError(f"{path}: {e}") from None
+    included = data.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    kits, entries = [], []
+    # limits files first, as signoff reads them: the specification's entry binds
+    for other in sorted(included, key=lambda p: not str(p).endswith(".limits.toml")):
+        kit, more = _read(other, (*seen, path.resolve()))
+        kits.append(kit)
+        entries = _merge(entries, more, other)
+    kits.append(data.get("kit"))
+    own = data.get("corner", [])
+    if not isinstance(own, list) or not all(isinstance(e, dict) for e in own):
+        raise CornerError(f"{path}: corner is not a list of [[corner]] tables")
+    kits = {k for k in kits if k is not None}
+    if len(kits) > 1:
+        raise CornerError(f"{path}: kits {sorted(kits)}")
+    return (kits.pop() if kits else None), _merge(entries, own, path)
+
+
+def _merge(entries, others, source):
+    out = [dict(e) for e in entries]
+    named = {e.get("name"): e for e in out}
+    for entry in others:
+        earlier = named.get(entry.get("name"))
+        if earlier is None:
+            out.append(dict(entry))
+            named[entry.get("name")] = out[-1]
+            continue
+        for key, value in entry.items():
+            if key in FILES:
+                continue
+            if key not in earlier:
+                raise CornerError(f"{source}: corner {entry['name']} is an included file's: "
+                                  f"it may add {', '.join(FILES)}, not {key}")
+            if value != earlier[key]:
+                raise CornerError(f"{source}: corner {entry['name']}: {key} = {value!r}, "
+                                  f"where an included file has {earlier[key]!r}")
+    return out
+
+
+def _corner(entry, path):
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise CornerError(f"{path}: a [[corner]] without a name")
+    # signoff would take the process from the name; ours is always written out.
+    if entry.get("process") not in PROCESSES:
+        raise CornerError(f"{name}: process {entry.get('process')!r}, not one of {', '.join(PROCESSES)}")
+    for key in ("vdd", "temp"):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CornerError(f"{name}: {key} {value!r} is not a number")
+    k = dict(name=name, process=entry["process"], vdd=float(entry["vdd"]),
+             temp=float(entry["temp"]), res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
+             hbt=entry.get("hbt", "typ"))
+    for s in ("res", "cap", "hbt"):
+        if k[s] not in SPREADS:
+            raise CornerError(f"{name}: {s} {k[s]!r}")
+    return k
+
+
+def corners(path=CONFIG):
+    """[dict(name, process, vdd, temp, res, cap, hbt)] of a configuration, in signoff's order."""
+    kit, entries = _read(path)
+    if kit != KIT:
+        raise CornerError(f"{path}: kit {kit!r}, not {KIT}")
+    out = [_corner(e, path) for e in entries]
     if not out:
         raise CornerError(f"{path}: no [[corner]]")
     return out
 
 
-def corner(name, path=LIMITS):
+def corner(name, path=CONFIG):
     for c in corners(path):
         if c["name"] == name:
             return c
@@ -92,6 +160,22 @@ def environment():
     return dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
 
 
+def stamp(path):
+    """Write the corners to path only when they differ from its text, so that make
+    characterises again when a corner changes and not on every edit of the configuration."""
+    text = "".join(f"{c['name']} {c['process']} {c['vdd']:g} V {c['temp']:g} C "
+                   f"res {c['res']} cap {c['cap']} hbt {c['hbt']}\n" for c in corners())
+    path = pathlib.Path(path)
+    if not path.is_file() or path.read_text() != text:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
 if __name__ == "__main__":
-    # For the Makefile: the corner names, in the limits file's order.
-    print(" ".join(c["name"] for c in corners()))
+    # for the Makefile: the corner names in signoff's order, or the corners' stamp file
+    if sys.argv[1:2] == ["--stamp"] and len(sys.argv) == 3:
+        stamp(sys.argv[2])
+    elif len(sys.argv) == 1:
+        print(" ".join(c["name"] for c in corners()))
+    else:
+        raise SystemExit("usage: python -m welts.char.models [--stamp FILE]")
