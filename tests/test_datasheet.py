@@ -22,7 +22,8 @@ TOL = 0.005          # 0.5 %
 LINEAR = {("delay", "rise"): (0.010, 0.2, 1.0), ("delay", "fall"): (0.005, 0.2, 0.8),
           ("slew", "rise"): (0.008, 0.1, 1.2), ("slew", "fall"): (0.006, 0.1, 0.9),
           ("energy", "rise"): (0.004, 0.01, 0.02), ("energy", "fall"): (0.003, 0.01, 0.02)}
-SCALE = {"typ_1p20V_25C": 1.0, "slow_1p08V_125C": 1.4}   # the slow corner's tables, larger
+# each corner's tables scaled apart: slow larger, fast smaller
+SCALE = {"typ_1p20V_25C": 1.0, "slow_1p08V_125C": 1.4, "fast_1p32V_m40C": 0.75}
 
 
 def synthetic(name, k):
@@ -34,7 +35,7 @@ def synthetic(name, k):
 
 @pytest.fixture(scope="module")
 def kit():
-    """The kit's Liberty of both corners, read once (about 3 s each)."""
+    """The kit's Liberty of every corner, read once (about 3 s each)."""
     return {c["name"]: liberty.read_file(D.kit_lib_path(c["name"])) for c in CORNERS}
 
 
@@ -45,7 +46,7 @@ def kit_lef():
 
 @pytest.fixture(scope="module")
 def ours(tmp_path_factory):
-    """A synthetic pair of WELTS Liberty files, one a corner, with both built cells."""
+    """Synthetic WELTS Liberty files, one a corner, with every built cell."""
     d = tmp_path_factory.mktemp("lib")
     out = {}
     for c in CORNERS:

@@ -44,6 +44,23 @@ Ratio: WE_BUF_X8 / sg13g2_buf_8.
 | internal energy A->X, rise + fall | fJ | 51.9 | 62.1 | 0.84 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 3530 | 3370 | 1.05 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
+## fast_1p32V_m40C: ff, 1.32 V, -40 C
+
+Delay, slew and energy at 96.6 ps input slew and 187.2 fF load (sg13g2_buf_8's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_BUF_X8 / sg13g2_buf_8.
+
+| figure | unit | WE_BUF_X8 | sg13g2_buf_8 | ratio | source |
+|---|---|---|---|---|---|
+| area | um2 | 19.4 | 23.6 | 0.82 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| input capacitance A | fF | 9.22 | 9.25 | 1.00 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A->X, X rise | ps | 103 | 119 | 0.86 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A->X, X fall | ps | 99.9 | 119 | 0.84 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A->X, X rise | ps | 65.6 | 69.0 | 0.95 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A->X, X fall | ps | 51.8 | 59.1 | 0.88 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy A->X, rise + fall | fJ | 81.6 | 97.5 | 0.84 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| leakage | pW | 1300 | 1300 | 1.00 | make lib (welts.char) on build/extracted/WE_BUF_X8.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+
 ## Design
 
 Two inverter stages, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: net1 = !A in two fingers (2 x 1.12 um and 2 x 1.70 um) and X = !net1 in four (4 x 1.50 um and 4 x 2.30 um). Each total is at least sg13g2_buf_8's (its CDL: 2.22 um and 3.36 um, 5.92 um and 8.96 um). One Activ strip a band holds both stages and steps from the first stage's fingers to the output's at the source column they share, so the cell is 8 sites (3.84 um) wide. The wiring between the stages lies in the gap between the bands; inner wiring is GatPoly and Metal1 only. A lands on the Metal2 track at x = 0.48 um, X on those at 1.92 and 2.88 um on every pin track. The load index reaches 2.4 pF, sg13g2_buf_8's range, and the output's max_capacitance is its last load.

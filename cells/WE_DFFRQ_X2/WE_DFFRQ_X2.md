@@ -74,6 +74,38 @@ Ratio: WE_DFFRQ_X2 / sg13g2_dfrbpq_2.
 | energy per clock: CLK rise + fall, Q standing | fJ | 21.0 | 25.2 | 0.83 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 2810 | 2720 | 1.03 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
+## fast_1p32V_m40C: ff, 1.32 V, -40 C
+
+Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's second load), a grid point of both Liberty files, so neither is interpolated. Constraints and pulse widths at 18.6 ps on both pins, the clock's own energy at 96.6 ps, likewise grid points of both.
+
+Ratio: WE_DFFRQ_X2 / sg13g2_dfrbpq_2.
+
+| figure | unit | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | ratio | source |
+|---|---|---|---|---|---|
+| area | um2 | 48.4 | 50.8 | 0.95 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| input capacitance D | fF | 1.76 | 1.51 | 1.16 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| input capacitance CLK | fF | 3.49 | 3.00 | 1.16 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| input capacitance RESET_B | fF | 5.70 | 5.50 | 1.04 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay CLK->Q, Q rise | ps | 176 | 190 | 0.93 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay CLK->Q, Q fall | ps | 178 | 185 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew CLK->Q, Q rise | ps | 67.9 | 67.7 | 1.00 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew CLK->Q, Q fall | ps | 51.4 | 56.4 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy CLK->Q, rise + fall | fJ | 68.9 | 73.6 | 0.94 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay RESET_B->Q, Q fall | ps | 108 | 235 | 0.46 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew RESET_B->Q, Q fall | ps | 53.8 | 56.3 | 0.96 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy RESET_B->Q, Q fall | fJ | 41.1 | 25.7 | 1.60 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| setup, D rise | ps | 59.6 | 73.4 | 0.81 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| setup, D fall | ps | 62.0 | 68.5 | 0.90 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| hold, D rise | ps | -21.3 | -41.6 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| hold, D fall | ps | -4.69 | -22.0 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| recovery, RESET_B rise | ps | -59.4 | 78.2 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| removal, RESET_B rise | ps | 106 | -66.0 | - | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| minimum pulse width, CLK high | ps | 55.0 | 60.6 | 0.91 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| minimum pulse width, CLK low | ps | 113 | 86.2 | 1.31 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| minimum pulse width, RESET_B low | ps | 107 | 73.4 | 1.45 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| energy per clock: CLK rise + fall, Q standing | fJ | 32.2 | 38.3 | 0.84 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| leakage | pW | 1270 | 1170 | 1.09 | make lib (welts.char) on build/extracted/WE_DFFRQ_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+
 ## Design
 
 A master-slave flip-flop, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: clock inverters cn = !CLK and cp = !cn (0.74 um and 1.12 um); the master, open while CLK is low, a clocked inverter m = !D and ma = !m, held by a clocked NAND m = !(ma & RESET_B); the slave, open while CLK is high, a transmission gate from ma to s, a static NAND sb = !(s & RESET_B) (1.48 um each) and a clocked inverter that holds s; the output Q = !sb with sg13g2_dfrbpq_2's output widths, 1.48 um and 2.24 um. RESET_B reaches Q through two stages (sb, Q) in either clock state, where the kit cell's clear passes through its slave loop; the price is a removal time: with the clock high, the master is cleared through its clocked NAND, and RESET_B must stay low until it is. Fourteen gate columns that both bands share, one finger each, with three diffusion breaks make the cell 20 sites (9.60 um) wide. The clocked devices' GatPoly is cut between the bands; cp, cn and RESET_B reach their gates by GatPoly corridors under the rails and two Metal1 lines between the bands. Inner wiring is GatPoly and Metal1 only: no Metal2, so the cell has no Metal2 obstruction. D, CLK, RESET_B and Q each take a Via1 landing on a Metal2 track of their own. Constraints are by ten-step bisection (doc/library.md, the flip-flop); a negative hold or recovery means the edge may come that long after the clock's. The typical CLK->Q at 100 ps and 50 fF is checked within 2 % by a second simulation written apart from the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py).

@@ -28,6 +28,15 @@ Ratio: WE_FILL1 / sg13g2_fill_1.
 | area | um2 | 2.42 | 1.81 | 1.33 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
 | leakage | pW | 0 | 0 | - | make lib (welts.char) on build/extracted/WE_FILL1.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
+## fast_1p32V_m40C: ff, 1.32 V, -40 C
+
+Ratio: WE_FILL1 / sg13g2_fill_1.
+
+| figure | unit | WE_FILL1 | sg13g2_fill_1 | ratio | source |
+|---|---|---|---|---|---|
+| area | um2 | 2.42 | 1.81 | 1.33 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| leakage | pW | 0 | 0 | - | make lib (welts.char) on build/extracted/WE_FILL1.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+
 ## Design
 
 1 site (0.48 um) of rails, the NWell band with its overhang and the full-width pSD band, with no device and no Activ, so that a gap in a row keeps NW.b and LU.a. Its CDL is an empty subcircuit and its LEF class CORE SPACER. signoff judges it with the bench benches/fill.sp in place of logic: its static current and the capacitance of each rail.

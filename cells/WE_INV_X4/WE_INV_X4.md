@@ -44,6 +44,23 @@ Ratio: WE_INV_X4 / sg13g2_inv_4.
 | internal energy A->Y, rise + fall | fJ | 9.48 | 10.3 | 0.92 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 1290 | 1230 | 1.06 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
+## fast_1p32V_m40C: ff, 1.32 V, -40 C
+
+Delay, slew and energy at 96.6 ps input slew and 93.6 fF load (sg13g2_inv_4's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_INV_X4 / sg13g2_inv_4.
+
+| figure | unit | WE_INV_X4 | sg13g2_inv_4 | ratio | source |
+|---|---|---|---|---|---|
+| area | um2 | 9.68 | 10.9 | 0.89 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| input capacitance A | fF | 12.2 | 12.0 | 1.02 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A->Y, Y rise | ps | 84.3 | 93.5 | 0.90 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A->Y, Y fall | ps | 77.4 | 89.5 | 0.86 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A->Y, Y rise | ps | 69.6 | 80.1 | 0.87 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A->Y, Y fall | ps | 54.8 | 69.4 | 0.79 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy A->Y, rise + fall | fJ | 14.4 | 15.3 | 0.94 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| leakage | pW | 479 | 474 | 1.01 | make lib (welts.char) on build/extracted/WE_INV_X4.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+
 ## Design
 
 Two fingers on each side share one drain column: sg13_lv_nmos 2 x 1.50 um and sg13_lv_pmos 2 x 2.30 um, L 0.13 um, against sg13g2_inv_4's 2.96 um and 4.48 um in four fingers (its CDL). Two fingers fit the 5.04 um row and make the cell 4 sites (1.92 um) wide. An inverter has no topology choice.

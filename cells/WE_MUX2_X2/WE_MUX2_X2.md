@@ -70,6 +70,35 @@ Ratio: WE_MUX2_X2 / sg13g2_mux2_2.
 | internal energy S->X, rise + fall | fJ | 28.1 | 21.9 | 1.28 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 1370 | 1360 | 1.01 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
+## fast_1p32V_m40C: ff, 1.32 V, -40 C
+
+Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_mux2_2's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_MUX2_X2 / sg13g2_mux2_2.
+
+| figure | unit | WE_MUX2_X2 | sg13g2_mux2_2 | ratio | source |
+|---|---|---|---|---|---|
+| area | um2 | 16.9 | 20.0 | 0.85 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| input capacitance A0 | fF | 3.03 | 2.97 | 1.02 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| input capacitance A1 | fF | 3.16 | 3.08 | 1.03 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| input capacitance S | fF | 5.37 | 5.52 | 0.97 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A0->X, X rise | ps | 126 | 146 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A0->X, X fall | ps | 135 | 166 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A0->X, X rise | ps | 71.0 | 73.5 | 0.97 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A0->X, X fall | ps | 60.1 | 69.7 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy A0->X, rise + fall | fJ | 26.2 | 32.4 | 0.81 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A1->X, X rise | ps | 126 | 147 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A1->X, X fall | ps | 136 | 166 | 0.82 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A1->X, X rise | ps | 71.0 | 73.8 | 0.96 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A1->X, X fall | ps | 60.1 | 69.6 | 0.86 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy A1->X, rise + fall | fJ | 25.9 | 32.4 | 0.80 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay S->X, X rise | ps | 144 | 145 | 1.00 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay S->X, X fall | ps | 154 | 163 | 0.94 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew S->X, X rise | ps | 70.5 | 72.1 | 0.98 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew S->X, X fall | ps | 58.7 | 66.2 | 0.89 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy S->X, rise + fall | fJ | 44.2 | 33.9 | 1.30 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| leakage | pW | 640 | 677 | 0.95 | make lib (welts.char) on build/extracted/WE_MUX2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+
 ## Design
 
 A select inverter Sb = !S (sg13_lv_nmos 0.55 um, sg13_lv_pmos 0.84 um); n = !(S ? A1 : A0) from two NMOS branches in series (0.74 um each) and the mirror PMOS branches (1.00 um each); an output inverter X = !n (1.48 um and 2.24 um). These are sg13g2_mux2_2's sizes for each role, one finger each, L 0.13 um. One Activ strip a side holds all twelve devices; the two gates of each branch sit Gat.b apart with no Cont between them, and the four branch drains share one column, so the cell is 7 sites (3.36 um) wide. The mirror PMOS crosses S and Sb between the N and P gates of two columns, paid in GatPoly. Inner wiring is GatPoly and Metal1 only; A0, A1, S and X each take a Via1 landing on a Metal2 track of their own.

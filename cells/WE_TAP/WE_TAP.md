@@ -10,10 +10,10 @@ Figures: area from build/cells/WE_TAP.lef (make cells), leakage from build/lib/w
 
 WE_TAP has no logic and no kit counterpart: the kit's cells carry their own taps. Its bench is in signoff/welts.toml.
 
-| figure | unit | typ_1p20V_25C | slow_1p08V_125C | source |
-|---|---|---|---|---|
-| area | um2 | 4.84 | 4.84 | make cells (LEF SIZE) |
-| leakage | pW | 0 | 0 | make lib (welts.char) on build/extracted/WE_TAP.spice |
+| figure | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | source |
+|---|---|---|---|---|---|
+| area | um2 | 4.84 | 4.84 | 4.84 | make cells (LEF SIZE) |
+| leakage | pW | 0 | 0 | 0 | make lib (welts.char) on build/extracted/WE_TAP.spice |
 
 ## Design
 

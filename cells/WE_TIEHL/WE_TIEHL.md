@@ -28,6 +28,15 @@ Ratio: WE_TIEHL / sg13g2_tiehi + sg13g2_tielo.
 | area | um2 | 9.68 | 14.5 | 0.67 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
 | leakage | pW | 10.4 | 26.9 | 0.39 | make lib (welts.char) on build/extracted/WE_TIEHL.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
+## fast_1p32V_m40C: ff, 1.32 V, -40 C
+
+Ratio: WE_TIEHL / sg13g2_tiehi + sg13g2_tielo.
+
+| figure | unit | WE_TIEHL | sg13g2_tiehi + sg13g2_tielo | ratio | source |
+|---|---|---|---|---|---|
+| area | um2 | 9.68 | 14.5 | 0.67 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| leakage | pW | 211 | 477 | 0.44 | make lib (welts.char) on build/extracted/WE_TIEHL.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+
 ## Design
 
 HI = 1 and LO = 0 from four devices at L 0.13 um: the output pair MPO (sg13_lv_pmos 1.155 um, HI to VDD, gated by LO) and MNO (sg13_lv_nmos 0.88 um, LO to VSS, gated by HI), the output widths of sg13g2_tiehi and sg13g2_tielo, and two diode-connected starters of the same widths. HI meets only PMOS drains and LO only NMOS drains, so the only DC state is HI = VDD and LO = 0, and no gate is tied to a rail. Four sites (1.92 um), against two kit cells of 7.26 um2 each. HI lands on the Metal2 track at x = 0.48 um (track 5), LO at 1.44 um (track 4).

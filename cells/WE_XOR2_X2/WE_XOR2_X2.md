@@ -58,6 +58,29 @@ Ratio: WE_XOR2_X2 / sg13g2_xor2_1.
 | internal energy B->X, rise + fall | fJ | 25.0 | 11.5 | 2.17 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 | leakage | pW | 1410 | 862 | 1.64 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_slow_1p08V_125C.lib |
 
+## fast_1p32V_m40C: ff, 1.32 V, -40 C
+
+Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's second load), a grid point of both Liberty files, so neither is interpolated.
+
+Ratio: WE_XOR2_X2 / sg13g2_xor2_1.
+
+| figure | unit | WE_XOR2_X2 | sg13g2_xor2_1 | ratio | source |
+|---|---|---|---|---|---|
+| area | um2 | 19.4 | 14.5 | 1.33 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
+| input capacitance A | fF | 7.31 | 6.25 | 1.17 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| input capacitance B | fF | 7.29 | 5.49 | 1.33 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A->X, X rise | ps | 118 | 151 | 0.78 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay A->X, X fall | ps | 110 | 129 | 0.85 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A->X, X rise | ps | 82.6 | 144 | 0.57 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew A->X, X fall | ps | 60.2 | 112 | 0.54 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy A->X, rise + fall | fJ | 38.6 | 19.4 | 1.99 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay B->X, X rise | ps | 125 | 145 | 0.86 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| delay B->X, X fall | ps | 108 | 133 | 0.81 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew B->X, X rise | ps | 80.5 | 138 | 0.58 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| output slew B->X, X fall | ps | 62.1 | 116 | 0.54 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| internal energy B->X, rise + fall | fJ | 39.0 | 18.1 | 2.16 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| leakage | pW | 649 | 408 | 1.59 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+
 ## Design
 
 A NOR2 (n = !(A | B)) into an AOI21 (X = !((A & B) | n)), all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um in one finger each. The NOR2 has sg13g2_xor2_1's sizes, 0.55 um and 1.00 um; the AOI21 twice its widths, 1.48 um and 2.24 um, for twice its drive. The PMOS needs one diffusion break, since its graph has four nodes of odd degree; five gates, six contacts and the break make the cell 8 sites (3.84 um) wide. Inner wiring is GatPoly and Metal1 only; A, B and X each take a Via1 landing on a Metal2 track of their own.
