@@ -22,7 +22,7 @@ def signoff_model_lines(corner):
     return lines
 
 
-@pytest.mark.parametrize("name", ["typ_1p20V_25C", "slow_1p08V_125C"])
+@pytest.mark.parametrize("name", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
 def test_model_lines_are_signoff_s(name):
     # signoff's decks name the kit by its installed path; ours by PDK_ROOT. Same files.
     root = pathlib.Path(os.environ["PDK_ROOT"])
