@@ -1,4 +1,4 @@
-"""Liberty between load points (DR18): every midpoint of every cell at typ, and the judge's own cases."""
+"""Liberty between load points (DR18): every midpoint of every cell at typ and fast, and the judge's own cases."""
 import pathlib
 
 import pytest
@@ -12,6 +12,16 @@ from welts.char import models
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TYP_LIB = ROOT / "lib/welts_typ_1p20V_25C.lib"
 TYP = models.corner("typ_1p20V_25C")
+# typ, where the load indices were placed, and fast
+CORNERS = ("typ_1p20V_25C", "fast_1p32V_m40C")
+# A midpoint past its limit stays a case: (corner, cell) -> (the midpoint, the reason). Its test
+# is an expected failure, and any other midpoint past its limit fails it outright.
+MISSES = {
+    ("fast_1p32V_m40C", "WE_XOR2_X2"): ("WE_XOR2_X2 B->X cell_fall at 1263 ps, 13.25 fF",
+        "B->X cell_fall at 1263 ps and 13.25 fF reads 214.3 ps against ngspice's 205.4 ps "
+        "(+4.3 %, limit 3 %): the slower side state changes from A = 0 to A = 1 near 14 fF, "
+        "between the loads 6.5 and 20 fF, where at typ it lies between 23.4 and 33 fF"),
+}
 
 
 def row(table_ps, ngspice_ps):
@@ -100,15 +110,41 @@ def test_the_plan_runs_each_arc_at_every_slew_row_and_midpoint(committed):
         assert [p["loads"]["Y"] for p in t["points"]] == pytest.approx(mids)
 
 
-def test_every_midpoint_of_every_cell_at_typ(extracted, tmp_path, capsys):
-    # ngspice on the extracted netlists against the committed typical Liberty, which
-    # signoff's rebuilt holds to the one just built; every arc, edge, slew row and midpoint.
-    names = MP.timed_cells()
-    assert names == [n for n in cells.built() if n in G.LOADS_PF]
-    found = MP.run(TYP_LIB, "typ_1p20V_25C", names, tmp_path, extracted=extracted)
-    misses = []
+@pytest.fixture(scope="module")
+def midpoints(extracted, tmp_path_factory):
+    """{cell: rows} of a corner, every cell run once a corner."""
+    found = {}
+
+    def at(corner):
+        if corner not in found:
+            found[corner] = MP.run(ROOT / f"lib/welts_{corner}.lib", corner, MP.timed_cells(),
+                                   tmp_path_factory.mktemp(corner), extracted=extracted)
+        return found[corner]
+    return at
+
+
+def cases():
+    for corner in CORNERS:
+        for name in MP.timed_cells():
+            miss = MISSES.get((corner, name))
+            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss[1])] if miss else []
+            yield pytest.param(corner, name, marks=marks, id=f"{corner}-{name}")
+
+
+def test_every_timed_cell_has_a_load_index():
+    assert MP.timed_cells() == [n for n in cells.built() if n in G.LOADS_PF]
+
+
+@pytest.mark.parametrize("corner, name", cases())
+def test_every_midpoint(midpoints, corner, name, capsys):
+    # ngspice on the extracted netlists against the committed Liberty, which signoff's
+    # rebuilt holds to the one just built; every arc, edge, slew row and midpoint.
+    rows = midpoints(corner)[name]
     with capsys.disabled():
-        for n, rows in found.items():
-            print(f"\n{n}: {len(rows)} midpoints; worst {MP.line(MP.worst(rows))}")
-            misses += [MP.line(r) for r in rows if not r["ok"]]
+        print(f"\n{corner} {name}: {len(rows)} midpoints; worst {MP.line(MP.worst(rows))}")
+    misses = [MP.line(r) for r in rows if not r["ok"]]
+    listed = MISSES.get((corner, name), ("",))[0]
+    others = [m for m in misses if not listed or m.split(" (between")[0] != listed]
+    if others:
+        pytest.fail("\n".join(others))
     assert not misses, "\n".join(misses)
