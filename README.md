@@ -24,9 +24,10 @@ with its failing case, severity, fix and the test or run that covers it.
 All are drawn by the project's generators (`welts/layout/`) and pass the kit's DRC, abutment,
 LVS, extraction, LEF and `original` in `signoff run`. The project's characteriser
 (`welts/char/`) runs ngspice on their extracted netlists and writes Liberty at
-typ_1p20V_25C and slow_1p08V_125C (`lib/`), on load indices chosen for each cell so that a
-table read half way between two loads stays within 3 % or 2 ps of ngspice
-(`tests/test_char_midpoints.py`); `welts/views/` writes each cell's Verilog with
+typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (`lib/`), on load indices chosen for each
+cell so that a table read half way between two loads stays within 3 % or 2 ps of ngspice
+(`tests/test_char_midpoints.py`, at typ and fast; one midpoint of WE_XOR2_X2 misses at fast,
+`doc/library.md`); `welts/views/` writes each cell's Verilog with
 specify delays from the typical Liberty, and its datasheet beside the nearest kit cell
 (`cells/CELL/CELL.v`, `CELL.md`). WE_DFFRQ_X2's Liberty adds setup, hold, recovery, removal
 and minimum pulse widths, each by a ten-step bisection (`welts/char/seq.py`), and its Verilog
@@ -109,7 +110,8 @@ items; no release is cut while it holds a row.
                       sta.py, schematic.py, rate.py (the block's STA, LVS netlist and rate bench)
     cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
-    lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib (generated, committed)
+    lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib,
+                      welts_fast_1p32V_m40C.lib (generated, committed)
     rtl/              prbs_ser_cells.v (WE_PRBS_SER, placed), prbs_ser.v (behavioural reference)
     flow/             platform/ (the project's OpenROAD-flow-scripts platform), prbs_ser/ (config.mk,
                       SDC, OpenRCX, STA and SDF scripts)
