@@ -29,7 +29,6 @@ LEF := $(CELLS:%=build/cells/%.lef)
 SITE := build/lef/welts_site.lef
 SPICE := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/welts_%.lib)
-CORNER_STAMP := build/lib/corners.txt
 TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
@@ -67,13 +66,8 @@ $(SPICE) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) signoff/welts.toml
 
 # 3. lib: welts.char on the extracted netlists, every corner, into build/lib/.
 lib: $(LIBS)
-$(LIBS) &: $(SPICE) $(LEF) $(CHAR_SRC) $(CORNER_STAMP) | $(VENV)/ready
+$(LIBS) &: $(SPICE) $(LEF) $(CHAR_SRC) signoff/welts.toml signoff/welts.limits.toml | $(VENV)/ready
 	$(PY) -m welts.char build/lib
-
-# The stamp is rewritten only when a corner changes, so that other edits of the
-# configuration do not characterise again.
-$(CORNER_STAMP): signoff/welts.toml signoff/welts.limits.toml welts/char/models.py | $(VENV)/ready
-	$(PY) -m welts.char.models --stamp $@
 
 # 4. verilog and datasheets: from the cell table and the Liberty, into build/cells/.
 verilog: $(VERILOG)

@@ -133,18 +133,6 @@ def test_a_corner_missing_from_the_configuration_fails():
         models.corner("nokit_1p20V_25C")
 
 
-def test_the_stamp_changes_only_with_the_corners(tmp_path):
-    p = tmp_path / "corners.txt"
-    models.stamp(p)
-    text, mtime = p.read_text(), p.stat().st_mtime_ns
-    assert text.splitlines()[2] == "fast_1p32V_m40C ff 1.32 V -40 C res bcs cap bcs hbt bcs"
-    models.stamp(p)
-    assert p.stat().st_mtime_ns == mtime
-    p.write_text("typ_1p20V_25C tt 1.2 V 25 C res typ cap typ hbt typ\n")
-    models.stamp(p)
-    assert p.read_text() == text
-
-
 def test_spiceinit_is_the_kit_s_with_one_thread(tmp_path):
     models.spiceinit(tmp_path)
     text = (tmp_path / ".spiceinit").read_text()

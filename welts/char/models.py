@@ -9,7 +9,6 @@ with PDK=ihp-sg13g2.
 """
 import os
 import pathlib
-import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -160,22 +159,6 @@ def environment():
     return dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
 
 
-def stamp(path):
-    """Write the corners to path only when they differ from its text, so that make
-    characterises again when a corner changes and not on every edit of the configuration."""
-    text = "".join(f"{c['name']} {c['process']} {c['vdd']:g} V {c['temp']:g} C "
-                   f"res {c['res']} cap {c['cap']} hbt {c['hbt']}\n" for c in corners())
-    path = pathlib.Path(path)
-    if not path.is_file() or path.read_text() != text:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-
-
 if __name__ == "__main__":
-    # for the Makefile: the corner names in signoff's order, or the corners' stamp file
-    if sys.argv[1:2] == ["--stamp"] and len(sys.argv) == 3:
-        stamp(sys.argv[2])
-    elif len(sys.argv) == 1:
-        print(" ".join(c["name"] for c in corners()))
-    else:
-        raise SystemExit("usage: python -m welts.char.models [--stamp FILE]")
+    # For the Makefile: the corner names, in signoff's order.
+    print(" ".join(c["name"] for c in corners()))
