@@ -12,8 +12,6 @@ from welts.char import models
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TYP_LIB = ROOT / "lib/welts_typ_1p20V_25C.lib"
 TYP = models.corner("typ_1p20V_25C")
-# typ, where the load indices were placed, and fast
-CORNERS = ("typ_1p20V_25C", "fast_1p32V_m40C")
 # A midpoint past its limit stays a case: (corner, cell) -> (the midpoint, the reason). Its test
 # is an expected failure, and any other midpoint past its limit fails it outright.
 MISSES = {
@@ -123,28 +121,55 @@ def midpoints(extracted, tmp_path_factory):
     return at
 
 
-def cases():
-    for corner in CORNERS:
-        for name in MP.timed_cells():
-            miss = MISSES.get((corner, name))
-            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss[1])] if miss else []
-            yield pytest.param(corner, name, marks=marks, id=f"{corner}-{name}")
+def cases(corner):
+    for name in MP.timed_cells():
+        miss = MISSES.get((corner, name))
+        marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss[1])] if miss else []
+        yield pytest.param(name, marks=marks, id=name)
 
 
-def test_every_timed_cell_has_a_load_index():
-    assert MP.timed_cells() == [n for n in cells.built() if n in G.LOADS_PF]
-
-
-@pytest.mark.parametrize("corner, name", cases())
-def test_every_midpoint(midpoints, corner, name, capsys):
-    # ngspice on the extracted netlists against the committed Liberty, which signoff's
-    # rebuilt holds to the one just built; every arc, edge, slew row and midpoint.
-    rows = midpoints(corner)[name]
-    with capsys.disabled():
-        print(f"\n{corner} {name}: {len(rows)} midpoints; worst {MP.line(MP.worst(rows))}")
+def check(rows, corner, name):
+    """Every midpoint of a cell within its limit, but for its listed miss."""
+    print(f"\n{corner} {name}: {len(rows)} midpoints; worst {MP.line(MP.worst(rows))}")
     misses = [MP.line(r) for r in rows if not r["ok"]]
     listed = MISSES.get((corner, name), ("",))[0]
     others = [m for m in misses if not listed or m.split(" (between")[0] != listed]
     if others:
         pytest.fail("\n".join(others))
     assert not misses, "\n".join(misses)
+
+
+def test_every_timed_cell_has_a_load_index():
+    assert MP.timed_cells() == [n for n in cells.built() if n in G.LOADS_PF]
+
+
+def midpoint(slew_ns, load_pf, table_ps, ngspice_ps):
+    r = row(table_ps, ngspice_ps)
+    return dict(r, cell="WE_XOR2_X2", arc="B->X", table="cell_fall", slew_ns=slew_ns,
+                load_pf=load_pf, between=(0.0065, 0.020), table_ps=table_ps, ngspice_ps=ngspice_ps)
+
+
+def test_only_the_listed_miss_is_expected(capsys):
+    good = midpoint(1.263, 0.01325, 205.5, 205.4)
+    listed = midpoint(1.263, 0.01325, 214.3, 205.4)
+    other = midpoint(0.0966, 0.01325, 214.3, 205.4)
+    check([good], "fast_1p32V_m40C", "WE_XOR2_X2")
+    with pytest.raises(AssertionError):
+        check([good, listed], "fast_1p32V_m40C", "WE_XOR2_X2")
+    for rows, corner in (([listed, other], "fast_1p32V_m40C"), ([listed], "typ_1p20V_25C")):
+        with pytest.raises(pytest.fail.Exception):
+            check(rows, corner, "WE_XOR2_X2")
+
+
+# ngspice on the extracted netlists against the committed Liberty, which signoff's rebuilt
+# holds to the one just built; every arc, edge, slew row and midpoint.
+@pytest.mark.parametrize("name", cases("typ_1p20V_25C"))
+def test_every_midpoint_of_every_cell_at_typ(midpoints, name, capsys):
+    with capsys.disabled():
+        check(midpoints("typ_1p20V_25C")[name], "typ_1p20V_25C", name)
+
+
+@pytest.mark.parametrize("name", cases("fast_1p32V_m40C"))
+def test_every_midpoint_of_every_cell_at_fast(midpoints, name, capsys):
+    with capsys.disabled():
+        check(midpoints("fast_1p32V_m40C")[name], "fast_1p32V_m40C", name)
