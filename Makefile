@@ -15,7 +15,8 @@ $(error no built cells from `$(PYTHON) -m welts.cells built`: is $(PYTHON) on PA
 endif
 SRC := welts/__init__.py welts/template.py welts/cells.py welts/magic.py welts/lef.py $(wildcard welts/layout/*.py) welts/views/lef.py
 CHAR_SRC := $(wildcard welts/char/*.py) welts/cells.py welts/lef.py
-# The corners, from the locked limits file (welts.char.models reads the same file).
+# The corners that signoff judges: the locked limits file's and those signoff/welts.toml adds
+# (welts.char.models, which the characteriser reads too).
 CORNERS := $(shell $(PYTHON) -m welts.char.models)
 ifeq ($(strip $(CORNERS)),)
 $(error no corners from `$(PYTHON) -m welts.char.models`)
@@ -65,7 +66,7 @@ $(SPICE) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) signoff/welts.toml
 
 # 3. lib: welts.char on the extracted netlists, every corner, into build/lib/.
 lib: $(LIBS)
-$(LIBS) &: $(SPICE) $(LEF) $(CHAR_SRC) signoff/welts.limits.toml | $(VENV)/ready
+$(LIBS) &: $(SPICE) $(LEF) $(CHAR_SRC) signoff/welts.toml signoff/welts.limits.toml | $(VENV)/ready
 	$(PY) -m welts.char build/lib
 
 # 4. verilog and datasheets: from the cell table and the Liberty, into build/cells/.

@@ -1,4 +1,4 @@
-"""Liberty between load points (DR18): every midpoint of every cell at typ, and the judge's own cases."""
+"""Liberty between load points (DR18): every midpoint of every cell at typ and fast, and the judge's own cases."""
 import pathlib
 
 import pytest
@@ -12,6 +12,14 @@ from welts.char import models
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TYP_LIB = ROOT / "lib/welts_typ_1p20V_25C.lib"
 TYP = models.corner("typ_1p20V_25C")
+# A midpoint past its limit stays a case: (corner, cell) -> (the midpoint, the reason). Its test
+# is an expected failure, and any other midpoint past its limit fails it outright.
+MISSES = {
+    ("fast_1p32V_m40C", "WE_XOR2_X2"): ("WE_XOR2_X2 B->X cell_fall at 1263 ps, 13.25 fF",
+        "B->X cell_fall at 1263 ps and 13.25 fF reads 214.3 ps against ngspice's 205.4 ps "
+        "(+4.3 %, limit 3 %): the slower side state changes from A = 0 to A = 1 near 14 fF, "
+        "between the loads 6.5 and 20 fF, where at typ it lies between 23.4 and 33 fF"),
+}
 
 
 def row(table_ps, ngspice_ps):
@@ -100,15 +108,68 @@ def test_the_plan_runs_each_arc_at_every_slew_row_and_midpoint(committed):
         assert [p["loads"]["Y"] for p in t["points"]] == pytest.approx(mids)
 
 
-def test_every_midpoint_of_every_cell_at_typ(extracted, tmp_path, capsys):
-    # ngspice on the extracted netlists against the committed typical Liberty, which
-    # signoff's rebuilt holds to the one just built; every arc, edge, slew row and midpoint.
-    names = MP.timed_cells()
-    assert names == [n for n in cells.built() if n in G.LOADS_PF]
-    found = MP.run(TYP_LIB, "typ_1p20V_25C", names, tmp_path, extracted=extracted)
-    misses = []
-    with capsys.disabled():
-        for n, rows in found.items():
-            print(f"\n{n}: {len(rows)} midpoints; worst {MP.line(MP.worst(rows))}")
-            misses += [MP.line(r) for r in rows if not r["ok"]]
+@pytest.fixture(scope="module")
+def midpoints(extracted, tmp_path_factory):
+    """{cell: rows} of a corner, every cell run once a corner."""
+    found = {}
+
+    def at(corner):
+        if corner not in found:
+            found[corner] = MP.run(ROOT / f"lib/welts_{corner}.lib", corner, MP.timed_cells(),
+                                   tmp_path_factory.mktemp(corner), extracted=extracted)
+        return found[corner]
+    return at
+
+
+def cases(corner):
+    for name in MP.timed_cells():
+        miss = MISSES.get((corner, name))
+        marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss[1])] if miss else []
+        yield pytest.param(name, marks=marks, id=name)
+
+
+def check(rows, corner, name):
+    """Every midpoint of a cell within its limit, but for its listed miss."""
+    print(f"\n{corner} {name}: {len(rows)} midpoints; worst {MP.line(MP.worst(rows))}")
+    misses = [MP.line(r) for r in rows if not r["ok"]]
+    listed = MISSES.get((corner, name), ("",))[0]
+    others = [m for m in misses if not listed or m.split(" (between")[0] != listed]
+    if others:
+        pytest.fail("\n".join(others))
     assert not misses, "\n".join(misses)
+
+
+def test_every_timed_cell_has_a_load_index():
+    assert MP.timed_cells() == [n for n in cells.built() if n in G.LOADS_PF]
+
+
+def midpoint(slew_ns, load_pf, table_ps, ngspice_ps):
+    r = row(table_ps, ngspice_ps)
+    return dict(r, cell="WE_XOR2_X2", arc="B->X", table="cell_fall", slew_ns=slew_ns,
+                load_pf=load_pf, between=(0.0065, 0.020), table_ps=table_ps, ngspice_ps=ngspice_ps)
+
+
+def test_only_the_listed_miss_is_expected(capsys):
+    good = midpoint(1.263, 0.01325, 205.5, 205.4)
+    listed = midpoint(1.263, 0.01325, 214.3, 205.4)
+    other = midpoint(0.0966, 0.01325, 214.3, 205.4)
+    check([good], "fast_1p32V_m40C", "WE_XOR2_X2")
+    with pytest.raises(AssertionError):
+        check([good, listed], "fast_1p32V_m40C", "WE_XOR2_X2")
+    for rows, corner in (([listed, other], "fast_1p32V_m40C"), ([listed], "typ_1p20V_25C")):
+        with pytest.raises(pytest.fail.Exception):
+            check(rows, corner, "WE_XOR2_X2")
+
+
+# ngspice on the extracted netlists against the committed Liberty, which signoff's rebuilt
+# holds to the one just built; every arc, edge, slew row and midpoint.
+@pytest.mark.parametrize("name", cases("typ_1p20V_25C"))
+def test_every_midpoint_of_every_cell_at_typ(midpoints, name, capsys):
+    with capsys.disabled():
+        check(midpoints("typ_1p20V_25C")[name], "typ_1p20V_25C", name)
+
+
+@pytest.mark.parametrize("name", cases("fast_1p32V_m40C"))
+def test_every_midpoint_of_every_cell_at_fast(midpoints, name, capsys):
+    with capsys.disabled():
+        check(midpoints("fast_1p32V_m40C")[name], "fast_1p32V_m40C", name)
