@@ -77,7 +77,8 @@ released a quarter bit before a rising edge, as the benches do it (input delay 6
 ## Static timing
 
 `make spef` extracts the routed block with OpenRCX, one SPEF a corner, with the kit's rule
-sets `ihp-sg13g2.nom.magic.rules` at typ and `ihp-sg13g2.max.magic.rules` at slow. The kit's
+sets `ihp-sg13g2.nom.magic.rules` at typ, `ihp-sg13g2.max.magic.rules` at slow and
+`ihp-sg13g2.min.magic.rules` at fast. The kit's
 other set, `IHP_rcx_patterns.rules`, gives 35 to 58 % less capacitance on this block's nets.
 `make sta` then runs OpenSTA at each corner (`flow/prbs_ser/sta.tcl`, driven by
 `python -m welts.sta`) with the corner's Liberty, the final netlist, the SDC with propagated
@@ -93,10 +94,14 @@ scale with the period, so it is given at 800 ps only.
 |---|---|---|---|---|
 | typ_1p20V_25C | 1.703 | 587.1 ps | 212.9 ps | 235.7 ps (`le_state_reg` to `frame_reg`) |
 | slow_1p08V_125C | 1.082 | 923.7 ps | -123.7 ps | 119.1 ps (`rst_n` removal at `st3_reg`) |
+| fast_1p32V_m40C | 2.616 | 382.2 ps | 273.2 ps | 145.1 ps (`le_state_reg` to `frame_reg`) |
 
-At both corners the limiting path is the one-bit path from the word counter through one XOR2
+At every corner the limiting path is the one-bit path from the word counter through one XOR2
 and the decode MUX2 into the load-enable flops (`cnt0_reg` to `le_sh0_reg`). The slow corner
-falls 0.168 Gb/s short of the target. That is a stretch row, printed and never pending. A sum
+falls 0.168 Gb/s short of the target. That is a stretch row, printed and never pending. Hold is
+met at every corner, with the least margin at slow. At fast the worst hold path has 145.1 ps (clock 87.8 ps at launch and 88.7 ps at capture,
+CLK->Q 156.7 ps, 25 ps of uncertainty), and the worst setup-side check at 800 ps is `rst_n`'s
+recovery at `st5_reg`. A sum
 of the typical path by hand, each delay read from the typical Liberty at the slews and net loads
 that STA reports, gives 588.2 ps against STA's 587.1 ps (the hand sum takes each net's whole
 capacitance, where STA takes an effective one behind the wire resistance).
@@ -128,8 +133,7 @@ corner, with one thread and tmax 10 ps. The clock is a straight 50 ps ramp at th
 bit before each rising edge, and the capture is compared with `welts.prbs`. Mismatches of
 either output count in `rate.errors`. Typ runs at the 1.25 Gb/s target over 135 bits (one
 period and 8 bits), fast at the target over 32 bits, and slow at 0.95 x its STA rate over 32
-bits, which makes it a second check of that figure. The cells have no fast Liberty yet, so the
-block has no STA there and the bench prints no `sta_max_gbps` at fast.
+bits, which makes it a second check of that figure.
 
 ## Floorplan and flow
 
@@ -186,6 +190,3 @@ The rate bench and STA in `.ci/run` on a clean clone of commit 96b5f67 (8 cores)
 
 The three corners ran side by side, so the `prbs` step took 340 s. The XOR-feedback fault
 (`tests/faults/xor_feedback_cut.patch`) was caught by `make prbs-cells` in signoff's `faults`.
-
-Still to come: the fast corner's Liberty, and with it the block's STA and hold at fast
-(`plan:corner:fast_1p32V_m40C`).
