@@ -14,12 +14,7 @@ TYP_LIB = ROOT / "lib/welts_typ_1p20V_25C.lib"
 TYP = models.corner("typ_1p20V_25C")
 # A midpoint past its limit stays a case: (corner, cell) -> (the midpoint, the reason). Its test
 # is an expected failure, and any other midpoint past its limit fails it outright.
-MISSES = {
-    ("fast_1p32V_m40C", "WE_XOR2_X2"): ("WE_XOR2_X2 B->X cell_fall at 1263 ps, 13.25 fF",
-        "B->X cell_fall at 1263 ps and 13.25 fF reads 214.3 ps against ngspice's 205.4 ps "
-        "(+4.3 %, limit 3 %): the slower side state changes from A = 0 to A = 1 near 14 fF, "
-        "between the loads 6.5 and 20 fF, where at typ it lies between 23.4 and 33 fF"),
-}
+MISSES = {}
 
 
 def row(table_ps, ngspice_ps):
@@ -149,7 +144,10 @@ def midpoint(slew_ns, load_pf, table_ps, ngspice_ps):
                 load_pf=load_pf, between=(0.0065, 0.020), table_ps=table_ps, ngspice_ps=ngspice_ps)
 
 
-def test_only_the_listed_miss_is_expected(capsys):
+def test_only_the_listed_miss_is_expected(monkeypatch, capsys):
+    # the fast miss that WE_XOR2_X2's index had before its 14 fF point
+    monkeypatch.setitem(MISSES, ("fast_1p32V_m40C", "WE_XOR2_X2"),
+                        ("WE_XOR2_X2 B->X cell_fall at 1263 ps, 13.25 fF", "listed"))
     good = midpoint(1.263, 0.01325, 205.5, 205.4)
     listed = midpoint(1.263, 0.01325, 214.3, 205.4)
     other = midpoint(0.0966, 0.01325, 214.3, 205.4)

@@ -32,6 +32,14 @@ def test_inverter_runs():
     assert (tran, ops) == (2 * 7 * 9, 2)
 
 
+def test_xor2_runs():
+    tran, ops = R.runs(R.plan("WE_XOR2_X2", TYP))
+    # Two pins, two side states, two edges; 7 slews x 11 loads; four input states.
+    assert len(G.loads("WE_XOR2_X2")) == 11
+    assert (tran, ops) == (8 * 7 * 11, 4)
+    assert tran + ops == 620 <= G.RUN_BUDGET
+
+
 def test_every_built_cell_keeps_the_run_budget():
     # DR6: the characteriser prints these counts; each cell and corner stays in budget.
     for c in models.corners():

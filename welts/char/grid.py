@@ -9,10 +9,12 @@ SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 # MIDPOINT_PCT or MIDPOINT_PS of ngspice; the kit's own spacing (1 fF, then drive x 23.4 fF)
 # read 13 % low half way along its first step (DR18). Each index holds its kit cell's second
 # load, the point of the datasheet and of the Verilog specify block (POINT_LOAD_PF).
+# WE_XOR2_X2's 14 fF was placed later on a sweep at every corner, near the load where the
+# slower side state of B's falling output changes at fast_1p32V_m40C.
 LOADS_PF = {
     "WE_INV_X4": (0.001, 0.0075, 0.020, 0.045, 0.0936, 0.19, 0.36, 0.72, 1.2),
     "WE_MUX2_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.15, 0.30, 0.60),
-    "WE_XOR2_X2": (0.001, 0.0065, 0.020, 0.0234, 0.033, 0.045, 0.083, 0.167, 0.33, 0.60),
+    "WE_XOR2_X2": (0.001, 0.0065, 0.014, 0.020, 0.0234, 0.033, 0.045, 0.083, 0.167, 0.33, 0.60),
     "WE_DFFRQ_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.15, 0.30, 0.60),
     "WE_BUF_X8": (0.001, 0.015, 0.040, 0.090, 0.1872, 0.38, 0.72, 1.44, 2.4),
 }

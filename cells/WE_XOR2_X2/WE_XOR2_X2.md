@@ -68,7 +68,7 @@ Ratio: WE_XOR2_X2 / sg13g2_xor2_1.
 |---|---|---|---|---|---|
 | area | um2 | 19.4 | 14.5 | 1.33 | make cells (LEF SIZE); sg13g2_stdcell.lef SIZE |
 | input capacitance A | fF | 7.31 | 6.25 | 1.17 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
-| input capacitance B | fF | 7.29 | 5.49 | 1.33 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
+| input capacitance B | fF | 7.28 | 5.49 | 1.33 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
 | delay A->X, X rise | ps | 118 | 151 | 0.78 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
 | delay A->X, X fall | ps | 110 | 129 | 0.85 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
 | output slew A->X, X rise | ps | 82.6 | 144 | 0.57 | make lib (welts.char) on build/extracted/WE_XOR2_X2.spice; sg13g2_stdcell_fast_1p32V_m40C.lib |
