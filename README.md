@@ -26,8 +26,8 @@ LVS, extraction, LEF and `original` in `signoff run`. The project's characterise
 (`welts/char/`) runs ngspice on their extracted netlists and writes Liberty at
 typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (`lib/`), on load indices chosen for each
 cell so that a table read half way between two loads stays within 3 % or 2 ps of ngspice
-(`tests/test_char_midpoints.py`, at typ and fast; one midpoint of WE_XOR2_X2 misses at fast,
-`doc/library.md`); `welts/views/` writes each cell's Verilog with
+(`tests/test_char_midpoints.py` at typ and fast, `doc/library.md`); `welts/views/` writes
+each cell's Verilog with
 specify delays from the typical Liberty, and its datasheet beside the nearest kit cell
 (`cells/CELL/CELL.v`, `CELL.md`). WE_DFFRQ_X2's Liberty adds setup, hold, recovery, removal
 and minimum pulse widths, each by a ten-step bisection (`welts/char/seq.py`), and its Verilog

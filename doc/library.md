@@ -366,7 +366,7 @@ Its numbers live in `welts/char/grid.py`; the method, in short:
 | models | the kit's `.spiceinit` (OSDI psp103) in each run folder, `PDK=ihp-sg13g2`; the corner sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT, cornerDIO | the same lines as signoff's decks (`tests/test_char_models.py`) |
 | input | a straight ramp; its 20-80 % time is the table's slew | signoff's driver waveform, the kit's slew thresholds |
 | delay, slew | 50 % to 50 %; output 20 % to 80 % | as the kit's Liberty |
-| grid | slews 18.6 ps to 2.51 ns, the kit's index_1; 8 to 10 loads a cell from 1 fF to drive x 300 fF (below) | the kit's range, and no more than 3 % or 2 ps off ngspice half way between loads |
+| grid | slews 18.6 ps to 2.51 ns, the kit's index_1; 8 to 11 loads a cell from 1 fF to drive x 300 fF (below) | the kit's range, and no more than 3 % or 2 ps off ngspice half way between loads |
 | side states | every state of the other inputs that lets the input move the output; at each point the largest delay, the largest slew and the largest energy, each apart | a figure that switches with the slowest state jumps, and no table can be read across a jump |
 | pin capacitance | charge drawn from the input's source over its whole edge, over vdd; mean of all runs of that edge | signoff's "charge over swing" |
 | leakage | one operating point per input state, power of all sources; the cell's figure is the mean | |
@@ -408,20 +408,23 @@ compares only at grid points. The kit's load index (1 fF, then drive x 23.4 fF u
 cell now has its own index (`welts/char/grid.py`, LOADS_PF). The points were placed on a dense
 sweep at typ_1p20V_25C (36 or 37 loads a slew row over every arc and side state, a run in a
 scratch folder that was not kept), so that half way between neighbouring loads every delay
-and slew table stays within 3 % or 2 ps of ngspice on every slew row. Each index holds the
-kit cell's second load, the datasheets' point.
+and slew table stays within 3 % or 2 ps of ngspice on every slew row. WE_XOR2_X2's 14 fF
+point was placed later, on a sweep at every corner (below). Each index holds the kit cell's
+second load, the datasheets' point. The runs a corner are those that `make lib` prints.
 
-| cell | loads (fF) |
-|---|---|
-| WE_INV_X4 | 1, 7.5, 20, 45, 93.6, 190, 360, 720, 1200 |
-| WE_MUX2_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 |
-| WE_XOR2_X2 | 1, 6.5, 20, 23.4, 33, 45, 83, 167, 330, 600 |
-| WE_DFFRQ_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 |
-| WE_BUF_X8 | 1, 15, 40, 90, 187.2, 380, 720, 1440, 2400 |
+| cell | loads (fF) | runs a corner | budget |
+|---|---|---|---|
+| WE_INV_X4 | 1, 7.5, 20, 45, 93.6, 190, 360, 720, 1200 | 128 | 1,000 |
+| WE_MUX2_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 | 680 | 1,000 |
+| WE_XOR2_X2 | 1, 6.5, 14, 20, 23.4, 33, 45, 83, 167, 330, 600 | 620 | 1,000 |
+| WE_DFFRQ_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 | 1,582 | 1,600 |
+| WE_BUF_X8 | 1, 15, 40, 90, 187.2, 380, 720, 1440, 2400 | 128 | 1,000 |
 
-WE_XOR2_X2 needs ten: its worst side state changes with the load at different points on each
-slew row, and each change is a bend in the table. The flip-flop keeps eight, which holds its
-runs within the budget of 1,600 a corner (`tests/test_char_seq.py`).
+WE_XOR2_X2 needs eleven: its worst side state changes with the load at different points on
+each slew row and at each corner, and each change is a bend in the table. Its 616 transient
+runs a corner are two pins, two side states and two edges on 7 x 11 points, and four
+operating points make 620 (`tests/test_char_run.py`). The flip-flop keeps eight, which holds
+its runs within the budget of 1,600 a corner (`tests/test_char_seq.py`).
 
 `tests/test_char_midpoints.py` runs ngspice at every midpoint of every slew row of every cell
 (`welts/char/midpoints.py`, also `make midpoints`) and compares the committed typical and fast
@@ -431,34 +434,45 @@ Liberty read there. The worst midpoint of each cell, before (the kit's index) an
 |---|---|---|---|---|
 | WE_INV_X4 | -15.9 % (A->Y, Y fall, 329.4 ps, 47.3 fF) | -13.5 % (A->Y, Y rise, 329.4 ps, 47.3 fF) | -1.7 % (A->Y, Y rise, 2507.4 ps, 540 fF) | +1.5 % (A->Y, Y fall, 640.8 ps, 540 fF) |
 | WE_MUX2_X2 | -4.2 % (A1->X, X fall, 18.6 ps, 23.9 fF) | -24.9 % (S->X, X fall, 2507.4 ps, 23.9 fF) | -1.1 % (A0->X, X fall, 18.6 ps, 5.5 fF) | +1.4 % (A0->X, X rise, 640.8 ps, 33.4 fF) |
-| WE_XOR2_X2 | +8.8 % (B->X, X fall, 1263 ps, 23.9 fF) | -51.8 % (B->X, X fall, 329.4 ps, 23.9 fF) | +2.0 % (B->X, X fall, 18.6 ps, 125 fF) | -1.4 % (B->X, X fall, 640.8 ps, 13.25 fF) |
+| WE_XOR2_X2 | +8.8 % (B->X, X fall, 1263 ps, 23.9 fF) | -51.8 % (B->X, X fall, 329.4 ps, 23.9 fF) | +2.0 % (B->X, X fall, 18.6 ps, 125 fF) | +1.2 % (B->X, X fall, 1263 ps, 248.5 fF) |
 | WE_DFFRQ_X2 | -3.6 % (RESET_B->Q, Q fall, 2507.4 ps, 23.9 fF) | -12.0 % (RESET_B->Q, Q fall, 2507.4 ps, 23.9 fF) | -1.3 % (RESET_B->Q, Q fall, 18.6 ps, 5.5 fF) | -1.6 % (RESET_B->Q, Q fall, 1263 ps, 5.5 fF) |
 | WE_BUF_X8 | -4.6 % (A->X, X fall, 18.6 ps, 94.1 fF) | +6.5 % (A->X, X rise, 329.4 ps, 94.1 fF) | -0.6 % (A->X, X fall, 18.6 ps, 8 fF) | +1.4 % (A->X, X rise, 2507.4 ps, 283.6 fF) |
 
 Each entry is the midpoint furthest past (or nearest to) its limit, as table less ngspice over
 ngspice. Before: `welts.char.midpoints` on the typical Liberty of commit db2a51b (the kit's
 indices), and for WE_BUF_X8, which that commit did not have, on a typical Liberty characterised
-in a scratch folder on sg13g2_buf_8's index. After: the same on the committed typical Liberty of
-this index, every midpoint within its limit (1,834 midpoints of delay and slew tables). The
-slews before count against the worst slew of any side state, while that Liberty took the slew
-of the slowest state, so they also show the jumps where two states' delays cross.
+in a scratch folder on sg13g2_buf_8's index. After: the same run on the committed typical
+Liberty of commit 4dec2fa, every midpoint within its limit (1,890 midpoints of delay and slew
+tables). The slews before count against the worst slew of any side state, while that Liberty
+took the slew of the slowest state, so they also show the jumps where two states' delays cross.
 
-The same index at fast_1p32V_m40C (`welts.char.midpoints` on the committed fast Liberty of
-commit 804e882, 1,834 midpoints):
+The same index at fast_1p32V_m40C (the same run on the committed fast Liberty of commit
+4dec2fa, 1,890 midpoints, every one within its limit):
 
 | cell | delay | slew |
 |---|---|---|
 | WE_INV_X4 | -1.7 % (A->Y, Y rise, 2507.4 ps, 13.75 fF) | -1.4 % (A->Y, Y rise, 174 ps, 69.3 fF) |
 | WE_MUX2_X2 | -1.0 % (A0->X, X fall, 18.6 ps, 5.5 fF) | +1.0 % (A0->X, X rise, 2507.4 ps, 113.5 fF) |
-| WE_XOR2_X2 | +4.3 % (B->X, X fall, 1263 ps, 13.25 fF), past 3 % | +1.8 % (B->X, X rise, 96.6 ps, 13.25 fF) |
+| WE_XOR2_X2 | +2.9 % (B->X, X fall, 96.6 ps, 64 fF) | +1.1 % (B->X, X fall, 329.4 ps, 125 fF) |
 | WE_DFFRQ_X2 | -0.9 % (RESET_B->Q, Q fall, 96.6 ps, 5.5 fF) | -1.1 % (RESET_B->Q, Q fall, 2507.4 ps, 15 fF) |
 | WE_BUF_X8 | -0.5 % (A->X, X fall, 2507.4 ps, 283.6 fF) | +1.2 % (A->X, X rise, 1263 ps, 283.6 fF) |
 
-One midpoint misses. On WE_XOR2_X2's 1263 ps row the slower side state of B's falling output
-changes from A = 0 to A = 1 near 14 fF at fast, between the loads 6.5 and 20 fF, where at typ
-it changes between 23.4 and 33 fF. The table reads 214.3 ps against ngspice's 205.4 ps there.
-The test keeps the case as a listed expected failure until the index has a point near 14 fF,
-placed on a dense sweep at every corner.
+WE_XOR2_X2's fast delay comes closest to its limit among the cells (4.08 ps against 4.18 ps,
+at 64 fF between 45 and 83 fF). The tests do not run slow_1p08V_125C. The same run on its committed
+Liberty passes every midpoint, and its closest is WE_XOR2_X2's A->X fall slew at 18.6 ps and
+3.75 fF (1.86 ps against the 2 ps floor).
+
+WE_XOR2_X2's 14 fF point mends a miss at fast. There the slower side state of B's falling
+output changes from A = 0 to A = 1 at lighter loads than at typ, and without the point the
+1263 ps row read 214.3 ps against ngspice's 205.4 ps at 13.25 fF (+4.3 %), half way between
+6.5 and 20 fF. The point was placed on a sweep of both pins, both edges and every side state
+from 1 to 45 fF in 1 fF steps, on every slew row at all three corners (7,896 runs in a scratch
+folder that was not kept). On the 1263 ps row the first load at which A = 1 is the slower is
+15 fF at fast, 24 fF at typ and 31 fF at slow. On that sweep any single added load from 11 to
+17 fF kept its two midpoints within 0.8 of their limit at every corner, while 10 or 19 fF left
+one past it. 14 fF lies near the middle, and its two midpoints came closest at fast on the
+2507.4 ps row (B->X fall, 10.25 fF, +1.4 %, under half its limit, in a second run at the exact
+midpoints).
 
 ### The flip-flop
 
