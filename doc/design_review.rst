@@ -263,12 +263,13 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        grid points
      - figure
      - Each cell's load index (``welts/char/grid.py``) keeps a table read half way between two
-       loads within 3 % or 2 ps of ngspice.
+       loads within 3 % or 2 ps of ngspice. WE_XOR2_X2's 14 fF point, placed on a sweep at
+       every corner, mends its fast miss at 1263 ps and 13.25 fF (+4.3 % before).
      - ``tests/test_char_midpoints.py::test_every_midpoint_of_every_cell_at_typ`` (every arc,
        edge, slew row and midpoint at typ_1p20V_25C), also run by ``make midpoints``, and
        ``::test_every_midpoint_of_every_cell_at_fast``. The block's slow rate run at 0.95 x its
        STA rate is the second check.
-     - at fast, one of 1,834 midpoints misses by 4.3 % (WE_XOR2_X2, listed below)
+     - nothing left
    * - DR19
      - the datasheets compare with a characterisation that is not ours
      - sg13g2_dfrbpq_2's Liberty gives CLK->Q 276.8 / 266.7 ps at 96.6 ps and 46.8 fF, and its
@@ -362,7 +363,7 @@ Listed misses
 -------------
 
 A test case that fails and stays in is marked ``xfail(strict=True)``, so CI passes while it
-fails and fails once it passes. There are two.
+fails and fails once it passes. There is one.
 
 .. list-table::
    :header-rows: 1
@@ -375,9 +376,3 @@ fails and fails once it passes. There are two.
      - The reader takes ``area : 9.6768`` with no ``;``, as liberty-parser 0.0.29 does. OpenSTA
        3.1 and Yosys 0.69 read such a line too (run on a copy of the typical Liberty), so the
        tools that use the file see no fault either.
-   * - ``tests/test_char_midpoints.py::test_every_midpoint_of_every_cell_at_fast[WE_XOR2_X2]``
-     - WE_XOR2_X2's B->X fall at 1263 ps and 13.25 fF, half way between the loads 6.5 and 20 fF,
-       reads 214.3 ps from the fast Liberty against 205.4 ps in ngspice (+4.3 %, limit 3 %). At
-       fast the slower side state changes from A = 0 to A = 1 near 14 fF, between those two
-       loads, where at typ it lies between 23.4 and 33 fF. A load near 14 fF in WE_XOR2_X2's
-       index would mend it (616 transient runs a corner, within the 1,000 budget); not done yet.
