@@ -115,9 +115,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        search runs a corner, within 1,600), ``::test_bisection_takes_exactly_its_steps`` and
        ``::test_bisection_finds_the_limit_within_one_step``, with ``make lib`` printing runs per
        cell and corner and ``.ci/run`` each step's time
-     - the test step on 2 cores (``plan:budget:two_cores``). The lib step took 1,025 s on 2
-       cores against its 20 min row (``doc/ci.md``), and on 8 cores 447, 405, 365, 231 and 251 s
-       in the last five CI runs on this machine, against its 6 min row.
+     - fewer search runs for the flip-flop (``plan:budget:eight_cores``,
+       ``plan:budget:two_cores``). With three corners the lib step took 366 s on 8 cores and
+       1,306 s on 2 (``doc/ci.md``), against rows of 6 and 20 min.
    * - DR7
      - the gate-level run never applies the SDF
      - OpenSTA 3.1 ``write_sdf`` writes ``(0.350::0.350)`` and Icarus 13 drops the empty
@@ -301,9 +301,11 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - The budget table holds measured rows (WELTS architecture, section 10). The 2-core run is
        measured once the block's runs exist, and the kit reference leaves out the kit
        flip-flop's constraints if they would break the budget.
-     - ``.ci/run`` prints each step's wall time, and ``doc/ci.md`` holds one run on 8 cores
-       (13 min 15 s) and one on 2 (31 min 4 s)
-     - the 2-core test step, 233 s against its 3 min row (``plan:budget:two_cores``)
+     - ``.ci/run`` prints each step's wall time, and ``doc/ci.md`` holds runs on 8 and on 2
+       cores: 13 min 15 s and 31 min 4 s with the cells at two corners, 17 min 18 s and
+       37 min 26 s at three
+     - the test and lib steps, over their rows at three corners (``plan:budget:eight_cores``,
+       ``plan:budget:two_cores``)
    * - DR22
      - constants before a tie cell
      - without WE_TIEHL the structural netlist's constant inputs are ``1'b0`` and ``1'b1``, ORFS
