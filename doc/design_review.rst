@@ -313,7 +313,7 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        router refuses (DRT-0305)
      - release
      - WE_TIEHL comes with the second group, and the platform names it for both constants.
-     - every check of WE_TIEHL at both corners (``signoff run signoff/welts.toml``),
+     - every check of WE_TIEHL at every corner (``signoff run signoff/welts.toml``),
        ``tests/test_liberty.py::test_tie_cell_outputs_are_constants_with_no_arc_or_state``,
        ``flow/platform/config.mk`` naming WE_TIEHL as ``TIEHI_CELL_AND_PORT`` and
        ``TIELO_CELL_AND_PORT`` (``tests/test_platform.py::test_cells_are_the_table_s``), and
@@ -336,7 +336,7 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        medians of 3.1 % (typ) and 2.2 % (slow). The cause of any miss is found before anything
        else.
      - nothing yet
-     - ``reference`` in ``signoff/kitref.toml`` at typ and slow (``plan:config:kitref.toml``)
+     - ``reference`` in ``signoff/kitref.toml`` at every corner of the library (``plan:config:kitref.toml``)
    * - D1
      - the PMOS band reached 4.77 um
      - a PMOS finger of 2.36 um from 2.41 um ends 0.27 um below the cell top, where a cell alone
