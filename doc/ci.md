@@ -24,7 +24,9 @@ Liberty midpoints to the tests.
 | prbs | `signoff run signoff/prbs.toml` (DRC, LVS, rate bench at 3 corners) | 340 s | 439 s | 375 s | 354 s | 8 min | 15 min |
 | total | | 13 min 15 s | 31 min 4 s | 17 min 18 s | 37 min 26 s | 28 min | 60 min |
 
-Every run stays well under 60 minutes. With three corners two rows are outgrown on both
+A second 8-core run with three corners, of commit e033911 (WE_XOR2_X2 with one more load),
+took 15 min 35 s: test 148 s, lib 326 s, prbs 348 s, and the rest as above. Every run stays
+well under 60 minutes. With three corners two rows are outgrown on both
 machines: the test step (176 s against 2 min, 415 s against 3 min) and the characterisation
 (366 s against 6 min, 1,306 s against 20 min). The plan's first cut is fewer search runs for
 the flip-flop, whose 1,304 searches a corner took 222 s of the 8-core lib step and 709 s of
