@@ -168,9 +168,14 @@ netlist-cells: | $(VENV)/ready
 # The routed netlist in Icarus with the cells' Verilog and OpenSTA's SDF at typ, into
 # build/prbs/gate/: no mismatch at the SDC's clock, mismatches at 4 x its rate (the delays are
 # applied), and one CLK->Q equal to its SDF value.
-prbs-gate: $(BLOCK)/6_final.v $(BLOCK)/6_final_$(TYP_CORNER).spef $(TYP_LIB) $(VERILOG) \
-  flow/prbs_ser/constraint.sdc flow/prbs_ser/sdf.tcl benches/prbs_ser_tb.v | $(VENV)/ready
+GATE := build/prbs/gate/passed
+prbs-gate: $(GATE)
+$(GATE): $(BLOCK)/6_final.v $(BLOCK)/6_final_$(TYP_CORNER).spef $(TYP_LIB) $(VERILOG) \
+  flow/prbs_ser/constraint.sdc flow/prbs_ser/sdf.tcl benches/prbs_ser_tb.v welts/prbs_sim.py \
+  welts/sdf.py welts/prbs.py | $(VENV)/ready
+	rm -f $@
 	$(PY) -m welts.prbs_sim gate
+	touch $@
 
 # 7. signoff: the cells and the routed block, then WE_PRBS_SER on its extracted netlist with
 # the rate bench; SIGNOFF OPEN exits 0 while every failing item is pending.

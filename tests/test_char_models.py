@@ -1,9 +1,4 @@
-"""Corners and model lines of welts.char (architecture section 5).
-
-The model lines of each corner are compared with the header of a deck that signoff run
-wrote for WE_INV_X4 at that corner (tests/fixtures/), so the Liberty and signoff's own
-simulations load the same corner sections.
-"""
+"""welts.char.models: the corners, and model lines equal to a signoff deck's (tests/fixtures/)."""
 import os
 import pathlib
 

@@ -1,11 +1,4 @@
-"""DR8: the build writes only under build/, so signoff's [[rebuilt]] compares each committed
-view with a fresh one, never with itself. `make views` alone copies into cells/ and lef/.
-
-Each test runs make in a copy of the git-tracked files; if make fails, the test fails.
-The characterisation (make lib, then verilog and datasheets) takes minutes, and CI runs it
-once: .ci/run's `tree` step, after the whole build, fails on any file that git sees changed,
-added or ignored outside build/ (the venv and Python's caches aside).
-"""
+"""DR8: make writes only under build/, in a copy of the tracked files; make views alone copies out."""
 import hashlib
 import os
 import pathlib
@@ -45,6 +38,7 @@ def need_venv():
 
 
 @pytest.mark.parametrize("targets", [("cells",), ("cells", "extract")])
+# make lib takes minutes, so it is left to .ci/run's tree step after the whole build.
 def test_make_writes_only_build(targets, tmp_path):
     need_venv()
     copy_tracked(tmp_path)

@@ -1,8 +1,4 @@
-"""WE_PRBS_SER in Icarus against welts.prbs: the RTL, and the netlist on the cells' Verilog.
-
-These run iverilog and vvp; a machine without them fails, since a check that cannot run is
-not a pass.
-"""
+"""WE_PRBS_SER in Icarus against welts.prbs: the RTL, and the netlist on the cells' Verilog."""
 import pathlib
 import subprocess
 

@@ -1,7 +1,4 @@
-"""welts.yosys: Yosys's cell count of rtl/prbs_ser_cells.v, and every row cell in it (DR1).
-
-Some tests run yosys; a machine without it fails them.
-"""
+"""welts.yosys: Yosys's cell count of rtl/prbs_ser_cells.v, and every row cell in it (DR1)."""
 import json
 import pathlib
 

@@ -1,5 +1,6 @@
 # WE_PRBS_SER: one clock at the bit rate
-# The period in ns: 1.25 Gb/s unless the caller has set clk_period (welts.sta sweeps it).
+
+# period in ns, 1.25 Gb/s unless the caller has set clk_period (welts.sta sweeps it)
 if {![info exists clk_period]} {
     set clk_period 0.800
 }

@@ -1,12 +1,4 @@
-"""Corners and the model lines of a deck.
-
-The corners are those that signoff judges the library at (architecture section 1): the
-locked signoff/welts.limits.toml's, then those that signoff/welts.toml adds, merged by name
-as signoff merges them. Each deck loads the kit's corner sections with the lines that
-signoff's own decks use (tests/test_char_models.py compares them with a deck that
-`signoff run` wrote), and runs in a folder that holds the kit's .spiceinit (OSDI psp103)
-with PDK=ihp-sg13g2.
-"""
+"""The corners that signoff judges the library at, and the kit's model lines of a deck."""
 import os
 import pathlib
 import tomllib
