@@ -22,6 +22,9 @@ ifeq ($(strip $(CORNERS)),)
 $(error no corners from `$(PYTHON) -m welts.char.models`)
 endif
 TYP_CORNER := $(filter typ_%,$(CORNERS))
+# The kit cells nearest to ours (welts.cells.KIT_CELLS), characterised as ours for the
+# like-for-like comparison (signoff/kitref.toml).
+KIT_CELLS := $(shell $(PYTHON) -m welts.cells kit)
 
 TCL := $(CELLS:%=build/cells/%.tcl)
 GDS := $(CELLS:%=build/cells/%.gds)
@@ -29,11 +32,13 @@ LEF := $(CELLS:%=build/cells/%.lef)
 SITE := build/lef/welts_site.lef
 SPICE := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/welts_%.lib)
+KIT_SPICE := $(KIT_CELLS:%=build/extracted/%.spice)
+KITREF_LIBS := $(CORNERS:%=build/lib/kitref_%.lib)
 TYP_LIB := build/lib/welts_$(TYP_CORNER).lib
 VERILOG := $(CELLS:%=build/cells/%.v)
 SHEETS := $(CELLS:%=build/cells/%.md)
 
-.PHONY: all venv cells extract lib verilog datasheets block schematic spef sta forms midpoints prbs-rtl prbs-cells prbs-gate netlist-cells signoff signoff-welts signoff-prbs test views clean
+.PHONY: all venv cells extract lib verilog datasheets block schematic spef sta forms midpoints prbs-rtl prbs-cells prbs-gate netlist-cells signoff signoff-welts signoff-prbs signoff-kitref test views clean
 
 all: signoff
 
@@ -59,14 +64,19 @@ build/cells/%.lef: build/cells/%.raw.lef welts/views/lef.py welts/cells.py welts
 $(SITE): welts/views/lef.py welts/template.py | $(VENV)/ready
 	$(PY) -m welts.views.lef site $@
 
-# 2. extract: the netlists that signoff re-simulates, and that the characteriser reads.
-extract: $(SPICE)
+# 2. extract: the netlists that signoff re-simulates, and that the characteriser reads;
+# the kit cells' from the kit's layouts.
+extract: $(SPICE) $(KIT_SPICE)
 $(SPICE) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) signoff/welts.toml
 	signoff extract signoff/welts.toml
 
-# 3. lib: welts.char on the extracted netlists, every corner, into build/lib/.
-lib: $(LIBS)
-$(LIBS) &: $(SPICE) $(LEF) $(CHAR_SRC) signoff/welts.toml signoff/welts.limits.toml | $(VENV)/ready
+$(KIT_SPICE) &: signoff/kitref.toml
+	signoff extract signoff/kitref.toml
+
+# 3. lib: welts.char on the extracted netlists, every corner, into build/lib/: ours in
+# welts_CORNER.lib, the kit cells in kitref_CORNER.lib.
+lib: $(LIBS) $(KITREF_LIBS)
+$(LIBS) $(KITREF_LIBS) &: $(SPICE) $(KIT_SPICE) $(LEF) $(CHAR_SRC) signoff/welts.toml signoff/welts.limits.toml | $(VENV)/ready
 	$(PY) -m welts.char build/lib
 
 # 4. verilog and datasheets: from the cell table and the Liberty, into build/cells/.
@@ -75,7 +85,7 @@ $(VERILOG) &: $(TYP_LIB) welts/views/verilog.py $(CHAR_SRC) | $(VENV)/ready
 	$(PY) -m welts.views.verilog $(TYP_LIB) build/cells
 
 datasheets: $(SHEETS)
-$(SHEETS) &: $(LIBS) $(LEF) welts/views/datasheet.py $(CHAR_SRC) | $(VENV)/ready
+$(SHEETS) &: $(LIBS) $(KITREF_LIBS) $(LEF) welts/views/datasheet.py $(CHAR_SRC) | $(VENV)/ready
 	$(PY) -m welts.views.datasheet build/cells
 
 # 5. block: WE_PRBS_SER through OpenROAD-flow-scripts on the project's platform,
@@ -177,9 +187,10 @@ $(GATE): $(BLOCK)/6_final.v $(BLOCK)/6_final_$(TYP_CORNER).spef $(TYP_LIB) $(VER
 	$(PY) -m welts.prbs_sim gate
 	touch $@
 
-# 7. signoff: the cells and the routed block, then WE_PRBS_SER on its extracted netlist with
-# the rate bench; SIGNOFF OPEN exits 0 while every failing item is pending.
-signoff: signoff-welts signoff-prbs
+# 7. signoff: the cells and the routed block, WE_PRBS_SER on its extracted netlist with the
+# rate bench, and the kit cells' Liberty against the kit's; SIGNOFF OPEN exits 0 while every
+# failing item is pending.
+signoff: signoff-welts signoff-prbs signoff-kitref
 	@echo "open items: signoff/pending"
 
 signoff-welts: cells extract lib verilog datasheets block
@@ -187,6 +198,9 @@ signoff-welts: cells extract lib verilog datasheets block
 
 signoff-prbs: block schematic sta prbs-gate
 	signoff run signoff/prbs.toml
+
+signoff-kitref: lib
+	signoff run signoff/kitref.toml
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q
@@ -196,7 +210,7 @@ test: $(VENV)/ready
 views: cells lib verilog datasheets
 	for c in $(CELLS); do cp build/cells/$$c.tcl build/cells/$$c.lef build/cells/$$c.v build/cells/$$c.md cells/$$c/; done
 	cp $(SITE) lef/
-	mkdir -p lib && cp $(LIBS) lib/
+	mkdir -p lib && cp $(LIBS) $(KITREF_LIBS) lib/
 
 clean:
 	rm -rf build

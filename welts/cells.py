@@ -47,11 +47,47 @@ CELLS = [
 ]
 
 
+# The kit cells nearest to ours, characterised by welts.char on their extracted layouts as ours
+# are (build/lib/kitref_CORNER.lib, signoff/kitref.toml). ours: the cell each stands beside. The
+# flip-flop's nodes are the kit schematic's nets: slave net5 (Q's level), net2, and net1 = !net5
+# before the output stage; master net6 (= !D while open) and net4 = !net6.
+KIT_CELLS = [
+    dict(name="sg13g2_inv_4", family="inv", drive=4, pins=(("A", "input"), ("Y", "output")),
+         logic={"Y": "!A"}, ours="WE_INV_X4"),
+    dict(name="sg13g2_mux2_2", family="mux2", drive=2,
+         pins=(("A0", "input"), ("A1", "input"), ("S", "input"), ("X", "output")),
+         logic={"X": "(S&A1) | (!S&A0)"}, ours="WE_MUX2_X2"),
+    dict(name="sg13g2_xor2_1", family="xor2", drive=1,
+         pins=(("A", "input"), ("B", "input"), ("X", "output")), logic={"X": "A^B"},
+         ours="WE_XOR2_X2"),
+    dict(name="sg13g2_dfrbpq_2", family="dffrq", drive=2,
+         pins=(("D", "input"), ("CLK", "input"), ("RESET_B", "input"), ("Q", "output")),
+         logic=None,
+         ff=dict(clocked_on="CLK", next_state="D", clear="!RESET_B",
+                 nodes={"net5": 1, "net2": 0, "net1": 0}, master={"net6": 0, "net4": 1}),
+         ours="WE_DFFRQ_X2"),
+    dict(name="sg13g2_buf_8", family="buf", drive=8, pins=(("A", "input"), ("X", "output")),
+         logic={"X": "A"}, ours="WE_BUF_X8"),
+    dict(name="sg13g2_tiehi", family="tie", drive=1, pins=(("L_HI", "output"),),
+         logic={"L_HI": "1"}, ours="WE_TIEHL"),
+    dict(name="sg13g2_tielo", family="tie", drive=1, pins=(("L_LO", "output"),),
+         logic={"L_LO": "0"}, ours="WE_TIEHL"),
+]
+
+
 def cell(name):
-    for c in CELLS:
+    for c in CELLS + KIT_CELLS:
         if c["name"] == name:
             return c
-    raise KeyError(f"no cell {name} in the WELTS table")
+    raise KeyError(f"no cell {name} in the WELTS table or its kit cells")
+
+
+def kit_cells():
+    return [c["name"] for c in KIT_CELLS]
+
+
+def is_kit(name):
+    return any(c["name"] == name for c in KIT_CELLS)
 
 
 def built():
@@ -73,7 +109,9 @@ if __name__ == "__main__":
     what = sys.argv[1] if len(sys.argv) > 1 else "built"
     if what == "built":
         print(" ".join(built()))
+    elif what == "kit":
+        print(" ".join(kit_cells()))
     elif what == "not-built":
         print(" ".join(not_built()))
     else:
-        raise SystemExit(f"usage: python -m welts.cells [built|not-built], not {what}")
+        raise SystemExit(f"usage: python -m welts.cells [built|not-built|kit], not {what}")

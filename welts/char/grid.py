@@ -18,6 +18,16 @@ LOADS_PF = {
     "WE_DFFRQ_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.15, 0.30, 0.60),
     "WE_BUF_X8": (0.001, 0.015, 0.040, 0.090, 0.1872, 0.38, 0.72, 1.44, 2.4),
 }
+# The kit cells (welts.cells.KIT_CELLS) take the index of the cell they stand beside, so that
+# both tables hold the same points. sg13g2_xor2_1 has drive 1: its index stops at the kit's
+# last load, 300 fF.
+LOADS_PF.update({
+    "sg13g2_inv_4": LOADS_PF["WE_INV_X4"],
+    "sg13g2_mux2_2": LOADS_PF["WE_MUX2_X2"],
+    "sg13g2_xor2_1": tuple(x for x in LOADS_PF["WE_XOR2_X2"] if x < 0.3) + (0.30,),
+    "sg13g2_dfrbpq_2": LOADS_PF["WE_DFFRQ_X2"],
+    "sg13g2_buf_8": LOADS_PF["WE_BUF_X8"],
+})
 MIN_LOAD_PF = 0.001
 MIDPOINT_PCT = 3.0
 MIDPOINT_PS = 2.0
@@ -30,7 +40,9 @@ FORMS_LOAD_PF = 0.050
 # Liberty files hold, so that neither side is interpolated.
 POINT_SLEW_NS = SLEWS_NS[1]
 POINT_LOAD_PF = {"WE_INV_X4": 0.0936, "WE_MUX2_X2": 0.0468, "WE_XOR2_X2": 0.0234,
-                 "WE_DFFRQ_X2": 0.0468, "WE_BUF_X8": 0.1872}
+                 "WE_DFFRQ_X2": 0.0468, "WE_BUF_X8": 0.1872,
+                 "sg13g2_inv_4": 0.0936, "sg13g2_mux2_2": 0.0468, "sg13g2_xor2_1": 0.0234,
+                 "sg13g2_dfrbpq_2": 0.0468, "sg13g2_buf_8": 0.1872}
 
 # Thresholds as the kit's: delay at 50 %, slew from 20 % to 80 % of the swing, and an
 # input ramp whose 20-80 % time is the slew (a straight ramp: full swing = slew / 0.6).
@@ -53,7 +65,11 @@ SETTLED = 0.01
 # Fixed options, so that two runs give the same Liberty (rebuilt: 1 % or 0.5 ps). trtol 0.5
 # (ngspice's default is 7) keeps the truncation error of a 10 ps step under 0.5 ps in
 # slew as well as in delay; with the default, slews were up to 0.8 ps off a 1 ps run.
-OPTIONS = "noinit klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=0.5"
+# itl1 500 (default 100): the operating point of twelve sg13g2_dfrbpq_2 states in one deck
+# needs more Newton steps, and after 100 ngspice fell back to gmin stepping, which drops the
+# .nodeset and lost every stored 1. A point that converged within 100 steps is unchanged.
+OPTIONS = ("noinit klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=0.5"
+           " itl1=500")
 
 # Points of an arc run in chunks of one slew row: each chunk is one ngspice process that
 # loads the models once and runs the row's loads in a .control loop.

@@ -61,14 +61,20 @@ def templates(tables):
     return out
 
 
-def library_header(corner, tables=()):
-    name = f"welts_{corner['name']}"
+# Library name prefix and comment: our cells, or the kit cells characterised as ours.
+LIBRARIES = {"welts": "WELTS row cells", "kitref": "kit cells by welts.char, like for like"}
+
+
+def library_header(corner, tables=(), library="welts"):
+    if library not in LIBRARIES:
+        raise LibertyError(f"no library {library!r}: one of {', '.join(LIBRARIES)}")
+    name = f"{library}_{corner['name']}"
     v, t = _num(corner["vdd"]), _num(corner["temp"])
     slews = _row(G.SLEWS_NS)
     return [
         HEADER,
         f"library ({name}) {{",
-        f'  comment : "WELTS row cells at {corner["name"]}: {corner["process"]}, {v} V, {t} C";',
+        f'  comment : "{LIBRARIES[library]} at {corner["name"]}: {corner["process"]}, {v} V, {t} C";',
         "  delay_model : table_lookup;",
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',
@@ -253,9 +259,9 @@ def cell_lines(t, area):
     return out
 
 
-def write(path, corner, tables, areas):
+def write(path, corner, tables, areas, library="welts"):
     """Write the library of one corner: tables in the cell table's order, areas in um2."""
-    lines = library_header(corner, tables)
+    lines = library_header(corner, tables, library)
     for t in tables:
         lines += cell_lines(t, areas[t["name"]])
     lines.append("}")

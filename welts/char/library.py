@@ -1,4 +1,4 @@
-"""Every built cell at every corner: the plan, the pool, the searches and the Liberty files."""
+"""Every built cell and every kit cell of the reference, at every corner, into Liberty."""
 import os
 import pathlib
 import time
@@ -9,11 +9,18 @@ from welts.char import liberty
 from welts.char import models
 from welts.char import run as R
 from welts.char import seq
-from welts.lef import parse as parse_lef
+from welts.lef import macro_size, parse as parse_lef
+
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
-def area(name):
-    w, h = parse_lef(pathlib.Path(f"build/cells/{name}.lef").read_text())["size"]
+def area(name, kit_lef=None):
+    """A cell's area in um2: ours from its built LEF, a kit cell's from the kit's LEF."""
+    if cells.is_kit(name):
+        text = kit_lef if kit_lef is not None else (models.pdk_root() / models.KIT / KIT_LEF).read_text()
+        w, h = macro_size(text, name)
+    else:
+        w, h = parse_lef(pathlib.Path(f"build/cells/{name}.lef").read_text())["size"]
     return round(w * h, 4)
 
 
@@ -24,31 +31,18 @@ def plan(name, corner):
     return R.plan(name, corner)
 
 
-def main(out="build/lib"):
-    t0 = time.monotonic()
-    names = cells.built()
-    netlists = {}
+def netlists(names):
+    out = {}
     for n in names:
         p = pathlib.Path(f"build/extracted/{n}.spice")
         if not p.is_file():
             raise SystemExit(f"welts.char: no {p}: run make extract first")
-        netlists[n] = str(p)
-    areas = {n: area(n) for n in names}
-    corners = models.corners()
-    tasks = [t for c in corners for n in names for t in plan(n, c)]
-    workers = len(os.sched_getaffinity(0))   # nproc: the cores this process may use
-    print(f"welts.char: {len(tasks)} tasks on {workers} workers")
-    results = R.execute(tasks, netlists, "build/char", workers)
-    print(f"welts.char: tables in {time.monotonic() - t0:.1f} s")
+        out[n] = str(p)
+    return out
 
-    # constraint searches, every corner stepped together
-    found = {}
-    for n in names:
-        if cells.cell(n).get("ff"):
-            t1 = time.monotonic()
-            found[n] = seq.constraints(n, corners, lambda ts: R.execute(ts, netlists, "build/char", workers))
-            print(f"welts.char: {n} constraint searches in {time.monotonic() - t1:.1f} s")
 
+def write(out, library, names, corners, tasks, results, found, areas):
+    """One Liberty file a corner; returns [transient runs, operating points, search runs]."""
     total = [0, 0, 0]
     for c in corners:
         tables = []
@@ -57,7 +51,7 @@ def main(out="build/lib"):
                      if t["cell"] == n and t["corner"]["name"] == c["name"]]
             tran, ops = R.runs([t for t, _ in pairs])
             search = seq.search_runs(n, c) if n in found else 0
-            budget = G.SEQ_RUN_BUDGET if n in found else G.RUN_BUDGET
+            budget = G.SEQ_RUN_BUDGET if cells.cell(n).get("ff") else G.RUN_BUDGET
             if tran + ops + search > budget:
                 raise SystemExit(f"welts.char: {n} at {c['name']}: {tran + ops + search} runs, "
                                  f"over the budget of {budget} (DR6)")
@@ -65,11 +59,48 @@ def main(out="build/lib"):
                   f"{search} search runs, {len(pairs)} chunks of tables")
             total = [total[0] + tran, total[1] + ops, total[2] + search]
             ts, rs = [t for t, _ in pairs], [r for _, r in pairs]
-            tables.append(seq.tables(n, c, ts, rs, found[n][c["name"]]) if n in found
-                          else R.tables(n, c, ts, rs))
-        path = pathlib.Path(out) / f"welts_{c['name']}.lib"
-        liberty.write(path, c, tables, areas)
+            if cells.cell(n).get("ff"):
+                tables.append(seq.tables(n, c, ts, rs, found.get(n, {}).get(c["name"], [])))
+            else:
+                tables.append(R.tables(n, c, ts, rs))
+        path = pathlib.Path(out) / f"{library}_{c['name']}.lib"
+        liberty.write(path, c, tables, areas, library)
         print(f"welts.char: wrote {path}")
+    return total
+
+
+def main(out="build/lib"):
+    t0 = time.monotonic()
+    ours, kit = cells.built(), cells.kit_cells()
+    paths = netlists(ours + kit)
+    areas = {n: area(n) for n in ours + kit}
+    corners = models.corners()
+    workers = len(os.sched_getaffinity(0))   # nproc: the cores this process may use
+
+    def execute(ts):
+        return R.execute(ts, paths, "build/char", workers)
+
+    # our tables, then the flip-flop's searches, every corner stepped together
+    tasks = [t for c in corners for n in ours for t in plan(n, c)]
+    print(f"welts.char: {len(tasks)} tasks on {workers} workers")
+    results = execute(tasks)
+    print(f"welts.char: tables in {time.monotonic() - t0:.1f} s")
+    found = {}
+    for n in ours:
+        if cells.cell(n).get("ff"):
+            t1 = time.monotonic()
+            found[n] = seq.constraints(n, corners, execute)
+            print(f"welts.char: {n} constraint searches in {time.monotonic() - t1:.1f} s")
+    total = write(out, "welts", ours, corners, tasks, results, found, areas)
     print(f"welts.char: {sum(total)} runs in all: {total[0]} transient runs, {total[1]} operating "
           f"points, {total[2]} search runs")
+
+    # the kit reference: the same tables of the kit cells; the flip-flop's constraints are
+    # left out to hold the CI budget (its searches would add 1,304 runs a corner)
+    t1 = time.monotonic()
+    kit_tasks = [t for c in corners for n in kit for t in plan(n, c)]
+    kit_results = execute(kit_tasks)
+    kt = write(out, "kitref", kit, corners, kit_tasks, kit_results, {}, areas)
+    print(f"welts.char: kit reference: {sum(kt)} runs ({kt[0]} transient runs, {kt[1]} operating "
+          f"points) in {time.monotonic() - t1:.1f} s")
     print(f"welts.char: wall time {time.monotonic() - t0:.1f} s")
