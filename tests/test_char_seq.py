@@ -60,9 +60,10 @@ def test_the_flip_flop_keeps_its_run_budget():
     # DR6: the characteriser prints these counts, and each corner stays in budget.
     for c in models.corners():
         tran, ops = R.runs(Q.plan(NAME, c))
-        # CLK->Q and RESET_B->Q, two edges or two clock states, 7 slews x 8 loads each; the
-        # own energy of three pins in two side states, 7 slews each; 12 leakage states.
-        assert (tran, ops) == (2 * 56 + 2 * 56 + 42, 12)
+        # CLK->Q, two edges, and RESET_B->Q, two clock states x two D levels, 7 slews x 8
+        # loads each; the own energy of three pins in two side states, 7 slews each; 12
+        # leakage states.
+        assert (tran, ops) == (2 * 56 + 4 * 56 + 42, 12)
         assert tran + ops + Q.search_runs(NAME, c) == 1582 <= G.SEQ_RUN_BUDGET
 
 
@@ -204,3 +205,20 @@ def test_tables_with_a_search_missing_fail():
     tasks = Q.plan(NAME, TYP)
     with pytest.raises(ValueError):
         Q.tables(NAME, TYP, tasks, fake(tasks, lambda task, ij: 0.1), found(0.1)[1:])
+
+
+def test_the_clear_arc_runs_every_clock_state_with_d_at_either_level():
+    runs = [t for t in Q.plan(NAME, TYP) if t.get("what") == ("rst_q", "fall")]
+    assert sorted(tuple(sorted(t["side"].items())) for t in runs[::len(G.SLEWS_NS)]) == [
+        (("CLK", c), ("D", d)) for c in (0, 1) for d in (0, 1)]
+    for t in runs:
+        w = t["points"][0]["waves"]
+        reset_start = w["RESET_B"][1][0]
+        assert t["nodeset"]["Q"] == 1 and w["RESET_B"][-1][1] == 0
+        if t["side"]["CLK"]:
+            assert w["CLK"][-1][1] == TYP["vdd"] and w["CLK"][2][0] < reset_start
+        else:
+            assert len(w["CLK"]) == 1 and w["CLK"][0][1] == 0
+        # D reaches its level before RESET_B starts to fall, and never moves after it
+        assert w["D"][-1][1] == TYP["vdd"] * t["side"]["D"]
+        assert w["D"][-1][0] < reset_start

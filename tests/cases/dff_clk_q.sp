@@ -1,4 +1,4 @@
-* WE_DFFRQ_X2 clock to Q at typ_1p20V_25C, 96.6 ps clock slew, 46.8 fF, apart from welts.char
+* Flip-flop clock to Q at typ_1p20V_25C, 96.6 ps clock slew, 46.8 fF, apart from welts.char
 * history: clear, D at 1, CLK rises at 2 ns (Q rises); D falls, CLK falls at 4 ns, rises at 6 ns
 .lib cornerMOSlv.lib mos_tt
 .temp 25

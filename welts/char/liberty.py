@@ -40,6 +40,14 @@ def _table(kind, template, slews, loads, values, pad):
     return out
 
 
+def delay_template(loads):
+    return f"delay_{len(G.SLEWS_NS)}x{loads}"
+
+
+def energy_template(loads=None):
+    return f"energy_{len(G.SLEWS_NS)}" + (f"x{loads}" if loads else "")
+
+
 def templates(tables):
     """One delay and one energy template for each load count that the cells' tables use."""
     out, seen = [], set()
@@ -50,11 +58,11 @@ def templates(tables):
             continue
         seen.add(n)
         loads = _row(t["loads"])
-        out += [f"  lu_table_template (delay_7x{n}) {{",
+        out += [f"  lu_table_template ({delay_template(n)}) {{",
                 "    variable_1 : input_net_transition;",
                 "    variable_2 : total_output_net_capacitance;",
                 f"    index_1 ({slews});", f"    index_2 ({loads});", "  }",
-                f"  power_lut_template (energy_7x{n}) {{",
+                f"  power_lut_template ({energy_template(n)}) {{",
                 "    variable_1 : input_transition_time;",
                 "    variable_2 : total_output_net_capacitance;",
                 f"    index_1 ({slews});", f"    index_2 ({loads});", "  }"]
@@ -107,7 +115,7 @@ def library_header(corner, tables=(), library="welts"):
         "  }",
         f"  default_operating_conditions : {name};",
         *templates(tables),
-        "  power_lut_template (energy_7) {",
+        f"  power_lut_template ({energy_template()}) {{",
         "    variable_1 : input_transition_time;",
         f"    index_1 ({slews});",
         "  }",
@@ -188,8 +196,8 @@ def flop_lines(t, area):
 
     def own_energy(pin):
         e = t["energy"][pin]
-        return (["      internal_power () {"] + _table1("rise_power", "energy_7", slews, e["rise"], pad)
-                + _table1("fall_power", "energy_7", slews, e["fall"], pad) + ["      }"])
+        return (["      internal_power () {"] + _table1("rise_power", energy_template(), slews, e["rise"], pad)
+                + _table1("fall_power", energy_template(), slews, e["fall"], pad) + ["      }"])
 
     for pin in (d, clk, rst):
         out += _input_pin(t, pin, clock=pin == clk)
@@ -204,11 +212,11 @@ def flop_lines(t, area):
         out += ["      timing () {", f'        related_pin : "{rel}";',
                 f"        timing_sense : {sense};", f"        timing_type : {typ};"]
         for k in kinds:
-            out += _table(f"cell_{k}", f"delay_7x{len(loads)}", slews, loads, tab[("delay", k)], pad)
-            out += _table(f"{k}_transition", f"delay_7x{len(loads)}", slews, loads, tab[("slew", k)], pad)
+            out += _table(f"cell_{k}", delay_template(len(loads)), slews, loads, tab[("delay", k)], pad)
+            out += _table(f"{k}_transition", delay_template(len(loads)), slews, loads, tab[("slew", k)], pad)
         out += ["      }", "      internal_power () {", f'        related_pin : "{rel}";']
         for k in kinds:
-            out += _table(f"{k}_power", f"energy_7x{len(loads)}", slews, loads, tab[("energy", k)], pad)
+            out += _table(f"{k}_power", energy_template(len(loads)), slews, loads, tab[("energy", k)], pad)
         out.append("      }")
     out += ["    }", "  }"]
     return out
@@ -249,10 +257,10 @@ def cell_lines(t, area):
                         "        timing_type : combinational;"]
                 for kind, key in (("cell_rise", ("delay", "rise")), ("rise_transition", ("slew", "rise")),
                                   ("cell_fall", ("delay", "fall")), ("fall_transition", ("slew", "fall"))):
-                    out += _table(kind, f"delay_7x{len(t['loads'])}", t["slews"], t["loads"], tab[key], " " * 8)
+                    out += _table(kind, delay_template(len(t['loads'])), t["slews"], t["loads"], tab[key], " " * 8)
                 out += ["      }", "      internal_power () {", f'        related_pin : "{a}";']
                 for kind, key in (("rise_power", ("energy", "rise")), ("fall_power", ("energy", "fall"))):
-                    out += _table(kind, f"energy_7x{len(t['loads'])}", t["slews"], t["loads"], tab[key], " " * 8)
+                    out += _table(kind, energy_template(len(t['loads'])), t["slews"], t["loads"], tab[key], " " * 8)
                 out.append("      }")
         out.append("    }")
     out.append("  }")

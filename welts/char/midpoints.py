@@ -104,8 +104,12 @@ def worst(rows):
     return max(rows, key=lambda r: abs(r["error_ps"]) / r["limit_ps"])
 
 
-def timed_cells():
-    return [n for n in cells.built() if cells.cell(n).get("ff") or L.arcs(cells.cell(n))]
+def timed_cells(names=None):
+    return [n for n in (names or cells.built()) if cells.cell(n).get("ff") or L.arcs(cells.cell(n))]
+
+
+# Liberty file prefix -> the cells it holds
+LIBRARIES = {"welts": cells.built, "kitref": cells.kit_cells}
 
 
 def run(lib_path, corner_name, names, folder, workers=None, extracted="build/extracted"):
@@ -137,8 +141,10 @@ def main(argv):
     if len(argv) != 1:
         raise SystemExit("usage: python -m welts.char.midpoints build/lib/welts_typ_1p20V_25C.lib")
     lib_path = pathlib.Path(argv[0])
-    corner_name = lib_path.stem.removeprefix("welts_")
-    found = run(lib_path, corner_name, timed_cells(), "build/midpoints",
+    library, _, corner_name = lib_path.stem.partition("_")
+    if library not in LIBRARIES:
+        raise SystemExit(f"welts.char.midpoints: {lib_path.name} is none of {', '.join(LIBRARIES)}")
+    found = run(lib_path, corner_name, timed_cells(LIBRARIES[library]()), "build/midpoints",
                 len(os.sched_getaffinity(0)))
     misses = 0
     for n, rows in found.items():

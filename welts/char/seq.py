@@ -104,16 +104,24 @@ def plan(name, corner, loads=None):
                          ("edge", clk, "rise", edge, t - ramp(slew) / 2))
                    for j, load in enumerate(loads)]
             tasks.append(dict(base, what=("clk_q", edge), side={}, nodeset=stored(cell, 1 - new), points=pts))
-    # Reset to Q: Q is 1; the clock low, or high after a rise that kept Q at 1.
+    # Reset to Q: Q is 1, D at either level; the clock low, or high after a rise that kept
+    # Q at 1 (D falls after it). A clear through the slave loop, as the kit's, is slower with D low.
     for c in (0, 1):
-        pre = [(clk, G.LEAD_NS + rf / 2, 1, fast)] if c else []
-        t0 = G.LEAD_NS + (rf + G.PREAMBLE_NS if c else 0)
-        for i, slew in enumerate(G.SLEWS_NS):
-            t = t0 + ramp(slew) / 2
-            pts = [point((i, j), vdd, {clk: 0, d: 1, rst: 1}, pre + [(rst, t, 0, slew)], q, load,
-                         t + ramp(slew) / 2 + _settle(load, drive), ("edge", rst, "fall", "fall", t0))
-                   for j, load in enumerate(loads)]
-            tasks.append(dict(base, what=("rst_q", "fall"), side={clk: c}, nodeset=stored(cell, 1), points=pts))
+        for dv in (1, 0):
+            if c:
+                t_d = G.LEAD_NS + rf + G.PREAMBLE_NS + rf / 2
+                pre = [(clk, G.LEAD_NS + rf / 2, 1, fast)] + ([(d, t_d, 0, fast)] if not dv else [])
+                t0 = (t_d + rf / 2 if not dv else G.LEAD_NS + rf) + G.PREAMBLE_NS
+                start = {clk: 0, d: 1, rst: 1}
+            else:
+                pre, t0, start = [], G.LEAD_NS, {clk: 0, d: dv, rst: 1}
+            for i, slew in enumerate(G.SLEWS_NS):
+                t = t0 + ramp(slew) / 2
+                pts = [point((i, j), vdd, start, pre + [(rst, t, 0, slew)], q, load,
+                             t + ramp(slew) / 2 + _settle(load, drive), ("edge", rst, "fall", "fall", t0))
+                       for j, load in enumerate(loads)]
+                tasks.append(dict(base, what=("rst_q", "fall"), side={clk: c, d: dv},
+                                  nodeset=stored(cell, 1), points=pts))
     # Each input's own energy and charge: two edges that move no output, in two side states.
     light = G.CONSTRAINT_LOAD_PF
     for pin, first, sides in ((clk, "rise", (0, 1)), (d, "rise", (0, 1)), (rst, "fall", (0, 1))):
