@@ -5,7 +5,8 @@ The plan (WELTS architecture) was read for faults before its parts were built. O
 three reviewers, each hunting one kind of failure (ordinary operation, limits and mode changes,
 budgets), and single findings followed as the plan grew. Findings DR1 to DR24 are written up in
 "Design review of the WELTS plan", with the short tool runs that decided them. D1 and D2 are two
-faults of the template that signoff's runs found while WE_MUX2_X2 and WE_XOR2_X2 were drawn.
+faults of the template that signoff's runs found while WE_MUX2_X2 and WE_XOR2_X2 were drawn, D3
+and D4 two of the characteriser that its arcs check on the kit reference found.
 The first round left out the layout rules inside single cells, which signoff's drc judges, and
 release 0.3's top beyond its level shifting.
 
@@ -277,10 +278,16 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        where like for like it is 1.03 / 1.02
      - figure
      - The kit's nearest cells are characterised by ``welts.char`` on their extracted layouts
-       and held to the kit's tables by ``reference`` in ``signoff/kitref.toml``. The datasheets'
-       ratio is like for like.
-     - nothing yet
-     - ``signoff/kitref.toml`` with its ``reference`` medians (``plan:config:kitref.toml``)
+       (``lib/kitref_CORNER.lib``) and held to the kit's tables by ``reference`` in
+       ``signoff/kitref.toml``. The datasheets' ratio is like for like.
+     - ``signoff run signoff/kitref.toml`` (``reference`` medians of 3.1, 2.4 and 3.4 % at typ,
+       slow and fast, bound 10 %),
+       ``tests/test_dff_second_simulation.py::test_clock_to_q_equals_the_liberty_at_the_datasheet_point[sg13g2_dfrbpq_2]``
+       (the like-for-like CLK->Q within 2 % of a deck apart from ``welts.char``), and
+       ``tests/test_datasheet.py`` (the ratio is ours over the like-for-like figure)
+     - sg13g2_dfrbpq_2's constraints are not characterised like for like (their searches are
+       left out to hold the CI budget), so its datasheet sets them beside the kit's Liberty
+       alone
    * - DR20
      - the XOR fault could not fail
      - the patch cuts the feedback XOR in ``rtl/prbs_ser_cells.v``, but the check was the
@@ -359,6 +366,28 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        0.03 um (pSD.d1) below it (``TAP_PSD_Y0``, ``NTAP_TOP``)
      - ``tests/test_template.py::test_tap_psd_strip_under_vdd`` and signoff's ``abutment`` on
        every pair and flip
+     - nothing left
+   * - D3
+     - Liberty reads up to 15.6 % high between the kit's first two slews
+     - signoff's ``arcs`` on the kit reference read sg13g2_inv_4's A->Y rise slew at 57.6 ps and
+       13.75 fF, slow_1p08V_125C, as 36.5 ps against 33.5 ps in ngspice (+9.1 %); our cells
+       share the slew index, and ``arcs`` reads a library of kind cells only at grid points
+     - figure
+     - A slew point at 50 ps (``welts/char/grid.py``), placed on a sweep of 11 slews from 18.6
+       to 96.6 ps at every corner (``doc/library.md``, between slew points)
+     - ``signoff run signoff/kitref.toml`` (``arcs`` with one point between grid points a table)
+       and ``tests/test_char_grid.py::test_the_slews_are_the_kit_s_with_one_added_below_its_second``
+     - the tests read between loads only; between slews the sweep was run once, by hand
+   * - D4
+     - the clear arc missed its slowest side state
+     - the clear was run with D high only, and signoff's ``arcs`` found sg13g2_dfrbpq_2's
+       RESET_B->Q fall 6 to 8 % slower with the clock high and D low (604 ps against 563 ps at
+       typ, 952 ps and 61.9 fF); a cell that clears through its slave loop depends on D
+     - figure
+     - ``welts.char.seq`` runs the clear with D at either level in both clock states, and the
+       table takes the worst at each point
+     - ``signoff run signoff/kitref.toml`` and signoff/welts.toml (``arcs``, the slowest side
+       state) and ``tests/test_char_seq.py::test_the_clear_arc_runs_every_clock_state_with_d_at_either_level``
      - nothing left
 
 Listed misses

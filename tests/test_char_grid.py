@@ -31,7 +31,7 @@ def test_each_index_covers_its_kit_cell_s_range_and_holds_its_second_load(kit_ty
         ours = G.loads(name)
         assert ours[0] <= k[0] and ours[-1] >= k[-1], name
         assert G.POINT_LOAD_PF[name] == k[1], name
-        # the point's slew: our second slew and the kit's
+        # the point's slew: the kit's second slew, a slew of ours
         assert G.SLEWS_NS[G.point(name)[0]] == G.POINT_SLEW_NS == slews[1], name
 
 
@@ -49,3 +49,11 @@ def test_an_index_without_the_point_or_out_of_order_fails(monkeypatch):
         G.loads("WE_INV_X4")
     with pytest.raises(ValueError, match="no load index"):
         G.loads("nokit")
+
+
+def test_the_slews_are_the_kit_s_with_one_added_below_its_second(kit_typ):
+    rise = liberty.cell(kit_typ, "sg13g2_inv_4")["timing"][("A", "Y")]["cell_rise"]
+    kit = tuple(rise.index_1)
+    assert set(kit) < set(G.SLEWS_NS) and list(G.SLEWS_NS) == sorted(G.SLEWS_NS)
+    (added,) = set(G.SLEWS_NS) - set(kit)
+    assert kit[0] < added < kit[1] == G.POINT_SLEW_NS

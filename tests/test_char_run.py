@@ -27,17 +27,17 @@ def test_worst_of_nothing_fails():
 
 def test_inverter_runs():
     tran, ops = R.runs(R.plan("WE_INV_X4", TYP))
-    # One arc, two edges, 7 slews x 9 loads; two input states.
-    assert len(G.loads("WE_INV_X4")) == 9
-    assert (tran, ops) == (2 * 7 * 9, 2)
+    # One arc, two edges, 8 slews x 9 loads; two input states.
+    assert len(G.SLEWS_NS) == 8 and len(G.loads("WE_INV_X4")) == 9
+    assert (tran, ops) == (2 * 8 * 9, 2)
 
 
 def test_xor2_runs():
     tran, ops = R.runs(R.plan("WE_XOR2_X2", TYP))
-    # Two pins, two side states, two edges; 7 slews x 11 loads; four input states.
+    # Two pins, two side states, two edges; 8 slews x 11 loads; four input states.
     assert len(G.loads("WE_XOR2_X2")) == 11
-    assert (tran, ops) == (8 * 7 * 11, 4)
-    assert tran + ops == 620 <= G.RUN_BUDGET
+    assert (tran, ops) == (8 * 8 * 11, 4)
+    assert tran + ops == 708 <= G.RUN_BUDGET
 
 
 def test_every_built_cell_keeps_the_run_budget():

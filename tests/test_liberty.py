@@ -297,8 +297,9 @@ def test_tie_cell_outputs_are_constants_with_no_arc_or_state(tmp_path):
 def test_each_table_size_has_its_templates(written):
     text = written.read_text()
     n = len(G.loads("WE_INV_X4"))
-    assert f"lu_table_template (delay_7x{n})" in text and f"power_lut_template (energy_7x{n})" in text
-    assert text.count(f"cell_rise (delay_7x{n})") == 1
+    assert f"lu_table_template (delay_8x{n})" in text and f"power_lut_template (energy_8x{n})" in text
+    assert text.count(f"cell_rise (delay_8x{n})") == 1
+    assert "energy_7" not in text and "delay_7x" not in text
 
 
 def test_max_capacitance_is_each_output_s_last_load_in_the_committed_liberty():

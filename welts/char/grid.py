@@ -1,7 +1,9 @@
 """Every number of the characterisation; times in ns, capacitances in pF, as the kit's Liberty."""
 
-# Input slews (20-80 %, ns): the kit's index_1 for every cell.
-SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+# Input slews (20-80 %, ns): the kit's index_1 with 50 ps added for every cell. Between 18.6
+# and 96.6 ps a light load's output slew bends, and the kit's index read up to 15.6 % high half
+# way (WE_XOR2_X2's B->X fall slew at 1 fF, typ); 50 ps was placed on a sweep at every corner.
+SLEWS_NS = (0.0186, 0.050, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 
 # Output loads (pF) of each cell's tables, from 1 fF to drive x 300 fF, the kit's range. The
 # points between were placed on a dense sweep of each cell at typ_1p20V_25C (37 loads a slew
@@ -36,9 +38,9 @@ MIDPOINT_PS = 2.0
 FORMS_SLEW_NS = 0.100
 FORMS_LOAD_PF = 0.050
 
-# Datasheet and specify point: the second slew, and the kit cell's second load, which both
-# Liberty files hold, so that neither side is interpolated.
-POINT_SLEW_NS = SLEWS_NS[1]
+# Datasheet and specify point: the kit's second slew, and the kit cell's second load, which
+# every Liberty file holds, so that no side is interpolated.
+POINT_SLEW_NS = 0.0966
 POINT_LOAD_PF = {"WE_INV_X4": 0.0936, "WE_MUX2_X2": 0.0468, "WE_XOR2_X2": 0.0234,
                  "WE_DFFRQ_X2": 0.0468, "WE_BUF_X8": 0.1872,
                  "sg13g2_inv_4": 0.0936, "sg13g2_mux2_2": 0.0468, "sg13g2_xor2_1": 0.0234,

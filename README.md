@@ -26,10 +26,12 @@ LVS, extraction, LEF and `original` in `signoff run`. The project's characterise
 (`welts/char/`) runs ngspice on their extracted netlists and writes Liberty at
 typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (`lib/`), on load indices chosen for each
 cell so that a table read half way between two loads stays within 3 % or 2 ps of ngspice
-(`tests/test_char_midpoints.py` at typ and fast, `doc/library.md`); `welts/views/` writes
-each cell's Verilog with
-specify delays from the typical Liberty, and its datasheet beside the nearest kit cell
-(`cells/CELL/CELL.v`, `CELL.md`). WE_DFFRQ_X2's Liberty adds setup, hold, recovery, removal
+(`tests/test_char_midpoints.py` at typ and fast, `doc/library.md`). The same characteriser
+runs on the kit cells nearest to ours, on their extracted layouts (`lib/kitref_CORNER.lib`),
+and `signoff/kitref.toml` holds those tables to the kit's own with signoff's `reference`.
+`welts/views/` writes each cell's Verilog with specify delays from the typical Liberty, and its
+datasheet beside the nearest kit cell, characterised like for like and as the kit's Liberty
+gives it (`cells/CELL/CELL.v`, `CELL.md`). WE_DFFRQ_X2's Liberty adds setup, hold, recovery, removal
 and minimum pulse widths, each by a ten-step bisection (`welts/char/seq.py`), and its Verilog
 edge-sensitive paths and timing checks. signoff's logic, liberty and arcs pass for the logic
 cells and the tie cell; WE_TAP and the fill cells, which have no logic, have benches
@@ -61,13 +63,14 @@ pinned dependencies of `pyproject.toml`.
 ## Commands
 
     make          # builds every cell, view and the block (build/), then signoff run on
-                  # signoff/welts.toml and signoff/prbs.toml
+                  # signoff/welts.toml, signoff/prbs.toml and signoff/kitref.toml
     make test     # the unit tests (pytest); a few build and extract the cells first
 
 The steps of `make`, each one reading only what the one before wrote: `make cells` (Magic:
-GDS and LEF), `make extract` (`signoff extract`), `make lib` (`python -m welts.char`: every
-built cell at every corner into `build/lib/`, on a pool of nproc workers; it prints its runs
-per cell and corner), `make verilog` and `make datasheets` (into `build/cells/`), and
+GDS and LEF), `make extract` (`signoff extract`, ours and the kit cells of
+`signoff/kitref.toml`), `make lib` (`python -m welts.char`: every built cell and every kit cell
+of the reference at every corner into `build/lib/`, on a pool of nproc workers; it prints its
+runs per cell and corner, and the kit reference's runs and time apart), `make verilog` and `make datasheets` (into `build/cells/`), and
 `make block` (the platform assembled in `build/platform/` with links to the kit's technology
 LEF and KLayout files, then the flow into `build/block/`, then `python -m welts.block`, which
 fails when the routed netlist lost or changed a cell of the structural one).
@@ -83,7 +86,8 @@ OpenSTA (`python -m welts.sta`, `build/block/sta_CORNER.txt` with `sta_max_gbps`
 rate, on a probed CLK->Q more than 1 ps from its SDF value, and on any SDF message but
 TIMINGCHECK and the VOLTAGE and TEMPERATURE header lines.
 `make forms` runs the forms decks of `benches/forms/` into `build/forms/`, and `make midpoints`
-reads the built typical Liberty half way between its loads against ngspice; neither is part of
+reads the built typical Liberty half way between its loads against ngspice (`python -m
+welts.char.midpoints` takes any built Liberty, the kit reference's too); neither is part of
 `make`, and `tests/test_forms.py` and `tests/test_char_midpoints.py` run them again.
 
 `make views` copies the built views (Tcl, LEF, site LEF, Verilog, datasheets, Liberty) to
@@ -110,14 +114,14 @@ items; no release is cut while it holds a row.
                       sta.py, schematic.py, rate.py (the block's STA, LVS netlist and rate bench)
     cells/CELL/       CELL.cdl (by hand); CELL.tcl, CELL.lef, CELL.v, CELL.md (generated, committed)
     lef/              welts_site.lef (generated from the template, committed)
-    lib/              welts_typ_1p20V_25C.lib, welts_slow_1p08V_125C.lib,
-                      welts_fast_1p32V_m40C.lib (generated, committed)
+    lib/              welts_CORNER.lib, and kitref_CORNER.lib (the kit cells like for like), at
+                      typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (generated, committed)
     rtl/              prbs_ser_cells.v (WE_PRBS_SER, placed), prbs_ser.v (behavioural reference)
     flow/             platform/ (the project's OpenROAD-flow-scripts platform), prbs_ser/ (config.mk,
                       SDC, OpenRCX, STA and SDF scripts)
     benches/          ngspice decks of signoff's [[bench]] entries (tap.sp, fill.sp, rate.sp); forms/
                       (MUX2 and XOR2, static against transmission gate, before layout); prbs_ser_tb.v (Icarus)
-    signoff/          welts.toml, prbs.toml, the locked *.limits.toml, pending
+    signoff/          welts.toml, prbs.toml, kitref.toml, the locked *.limits.toml, pending
     doc/              template.md (the template's rules), library.md (the cells' design),
                       prbs_ser.md (the block), ci.md (CI step times), design_review.rst (the review table)
     tests/            test_*.py, cases/ (own inputs), fixtures/, faults/

@@ -366,12 +366,13 @@ Its numbers live in `welts/char/grid.py`; the method, in short:
 | models | the kit's `.spiceinit` (OSDI psp103) in each run folder, `PDK=ihp-sg13g2`; the corner sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT, cornerDIO | the same lines as signoff's decks (`tests/test_char_models.py`) |
 | input | a straight ramp; its 20-80 % time is the table's slew | signoff's driver waveform, the kit's slew thresholds |
 | delay, slew | 50 % to 50 %; output 20 % to 80 % | as the kit's Liberty |
-| grid | slews 18.6 ps to 2.51 ns, the kit's index_1; 8 to 11 loads a cell from 1 fF to drive x 300 fF (below) | the kit's range, and no more than 3 % or 2 ps off ngspice half way between loads |
+| grid | 8 slews from 18.6 ps to 2.51 ns, the kit's index_1 and 50 ps; 8 to 11 loads a cell from 1 fF to drive x 300 fF (below) | the kit's range, and no more than 3 % or 2 ps off ngspice half way between loads, and between 18.6 and 96.6 ps |
 | side states | every state of the other inputs that lets the input move the output; at each point the largest delay, the largest slew and the largest energy, each apart | a figure that switches with the slowest state jumps, and no table can be read across a jump |
 | pin capacitance | charge drawn from the input's source over its whole edge, over vdd; mean of all runs of that edge | signoff's "charge over swing" |
 | leakage | one operating point per input state, power of all sources; the cell's figure is the mean | |
 | internal energy | the supplies' energy from the edge to the end of the run, less leakage, less C vdd^2 of the load when the output rises | signoff's definition |
 | time step | tmax 10 ps, trtol 0.5, gear | within 0.5 ps of a 1 ps run (`tests/test_char_sim.py`) |
+| operating points | up to 500 Newton steps (itl1) | with the default 100, twelve sg13g2_dfrbpq_2 states in one deck fell back to gmin stepping, which drops the `.nodeset`, and every stored 1 was lost |
 
 The characteriser's modules (`welts/char/`), each below the view writers of `welts/views/`:
 
@@ -395,9 +396,10 @@ within 1 % of its ngspice run at 18.6 ps and 1 fF: 9.339 against 9.323 fJ at typ
 and 7.974 against 7.960 fJ at slow_1p08V_125C (signoff run in `.ci/run` of the characteriser's
 first commit), 11.33 against 11.33 fJ at fast_1p32V_m40C (`signoff run signoff/welts.toml` on
 commit 9b30b2f). Each cell's datasheet (`cells/CELL/CELL.md`, made by
-`make datasheets`) sets its figures beside the nearest kit cell's at 96.6 ps and the kit cell's
-second load (93.6 fF for sg13g2_inv_4), a grid point of both Liberty files, so neither side is
-interpolated; a flip-flop's constraints at 18.6 ps on both pins, likewise a grid point of both.
+`make datasheets`) sets its figures beside the nearest kit cell's, characterised like for like
+and as the kit's Liberty gives them (below, against the kit), at 96.6 ps and the kit cell's
+second load (93.6 fF for sg13g2_inv_4), a grid point of all three Liberty files, so no side is
+interpolated; a flip-flop's constraints at 18.6 ps on both pins, likewise a grid point of each.
 
 ### Between load points
 
@@ -474,6 +476,33 @@ one past it. 14 fF lies near the middle, and its two midpoints came closest at f
 2507.4 ps row (B->X fall, 10.25 fF, +1.4 %, under half its limit, in a second run at the exact
 midpoints).
 
+### Between slew points
+
+The slew index is the kit's, with one point added at 50 ps. signoff's arcs check on the kit
+reference (below) also reads each table once between grid points, and at slow_1p08V_125C it
+found sg13g2_inv_4's A->Y rise slew 9.1 % high at 57.6 ps and 13.75 fF, half way between the
+kit's first two slews (36.5 ps against 33.5 ps in ngspice). The bend is that of a light load,
+whose output slew follows the input's. Our cells share the index, and signoff reads our own
+tables only at grid points, so they had the same fault unseen.
+
+The point was placed on a sweep of 11 slews from 18.6 to 96.6 ps at the first three loads of
+each index, every arc and side state of the five timed cells and their kit cells, at all
+three corners (about 2,000 runs a corner in a scratch folder that was not kept). For each
+candidate the table was read by linear interpolation at the other slews. The worst reading
+against its limit (3 % or 2 ps, as between loads):
+
+| corner | the kit's slews | with 50 ps added |
+|---|---|---|
+| typ_1p20V_25C | +15.6 %, 4.06 ps (WE_XOR2_X2 B->X fall slew, 1 fF, 58 ps) | +5.8 %, 1.51 ps (WE_XOR2_X2 A->X fall slew, 1 fF, 74 ps) |
+| slow_1p08V_125C | +9.8 %, 2.94 ps (WE_INV_X4 A->Y fall slew, 20 fF, 50 ps) | +4.8 %, 1.03 ps (sg13g2_inv_4 A->Y rise slew, 7.5 fF, 34 ps) |
+| fast_1p32V_m40C | +6.6 %, 2.66 ps (WE_XOR2_X2 B->X fall slew, 14 fF, 50 ps) | +6.8 %, 1.22 ps (WE_XOR2_X2 B->X fall slew, 1 fF, 34 ps) |
+
+With 50 ps every reading is within 0.75 of its limit. 58 ps would have served as well (0.70),
+66 ps came within 0.87, and 42 ps left one past its limit at typ (1.18 of it). Between the kit's other slews
+the same sweep on sg13g2_inv_4 at slow read within 1.8 %. The tests read between loads only
+(below); between slews the sweep above and signoff's one point a table of the kit reference
+are the checks. The added row costs one eighth more table runs.
+
 ### The flip-flop
 
 WE_DFFRQ_X2's runs are sequences (`welts/char/seq.py`): the inputs' start levels, the stored
@@ -484,12 +513,18 @@ preamble: a clock rise at the fastest slew that keeps Q, then 0.5 ns to settle.
 
 | table | how | runs a corner |
 |---|---|---|
-| CLK->Q, rise and fall | Q holds the other level, D waits at the new one; CLK rises | 112 |
-| RESET_B->Q, fall (clear) | Q at 1; the clock low, and high after a rise that kept Q; at each point the worse | 112 |
-| each input's own energy | two edges of the pin that move no output (CLK with D = Q; D and RESET_B with Q = 0), in two side states, the mean | 42 |
+| CLK->Q, rise and fall | Q holds the other level, D waits at the new one; CLK rises | 128 |
+| RESET_B->Q, fall (clear) | Q at 1 and D at either level; the clock low, and high after a rise that kept Q (D falling after it); at each point the worst | 256 |
+| each input's own energy | two edges of the pin that move no output (CLK with D = Q; D and RESET_B with Q = 0), in two side states, the mean | 48 |
 | leakage | an operating point of each of the 12 states of (CLK, D, RESET_B, Q), with the stored state set by `.nodeset` on both loops | 12 |
 | setup, hold (D rise and fall), recovery, removal (RESET_B rise) | bisection over the gap of the two edges' 50 % crossings, 4 x 4 (constrained slew x related slew) | 96 searches |
 | minimum pulse width: CLK high, CLK low (Q rising and falling), RESET_B low (clock low and high) | bisection over the width, 4 slews; the longest of its sides | 24 searches |
+
+The clear runs with D at either level since signoff's arcs check on the kit reference found
+sg13g2_dfrbpq_2's RESET_B->Q fall 6 to 8 % slower than its table with the clock high and D
+low (604 ps against 563 ps at typ, 952 ps and 61.9 fF). That cell clears through its slave
+loop, where D's level matters. Ours clears through two static stages, and D low adds nothing
+to its slowest state.
 
 A search runs once at the far end of its bracket (the reference, a pulse's or a gap's end that
 is long enough by construction) and then exactly ten steps, each at the middle of what is left
