@@ -53,7 +53,14 @@ def test_searches_and_run_count():
     # high and low for either new Q, RESET_B low with the clock low and high, 4 slews each.
     assert (kinds.count("setup"), kinds.count("hold"), kinds.count("recovery"),
             kinds.count("removal"), kinds.count("pulse")) == (32, 32, 16, 16, 24)
-    assert Q.search_runs(NAME, TYP) == 120 * G.BISECT_STEPS + 104
+    # Each of the six tables: the anchor, four points next to it, two in line beyond them
+    # and nine in squares.
+    near = [len(s["near"]) for s in ss if s["type"] != "pulse"]
+    assert [near.count(n) for n in (0, 1, 2, 3)] == [6, 24, 12, 54]
+    # 104 references; whole brackets of 10 steps, windows of 256, 128 and 32 steps, a
+    # pulse's one step at its ramp; and 10 steps for each window allowed to miss.
+    assert Q.search_runs(NAME, TYP) == (104 + 6 * 10 + 24 * 8 + 12 * 7 + 54 * 5 + 24 * 1
+                                        + G.SEARCH_MISSES * G.BISECT_STEPS) == 974
 
 
 def test_the_flip_flop_keeps_its_run_budget():
@@ -63,20 +70,20 @@ def test_the_flip_flop_keeps_its_run_budget():
         # CLK->Q and RESET_B->Q, two edges or two clock states, 7 slews x 8 loads each; the
         # own energy of three pins in two side states, 7 slews each; 12 leakage states.
         assert (tran, ops) == (2 * 56 + 2 * 56 + 42, 12)
-        assert tran + ops + Q.search_runs(NAME, c) == 1582 <= G.SEQ_RUN_BUDGET
+        assert tran + ops + Q.search_runs(NAME, c) == 1252 <= G.SEQ_RUN_BUDGET
 
 
 def test_every_search_point_can_be_drawn_from_its_first_step_to_its_far_end():
     # Steps fall strictly inside the bracket; the nearest to lo is one step above it
     # (at lo itself a pulse's two ramps would meet).
     for s in Q.searches(NAME, TYP):
-        for gap in (s["lo"] + (s["hi"] - s["lo"]) / 2 ** G.BISECT_STEPS, s["hi"]):
+        for gap in (Q.gap(s, 1), s["hi"]):
             nodeset, pt = Q.search_point(s, TYP, gap)
             assert pt["stop_ns"] > 0 and nodeset["Q"] == pt["stored"]
 
 
-def one(kind="setup"):
-    return dict(type=kind, pin="D", related="CLK", edge="rise", index=(0, 0), side={},
+def one(kind="setup", index=(0, 0)):
+    return dict(type=kind, pin="D", related="CLK", edge="rise", index=index, side={},
                 want=1, lo=-0.4, hi=0.8)
 
 
@@ -96,53 +103,187 @@ def test_removal_passes_while_q_stands():
     assert not Q.passes(s, dict(delay=None, end=True, stand=G.STAND + 1e-6), None)
 
 
-def test_a_search_with_no_reference_fails():
+def test_a_search_with_no_reference_or_a_garbled_measure_fails():
     with pytest.raises(M.MeasureError):
         Q.passes(one(), dict(delay=0.1, end=True, stand=0), None)
+    with pytest.raises(M.MeasureError):
+        Q.passes(one(), dict(delay=0.1), 0.2)
+    with pytest.raises(M.MeasureError):
+        Q.reference(one(), None)
 
 
-def steps(s, limit, ref=0.2):
-    """The step results of a cell whose limit is `limit`: a larger gap passes."""
-    done = []
-    for _ in range(G.BISECT_STEPS):
-        gap = Q.next_gap(s, done, ref)
-        done.append(dict(delay=ref if gap >= limit else 2 * ref, end=True, stand=0))
-    return done
+N = 2 ** G.BISECT_STEPS
+WHOLE = ((0, N),)
 
 
-@pytest.mark.parametrize("limit", [-0.3, 0.0123, 0.79])
-def test_bisection_finds_the_limit_within_one_step(limit):
+def step(s, k):
+    """A limit half a grid step below grid point k, so that k is the first to pass."""
+    return Q.gap(s, k) - (s["hi"] - s["lo"]) / N / 2
+
+
+def search(s, windows, limit):
+    """(limit found, the last window walked, runs) of a cell whose gaps from `limit` up pass."""
+    known, last = {}, 0
+    while (got := Q.next_step(s, windows, known))[1] is not None:
+        last, k = got
+        known[k] = Q.gap(s, k) >= limit
+    return Q.bisect(s, windows, known), last, len(known)
+
+
+@pytest.mark.parametrize("k", [2, 37, 512, 1000, N - 1])
+def test_the_whole_bracket_finds_the_first_passing_point_in_ten_steps(k):
     s = one()
-    found = Q.bisect(s, steps(s, limit), 0.2)
-    assert limit <= found <= limit + (s["hi"] - s["lo"]) / 2 ** G.BISECT_STEPS
+    found, last, runs = search(s, WHOLE, step(s, k))
+    assert found == pytest.approx(Q.gap(s, k)) and runs == G.BISECT_STEPS
 
 
 def test_a_limit_outside_the_bracket_fails():
     s = one()
-    with pytest.raises(M.MeasureError):       # every step passes: below the bracket
-        Q.bisect(s, steps(s, -0.5), 0.2)
-    with pytest.raises(M.MeasureError):       # none passes: above it
-        Q.bisect(s, steps(s, 0.9), 0.2)
+    with pytest.raises(M.MeasureError, match="every step passes"):
+        search(s, WHOLE, step(s, 0))
+    with pytest.raises(M.MeasureError, match="no step passes"):
+        search(s, WHOLE, step(s, N))
 
 
-def test_a_pulse_no_shorter_than_its_edges_passes_at_its_ramp():
-    s = dict(one("pulse"), lo=0.031, hi=0.631)
-    found = Q.bisect(s, steps(s, 0.0), 0.2)
-    assert s["lo"] < found <= s["lo"] + 0.6 / 2 ** G.BISECT_STEPS
-
-
-def test_bisection_takes_exactly_its_steps():
+# A window of 32 steps, (300, 332]: its first step is at 316. A walk of the whole bracket
+# stops where it meets the window's steps: 301 and 331 need only 300 and 332 from it.
+@pytest.mark.parametrize("k, last, runs", [
+    (302, 0, 5),           # just inside: 301 fails and 302 passes, both run
+    (331, 0, 5),           # just inside at the top: 330 fails, 331 passes
+    (316, 0, 5),
+    (301, 1, 5 + 7),       # every step passes, but 300 was not run: 512 256 384 320 288 296 300
+    (332, 1, 5 + 7),       # none passes, and 332 was not run: 512 256 384 320 352 336 332
+    (299, 1, 5 + 9),       # just below: 304 of the whole bracket's ten was run in the window
+    (700, 1, 5 + 10),
+])
+def test_a_window_holds_its_limit_or_falls_back_to_the_whole_bracket(k, last, runs):
     s = one()
+    limit = step(s, k)
+    found, n, count = search(s, ((300, 332),) + WHOLE, limit)
+    assert found == pytest.approx(Q.gap(s, k)) == pytest.approx(search(s, WHOLE, limit)[0])
+    assert (n, count) == (last, runs)
+
+
+def test_a_pulse_that_passes_at_its_ramp_takes_one_step():
+    s = dict(one("pulse", (1,)), lo=0.8606, hi=1.4606)
+    found, last, runs = search(s, ((0, 2),) + WHOLE, s["lo"])
+    assert found == pytest.approx(s["lo"] + 0.6 / N) and (last, runs) == (0, 1)
+
+
+def test_a_pulse_that_fails_at_its_ramp_bisects_its_whole_bracket():
+    s = dict(one("pulse", (0,)), lo=0.031, hi=0.631)
+    # Just past the ramp: the whole bracket's last step would be the ramp's, already run.
+    found, last, runs = search(s, ((0, 2),) + WHOLE, step(s, 2))
+    assert found == pytest.approx(Q.gap(s, 2)) and (last, runs) == (1, 1 + 9)
+    found, last, runs = search(s, ((0, 2),) + WHOLE, step(s, 84))
+    assert found == pytest.approx(Q.gap(s, 84)) and (last, runs) == (1, 1 + 10)
+
+
+def test_bisection_takes_every_step_it_needs():
+    s = one()
+    known = {512: True, 256: False, 384: True}
     with pytest.raises(ValueError):
-        Q.bisect(s, steps(s, 0.1)[:-1], 0.2)
+        Q.bisect(s, WHOLE, known)
 
 
-def test_a_reference_that_fails_at_the_far_end_fails():
+def test_near_points_lead_back_to_the_anchor():
+    assert G.SEARCH_ANCHOR == (1, 1) and Q.near((1, 1)) == ()
+    assert Q.near((0, 1)) == Q.near((1, 2)) == ((1, 1),)
+    assert Q.near((3, 1)) == ((2, 1), (1, 1))
+    assert Q.near((1, 3)) == ((1, 2), (1, 1))
+    assert Q.near((0, 0)) == ((1, 0), (0, 1), (1, 1))
+    assert Q.near((3, 3)) == ((2, 3), (3, 2), (2, 2))
+
+
+def test_a_table_that_is_a_plane_in_slew_is_predicted_exactly():
+    cs = G.CONSTRAINT_SLEWS_NS
+
+    def limit(i, j):
+        return 0.05 + 0.3 * cs[i] - 0.1 * cs[j]
+    for index in ((0, 1), (3, 1), (1, 3), (0, 0), (3, 3), (2, 3)):
+        s = one(index=index)
+        s["near"] = Q.near(index)
+        assert Q.predict(s, [limit(*p) for p in s["near"]]) == pytest.approx(
+            limit(*index) if len(s["near"]) > 1 else limit(1, 1))
+
+
+def test_a_window_stays_inside_its_bracket():
+    s = dict(one(index=(2, 2)), near=Q.near((2, 2)))
+    w = G.SEARCH_WINDOW_STEPS[3]
+    k = round(0.5 / 1.2 * N)                  # 0.1 ns in (-0.4, 0.8)
+    assert Q.windows(s, [0.1, 0.1, 0.1]) == ((k - w // 2, k + w // 2),) + WHOLE
+    assert Q.windows(s, [-5.0, 0.0, 0.0]) == ((0, w),) + WHOLE
+    assert Q.windows(s, [5.0, 0.0, 0.0]) == ((N - w, N),) + WHOLE
+
+
+def truth(s):
+    """A limit for each search: tables smooth in slew, the pulses at 18.6 ps slew 49 steps
+    above their ramp, the others passing at it."""
+    if s["type"] == "pulse":
+        return step(s, 50) if s["index"] == (0,) else s["lo"]
+    i, j = s["index"]
+    cs = G.CONSTRAINT_SLEWS_NS
+    return 0.02 + 0.1 * cs[i] - 0.05 * cs[j] + 0.01 * cs[i] * cs[j] + 0.003 * (s["type"] == "hold")
+
+
+def runner(limit_of, drop=None, garble=None):
+    """An execute() that measures each search run against limit_of(search); a run of `drop`
+    comes back missing, of `garble` without its figures."""
+    probe = {}
+    original = Q.search_point
+
+    def point(s, corner, gap):
+        nodeset, pt = original(s, corner, gap)
+        probe[id(pt)] = (s, gap)
+        return nodeset, pt
+
+    def execute(tasks):
+        out = []
+        for t in tasks:
+            rs = []
+            for p in t["points"]:
+                s, gap = probe[id(p)]
+                if (s["type"], s["index"]) == drop:
+                    continue
+                ok = gap >= limit_of(s)
+                r = dict(index=p["index"], end=True, stand=0.0 if ok else 0.5, delay=0.2 if ok else 0.5)
+                rs.append({"index": p["index"]} if (s["type"], s["index"]) == garble else r)
+            out.append(rs)
+        return out
+    return point, execute
+
+
+def test_the_searches_of_a_corner_find_the_whole_brackets_limits_in_fewer_runs(monkeypatch):
+    point, execute = runner(truth)
+    monkeypatch.setattr(Q, "search_point", point)
+    found = Q.constraints(NAME, [TYP], execute)[TYP["name"]]
+    assert len(found) == 120
+    for s, limit, ref in found:
+        whole = search(s, WHOLE, truth(s))[0] if s["type"] != "pulse" else (
+            Q.gap(s, 50) if s["index"] == (0,) else Q.gap(s, 1))
+        assert limit == pytest.approx(whole, abs=1e-12)
+        assert (ref is None) == (s["type"] == "removal")
+    # No window misses but the six pulses at 18.6 ps: references, whole brackets of the
+    # anchors and those pulses, windows, and one step of every other pulse.
+    runs = sum(s["runs"] for s, _, _ in found)
+    assert runs == 104 + 6 * 10 + 24 * 8 + 12 * 7 + 54 * 5 + 6 * (1 + 10) + 18 * 1 == 794
+    assert runs <= Q.search_runs(NAME, TYP)
+
+
+def test_more_windows_missing_than_allowed_fail(monkeypatch):
+    point, execute = runner(truth)
+    monkeypatch.setattr(Q, "search_point", point)
+    monkeypatch.setattr(G, "SEARCH_MISSES", 5)       # the six pulses at 18.6 ps miss
+    with pytest.raises(M.MeasureError, match="more than 5"):
+        Q.constraints(NAME, [TYP], execute)
+
+
+@pytest.mark.parametrize("bad", ["drop", "garble"])
+def test_a_missing_or_garbled_search_result_fails(monkeypatch, bad):
+    point, execute = runner(truth, **{bad: ("hold", (2, 3))})
+    monkeypatch.setattr(Q, "search_point", point)
     with pytest.raises(M.MeasureError):
-        Q.reference(one(), dict(delay=None, end=True, stand=0))
-    with pytest.raises(M.MeasureError):
-        Q.reference(one("removal"), dict(delay=None, end=True, stand=0.5))
-    assert Q.reference(one(), dict(delay=0.21, end=True, stand=0)) == 0.21
+        Q.constraints(NAME, [TYP], execute)
 
 
 def fake(tasks, delay_of, pulse_of=None):

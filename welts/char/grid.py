@@ -85,20 +85,31 @@ RUN_BUDGET = 1000
 CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
 # Constraints are taken at the lightest load, the first of the delay tables' loads.
 CONSTRAINT_LOAD_PF = MIN_LOAD_PF
-# Bisection: a fixed count of steps (DR6), never a time. The criterion: Q crosses 50 %
-# towards its new level no later than the reference clock-to-Q (the same run with the
-# edges far apart) plus PUSH_OUT of it, and has settled there at the end of the run.
-# An output that must stand (removal) may move by at most STAND of the swing.
+# A search bisects a grid of 2 ** BISECT_STEPS steps over its bracket (DR6), by count and
+# never by time. A step passes when Q crosses 50 % towards its new level no later than the
+# reference clock-to-Q (the same run with the edges far apart) plus PUSH_OUT of it, and
+# has settled there at the end of the run. An output that must stand (removal) may move
+# by at most STAND of the swing.
 BISECT_STEPS = 10
 PUSH_OUT = 0.10
 STAND = 0.10
-# Brackets (ns): a setup, hold, recovery or removal gap from BRACKET_NS[0] to [1], each
-# end moved out by BRACKET_PER_RAMP of the mean ramp of the two edges; a pulse from its
-# own ramp to PULSE_SPAN_NS more. With 10 steps the largest bracket (4.18 ns ramps,
-# 3.3 ns wide) resolves 3.2 ps. A limit outside its bracket fails the search.
+# Brackets (ns). A setup, hold, recovery or removal gap runs from BRACKET_NS[0] to [1],
+# each end moved out by BRACKET_PER_RAMP of the mean ramp of the two edges, and a pulse
+# from its own ramp to PULSE_SPAN_NS more. The widest bracket (4.18 ns ramps) is 3.7 ns,
+# in steps of 3.6 ps. A limit outside its bracket fails the search.
 BRACKET_NS = (-0.4, 0.8)
 BRACKET_PER_RAMP = 0.3
 PULSE_SPAN_NS = 0.6
+# Only the anchor point of each 4 x 4 table bisects its whole bracket. Every other point
+# first bisects a window about a limit predicted from its near points (seq.near), 256
+# grid steps wide from the one next to it on the anchor's row or column, 128 from a line
+# through two in line and 32 from a plane through three of a square. A window whose steps
+# all pass, or all fail, may not hold the limit, and the whole bracket follows. A corner
+# may have SEARCH_MISSES such windows (11 to 13 seen, six of them the pulses at 18.6 ps
+# slew that fail at their ramp), and one more fails it, to keep the run budget.
+SEARCH_ANCHOR = (1, 1)
+SEARCH_WINDOW_STEPS = {1: 256, 2: 128, 3: 32}
+SEARCH_MISSES = 24
 # A sequence's first ramp starts at LEAD_NS; edges of a preamble (a clock edge that sets a
 # state before the measured events) use the fastest slew and PREAMBLE_NS to settle;
 # after the last ramp a run settles for SETTLE_NS (plus the load's share, as above).
@@ -112,7 +123,7 @@ SEQ_CHUNK = 6
 # OPTIONS' trtol 0.5 on a flip-flop run (1,100 against 1,934), and still fixed.
 SEARCH_OPTIONS = OPTIONS.replace("trtol=0.5", "trtol=7")
 # The flip-flop's run budget per corner (DR6): delay and energy tables, leakage states,
-# and for each of the 120 constraint searches one reference run and BISECT_STEPS steps.
+# and the most runs of the 120 constraint searches (seq.search_runs).
 SEQ_RUN_BUDGET = 1600
 
 # A flip-flop's timing checks: the typical Liberty's constraint point (1-based) at the

@@ -160,40 +160,56 @@ def bracket(slew_c, slew_r):
     return (G.BRACKET_NS[0] - G.BRACKET_PER_RAMP * both, G.BRACKET_NS[1] + G.BRACKET_PER_RAMP * both)
 
 
+def near(index):
+    """The grid points whose limits place the first window of a constraint table's point."""
+    i, j = index
+    a, b = G.SEARCH_ANCHOR
+    di, dj = (a > i) - (a < i), (b > j) - (b < j)
+    if di and dj:                                        # a square towards the anchor
+        return ((i + di, j), (i, j + dj), (i + di, j + dj))
+    if not (di or dj):
+        return ()
+    one, two = (i + di, j + dj), (i + 2 * di, j + 2 * dj)
+    return (one,) if one == G.SEARCH_ANCHOR else (one, two)
+
+
 def searches(name, corner):
     """Every constraint search of a flip-flop at one corner, with its bracket.
 
     gap: for setup and recovery, how long the constrained edge comes before the clock's
     rise; for hold and removal, how long after it; for a pulse, its width. Each is a
-    dict(type, pin, related, edge, index, side, lo, hi, ...) that search_point() runs.
+    dict(type, pin, related, edge, index, side, lo, hi, near, windows, ...) that
+    search_point() runs. windows are the windows of grid points bisected in turn, the
+    whole bracket last. A table point's are None until its near points have limits.
     """
     cell = cells.cell(name)
     clk, d, rst, q = roles(cell)
     cs = G.CONSTRAINT_SLEWS_NS
+    whole = (0, 2 ** G.BISECT_STEPS)
     out = []
     for i, sc in enumerate(cs):
         for j, sr in enumerate(cs):
             lo, hi = bracket(sc, sr)
+            points = near((i, j))
+            base = dict(index=(i, j), side={}, lo=lo, hi=hi, near=points,
+                        windows=None if points else (whole,))
             for edge in ("rise", "fall"):
                 new = int(edge == "rise")
-                out.append(dict(type="setup", pin=d, related=clk, edge=edge, index=(i, j),
-                                side={}, want=new, lo=lo, hi=hi))
-                out.append(dict(type="hold", pin=d, related=clk, edge=edge, index=(i, j),
-                                side={}, want=1 - new, lo=lo, hi=hi))
-            out.append(dict(type="recovery", pin=rst, related=clk, edge="rise", index=(i, j),
-                            side={}, want=1, lo=lo, hi=hi))
-            out.append(dict(type="removal", pin=rst, related=clk, edge="rise", index=(i, j),
-                            side={}, want=0, lo=lo, hi=hi))
+                out.append(dict(base, type="setup", pin=d, related=clk, edge=edge, want=new))
+                out.append(dict(base, type="hold", pin=d, related=clk, edge=edge, want=1 - new))
+            out.append(dict(base, type="recovery", pin=rst, related=clk, edge="rise", want=1))
+            out.append(dict(base, type="removal", pin=rst, related=clk, edge="rise", want=0))
+    # A pulse is first run one grid step above its own ramp.
     for i, s in enumerate(cs):
         r = ramp(s)
+        base = dict(index=(i,), lo=r, hi=r + G.PULSE_SPAN_NS, near=(), windows=((0, 2), whole))
         for new in (0, 1):
-            out.append(dict(type="pulse", pin=clk, related=clk, edge="rise", index=(i,),
-                            side={q: new}, want=new, lo=r, hi=r + G.PULSE_SPAN_NS))
-            out.append(dict(type="pulse", pin=clk, related=clk, edge="fall", index=(i,),
-                            side={q: new}, want=new, lo=r, hi=r + G.PULSE_SPAN_NS))
+            for edge in ("rise", "fall"):
+                out.append(dict(base, type="pulse", pin=clk, related=clk, edge=edge,
+                                side={q: new}, want=new))
         for c in (0, 1):
-            out.append(dict(type="pulse", pin=rst, related=rst, edge="fall", index=(i,),
-                            side={clk: c}, want=0, lo=r, hi=r + G.PULSE_SPAN_NS))
+            out.append(dict(base, type="pulse", pin=rst, related=rst, edge="fall",
+                            side={clk: c}, want=0))
     for s in out:
         s.update(cell=name, roles=(clk, d, rst, q))
     return out
@@ -258,8 +274,15 @@ def search_point(s, corner, gap):
     return stored(cells.cell(s["cell"]), stored_q), pt
 
 
+def gap(s, k):
+    """The gap (ns) of grid point k of search s: 2 ** BISECT_STEPS steps span its bracket."""
+    return s["lo"] + k * (s["hi"] - s["lo"]) / 2 ** G.BISECT_STEPS
+
+
 def passes(s, m, ref):
     """Whether one step's run keeps the criterion, against the reference's delay (ns)."""
+    if not isinstance(m, dict) or not {"end", "delay", "stand"} <= m.keys():
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no measure in {m!r}")
     if s["type"] == "removal":
         return m["end"] and m["stand"] <= G.STAND
     if ref is None or not ref > 0:
@@ -270,6 +293,8 @@ def passes(s, m, ref):
 def reference(s, m):
     """The reference delay (ns) of a search from its run at hi; a run that fails there
     has a bracket too short, and fails."""
+    if not isinstance(m, dict) or not {"end", "delay", "stand"} <= m.keys():
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no reference measure in {m!r}")
     if s["type"] == "removal":
         if not (m["end"] and m["stand"] <= G.STAND):
             raise M.MeasureError(f"removal {s['index']}: Q does not stand at the far end {s['hi']} ns")
@@ -280,44 +305,81 @@ def reference(s, m):
     return m["delay"]
 
 
-def bisect(s, step_results, ref):
-    """The limit (ns) of search s from its BISECT_STEPS results (in order), by bisection."""
-    if len(step_results) != G.BISECT_STEPS:
-        raise ValueError(f"{len(step_results)} steps, not {G.BISECT_STEPS}")
-    lo, hi = s["lo"], s["hi"]
-    seen = set()
-    for m in step_results:
-        ok = passes(s, m, ref)
-        seen.add(ok)
-        if ok:
-            hi = (lo + hi) / 2
-        else:
-            lo = (lo + hi) / 2
-    if False not in seen and s["type"] != "pulse":
-        raise M.MeasureError(f"{s['type']} {s['pin']} {s['edge']} {s['index']}: every step "
-                             f"passes, so the limit is below the bracket's {s['lo']} ns")
-    if True not in seen:
+def walk(window, known):
+    """Bisect a window (a, b] of grid points on the results known {k: passed}:
+    (lo, hi, the next point to run or None when lo and hi meet)."""
+    lo, hi = window
+    while hi - lo > 1:
+        k = (lo + hi) // 2
+        if k not in known:
+            return lo, hi, k
+        lo, hi = (lo, k) if known[k] else (k, hi)
+    return lo, hi, None
+
+
+def held(s, lo, hi, known):
+    """Whether a walk's end shows the limit: hi passed and lo failed, both run. A pulse's
+    lo may be its own ramp, where the two edges meet."""
+    low = known.get(lo) is False or (lo == 0 and s["type"] == "pulse")
+    return known.get(hi) is True and low
+
+
+def next_step(s, windows, known):
+    """(window, grid point) of the next run of search s; the point is None when a window
+    holds its limit or the last window is walked."""
+    for n, w in enumerate(windows):
+        lo, hi, k = walk(w, known)
+        if k is not None or held(s, lo, hi, known):
+            return n, k
+    return n, None
+
+
+def bisect(s, windows, known):
+    """The limit (ns) of search s from its results known {grid point: passed}: the first
+    window that holds it. A window whose walk ends on a point not run (every step passed,
+    or none did) may not hold the limit, and the next one is walked."""
+    for w in windows:
+        lo, hi, k = walk(w, known)
+        if k is not None:
+            raise ValueError(f"{s['type']} {s['index']}: grid point {k} of {w} is not run")
+        if held(s, lo, hi, known):
+            return gap(s, hi)
+    if known.get(hi) is not True:
         raise M.MeasureError(f"{s['type']} {s['pin']} {s['edge']} {s['index']} {s['side']}: no step "
                              f"passes, so the limit is above the bracket's {s['hi']} ns")
-    return hi
+    raise M.MeasureError(f"{s['type']} {s['pin']} {s['edge']} {s['index']}: every step "
+                         f"passes, so the limit is below the bracket's {s['lo']} ns")
 
 
-def next_gap(s, done, ref):
-    """The gap of the next step, from the results so far."""
-    lo, hi = s["lo"], s["hi"]
-    for m in done:
-        if passes(s, m, ref):
-            hi = (lo + hi) / 2
-        else:
-            lo = (lo + hi) / 2
-    return (lo + hi) / 2
+def predict(s, limits):
+    """A table point's limit (ns) from those of its near points, in their order: the
+    anchor's own next to it, a straight line in slew through two in line, or a plane
+    through three of a square."""
+    if len(limits) == 1:
+        return limits[0]
+    if len(limits) == 2:
+        axis = int(s["near"][0][0] == s["index"][0])
+        x, x1, x2 = (G.CONSTRAINT_SLEWS_NS[p[axis]] for p in (s["index"], *s["near"]))
+        return limits[0] + (limits[0] - limits[1]) * (x - x1) / (x1 - x2)
+    return limits[0] + limits[1] - limits[2]
+
+
+def windows(s, limits):
+    """A table point's windows: SEARCH_WINDOW_STEPS about the predicted limit, within the
+    bracket, then the whole bracket."""
+    n, w = 2 ** G.BISECT_STEPS, G.SEARCH_WINDOW_STEPS[len(limits)]
+    if w & (w - 1) or not 2 <= w <= n:
+        raise ValueError(f"a window of {w} grid steps is no power of two within the bracket's {n}")
+    k = round((predict(s, limits) - s["lo"]) / (s["hi"] - s["lo"]) * n)
+    a = min(max(k - w // 2, 0), n - w)
+    return ((a, a + w), (0, n))
 
 
 def step_tasks(ss, corner, gaps):
     """Tasks that run search ss[k] at gaps[k], in chunks of SEQ_CHUNK with one nodeset each."""
     by = {}
-    for k, (s, gap) in enumerate(zip(ss, gaps)):
-        nodeset, pt = search_point(s, corner, gap)
+    for k, (s, gap_ns) in enumerate(zip(ss, gaps)):
+        nodeset, pt = search_point(s, corner, gap_ns)
         pt["index"] = k
         by.setdefault(tuple(sorted(nodeset.items())), []).append(pt)
     tasks = []
@@ -330,50 +392,100 @@ def step_tasks(ss, corner, gaps):
 
 
 def search_runs(name, corner):
-    """Runs of the constraint searches of one corner: a reference each (removal has none)
-    and BISECT_STEPS steps each."""
-    ss = searches(name, corner)
-    return sum(G.BISECT_STEPS + (s["type"] != "removal") for s in ss)
+    """The most runs the constraint searches of one corner can take: a reference each
+    (removal has none), the steps of each first window, and a whole bracket for each of
+    SEARCH_MISSES windows that do not hold their limit."""
+    total = G.SEARCH_MISSES * G.BISECT_STEPS
+    for s in searches(name, corner):
+        a, b = s["windows"][0] if s["windows"] else (0, G.SEARCH_WINDOW_STEPS[len(s["near"])])
+        total += (s["type"] != "removal") + (b - a).bit_length() - 1
+    return total
 
 
 def constraints(name, corners, execute):
     """{corner name: [(search, limit ns, reference ns)]}: every search of every corner,
-    stepped together.
+    stepped together, one step of each search a pass.
 
-    execute(tasks) runs tasks on the pool and returns their results in order. Runs:
-    one reference each (removal has none) and BISECT_STEPS steps each.
+    execute(tasks) runs tasks on the pool and returns their results in order. A table
+    point waits for the limits of its near points, and its reference runs with its first
+    step. More than SEARCH_MISSES windows left at one corner fail before the next run, so
+    the runs stay within search_runs(). Each search gets `runs`, the runs it took.
     """
-    all_ss = [(c, s) for c in corners for s in searches(name, c)]
-    ss = [s for _, s in all_ss]
+    ss = [(c, s) for c in corners for s in searches(name, c)]
+    table = {(c["name"], s["type"], s["pin"], s["edge"], s["index"]): k
+             for k, (c, s) in enumerate(ss) if s["type"] != "pulse"}
+    wins, stage = [s["windows"] for _, s in ss], [0] * len(ss)
+    known = [{} for _ in ss]
+    refs, found, misses = {}, {}, {c["name"]: 0 for c in corners}
+    for _, s in ss:
+        s["runs"] = 0
 
-    def one_pass(gaps):
+    def run(jobs):
+        """The measures of jobs [(search, grid point or "ref")], in order."""
         tasks = []
         for c in corners:
-            idx = [k for k, (cc, _) in enumerate(all_ss) if cc is c and gaps[k] is not None]
-            part = step_tasks([ss[k] for k in idx], c, [gaps[k] for k in idx])
+            idx = [n for n, (k, _) in enumerate(jobs) if ss[k][0] is c]
+            sub = [ss[jobs[n][0]][1] for n in idx]
+            gaps = [s["hi"] if jobs[n][1] == "ref" else gap(s, jobs[n][1]) for n, s in zip(idx, sub)]
+            part = step_tasks(sub, c, gaps) if idx else []
             for t in part:
                 for p in t["points"]:
                     p["index"] = idx[p["index"]]
             tasks += part
         tasks.sort(key=lambda t: -sum(p["stop_ns"] for p in t["points"]))
-        res = execute(tasks) if tasks else []
-        out = [None] * len(ss)
-        for task, rs in zip(tasks, res):
+        out = [None] * len(jobs)
+        for rs in execute(tasks):
             for r in rs:
-                out[r["index"]] = r
+                n = r.get("index") if isinstance(r, dict) else None
+                if not isinstance(n, int) or not 0 <= n < len(jobs) or out[n] is not None:
+                    raise M.MeasureError(f"{name}: a search run came back as {r!r}")
+                out[n] = r
+        if None in out:
+            k, what = jobs[out.index(None)]
+            s = ss[k][1]
+            raise M.MeasureError(f"{name}: no result of {s['type']} {s['pin']} {s['index']} at {what}")
         return out
 
-    first = one_pass([s["hi"] if s["type"] != "removal" else None for s in ss])
-    refs = [reference(s, m) if s["type"] != "removal" else None for s, m in zip(ss, first)]
-    done = [[] for _ in ss]
-    for _ in range(G.BISECT_STEPS):
-        gaps = [next_gap(s, d_, r) for s, d_, r in zip(ss, done, refs)]
-        res = one_pass(gaps)
-        for k, m in enumerate(res):
-            done[k].append(m)
+    while True:
+        # limits held, then the windows they place
+        for k, (c, s) in enumerate(ss):
+            if k not in found and wins[k] is not None and next_step(s, wins[k], known[k])[1] is None:
+                found[k] = bisect(s, wins[k], known[k])
+        for k, (c, s) in enumerate(ss):
+            if wins[k] is None:
+                ks = [table[(c["name"], s["type"], s["pin"], s["edge"], p)] for p in s["near"]]
+                if all(n in found for n in ks):
+                    wins[k] = windows(s, [found[n] for n in ks])
+
+        jobs = []
+        for k, (c, s) in enumerate(ss):
+            if k in found or wins[k] is None:
+                continue
+            n, point = next_step(s, wins[k], known[k])
+            if n > stage[k]:
+                misses[c["name"]] += n - stage[k]
+                stage[k] = n
+                if misses[c["name"]] > G.SEARCH_MISSES:
+                    raise M.MeasureError(
+                        f"{name} at {c['name']}: more than {G.SEARCH_MISSES} search windows miss "
+                        f"their limit, the last {s['type']} {s['pin']} {s['edge']} {s['index']}")
+            if k not in refs and s["type"] != "removal":
+                jobs.append((k, "ref"))
+            jobs.append((k, point))
+        if not jobs:
+            break
+
+        res = run(jobs)
+        for (k, what), m in zip(jobs, res):
+            ss[k][1]["runs"] += 1
+            if what == "ref":
+                refs[k] = reference(ss[k][1], m)
+        for (k, what), m in zip(jobs, res):
+            if what != "ref":
+                known[k][what] = passes(ss[k][1], m, refs.get(k))
     out = {c["name"]: [] for c in corners}
-    for (c, s), d_, r in zip(all_ss, done, refs):
-        out[c["name"]].append((s, bisect(s, d_, r), r))
+    for k, (c, s) in enumerate(ss):
+        out[c["name"]].append((s, found[k], refs.get(k)))
     return out
 
 

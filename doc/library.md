@@ -417,7 +417,7 @@ second load, the datasheets' point. The runs a corner are those that `make lib` 
 | WE_INV_X4 | 1, 7.5, 20, 45, 93.6, 190, 360, 720, 1200 | 128 | 1,000 |
 | WE_MUX2_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 | 680 | 1,000 |
 | WE_XOR2_X2 | 1, 6.5, 14, 20, 23.4, 33, 45, 83, 167, 330, 600 | 620 | 1,000 |
-| WE_DFFRQ_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 | 1,582 | 1,600 |
+| WE_DFFRQ_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 | 1,252 | 1,600 |
 | WE_BUF_X8 | 1, 15, 40, 90, 187.2, 380, 720, 1440, 2400 | 128 | 1,000 |
 
 WE_XOR2_X2 needs eleven: its worst side state changes with the load at different points on
@@ -492,21 +492,66 @@ preamble: a clock rise at the fastest slew that keeps Q, then 0.5 ns to settle.
 | minimum pulse width: CLK high, CLK low (Q rising and falling), RESET_B low (clock low and high) | bisection over the width, 4 slews; the longest of its sides | 24 searches |
 
 A search runs once at the far end of its bracket (the reference, a pulse's or a gap's end that
-is long enough by construction) and then exactly ten steps, each at the middle of what is left
-(DR6: a count, never a time). A step passes when Q crosses 50 % towards its new level no later
-than the reference's clock-to-Q (or reset-to-Q) plus 10 %, and has settled within 1 % of its
-rail at the end of the run; for removal, where Q must stand at 0, when Q moves by at most 10 %
-of the swing. The limit is the last passing gap, so the cell works at the stated value and the
-error is under one step: 0.6 ns / 1024 (0.6 ps) at the fastest slews, 3.2 ps at the slowest. A
-search whose ten steps never fail, or never pass, fails `make lib`; a pulse that passes at its
-own ramp is stated as the ramp (a pulse is no shorter than its edges). All searches of every
-corner step together, one pass of the worker pool a step, in chunks of six runs; a step
-decides pass or fail against a reference made with the same options, so it keeps ngspice's
-default truncation tolerance (trtol 7), half the iterations of the tables' 0.5.
-Runs a corner: 278 for the tables and leakage, 1,304 for the searches (120 references less
-the 16 of removal, and 1,200 steps); 1,582 in all, within the budget of 1,600
-(`tests/test_char_seq.py`). The plan's estimate was about 1,100; the references and the two
-sides of each pulse width are the difference.
+is long enough by construction) and bisects a grid of 1,024 steps over the bracket (DR6: a
+count, never a time). A step passes when Q crosses 50 % towards its new level no later than the
+reference's clock-to-Q (or reset-to-Q) plus 10 %, and has settled within 1 % of its rail at the
+end of the run. For removal, where Q must stand at 0, a step passes when Q moves by at most 10 %
+of the swing. The limit is the first passing grid point, so the cell works at the stated value
+and the error is under one step, 0.6 ps for a pulse and from 1.2 ps at the fastest slews of a
+table to 3.6 ps at the slowest. A search that never fails, or never passes, fails `make lib`.
+
+Ten steps find that point anywhere in the bracket, but most searches can start close to it. A
+pulse is first run one step above its own ramp, and one that passes there is stated so (a pulse
+is no shorter than its edges). At every corner the pulses at the three slower slews pass there
+in one step. In each 4 x 4 table only the anchor point, 516 ps on both pins
+(`grid.SEARCH_ANCHOR`), bisects its whole bracket. Every other point waits for the limits of
+its near points and bisects a window about the limit they predict:
+
+| point | prediction | window (grid steps) | steps |
+|---|---|---|---|
+| next to the anchor on its row or column | the anchor's limit | 256 | 8 |
+| beyond it on that row or column | a straight line in slew through the two before it | 128 | 7 |
+| any other | a plane through the three points of its square towards the anchor | 32 | 5 |
+
+A window holds the limit when its last failing and first passing points were both run. When
+every step of a window passes, or every step fails, the limit may lie outside it, and the whole
+bracket is bisected, reusing the points already run. Both walks are on the same grid, so a
+window finds the limit that the whole bracket would. A corner may have 24 windows that miss
+(`grid.SEARCH_MISSES`), and one more fails `make lib`. Each corner has 11 to 13: the six pulses
+at 18.6 ps slew, which fail at their ramp, four to six recovery points, whose table bends most,
+and one setup point.
+
+All searches of every corner step together, one step of each search a pass, in chunks of six
+runs. A table point starts in the pass after its near points end, and its reference runs with
+its first step. A step decides pass or fail against a reference made with the same options,
+so it keeps ngspice's default truncation tolerance (trtol 7), half the iterations of the
+tables' 0.5.
+
+| searches a corner | ten steps each | now |
+|---|---|---|
+| references (none for removal) | 104 | 104 |
+| pulse steps | 240 | 84 (18 pulses in one step, 6 in eleven) |
+| table steps | 960 | 654 to 673 (the six anchors in ten) |
+| in all | 1,304 | 842 to 861 |
+| most (`seq.search_runs`) | 1,304 | 974 |
+
+With the 278 runs of the tables and leakage a corner takes at most 1,252, within the budget of
+1,600 (`tests/test_char_seq.py`), and `make lib` prints that count. On the committed netlists
+both ways give every limit alike at all three corners, equal to the committed Liberty to its
+six digits. The searches alone at three corners, two runs of each under `taskset` on a machine
+that other jobs shared:
+
+| WE_DFFRQ_X2's searches, three corners | ten steps each | now |
+|---|---|---|
+| runs | 3,912 | 2,563 |
+| passes of the pool | 11 | 60 |
+| wall time, 8 cores | 179 s, 185 s | 141 s, 183 s |
+| wall time, 2 cores | 548 s, 755 s | 423 s, 475 s |
+| CPU time of the second run, 8 cores | 1,411 s | 1,073 s |
+| CPU time of the second run, 2 cores | 1,502 s | 912 s |
+
+On 8 cores the wall time falls less than the CPU time, because the later passes hold too few
+runs to fill the pool (the last 25 run only windows that missed and their followers).
 
 WE_TAP has no logic. In its Liberty it has area, no pins and `dont_use`; signoff judges it with
 the bench `benches/tap.sp` in place of logic and arcs: two rows of `signoff/welts.toml`, static
