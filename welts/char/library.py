@@ -50,13 +50,15 @@ def write(out, library, names, corners, tasks, results, found, areas):
             pairs = [(t, r) for t, r in zip(tasks, results)
                      if t["cell"] == n and t["corner"]["name"] == c["name"]]
             tran, ops = R.runs([t for t, _ in pairs])
-            search = seq.search_runs(n, c) if n in found else 0
+            # the searches' bound holds the budget; the runs they took are printed
+            bound = seq.search_runs(n, c) if n in found else 0
+            search = sum(s["runs"] for s, _, _ in found[n][c["name"]]) if n in found else 0
             budget = G.SEQ_RUN_BUDGET if cells.cell(n).get("ff") else G.RUN_BUDGET
-            if tran + ops + search > budget:
-                raise SystemExit(f"welts.char: {n} at {c['name']}: {tran + ops + search} runs, "
+            if tran + ops + bound > budget:
+                raise SystemExit(f"welts.char: {n} at {c['name']}: up to {tran + ops + bound} runs, "
                                  f"over the budget of {budget} (DR6)")
             print(f"welts.char: {n} {c['name']}: {tran} transient runs, {ops} operating points, "
-                  f"{search} search runs, {len(pairs)} chunks of tables")
+                  f"{search} search runs (at most {bound}), {len(pairs)} chunks of tables")
             total = [total[0] + tran, total[1] + ops, total[2] + search]
             ts, rs = [t for t, _ in pairs], [r for _, r in pairs]
             if cells.cell(n).get("ff"):
@@ -96,7 +98,7 @@ def main(out="build/lib"):
           f"points, {total[2]} search runs")
 
     # the kit reference: the same tables of the kit cells; the flip-flop's constraints are
-    # left out to hold the CI budget (its searches would add 1,304 runs a corner)
+    # left out to hold the CI budget
     t1 = time.monotonic()
     kit_tasks = [t for c in corners for n in kit for t in plan(n, c)]
     kit_results = execute(kit_tasks)
