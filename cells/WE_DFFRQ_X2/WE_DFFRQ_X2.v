@@ -22,7 +22,7 @@ module WE_DFFRQ_X2 (D, CLK, RESET_B, Q);
     $setuphold(posedge CLK, posedge D, 0.0928965, -0.0296775);
     $setuphold(posedge CLK, negedge D, 0.103607, -0.00587676);
     $recrem(posedge RESET_B, posedge CLK, -0.0915596, 0.173819);
-    $width(posedge CLK, 0.0802188);
+    $width(posedge CLK, 0.0802187);
     $width(negedge CLK, 0.182758);
     $width(negedge RESET_B, 0.164594);
   endspecify

@@ -523,8 +523,8 @@ preamble: a clock rise at the fastest slew that keeps Q, then 0.5 ns to settle.
 The clear runs with D at either level since signoff's arcs check on the kit reference found
 sg13g2_dfrbpq_2's RESET_B->Q fall 6 to 8 % slower than its table with the clock high and D
 low (604 ps against 563 ps at typ, 952 ps and 61.9 fF). That cell clears through its slave
-loop, where D's level matters. Ours clears through two static stages, and D low adds nothing
-to its slowest state.
+loop, where D's level matters. Ours clears through two static stages, and D low adds at most
+0.07 ps to its slowest state.
 
 A search runs once at the far end of its bracket (the reference, a pulse's or a gap's end that
 is long enough by construction) and bisects a grid of 1,024 steps over the bracket (DR6: a
