@@ -32,7 +32,11 @@ def library_rows(text=None):
     """(cell, w, h, area, kit) of doc/library.md's first table; kit is None or
     ([(kit cell, w, h)], kit area, ratio), a pair of kit cells written "a + b"."""
     rows = []
-    for line in (text or (ROOT / "doc/library.md").read_text()).splitlines():
+    lines = (text or (ROOT / "doc/library.md").read_text()).splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith("|"))
+    for line in lines[first:]:
+        if not line.startswith("|"):
+            break
         f = [x.strip() for x in line.strip("|").split("|")]
         if len(f) == 7 and f[0].startswith("WE_"):
             w, h = (float(x) for x in f[1].split(" x "))

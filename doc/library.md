@@ -592,3 +592,86 @@ WE_TAP has no logic. In its Liberty it has area, no pins and `dont_use`; signoff
 the bench `benches/tap.sp` in place of logic and arcs: two rows of `signoff/welts.toml`, static
 current at vdd (at most 1 pA: the rails stay apart) and rail capacitance (at least 0.1 fF: both
 rails are in its netlist). Its ties to the wells are judged only in a routed block.
+
+## Against the kit
+
+Each cell is compared with its nearest kit cell like for like. `signoff extract
+signoff/kitref.toml` extracts the kit cell's own layout as ours are extracted (Magic,
+capacitance only), and `make lib` characterises it with `welts.char`, by the same method, on the
+same slews and at the same corners as ours, into `lib/kitref_CORNER.lib`. The kit cells are a
+second small table in `welts/cells.py` (`KIT_CELLS`), each with the cell it stands beside, whose
+load index it takes. sg13g2_xor2_1 has drive 1, so its index stops at the kit's last load,
+300 fF. The flip-flop's storage nets for the `.nodeset` are those of the kit's schematic: net5,
+net2 and net1 in the slave, net6 and net4 in the master.
+
+| kit cell | stands beside | transient runs a corner | operating points |
+|---|---|---|---|
+| sg13g2_inv_4 | WE_INV_X4 | 144 | 2 |
+| sg13g2_mux2_2 | WE_MUX2_X2 | 768 | 8 |
+| sg13g2_xor2_1 | WE_XOR2_X2 | 640 | 4 |
+| sg13g2_dfrbpq_2 | WE_DFFRQ_X2 | 432 | 12 |
+| sg13g2_buf_8 | WE_BUF_X8 | 144 | 2 |
+| sg13g2_tiehi, sg13g2_tielo | WE_TIEHL | none | 1 each |
+
+sg13g2_dfrbpq_2's constraints are left out to hold the CI budget, since its searches would add
+up to 974 runs a corner. signoff's liberty check notes them as missing, and WE_DFFRQ_X2's
+datasheet sets its constraints beside the kit's Liberty alone. `make lib` runs the kit cells
+after ours and prints their runs and time apart: 6,474 runs at three corners in 218 s on 8
+cores (the `make lib` of commit 8683cf4, whose Liberty is committed).
+
+`signoff/kitref.toml` (kind models) judges these files at every corner with logic, liberty,
+arcs and reference. For this kind, arcs also reads each table once between grid points.
+reference takes the median error of every delay and slew table against the kit's own Liberty
+of that corner, at our grid points, where signoff reads the kit's table by interpolation. Its
+bound is 10 % for extracted layouts. `signoff run signoff/kitref.toml` on the Liberty of commit
+8683cf4 passed every check:
+
+| corner | median, all cells | sg13g2_inv_4 | sg13g2_mux2_2 | sg13g2_xor2_1 | sg13g2_dfrbpq_2 | sg13g2_buf_8 |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 3.09 % | 7.2 % | 2.5 % | 2.5 % | 2.4 % | 5.2 % |
+| slow_1p08V_125C | 2.41 % | 5.4 % | 2.0 % | 2.0 % | 2.1 % | 4.4 % |
+| fast_1p32V_m40C | 3.44 % | 7.3 % | 2.9 % | 2.9 % | 3.2 % | 5.5 % |
+
+The first column is signoff's figure (`kit_median_error_CORNER_extracted_pct`). Each cell's
+median is read from signoff's `models/reference.CORNER.csv` as the error over the kit's value.
+sg13g2_inv_4 lies furthest. Its kit index steps from 1 fF to 93.6 fF, so at our loads between
+(7.5 to 45 fF) the kit's table is interpolated across the bend of DR18 and lies 9 to 19 % below
+ours (the median of each load at typ). At 93.6 fF and above, loads that both indices hold, our
+tables of the kit cell read 3 to 5 % faster than its Liberty, and at 1 fF, the other load they
+share, 5 % slower. sg13g2_buf_8's kit Liberty is
+slower than its layout at every load, by 2.5 to 10 % (the same medians).
+
+So the kit's Liberty is slower than the kit's layout simulated as ours is, and the datasheets'
+point, 96.6 ps and the kit cell's second load, is a grid point of all three files, where only
+that gap remains. sg13g2_dfrbpq_2's CLK->Q there is 246.5 and 247.8 ps like for like, against
+276.8 and 266.7 ps in its Liberty. WE_DFFRQ_X2's 253 and 255 ps are therefore 1.03 of the kit
+cell like for like, where the kit's Liberty made them 0.92 and 0.96. A deck written apart from
+`welts.char` (`tests/cases/dff_clk_q.sp`, `tests/test_dff_second_simulation.py`) gives either
+cell's CLK->Q within 2 % of its Liberty.
+
+Each cell's ratios at the datasheets' point, ours over the kit cell like for like, and the
+delays over the kit's Liberty for comparison (`python -m welts.views.datasheet --summary` on the
+Liberty of commit 8683cf4). A range spans the cell's delay rows (each arc and output edge) or
+its internal energy rows:
+
+| cell | kit cell | corner | delay | internal energy | leakage | delay against the kit's Liberty |
+|---|---|---|---|---|---|---|
+| WE_INV_X4 | sg13g2_inv_4 | typ_1p20V_25C | 0.95 to 0.98 | 0.92 | 1.04 | 0.83 to 0.89 |
+| WE_INV_X4 | sg13g2_inv_4 | slow_1p08V_125C | 0.93 to 0.99 | 0.92 | 1.07 | 0.82 to 0.91 |
+| WE_INV_X4 | sg13g2_inv_4 | fast_1p32V_m40C | 0.96 to 0.99 | 0.94 | 1.10 | 0.86 to 0.90 |
+| WE_MUX2_X2 | sg13g2_mux2_2 | typ_1p20V_25C | 0.87 to 0.94 | 0.88 to 0.93 | 1.01 | 0.81 to 1.02 |
+| WE_MUX2_X2 | sg13g2_mux2_2 | slow_1p08V_125C | 0.85 to 0.93 | 0.87 to 0.92 | 1.02 | 0.81 to 1.04 |
+| WE_MUX2_X2 | sg13g2_mux2_2 | fast_1p32V_m40C | 0.88 to 0.94 | 0.88 to 0.93 | 1.03 | 0.81 to 1.00 |
+| WE_XOR2_X2 | sg13g2_xor2_1 | typ_1p20V_25C | 0.72 to 0.94 | 1.48 to 1.76 | 1.69 | 0.75 to 0.90 |
+| WE_XOR2_X2 | sg13g2_xor2_1 | slow_1p08V_125C | 0.71 to 0.94 | 1.49 to 1.75 | 1.66 | 0.75 to 0.91 |
+| WE_XOR2_X2 | sg13g2_xor2_1 | fast_1p32V_m40C | 0.75 to 0.94 | 1.49 to 1.75 | 1.75 | 0.78 to 0.86 |
+| WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | typ_1p20V_25C | 0.46 to 1.03 | 0.89 to 1.08 | 1.09 | 0.44 to 0.96 |
+| WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | slow_1p08V_125C | 0.43 to 1.03 | 0.89 to 1.08 | 1.05 | 0.43 to 0.96 |
+| WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | fast_1p32V_m40C | 0.49 to 1.04 | 0.90 to 1.07 | 1.19 | 0.46 to 0.96 |
+| WE_BUF_X8 | sg13g2_buf_8 | typ_1p20V_25C | 0.94 to 0.96 | 0.94 | 1.04 | 0.83 to 0.86 |
+| WE_BUF_X8 | sg13g2_buf_8 | slow_1p08V_125C | 0.93 to 0.96 | 0.94 | 1.06 | 0.83 to 0.86 |
+| WE_BUF_X8 | sg13g2_buf_8 | fast_1p32V_m40C | 0.95 to 0.96 | 0.95 | 1.09 | 0.84 to 0.86 |
+
+WE_XOR2_X2 has twice the drive of sg13g2_xor2_1, so it is faster and spends more energy and
+leakage. WE_DFFRQ_X2's lowest delay ratio is its RESET_B->Q fall, through two static stages
+where the kit cell clears through its slave loop (the flip-flop's section).
