@@ -65,10 +65,11 @@ DESIGN = {
         "the rails and two Metal1 lines between the bands. Inner wiring is GatPoly and "
         "Metal1 only: no Metal2, so the cell has no Metal2 obstruction. D, CLK, "
         "RESET_B and Q each take a Via1 landing on a Metal2 track of their own. Constraints "
-        "are by ten-step bisection (doc/library.md, the flip-flop); a negative hold or "
+        "are by bisection on a grid of 1,024 steps (doc/library.md, the flip-flop); a negative hold or "
         "recovery means the edge may come that long after the clock's. The typical CLK->Q "
-        "at 100 ps and 50 fF is checked within 2 % by a second simulation written apart from "
-        "the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py)."),
+        "at 96.6 ps and 46.8 fF, ours and sg13g2_dfrbpq_2's like for like, is checked within "
+        "2 % by a second simulation written apart from the characteriser "
+        "(tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py)."),
     "WE_BUF_X8": (
         "Two inverter stages, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: net1 = !A in two "
         "fingers (2 x 1.12 um and 2 x 1.70 um) and X = !net1 in four (4 x 1.50 um and 4 x 2.30 um). "

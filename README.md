@@ -32,7 +32,7 @@ and `signoff/kitref.toml` holds those tables to the kit's own with signoff's `re
 `welts/views/` writes each cell's Verilog with specify delays from the typical Liberty, and its
 datasheet beside the nearest kit cell, characterised like for like and as the kit's Liberty
 gives it (`cells/CELL/CELL.v`, `CELL.md`). WE_DFFRQ_X2's Liberty adds setup, hold, recovery, removal
-and minimum pulse widths, each by a ten-step bisection (`welts/char/seq.py`), and its Verilog
+and minimum pulse widths, each by bisection on a grid of 1,024 steps (`welts/char/seq.py`), and its Verilog
 edge-sensitive paths and timing checks. signoff's logic, liberty and arcs pass for the logic
 cells and the tie cell; WE_TAP and the fill cells, which have no logic, have benches
 (`benches/tap.sp`, `benches/fill.sp`) with binding rows in place of logic and arcs. The MUX2

@@ -112,4 +112,4 @@ sg13g2_dfrbpq_2's constraints and pulse widths are not characterised by welts.ch
 
 ## Design
 
-A master-slave flip-flop, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: clock inverters cn = !CLK and cp = !cn (0.74 um and 1.12 um); the master, open while CLK is low, a clocked inverter m = !D and ma = !m, held by a clocked NAND m = !(ma & RESET_B); the slave, open while CLK is high, a transmission gate from ma to s, a static NAND sb = !(s & RESET_B) (1.48 um each) and a clocked inverter that holds s; the output Q = !sb with sg13g2_dfrbpq_2's output widths, 1.48 um and 2.24 um. RESET_B reaches Q through two stages (sb, Q) in either clock state, where the kit cell's clear passes through its slave loop; the price is a removal time: with the clock high, the master is cleared through its clocked NAND, and RESET_B must stay low until it is. Fourteen gate columns that both bands share, one finger each, with three diffusion breaks make the cell 20 sites (9.60 um) wide. The clocked devices' GatPoly is cut between the bands; cp, cn and RESET_B reach their gates by GatPoly corridors under the rails and two Metal1 lines between the bands. Inner wiring is GatPoly and Metal1 only: no Metal2, so the cell has no Metal2 obstruction. D, CLK, RESET_B and Q each take a Via1 landing on a Metal2 track of their own. Constraints are by ten-step bisection (doc/library.md, the flip-flop); a negative hold or recovery means the edge may come that long after the clock's. The typical CLK->Q at 100 ps and 50 fF is checked within 2 % by a second simulation written apart from the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py).
+A master-slave flip-flop, all sg13_lv_nmos and sg13_lv_pmos at L 0.13 um: clock inverters cn = !CLK and cp = !cn (0.74 um and 1.12 um); the master, open while CLK is low, a clocked inverter m = !D and ma = !m, held by a clocked NAND m = !(ma & RESET_B); the slave, open while CLK is high, a transmission gate from ma to s, a static NAND sb = !(s & RESET_B) (1.48 um each) and a clocked inverter that holds s; the output Q = !sb with sg13g2_dfrbpq_2's output widths, 1.48 um and 2.24 um. RESET_B reaches Q through two stages (sb, Q) in either clock state, where the kit cell's clear passes through its slave loop; the price is a removal time: with the clock high, the master is cleared through its clocked NAND, and RESET_B must stay low until it is. Fourteen gate columns that both bands share, one finger each, with three diffusion breaks make the cell 20 sites (9.60 um) wide. The clocked devices' GatPoly is cut between the bands; cp, cn and RESET_B reach their gates by GatPoly corridors under the rails and two Metal1 lines between the bands. Inner wiring is GatPoly and Metal1 only: no Metal2, so the cell has no Metal2 obstruction. D, CLK, RESET_B and Q each take a Via1 landing on a Metal2 track of their own. Constraints are by bisection on a grid of 1,024 steps (doc/library.md, the flip-flop); a negative hold or recovery means the edge may come that long after the clock's. The typical CLK->Q at 96.6 ps and 46.8 fF, ours and sg13g2_dfrbpq_2's like for like, is checked within 2 % by a second simulation written apart from the characteriser (tests/cases/dff_clk_q.sp, tests/test_dff_second_simulation.py).
