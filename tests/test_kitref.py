@@ -66,9 +66,9 @@ def test_kit_cells_take_their_counterpart_s_index_and_point():
         assert G.POINT_LOAD_PF[name] in G.loads(name)
         if name != "sg13g2_xor2_1":
             assert G.loads(name) == G.loads(c["ours"])
-    # drive 1: the kit's own range ends at 300 fF
+    # drive 1: the kit's own range ends at 300 fF, and 3.5 fF is its own
     assert G.loads("sg13g2_xor2_1")[-1] == 0.30
-    assert set(G.loads("sg13g2_xor2_1")) < set(G.loads("WE_XOR2_X2")) | {0.30}
+    assert set(G.loads("sg13g2_xor2_1")) - set(G.loads("WE_XOR2_X2")) == {0.0035, 0.30}
 
 
 def test_pins_and_storage_nets_are_the_kit_schematic_s():

@@ -22,11 +22,12 @@ LOADS_PF = {
 }
 # The kit cells (welts.cells.KIT_CELLS) take the index of the cell they stand beside, so that
 # both tables hold the same points. sg13g2_xor2_1 has drive 1: its index stops at the kit's
-# last load, 300 fF.
+# last load, 300 fF, and gains 3.5 fF, where its slower side state changes at half the load
+# of ours (B->X fall read 4.5 % high at 3.75 fF without it, 1263 ps row, fast).
 LOADS_PF.update({
     "sg13g2_inv_4": LOADS_PF["WE_INV_X4"],
     "sg13g2_mux2_2": LOADS_PF["WE_MUX2_X2"],
-    "sg13g2_xor2_1": tuple(x for x in LOADS_PF["WE_XOR2_X2"] if x < 0.3) + (0.30,),
+    "sg13g2_xor2_1": tuple(sorted({x for x in LOADS_PF["WE_XOR2_X2"] if x < 0.3} | {0.0035, 0.30})),
     "sg13g2_dfrbpq_2": LOADS_PF["WE_DFFRQ_X2"],
     "sg13g2_buf_8": LOADS_PF["WE_BUF_X8"],
 })

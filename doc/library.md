@@ -462,7 +462,9 @@ The same index at fast_1p32V_m40C (the same run on the committed fast Liberty of
 WE_XOR2_X2's fast delay comes closest to its limit among the cells (4.08 ps against 4.18 ps,
 at 64 fF between 45 and 83 fF). The tests do not run slow_1p08V_125C. The same run on its committed
 Liberty passes every midpoint, and its closest is WE_XOR2_X2's A->X fall slew at 18.6 ps and
-3.75 fF (1.86 ps against the 2 ps floor).
+3.75 fF (1.86 ps against the 2 ps floor). With the 50 ps slew row added (below), each table has
+one more row of midpoints, 2,160 a corner. The tests pass on the Liberty of commit 8683cf4 at
+typ and fast, and the run by hand at slow found the same closest point, 1.86 ps.
 
 WE_XOR2_X2's 14 fF point mends a miss at fast. There the slower side state of B's falling
 output changes from A = 0 to A = 1 at lighter loads than at typ, and without the point the
@@ -601,14 +603,20 @@ capacitance only), and `make lib` characterises it with `welts.char`, by the sam
 same slews and at the same corners as ours, into `lib/kitref_CORNER.lib`. The kit cells are a
 second small table in `welts/cells.py` (`KIT_CELLS`), each with the cell it stands beside, whose
 load index it takes. sg13g2_xor2_1 has drive 1, so its index stops at the kit's last load,
-300 fF. The flip-flop's storage nets for the `.nodeset` are those of the kit's schematic: net5,
+300 fF. It also gains a load at 3.5 fF: `python -m welts.char.midpoints` on the kit
+reference's Liberty, run by hand at each corner, read its B->X fall 4.5 % high at 3.75 fF
+without it (1263 ps row, fast; +4.0 % at typ, +3.7 % on A->X at slow), where its slower side
+state changes at half the load of ours. The point was placed on a sweep from 1 to 14 fF in
+0.5 fF steps at every corner, and with it the 640 midpoints a corner lie within 3 % or 2 ps
+(the closest +2.9 %, B->X fall at 18.6 ps and 28.2 fF, slow). The other kit cells' midpoints
+were within that limit on their counterparts' indices. The flip-flop's storage nets for the `.nodeset` are those of the kit's schematic: net5,
 net2 and net1 in the slave, net6 and net4 in the master.
 
 | kit cell | stands beside | transient runs a corner | operating points |
 |---|---|---|---|
 | sg13g2_inv_4 | WE_INV_X4 | 144 | 2 |
 | sg13g2_mux2_2 | WE_MUX2_X2 | 768 | 8 |
-| sg13g2_xor2_1 | WE_XOR2_X2 | 640 | 4 |
+| sg13g2_xor2_1 | WE_XOR2_X2 | 704 | 4 |
 | sg13g2_dfrbpq_2 | WE_DFFRQ_X2 | 432 | 12 |
 | sg13g2_buf_8 | WE_BUF_X8 | 144 | 2 |
 | sg13g2_tiehi, sg13g2_tielo | WE_TIEHL | none | 1 each |
@@ -628,9 +636,9 @@ bound is 10 % for extracted layouts. `signoff run signoff/kitref.toml` on the Li
 
 | corner | median, all cells | sg13g2_inv_4 | sg13g2_mux2_2 | sg13g2_xor2_1 | sg13g2_dfrbpq_2 | sg13g2_buf_8 |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 3.09 % | 7.2 % | 2.5 % | 2.5 % | 2.4 % | 5.2 % |
-| slow_1p08V_125C | 2.41 % | 5.4 % | 2.0 % | 2.0 % | 2.1 % | 4.4 % |
-| fast_1p32V_m40C | 3.44 % | 7.3 % | 2.9 % | 2.9 % | 3.2 % | 5.5 % |
+| typ_1p20V_25C | 3.10 % | 7.2 % | 2.5 % | 2.7 % | 2.4 % | 5.2 % |
+| slow_1p08V_125C | 2.43 % | 5.4 % | 2.0 % | 2.1 % | 2.1 % | 4.4 % |
+| fast_1p32V_m40C | 3.45 % | 7.3 % | 2.9 % | 3.0 % | 3.2 % | 5.5 % |
 
 The first column is signoff's figure (`kit_median_error_CORNER_extracted_pct`). Each cell's
 median is read from signoff's `models/reference.CORNER.csv` as the error over the kit's value.
