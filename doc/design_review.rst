@@ -112,13 +112,12 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        slew over WE_INV_X4's second slew row, both edges),
        ``tests/test_char_run.py::test_every_built_cell_keeps_the_run_budget`` (1,000 runs a
        cell and corner) and ``::test_every_worker_of_eight_has_four_tasks``,
-       ``tests/test_char_seq.py::test_the_flip_flop_keeps_its_run_budget`` (278 table and 1,304
-       search runs a corner, within 1,600), ``::test_bisection_takes_exactly_its_steps`` and
-       ``::test_bisection_finds_the_limit_within_one_step``, with ``make lib`` printing runs per
-       cell and corner and ``.ci/run`` each step's time
-     - fewer search runs for the flip-flop (``plan:budget:eight_cores``,
-       ``plan:budget:two_cores``). With three corners the lib step took 366 s on 8 cores and
-       1,306 s on 2 (``doc/ci.md``), against rows of 6 and 20 min.
+       ``tests/test_char_seq.py::test_the_flip_flop_keeps_its_run_budget`` (444 table runs and
+       at most 974 search runs a corner, within 1,600), and the search tests of that file, with
+       ``make lib`` printing runs per cell and corner and ``.ci/run`` each step's time
+     - the lib step's row (``plan:budget:eight_cores``, ``plan:budget:two_cores``). The
+       searches now take 35 % fewer runs, and with the kit reference the lib step took 591 s
+       on 8 cores and 2,315 s on 2 (``doc/ci.md``), against rows of 6 and 20 min.
    * - DR7
      - the gate-level run never applies the SDF
      - OpenSTA 3.1 ``write_sdf`` writes ``(0.350::0.350)`` and Icarus 13 drops the empty
@@ -310,9 +309,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        flip-flop's constraints if they would break the budget.
      - ``.ci/run`` prints each step's wall time, and ``doc/ci.md`` holds runs on 8 and on 2
        cores: 13 min 15 s and 31 min 4 s with the cells at two corners, 17 min 18 s and
-       37 min 26 s at three
-     - the test and lib steps, over their rows at three corners (``plan:budget:eight_cores``,
-       ``plan:budget:two_cores``)
+       37 min 26 s at three, 20 min 9 s and 56 min 28 s with the kit reference
+     - the test and lib steps, over their rows (``plan:budget:eight_cores``,
+       ``plan:budget:two_cores``); the 2-core run ends 3.5 min under 60 min
    * - DR22
      - constants before a tie cell
      - without WE_TIEHL the structural netlist's constant inputs are ``1'b0`` and ``1'b1``, ORFS

@@ -6,32 +6,39 @@ and prints each step's wall time. The whole run must stay under 60 minutes on 8 
 
 Each run below started from a clean clone under `env -i` with an empty HOME. The 2-core runs
 ran under `taskset -c 0,1`, so `nproc` gave 2, and characterisation, the rate bench's corners
-and make's pool all follow `nproc`. During both 2-core runs other jobs were busy on the
-remaining six cores. The first pair of runs had the cells at two corners (typ and slow); the
-second pair adds fast_1p32V_m40C, which adds a third of the characterisation and the fast
-Liberty midpoints to the tests.
+and make's pool all follow `nproc`. During every 2-core run other jobs were busy on the
+remaining six cores. The first pair of runs had the cells at three corners. The second pair
+adds the kit reference (`signoff/kitref.toml`, its tables in the lib step), the 50 ps slew row
+and the clear over D, and the flip-flop's searches in windows (2,563 runs at three corners
+against 3,912, `doc/library.md`).
 
-| step | what runs | 8 cores, 2 corners | 2 cores, 2 corners | 8 cores, 3 corners | 2 cores, 3 corners | row, 8 cores | row, 2 cores |
+| step | what runs | 8 cores | 2 cores | 8 cores, kit reference | 2 cores, kit reference | row, 8 cores | row, 2 cores |
 |---|---|---|---|---|---|---|---|
-| commit | | 96b5f67 | ee35b7b | 50797a2 | e276f18 | | |
-| install | venv and pinned packages | 19 s | 20 s | 25 s | 24 s | 1 min | 1 min |
-| test | `make test` (pytest, with the Icarus runs and the Liberty midpoints) | 102 s | 233 s | 176 s | 415 s | 2 min | 3 min |
-| cells, extract | Magic, `signoff extract` | 1 s | 1 s | 1 s | 1 s | 1 min | 1 min |
-| lib | `welts.char` (tables, then the flip-flop's searches) | 251 s | 1,025 s (425 + 598) | 366 s (142 + 222) | 1,306 s (596 + 709) | 6 min | 20 min |
-| views | Verilog and datasheets | 5 s | 6 s | 6 s | 6 s | 1 min | 1 min |
-| block, timing | the flow, `welts.block`, OpenRCX, OpenSTA, the gate-level run | 46 s | 50 s | 48 s | 48 s | 5 min | 10 min |
-| welts | `signoff run signoff/welts.toml` | 31 s | 90 s | 40 s | 92 s | 2 min | 5 min |
-| prbs | `signoff run signoff/prbs.toml` (DRC, LVS, rate bench at 3 corners) | 340 s | 439 s | 375 s | 354 s | 8 min | 15 min |
-| total | | 13 min 15 s | 31 min 4 s | 17 min 18 s | 37 min 26 s | 28 min | 60 min |
+| commit | | 50797a2 | e276f18 | 85ba75a | 3ffa64b | | |
+| install | venv and pinned packages | 25 s | 24 s | 22 s | 24 s | 1 min | 1 min |
+| test | `make test` (pytest, with the Icarus runs and the Liberty midpoints) | 176 s | 415 s | 186 s | 503 s | 2 min | 3 min |
+| cells, extract | Magic, `signoff extract` (ours and the kit cells) | 1 s | 1 s | 2 s | 2 s | 1 min | 1 min |
+| lib | `welts.char`: our tables, the flip-flop's searches, the kit cells' tables | 366 s (142 + 222) | 1,306 s (596 + 709) | 591 s (211 + 175 + 204) | 2,315 s (890 + 541 + 883) | 6 min | 20 min |
+| views | Verilog and datasheets | 6 s | 6 s | 6 s | 5 s | 1 min | 1 min |
+| block, timing | the flow, `welts.block`, OpenRCX, OpenSTA, the gate-level run | 48 s | 48 s | 47 s | 45 s | 5 min | 10 min |
+| welts | `signoff run signoff/welts.toml` | 40 s | 92 s | 35 s | 96 s | 2 min | 5 min |
+| prbs | `signoff run signoff/prbs.toml` (DRC, LVS, rate bench at 3 corners) | 375 s | 354 s | 301 s | 348 s | 8 min | 15 min |
+| kitref | `signoff run signoff/kitref.toml` | | | 19 s | 49 s | 2 min | 4 min |
+| total | | 17 min 18 s | 37 min 26 s | 20 min 9 s | 56 min 28 s | 28 min | 60 min |
 
-A second 8-core run with three corners, of commit e033911 (WE_XOR2_X2 with one more load),
-took 15 min 35 s: test 148 s, lib 326 s, prbs 348 s, and the rest as above. Every run stays
-well under 60 minutes. With three corners two rows are outgrown on both
-machines: the test step (176 s against 2 min, 415 s against 3 min) and the characterisation
-(366 s against 6 min, 1,306 s against 20 min). The plan's first cut is fewer search runs for
-the flip-flop, whose 1,304 searches a corner took 222 s of the 8-core lib step and 709 s of
-the 2-core one. On 2 cores the Liberty midpoint test took 183 s of a 260 s test run at two
-corners (`pytest --durations` under `taskset -c 0,1` on commit 41a5e25). The rate bench's
-typical run is the longest single job (334 to 423 s), and the three corners run side by side.
-Since e276f18, WE_XOR2_X2's index has one more load, 56 more transient runs a corner of the
-9,261 that these runs made.
+Both runs with the kit reference end under 60 minutes, the 2-core one by 3.5 minutes. Two rows
+are outgrown on both machines, the test step (186 s against 2 min, 503 s against 3 min) and
+characterisation (591 s against 6 min, 2,315 s against 20 min). The kit cells' tables take
+6,474 runs at three corners, 204 s on 8 cores and 883 s on 2. The 2-core run is of the commit
+before sg13g2_xor2_1 gained its 3.5 fF load, 192 transient runs more at three corners (1 % of
+the lib step's runs). During its test step and the first part of its lib step, jobs of 6
+workers ran on the other six cores.
+
+The windowed searches take 35 % fewer runs, but on 8 cores their wall time hardly moved (175 s
+against 222 s), because their last passes hold too few runs to fill the pool. On 2 cores they
+took 541 s against 709 s. Further cuts, in the order of their gain on 2 cores: the kit cells'
+tables run beside the searches, so that their runs fill the passes that the searches leave
+idle; two slew rows to an ngspice process, which halves the 1,527 model loads of the tables
+(about 0.3 s each); and `signoff run signoff/kitref.toml` beside the rate bench, whose
+typical corner keeps one core busy for 5 minutes while the other is idle. On 2 cores the
+Liberty midpoint tests at typ and fast take most of the test step.
