@@ -73,7 +73,7 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - ``signoff validate signoff/prbs.limits.toml`` reads the locked rate rows (1.25 Gb/s at
        typ) as valid. ``flow/prbs_ser/constraint.sdc`` holds the 800 ps clock and the
        multicycle path (4 for setup, 3 for hold) through the muxes' A1 pins. ``make sta``
-       (``welts/sta.py``, ``tests/test_sta.py``) finds 1.703 Gb/s at typ on the extracted block,
+       (``welts/sta.py``, ``tests/test_sta.py``) finds 1.705 Gb/s at typ on the extracted block,
        and ``signoff run signoff/prbs.toml`` holds ``target_rate`` and ``runs_at_target`` (the
        rate bench at 1.25 Gb/s, 135 bits, no error) at typ.
      - nothing left

@@ -47,7 +47,7 @@ structural netlist match the PRBS7 model `welts/prbs.py` in Icarus, and so does 
 netlist with its SDF. `signoff/prbs.toml` judges the block on its extracted netlist: DRC, LVS
 against the final netlist written over the cells' CDL, and the rate bench (`welts/rate.py`,
 ngspice at every corner against `welts/prbs.py`), with the XOR-feedback fault planted.
-OpenSTA on the extracted block gives 1.703 Gb/s at typ against the 1.25 Gb/s target.
+OpenSTA on the extracted block gives 1.705 Gb/s at typ against the 1.25 Gb/s target.
 `doc/prbs_ser.md` describes it.
 Every item not met yet, and every cell, block, bench, fault and release of the plan not built
 yet, is a row of `signoff/pending`.

@@ -26,8 +26,10 @@ against 3,912, `doc/library.md`).
 | kitref | `signoff run signoff/kitref.toml` | | | 19 s | 49 s | 2 min | 4 min |
 | total | | 17 min 18 s | 37 min 26 s | 20 min 9 s | 56 min 28 s | 28 min | 60 min |
 
-Both runs with the kit reference end under 60 minutes, the 2-core one by 3.5 minutes. Two rows
-are outgrown on both machines, the test step (186 s against 2 min, 503 s against 3 min) and
+A second 8-core run with the kit reference, of commit 132e33f, took 20 min 13 s: test 234 s,
+lib 584 s (196 + 173 + 213), prbs 265 s, kitref 21 s, and the rest as above. Both runs with the
+kit reference end under 60 minutes, the 2-core one by 3.5 minutes. Two rows
+are outgrown on both machines, the test step (186 and 234 s against 2 min, 503 s against 3 min) and
 characterisation (591 s against 6 min, 2,315 s against 20 min). The kit cells' tables take
 6,474 runs at three corners, 204 s on 8 cores and 883 s on 2. The 2-core run is of the commit
 before sg13g2_xor2_1 gained its 3.5 fF load, 192 transient runs more at three corners (1 % of

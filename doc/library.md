@@ -624,15 +624,15 @@ net2 and net1 in the slave, net6 and net4 in the master.
 sg13g2_dfrbpq_2's constraints are left out to hold the CI budget, since its searches would add
 up to 974 runs a corner. signoff's liberty check notes them as missing, and WE_DFFRQ_X2's
 datasheet sets its constraints beside the kit's Liberty alone. `make lib` runs the kit cells
-after ours and prints their runs and time apart: 6,474 runs at three corners in 218 s on 8
-cores (the `make lib` of commit 8683cf4, whose Liberty is committed).
+after ours and prints their runs and time apart: 6,666 runs at three corners in 213 s on 8
+cores (`.ci/run` of commit 132e33f, whose Liberty is committed).
 
 `signoff/kitref.toml` (kind models) judges these files at every corner with logic, liberty,
 arcs and reference. For this kind, arcs also reads each table once between grid points.
 reference takes the median error of every delay and slew table against the kit's own Liberty
 of that corner, at our grid points, where signoff reads the kit's table by interpolation. Its
-bound is 10 % for extracted layouts. `signoff run signoff/kitref.toml` on the Liberty of commit
-8683cf4 passed every check:
+bound is 10 % for extracted layouts. `signoff run signoff/kitref.toml` in `.ci/run` of commit
+132e33f passed every check:
 
 | corner | median, all cells | sg13g2_inv_4 | sg13g2_mux2_2 | sg13g2_xor2_1 | sg13g2_dfrbpq_2 | sg13g2_buf_8 |
 |---|---|---|---|---|---|---|

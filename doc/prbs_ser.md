@@ -92,9 +92,13 @@ scale with the period, so it is given at 800 ps only.
 
 | corner | sta_max_gbps | shortest period | setup slack at 800 ps | hold slack at 800 ps |
 |---|---|---|---|---|
-| typ_1p20V_25C | 1.703 | 587.1 ps | 212.9 ps | 235.7 ps (`le_state_reg` to `frame_reg`) |
-| slow_1p08V_125C | 1.082 | 923.7 ps | -123.7 ps | 119.1 ps (`rst_n` removal at `st3_reg`) |
-| fast_1p32V_m40C | 2.616 | 382.2 ps | 273.2 ps | 145.1 ps (`le_state_reg` to `frame_reg`) |
+| typ_1p20V_25C | 1.705 | 586.4 ps | 213.6 ps | 235.7 ps (`le_state_reg` to `frame_reg`) |
+| slow_1p08V_125C | 1.082 | 924.2 ps | -124.2 ps | 119.2 ps (`rst_n` removal at `st3_reg`) |
+| fast_1p32V_m40C | 2.615 | 382.3 ps | 272.7 ps | 145.3 ps (`le_state_reg` to `frame_reg`) |
+
+These are the figures of `make sta` in `.ci/run` of commit 132e33f. The Liberty's 50 ps slew
+row (`doc/library.md`) moved them by at most 0.7 ps from the runs before it (1.703, 1.082 and
+2.616 Gb/s), and the path details and the hand sum below are from those runs.
 
 At every corner the limiting path is the one-bit path from the word counter through one XOR2
 and the decode MUX2 into the load-enable flops (`cnt0_reg` to `le_sh0_reg`). The slow corner
