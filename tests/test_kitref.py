@@ -13,12 +13,11 @@ from welts.char import models
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff/kitref.toml"
-KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 
 def kit_subckt(name):
     """(ports, nets) of a kit cell's schematic."""
-    text = (models.pdk_root() / models.KIT / KIT_CDL).read_text()
+    text = models.stdcell("cdl").read_text()
     m = re.search(rf"^\.SUBCKT {name} (.*?)$(.*?)^\.ENDS", text, re.S | re.M | re.I)
     if not m:
         raise KeyError(f"no {name} in the kit's CDL")
@@ -109,3 +108,19 @@ def test_a_library_name_other_than_ours_or_the_kit_s_fails():
     assert "library (kitref_typ_1p20V_25C)" in "\n".join(liberty.library_header(c, (), "kitref"))
     with pytest.raises(liberty.LibertyError):
         liberty.library_header(c, (), "nokit")
+
+
+def test_midpoints_read_their_cells_from_the_liberty_file(tmp_path):
+    from welts.char import midpoints as MP
+    path = ROOT / "lib/kitref_typ_1p20V_25C.lib"
+    names = liberty.cell_names(liberty.read_file(path))
+    assert names == cells.kit_cells()
+    assert MP.timed_cells(names) == [n for n in names if n not in ("sg13g2_tiehi", "sg13g2_tielo")]
+    # a library with no timed cell stops the run
+    tie_only = tmp_path / "kitref_typ_1p20V_25C.lib"
+    text = path.read_text()
+    tie_only.write_text(text[:text.index("  cell (")] + text[text.index("  cell (sg13g2_tiehi)"):])
+    with pytest.raises(SystemExit, match="no cell with arcs"):
+        MP.main([str(tie_only)])
+    with pytest.raises(KeyError):
+        MP.timed_cells(["nokit"])

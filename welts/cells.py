@@ -47,10 +47,8 @@ CELLS = [
 ]
 
 
-# The kit cells nearest to ours, characterised by welts.char on their extracted layouts as ours
-# are (build/lib/kitref_CORNER.lib, signoff/kitref.toml). ours: the cell each stands beside. The
-# flip-flop's nodes are the kit schematic's nets: slave net5 (Q's level), net2, and net1 = !net5
-# before the output stage; master net6 (= !D while open) and net4 = !net6.
+# The kit cells nearest to ours, characterised as ours are (signoff/kitref.toml); ours: the
+# cell each stands beside. The flip-flop's nodes are nets of the kit's schematic.
 KIT_CELLS = [
     dict(name="sg13g2_inv_4", family="inv", drive=4, pins=(("A", "input"), ("Y", "output")),
          logic={"Y": "!A"}, ours="WE_INV_X4"),

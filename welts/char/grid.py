@@ -27,7 +27,7 @@ LOADS_PF = {
 LOADS_PF.update({
     "sg13g2_inv_4": LOADS_PF["WE_INV_X4"],
     "sg13g2_mux2_2": LOADS_PF["WE_MUX2_X2"],
-    "sg13g2_xor2_1": tuple(sorted({x for x in LOADS_PF["WE_XOR2_X2"] if x < 0.3} | {0.0035, 0.30})),
+    "sg13g2_xor2_1": (0.001, 0.0035, 0.0065, 0.014, 0.020, 0.0234, 0.033, 0.045, 0.083, 0.167, 0.30),
     "sg13g2_dfrbpq_2": LOADS_PF["WE_DFFRQ_X2"],
     "sg13g2_buf_8": LOADS_PF["WE_BUF_X8"],
 })
@@ -103,13 +103,8 @@ STAND = 0.10
 BRACKET_NS = (-0.4, 0.8)
 BRACKET_PER_RAMP = 0.3
 PULSE_SPAN_NS = 0.6
-# Only the anchor point of each 4 x 4 table bisects its whole bracket. Every other point
-# first bisects a window about a limit predicted from its near points (seq.near), 256
-# grid steps wide from the one next to it on the anchor's row or column, 128 from a line
-# through two in line and 32 from a plane through three of a square. A window whose steps
-# all pass, or all fail, may not hold the limit, and the whole bracket follows. A corner
-# may have SEARCH_MISSES such windows (11 to 13 seen, six of them the pulses at 18.6 ps
-# slew that fail at their ramp), and one more fails it, to keep the run budget.
+# Search windows (doc/library.md, the flip-flop): grid steps by the count of near points
+# that predict the limit; a corner may have SEARCH_MISSES windows that miss (11 to 13 seen).
 SEARCH_ANCHOR = (1, 1)
 SEARCH_WINDOW_STEPS = {1: 256, 2: 128, 3: 32}
 SEARCH_MISSES = 24

@@ -365,6 +365,11 @@ ARC_TABLES = {"combinational": DELAY_TABLES, "rising_edge": DELAY_TABLES,
               "clear": ("cell_fall", "fall_transition")}
 
 
+def cell_names(lib):
+    """The names of a library's cells, in its order."""
+    return [_unquote(g.args[0]) for g in lib.get_groups("cell")]
+
+
 def cell(lib, name):
     """dict(area, leakage, leakage_states, pins, timing, power, constraints, own_power,
     conditional) of one cell.

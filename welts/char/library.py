@@ -11,13 +11,11 @@ from welts.char import run as R
 from welts.char import seq
 from welts.lef import macro_size, parse as parse_lef
 
-KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-
 
 def area(name, kit_lef=None):
     """A cell's area in um2: ours from its built LEF, a kit cell's from the kit's LEF."""
     if cells.is_kit(name):
-        text = kit_lef if kit_lef is not None else (models.pdk_root() / models.KIT / KIT_LEF).read_text()
+        text = kit_lef if kit_lef is not None else models.stdcell("lef").read_text()
         w, h = macro_size(text, name)
     else:
         w, h = parse_lef(pathlib.Path(f"build/cells/{name}.lef").read_text())["size"]
@@ -50,7 +48,7 @@ def write(out, library, names, corners, tasks, results, found, areas):
             pairs = [(t, r) for t, r in zip(tasks, results)
                      if t["cell"] == n and t["corner"]["name"] == c["name"]]
             tran, ops = R.runs([t for t, _ in pairs])
-            # the searches' bound holds the budget; the runs they took are printed
+            # budget on the searches' bound
             bound = seq.search_runs(n, c) if n in found else 0
             search = sum(s["runs"] for s, _, _ in found[n][c["name"]]) if n in found else 0
             budget = G.SEQ_RUN_BUDGET if cells.cell(n).get("ff") else G.RUN_BUDGET

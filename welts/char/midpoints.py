@@ -105,11 +105,8 @@ def worst(rows):
 
 
 def timed_cells(names=None):
-    return [n for n in (names or cells.built()) if cells.cell(n).get("ff") or L.arcs(cells.cell(n))]
-
-
-# Liberty file prefix -> the cells it holds
-LIBRARIES = {"welts": cells.built, "kitref": cells.kit_cells}
+    names = cells.built() if names is None else names
+    return [n for n in names if cells.cell(n).get("ff") or L.arcs(cells.cell(n))]
 
 
 def run(lib_path, corner_name, names, folder, workers=None, extracted="build/extracted"):
@@ -141,11 +138,11 @@ def main(argv):
     if len(argv) != 1:
         raise SystemExit("usage: python -m welts.char.midpoints build/lib/welts_typ_1p20V_25C.lib")
     lib_path = pathlib.Path(argv[0])
-    library, _, corner_name = lib_path.stem.partition("_")
-    if library not in LIBRARIES:
-        raise SystemExit(f"welts.char.midpoints: {lib_path.name} is none of {', '.join(LIBRARIES)}")
-    found = run(lib_path, corner_name, timed_cells(LIBRARIES[library]()), "build/midpoints",
-                len(os.sched_getaffinity(0)))
+    corner_name = lib_path.stem.partition("_")[2]
+    names = timed_cells(liberty.cell_names(liberty.read_file(lib_path)))
+    if not names:
+        raise SystemExit(f"welts.char.midpoints: {lib_path} holds no cell with arcs")
+    found = run(lib_path, corner_name, names, "build/midpoints", len(os.sched_getaffinity(0)))
     misses = 0
     for n, rows in found.items():
         bad = [r for r in rows if not r["ok"]]

@@ -115,6 +115,13 @@ def pdk_root():
     return pathlib.Path(root)
 
 
+def stdcell(view, root=None):
+    """A file of the kit's standard cells: "lef", "cdl" or "lib/sg13g2_stdcell_CORNER.lib"."""
+    base = (root or pdk_root()) / KIT / "libs.ref/sg13g2_stdcell"
+    files = {"lef": "lef/sg13g2_stdcell.lef", "cdl": "cdl/sg13g2_stdcell.cdl"}
+    return base / files.get(view, view)
+
+
 def model_lines(c, root=None):
     """The .lib and .include lines of corner c, as signoff's decks load them."""
     m = (root or pdk_root()) / KIT / "libs.tech/ngspice/models"

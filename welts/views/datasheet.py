@@ -158,11 +158,11 @@ def ref_lib_path(corner):
 
 
 def kit_lib_path(corner):
-    return models.pdk_root() / models.KIT / KIT_DIR / "lib" / KIT_LIB_NAME.replace("CORNER", corner)
+    return models.stdcell("lib/" + KIT_LIB_NAME.replace("CORNER", corner))
 
 
 def kit_lef_path():
-    return models.pdk_root() / models.KIT / KIT_DIR / "lef" / KIT_LEF_NAME
+    return models.stdcell("lef")
 
 
 def sig(x, n=3):
