@@ -94,11 +94,13 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - signoff plants a fault in a copy and re-runs its build and check, which for the spec row
        is the block flow, extraction and the three-corner bench again
      - cost
-     - The fault is a ``command`` fault on an Icarus comparison (seconds). Its spec-row form is
-       ``release = true``.
+     - The fault is a ``command`` fault on an Icarus comparison (seconds). No rate-bench form
+       is planned: with the cut, the flow removes the dead cone behind it (fb0 and the four
+       cells that feed only it), so the block that the bench would simulate no longer holds
+       the fault, and ``welts.block`` stops ``make block`` on the lost cells.
      - ``faults`` in ``signoff run signoff/prbs.toml``: ``xor_feedback_cut`` caught by
        ``make prbs-cells``
-     - the spec-row form with ``release = true`` (``plan:fault:xor_feedback_cut_rate``)
+     - nothing left
    * - DR6
      - characterisation does not fit 2 cores
      - 7 x 7 constraint grids and 12 bisection steps need about 3,900 runs a corner for the DFF

@@ -140,3 +140,25 @@ def test_an_edge_after_its_input_window_fails():
     w = inverter_fall()
     with pytest.raises(M.MeasureError):
         M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001, t0_ns=2.0)
+
+
+def test_a_stopped_run_takes_its_leakage_and_owes_a_rising_load_its_last_step():
+    # The supply leaks 1 uA before and after; Y stops 1 mV short of the rail.
+    w = inverter_fall(end_ps=400)
+    w["v(a)"] = [VDD - v for v in w["v(a)"]]
+    w["v(y)"] = [VDD - v - (0.001 if x > 320 * PS else 0.0) for v, x in zip(w["v(y)"], w["time"])]
+    w["i(va)"] = [-i for i in w["i(va)"]]
+    w["i(vvdd)"] = [i - 1e-6 for i in w["i(vvdd)"]]
+    leak = VDD * 1e-6
+    m = M.edge(w, "A", "Y", "fall", "rise", VDD, 0.005, leak_after=leak)
+    # 12 fJ less 7.2 fJ of the load, and 5 fF x 1 mV x 1.2 V = 0.006 fJ still owed
+    assert m["energy"] == pytest.approx(0.012 - 0.0072 + 0.000006, abs=2e-4)
+    # A leakage twice the true one takes 1.2 uW x 300 ps = 0.36 fJ more.
+    twice = M.edge(w, "A", "Y", "fall", "rise", VDD, 0.005, leak_after=2 * leak)
+    assert m["energy"] - twice["energy"] == pytest.approx(0.00036, rel=2e-2)
+
+
+def test_a_falling_output_owes_nothing():
+    w = inverter_fall()
+    assert (M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001, leak_after=0.0)["energy"]
+            == pytest.approx(M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001)["energy"], abs=1e-12))

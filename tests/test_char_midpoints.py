@@ -98,9 +98,14 @@ def test_the_plan_runs_each_arc_at_every_slew_row_and_midpoint(committed):
     c = liberty.cell(committed, "WE_INV_X4")
     tasks = MP.plan("WE_INV_X4", TYP, c)
     mids = MP.between(G.loads("WE_INV_X4"))
-    assert len(tasks) == 2 * len(G.SLEWS_NS)
-    for t in tasks:
-        assert [p["loads"]["Y"] for p in t["points"]] == pytest.approx(mids)
+    for edge in ("rise", "fall"):
+        points = [p for t in tasks if t["arc"][3] == edge for p in t["points"]]
+        assert sorted(p["index"] for p in points) == [
+            (i, j) for i in range(len(G.SLEWS_NS)) for j in range(len(mids))]
+        for p in points:
+            assert p["loads"]["Y"] == pytest.approx(mids[p["index"][1]])
+            # delay and slew only: the run stops once Y is within half the measure's 1 %
+            assert p["stop"][3] == G.SETTLED / 2 and "final" not in p
 
 
 @pytest.fixture(scope="module")

@@ -7,6 +7,7 @@ from welts.char import library
 from welts.char import logic as L
 from welts.char import models
 from welts.char import run as R
+from welts.char import spice as S
 
 TYP = models.corner("typ_1p20V_25C")
 
@@ -108,3 +109,21 @@ def test_tables_without_operating_points_fail():
     res = fake_results(tasks, lambda a, ij: 0.1)
     with pytest.raises(ValueError):
         R.tables("WE_INV_X4", TYP, tasks[:-1], res[:-1])
+
+
+def test_runs_that_stop_once_settled_need_their_cell_s_operating_points(tmp_path):
+    tasks = [t for t in R.plan("WE_INV_X4", TYP) if t["kind"] == "tran"]
+    with pytest.raises(S.SpiceError, match="no operating points"):
+        R.execute(tasks, {"WE_INV_X4": "nokit.spice"}, tmp_path, workers=1)
+
+
+def test_leakage_after_is_the_one_operating_point_of_the_final_state():
+    (op,) = [t for t in R.plan("WE_MUX2_X2", TYP) if t["kind"] == "op"]
+    states = R.leakage(op, [dict(state=s, leak=0.0, supply=float(k)) for k, (s, _) in enumerate(op["states"])])
+    point = dict(final={"A0": 1, "A1": 0, "S": 1})
+    k = [n for n, (s, _) in enumerate(op["states"]) if s == point["final"]][0]
+    assert R.leak_after(point, states, "x") == pytest.approx(k * 1e-12)
+    with pytest.raises(S.SpiceError):
+        R.leak_after(dict(final={"A0": 1}), states, "x")
+    with pytest.raises(S.SpiceError):
+        R.leakage(op, [])

@@ -67,11 +67,11 @@ def test_the_flip_flop_keeps_its_run_budget():
     # DR6: the characteriser prints these counts, and each corner stays in budget.
     for c in models.corners():
         tran, ops = R.runs(Q.plan(NAME, c))
-        # CLK->Q, two edges, and RESET_B->Q, two clock states x two D levels, 8 slews x 8
+        # CLK->Q, two edges, and RESET_B->Q, two clock states x two D levels, 8 slews x 6
         # loads each; the own energy of three pins in two side states, 8 slews each; 12
         # leakage states; the searches' bound.
-        assert (tran, ops) == (2 * 64 + 4 * 64 + 48, 12)
-        assert tran + ops + Q.search_runs(NAME, c) == 1418 <= G.SEQ_RUN_BUDGET
+        assert (tran, ops) == (2 * 48 + 4 * 48 + 48, 12)
+        assert tran + ops + Q.search_runs(NAME, c) == 1322 <= G.SEQ_RUN_BUDGET
 
 
 def test_every_search_point_can_be_drawn_from_its_first_step_to_its_far_end():
@@ -350,16 +350,24 @@ def test_tables_with_a_search_missing_fail():
 
 def test_the_clear_arc_runs_every_clock_state_with_d_at_either_level():
     runs = [t for t in Q.plan(NAME, TYP) if t.get("what") == ("rst_q", "fall")]
-    assert sorted(tuple(sorted(t["side"].items())) for t in runs[::len(G.SLEWS_NS)]) == [
-        (("CLK", c), ("D", d)) for c in (0, 1) for d in (0, 1)]
+    sides = [tuple(sorted(t["side"].items())) for t in runs]
+    assert sorted(set(sides)) == [(("CLK", c), ("D", d)) for c in (0, 1) for d in (0, 1)]
+    for side in set(sides):
+        points = [p["index"] for t in runs if tuple(sorted(t["side"].items())) == side for p in t["points"]]
+        assert sorted(points) == [(i, j) for i in range(len(G.SLEWS_NS)) for j in range(len(G.loads(NAME)))]
     for t in runs:
-        w = t["points"][0]["waves"]
-        reset_start = w["RESET_B"][1][0]
-        assert t["nodeset"]["Q"] == 1 and w["RESET_B"][-1][1] == 0
-        if t["side"]["CLK"]:
-            assert w["CLK"][-1][1] == TYP["vdd"] and w["CLK"][2][0] < reset_start
-        else:
-            assert len(w["CLK"]) == 1 and w["CLK"][0][1] == 0
-        # D reaches its level before RESET_B starts to fall, and never moves after it
-        assert w["D"][-1][1] == TYP["vdd"] * t["side"]["D"]
-        assert w["D"][-1][0] < reset_start
+        assert len(t["points"]) <= G.ROWS_A_CHUNK * len(G.loads(NAME))
+        for p in t["points"]:
+            w = p["waves"]
+            reset_start = w["RESET_B"][1][0]
+            assert t["nodeset"]["Q"] == 1 and w["RESET_B"][-1][1] == 0
+            if t["side"]["CLK"]:
+                assert w["CLK"][-1][1] == TYP["vdd"] and w["CLK"][2][0] < reset_start
+            else:
+                assert len(w["CLK"]) == 1 and w["CLK"][0][1] == 0
+            # D reaches its level before RESET_B starts to fall, and never moves after it
+            assert w["D"][-1][1] == TYP["vdd"] * t["side"]["D"]
+            assert w["D"][-1][0] < reset_start
+            # the run may stop once Q has cleared, in the state that the leakage is read at
+            assert p["stop"][:2] == ("Q", 0) and p["stop"][2] > w["RESET_B"][-1][0]
+            assert p["final"] == {"CLK": t["side"]["CLK"], "D": t["side"]["D"], "RESET_B": 0, "Q": 0}

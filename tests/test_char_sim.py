@@ -1,42 +1,61 @@
-"""welts.char on WE_INV_X4's extracted netlist: time step (DR6) and the pool."""
-import copy
-
+"""welts.char on the extracted netlists: time step and options (DR6), the pool, a stopped run."""
 import pytest
 
 from welts.char import grid as G
 from welts.char import models
 from welts.char import run as R
+from welts.char import tolerance as T
 
 TYP = models.corner("typ_1p20V_25C")
 
 
-def row(tasks, edge, slew_index):
-    for t in tasks:
-        if t["kind"] == "tran" and t["arc"][3] == edge and t["points"][0]["index"][0] == slew_index:
-            return t
-    raise KeyError((edge, slew_index))
+# the datasheet's slew row, 96.6 ps
+ROW = G.SLEWS_NS.index(G.POINT_SLEW_NS)
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_tmax_10_ps_agrees_with_1_ps(extracted, tmp_path, edge):
-    # DR6: the 10 ps time step gives each delay of one arc within 0.5 ps of a 1 ps run,
-    # over the second slew row (96.6 ps) and all of its loads.
-    coarse = row(R.plan("WE_INV_X4", TYP), edge, 1)
-    fine = copy.deepcopy(coarse)
-    for p in fine["points"]:
-        p["tmax_ns"] = 0.001
-    nets = {"WE_INV_X4": str(extracted / "WE_INV_X4.spice")}
-    a, b = R.execute([coarse, fine], nets, tmp_path, workers=2)
-    assert len(a) == len(b) == len(G.loads("WE_INV_X4"))
-    for x, y in zip(a, b):
-        assert abs(x["delay"] - y["delay"]) * 1000 <= 0.5, (x["index"], x["delay"], y["delay"])
-        assert abs(x["slew"] - y["slew"]) * 1000 <= 0.5, (x["index"], x["slew"], y["slew"])
+@pytest.mark.parametrize("family", sorted(T.ARCS))
+def test_the_time_step_and_options_agree_with_1_ps(extracted, tmp_path, family):
+    # DR6: the characteriser's step and options give each delay and slew of one arc a
+    # family (both edges, every side state, every load of one slew row) within 0.5 ps of
+    # a 1 ps run with the tight options of REFERENCE_OPTIONS.
+    found, _ = T.run([family], TYP, ROW, [""], tmp_path, extracted=extracted)
+    (rows, _), = found.values()
+    rows = rows[family]
+    assert len(rows) == sum(len(t["points"]) for t in T.tasks(family, TYP, ROW))
+    print(f"\n{family}: worst delay {T.worst(rows, 'delay_ps')['delay_ps']:+.3f} ps, "
+          f"slew {T.worst(rows, 'slew_ps')['slew_ps']:+.3f} ps over {len(rows)} points")
+    assert T.agrees(rows), [r for r in rows if abs(r["delay_ps"]) > 0.5 or abs(r["slew_ps"]) > 0.5]
 
 
 def test_the_pool_gives_the_same_tables_on_one_worker_or_three(extracted, tmp_path):
-    tasks = R.plan("WE_INV_X4", TYP)
+    # both arcs at the first and last slew rows, and the operating points
+    tasks = [dict(t, points=[p for p in t["points"] if p["index"][0] in (0, len(G.SLEWS_NS) - 1)])
+             if t["kind"] == "tran" else t for t in R.plan("WE_INV_X4", TYP)]
+    tasks = [t for t in tasks if t.get("points", True)]
+    assert len(tasks) >= 3
     nets = {"WE_INV_X4": str(extracted / "WE_INV_X4.spice")}
     one = R.execute(tasks, nets, tmp_path / "one", workers=1)
     three = R.execute(tasks, nets, tmp_path / "three", workers=3)
     assert one == three
     assert sorted(p.name for p in (tmp_path / "three").iterdir()) == ["w0", "w1", "w2"]
+
+
+def test_a_stopped_run_keeps_the_energy_of_a_run_two_and_a_half_times_as_long(extracted, tmp_path):
+    # A run stops once its output and the supply's current have settled: WE_XOR2_X2's B
+    # rising X at 18.6 ps, 1 and 600 fF, typ, against the same points run to 2.5 x their
+    # stop time, both with the leakage after the edge from the operating point. An inner
+    # node that settles below 0.1 uA for nanoseconds leaves up to 0.23 fJ (doc/library.md);
+    # the runs to the old stop time read 0.55 fJ low at 600 fF.
+    (task,) = [t for t in [dict(t, points=[p for p in t["points"] if p["index"] in ((0, 0), (0, 10))])
+                           for t in R.plan("WE_XOR2_X2", TYP)
+                           if t["kind"] == "tran" and t["arc"][0] == "B" and t["arc"][2] == {"A": 0}
+                           and t["arc"][3] == "rise"] if t["points"]]
+    long_ = dict(task, points=[dict(p, stop_ns=2.5 * p["stop_ns"]) for p in task["points"]])
+    for p in long_["points"]:
+        del p["stop"]
+    nets = {"WE_XOR2_X2": str(extracted / "WE_XOR2_X2.spice")}
+    ops = [t for t in R.plan("WE_XOR2_X2", TYP) if t["kind"] == "op"]
+    stopped, full, _ = R.execute([task, long_] + ops, nets, tmp_path, workers=2)
+    for a, b in zip(stopped, full):
+        assert abs(a["energy"] - b["energy"]) * 1e3 <= 0.25, (a["index"], a["energy"], b["energy"])
+        assert abs(a["delay"] - b["delay"]) * 1e3 <= 0.01

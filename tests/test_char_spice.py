@@ -78,3 +78,29 @@ def test_subckt_ports(tmp_path):
     assert S.subckt_ports(p, "WE_INV_X4") == ["A", "Y", "VDD", "VSS"]
     with pytest.raises(S.SpiceError):
         S.subckt_ports(p, "WE_TAP")
+
+
+def test_a_stop_line_waits_for_the_settled_output_and_never_tests_the_last_point():
+    line = S.stop_line(1.2, "Y", 1, 0.5, 1e-4, 2.0)
+    assert line.startswith("stop when v(y) > 1.19988 when time > 5e-10 when time < 1.999999998e-09")
+    assert "v(y) < 0.00012 " in S.stop_line(1.2, "Y", 0, 0.5, 1e-4, 2.0)
+    for bad in ((2, 0.5, 1e-4, 2.0), (1, 2.0, 1e-4, 2.0), (1, 0.5, 0.02, 2.0), (1, 0.5, 0.0, 2.0)):
+        with pytest.raises(S.SpiceError):
+            S.stop_line(1.2, "Y", *bad)
+
+
+def test_given_the_leakage_a_stop_also_waits_for_the_supply_s_current_to_fall_back():
+    # 12 nW at 1.2 V: the source delivers 10 nA, which i(vvdd) reads as -10 nA
+    line = S.stop_line(1.2, "Y", 0, 0.5, 1e-4, 2.0, 12e-9)
+    lo, hi = -10e-9 - G.STOP_CURRENT_A, -10e-9 + G.STOP_CURRENT_A
+    assert line.endswith(f" when i(vvdd) > {lo:.9g} when i(vvdd) < {hi:.9g}")
+
+
+def test_a_chunk_deck_clears_each_stop_after_its_run(tmp_path):
+    pts = [dict(point(0.0186, 0.001), stop=("Y", 0, 0.3, 1e-4)), point(2.5074, 1.2)]
+    deck = S.tran_deck(models.corner("typ_1p20V_25C"), "WE_INV_X4", ["A", "Y", "VDD", "VSS"],
+                       tmp_path / "x.spice", ["A"], ["Y"], pts, "t0")
+    lines = deck.splitlines()
+    assert lines.count("delete all") == 1
+    k = next(n for n, l in enumerate(lines) if l.startswith("stop when"))
+    assert lines[k + 1].startswith("tran ") and lines[k + 4] == "delete all"

@@ -37,13 +37,13 @@ def need_venv():
     assert (VENV / "ready").stat().st_mtime >= (ROOT / "pyproject.toml").stat().st_mtime
 
 
-@pytest.mark.parametrize("targets", [("cells",), ("cells", "extract")])
-# make lib takes minutes, so it is left to .ci/run's tree step after the whole build.
-def test_make_writes_only_build(targets, tmp_path):
+# make cells runs first within make cells extract, so one copy covers both steps; make lib
+# takes minutes, so it is left to .ci/run's tree step after the whole build.
+def test_make_writes_only_build(tmp_path):
     need_venv()
     copy_tracked(tmp_path)
     before = digests(tmp_path)
-    make(tmp_path, *targets)
+    make(tmp_path, "cells", "extract")
     assert (tmp_path / "build/cells/WE_INV_X4.gds").is_file()
     assert digests(tmp_path) == before
 

@@ -17,8 +17,8 @@ module WE_DFFRQ_X2 (D, CLK, RESET_B, Q);
     // welts_typ_1p20V_25C: delays at input slew 0.0966 ns, load 0.0468 pF,
     // (RISE, FALL) of the output in ns; limits at constraint grid point (1, 1)
     // (constrained slew 0.0186 ns, related slew 0.0186 ns).
-    (posedge CLK => (Q +: D)) = (0.253496, 0.255113);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.149545, 0.149545);
+    (posedge CLK => (Q +: D)) = (0.253492, 0.255109);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.149546, 0.149546);
     $setuphold(posedge CLK, posedge D, 0.0928965, -0.0296775);
     $setuphold(posedge CLK, negedge D, 0.103607, -0.00587676);
     $recrem(posedge RESET_B, posedge CLK, -0.0915596, 0.173819);

@@ -11,9 +11,9 @@ module WE_MUX2_X2 (A0, A1, S, X);
   specify
     // welts_typ_1p20V_25C at input slew 0.0966 ns, load 0.0468 pF.
     // (RISE, FALL) = delay to the output's rise, to the output's fall (ns).
-    (A0 => X) = (0.175074, 0.192954);
-    (A1 => X) = (0.175214, 0.193177);
-    (S => X) = (0.210279, 0.225953);
+    (A0 => X) = (0.175068, 0.192949);
+    (A1 => X) = (0.175222, 0.193173);
+    (S => X) = (0.210272, 0.225934);
   endspecify
 endmodule
 `endcelldefine

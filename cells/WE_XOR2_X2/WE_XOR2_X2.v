@@ -10,8 +10,8 @@ module WE_XOR2_X2 (A, B, X);
   specify
     // welts_typ_1p20V_25C at input slew 0.0966 ns, load 0.0234 pF.
     // (RISE, FALL) = delay to the output's rise, to the output's fall (ns).
-    (A => X) = (0.168277, 0.154793);
-    (B => X) = (0.177728, 0.157712);
+    (A => X) = (0.168285, 0.154778);
+    (B => X) = (0.177725, 0.157691);
   endspecify
 endmodule
 `endcelldefine

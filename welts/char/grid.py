@@ -12,13 +12,16 @@ SLEWS_NS = (0.0186, 0.050, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 # read 13 % low half way along its first step (DR18). Each index holds its kit cell's second
 # load, the point of the datasheet and of the Verilog specify block (POINT_LOAD_PF).
 # WE_XOR2_X2's 14 fF was placed later on a sweep at every corner, near the load where the
-# slower side state of B's falling output changes at fast_1p32V_m40C.
+# slower side state of B's falling output changes at fast_1p32V_m40C. Points that the rule
+# held without were taken out later, each checked at every corner on ours and the kit cell
+# (doc/library.md): WE_MUX2_X2's 300 fF, WE_DFFRQ_X2's 150 and 300 fF, WE_BUF_X8's 15, 720
+# and 1440 fF.
 LOADS_PF = {
     "WE_INV_X4": (0.001, 0.0075, 0.020, 0.045, 0.0936, 0.19, 0.36, 0.72, 1.2),
-    "WE_MUX2_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.15, 0.30, 0.60),
+    "WE_MUX2_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.15, 0.60),
     "WE_XOR2_X2": (0.001, 0.0065, 0.014, 0.020, 0.0234, 0.033, 0.045, 0.083, 0.167, 0.33, 0.60),
-    "WE_DFFRQ_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.15, 0.30, 0.60),
-    "WE_BUF_X8": (0.001, 0.015, 0.040, 0.090, 0.1872, 0.38, 0.72, 1.44, 2.4),
+    "WE_DFFRQ_X2": (0.001, 0.010, 0.020, 0.0468, 0.077, 0.60),
+    "WE_BUF_X8": (0.001, 0.040, 0.090, 0.1872, 0.38, 2.4),
 }
 # The kit cells (welts.cells.KIT_CELLS) take the index of the cell they stand beside, so that
 # both tables hold the same points. sg13g2_xor2_1 has drive 1: its index stops at the kit's
@@ -53,10 +56,10 @@ DELAY_AT = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
-# Transient set-up. TMAX_NS is shown by tests/test_char_sim.py to agree with 1 ps within
-# 0.5 ps on one arc (DR6). The edge starts after T0_NS; the run stops when the output has
-# had SETTLE_NS plus SETTLE_NS_PER_PF for each pF per unit of drive, and the measure fails
-# if the output is then not within SETTLED of its rail.
+# Transient set-up. TMAX_NS and OPTIONS are shown by tests/test_char_sim.py to agree with
+# 1 ps within 0.5 ps on one arc of every family (DR6). The edge starts after T0_NS; the run
+# stops when the output has had SETTLE_NS plus SETTLE_NS_PER_PF for each pF per unit of
+# drive, and the measure fails if the output is then not within SETTLED of its rail.
 TMAX_NS = 0.010
 T0_NS = 0.05
 SETTLE_NS = 0.5
@@ -65,18 +68,39 @@ SETTLE_NS = 0.5
 # of drive; 25 was too short (10.0 ns needed at 600 fF against 8.08 ns given).
 SETTLE_NS_PER_PF = 40.0
 SETTLED = 0.01
+# A delay table's run stops early, once its output lies within STOP_SETTLED of the rail and
+# the last input ramp has been over for STOP_AFTER_NS; stop_ns stays its limit. Its energy
+# then takes the leakage after the edge from the operating point of the final state, and
+# the charge that a rising output still owes its load.
+STOP_SETTLED = 1e-4
+STOP_AFTER_NS = 0.3
+# ... and once the supply's current lies within STOP_CURRENT_A of its leakage: the output
+# may settle while inner nodes still switch (WE_DFFRQ_X2's clear with the clock high drew
+# 20 to 45 uA for 0.3 ns after Q had settled, 6.5 fJ at slow_1p08V_125C).
+STOP_CURRENT_A = 0.3e-6
 # Fixed options, so that two runs give the same Liberty (rebuilt: 1 % or 0.5 ps). trtol 0.5
 # (ngspice's default is 7) keeps the truncation error of a 10 ps step under 0.5 ps in
 # slew as well as in delay; with the default, slews were up to 0.8 ps off a 1 ps run.
+# The trapezoidal rule takes 4 % fewer Newton steps than gear with stopped runs, and its
+# energies lie within 0.02 fJ of the 1 ps reference, where gear's were up to 0.2 fJ off;
+# with a 12 to 15 ps step it passed 0.5 ps in slew on WE_INV_X4 (doc/ci.md).
 # itl1 500 (default 100): the operating point of twelve sg13g2_dfrbpq_2 states in one deck
 # needs more Newton steps, and after 100 ngspice fell back to gmin stepping, which drops the
 # .nodeset and lost every stored 1. A point that converged within 100 steps is unchanged.
-OPTIONS = ("noinit klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=0.5"
+OPTIONS = ("noinit klu method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=0.5"
            " itl1=500")
 
-# Points of an arc run in chunks of one slew row: each chunk is one ngspice process that
-# loads the models once and runs the row's loads in a .control loop.
-CHUNK = max(len(v) for v in LOADS_PF.values())
+# The reference that a setting of the simulator is held to (welts.char.tolerance): a 1 ps
+# step with the tight options, against which delay and slew agree within STEP_AGREE_PS.
+REFERENCE_TMAX_NS = 0.001
+REFERENCE_OPTIONS = ("noinit klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
+                     " trtol=0.5 itl1=500")
+STEP_AGREE_PS = 0.5
+
+# Points of an arc run in chunks of ROWS_A_CHUNK slew rows: each chunk is one ngspice process
+# that loads the models once and runs its points in a .control loop.
+ROWS_A_CHUNK = 4
+CHUNK = ROWS_A_CHUNK * max(len(v) for v in LOADS_PF.values())
 
 # Run budget per cell and corner (DR6): the architecture's CI budget holds about 1,000
 # runs a corner for the cells other than the flip-flop.
@@ -118,8 +142,11 @@ PREAMBLE_NS = 0.5
 SEQ_CHUNK = 6
 # A search step decides pass or fail against a reference run made with the same options,
 # so it keeps ngspice's default truncation tolerance (trtol 7): half the iterations of
-# OPTIONS' trtol 0.5 on a flip-flop run (1,100 against 1,934), and still fixed.
-SEARCH_OPTIONS = OPTIONS.replace("trtol=0.5", "trtol=7")
+# trtol 0.5 on a flip-flop run (1,100 against 1,934), and still fixed. It stays on gear:
+# the trapezoidal rule with a 15 ps step took 19 % less time and moved 6 of 120 limits at
+# typ_1p20V_25C by one grid step, up to 3 ps.
+SEARCH_OPTIONS = ("noinit klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=7"
+                  " itl1=500")
 # The flip-flop's run budget per corner (DR6): delay and energy tables, leakage states,
 # and the most runs of the 120 constraint searches (seq.search_runs).
 SEQ_RUN_BUDGET = 1600

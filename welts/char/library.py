@@ -1,6 +1,8 @@
 """Every built cell and every kit cell of the reference, at every corner, into Liberty."""
+import multiprocessing
 import os
 import pathlib
+import resource
 import time
 
 from welts import cells
@@ -69,8 +71,35 @@ def write(out, library, names, corners, tasks, results, found, areas):
     return total
 
 
+def core_seconds():
+    """CPU time of the ended workers and their ngspice runs; each pool ends with its call."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def kit_reference(out, kit, corners, paths, areas, workers, spent=None):
+    """The kit cells' tables into OUT/kitref_CORNER.lib; the flip-flop's constraints are
+    left out to hold the CI budget. spent: a shared value that takes its core-seconds."""
+    t1, c1 = time.monotonic(), core_seconds()
+    kit_tasks = [t for c in corners for n in kit for t in plan(n, c)]
+    kit_results = R.execute(kit_tasks, paths, "build/char/kit", workers)
+    kt = write(out, "kitref", kit, corners, kit_tasks, kit_results, {}, areas)
+    cost = core_seconds() - c1
+    if spent is not None:
+        spent.value = cost + sum(resource.getrusage(resource.RUSAGE_SELF)[:2])
+    print(f"welts.char: kit reference: {sum(kt)} runs ({kt[0]} transient runs, {kt[1]} operating "
+          f"points) in {time.monotonic() - t1:.1f} s, {cost:.0f} core-s", flush=True)
+
+
+def beside(*args):
+    """The kit reference at a lower priority, so that the searches' passes keep their cores
+    and the kit cells' runs take those that the passes leave idle."""
+    os.nice(10)
+    kit_reference(*args)
+
+
 def main(out="build/lib"):
-    t0 = time.monotonic()
+    t0, c0 = time.monotonic(), core_seconds()
     ours, kit = cells.built(), cells.kit_cells()
     paths = netlists(ours + kit)
     areas = {n: area(n) for n in ours + kit}
@@ -78,29 +107,40 @@ def main(out="build/lib"):
     workers = len(os.sched_getaffinity(0))   # nproc: the cores this process may use
 
     def execute(ts):
-        return R.execute(ts, paths, "build/char", workers)
+        return R.execute(ts, paths, "build/char/ours", workers)
 
-    # our tables, then the flip-flop's searches, every corner stepped together
+    # our tables first
     tasks = [t for c in corners for n in ours for t in plan(n, c)]
     print(f"welts.char: {len(tasks)} tasks on {workers} workers")
     results = execute(tasks)
-    print(f"welts.char: tables in {time.monotonic() - t0:.1f} s")
-    found = {}
-    for n in ours:
-        if cells.cell(n).get("ff"):
-            t1 = time.monotonic()
-            found[n] = seq.constraints(n, corners, execute)
-            print(f"welts.char: {n} constraint searches in {time.monotonic() - t1:.1f} s")
-    total = write(out, "welts", ours, corners, tasks, results, found, areas)
-    print(f"welts.char: {sum(total)} runs in all: {total[0]} transient runs, {total[1]} operating "
-          f"points, {total[2]} search runs")
+    print(f"welts.char: tables in {time.monotonic() - t0:.1f} s, {core_seconds() - c0:.0f} core-s",
+          flush=True)
 
-    # the kit reference: the same tables of the kit cells; the flip-flop's constraints are
-    # left out to hold the CI budget
-    t1 = time.monotonic()
-    kit_tasks = [t for c in corners for n in kit for t in plan(n, c)]
-    kit_results = execute(kit_tasks)
-    kt = write(out, "kitref", kit, corners, kit_tasks, kit_results, {}, areas)
-    print(f"welts.char: kit reference: {sum(kt)} runs ({kt[0]} transient runs, {kt[1]} operating "
-          f"points) in {time.monotonic() - t1:.1f} s")
-    print(f"welts.char: wall time {time.monotonic() - t0:.1f} s")
+    # The kit reference runs in a process of its own beside the flip-flop's searches,
+    # whose last passes hold too few runs to keep every worker busy.
+    fork = multiprocessing.get_context("fork")
+    spent = fork.Value("d", 0.0)
+    kit_run = fork.Process(target=beside, args=(out, kit, corners, paths, areas, workers, spent))
+    kit_run.start()
+    found = {}
+    try:
+        for n in ours:
+            if cells.cell(n).get("ff"):
+                t1, c1 = time.monotonic(), core_seconds()
+                found[n] = seq.constraints(n, corners, execute)
+                # a pool's start reaps the kit reference's process once it has ended
+                ended = kit_run.exitcode is not None
+                cost = core_seconds() - c1 - (spent.value if ended else 0)
+                print(f"welts.char: {n} constraint searches in {time.monotonic() - t1:.1f} s, "
+                      f"{cost:.0f} core-s", flush=True)
+        total = write(out, "welts", ours, corners, tasks, results, found, areas)
+        print(f"welts.char: {sum(total)} runs in all: {total[0]} transient runs, {total[1]} "
+              f"operating points, {total[2]} search runs", flush=True)
+    except BaseException:
+        kit_run.terminate()
+        kit_run.join()
+        raise
+    kit_run.join()
+    if kit_run.exitcode != 0:
+        raise SystemExit(f"welts.char: the kit reference failed (exit {kit_run.exitcode})")
+    print(f"welts.char: wall time {time.monotonic() - t0:.1f} s, {core_seconds() - c0:.0f} core-s")

@@ -53,13 +53,16 @@ def _index(t, t0):
     return k
 
 
-def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS):
+def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS, leak_after=None):
     """Delay, slew (ns), internal energy (pJ) and input charge (pC) of one run.
 
     w is a read_wrdata result; the measured edge of `pin` is its last one, and its ramp
     starts at t0_ns (a sequence's earlier edges come before). Energy: the supplies'
     energy from t0 to the end of the run, less their leakage before and after the edge,
-    less the load's C vdd^2 when the output rises (the supply charges it).
+    less the load's C vdd^2 when the output rises (the supply charges it). leak_after (W):
+    the supplies' power in the final state, for a run that stopped once the output settled;
+    a rising output is then owed the charge of its last step to the rail. Without it the
+    run's last sample stands for the leakage after the edge.
     """
     t, vin, vout = w["time"], w[f"v({pin.lower()})"], w[f"v({out.lower()})"]
     up_in, up_out = in_edge == "rise", out_edge == "rise"
@@ -76,8 +79,10 @@ def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS):
     slew = hi - lo if up_out else lo - hi
     p = [-vdd * i for i in w["i(vvdd)"]]
     supply = integral(t, p, t0, t[-1])
-    leak = p[k0] * (t_in - t0) + p[-1] * (t[-1] - t_in)
-    energy = supply - leak - (load_pf * 1e-12 * vdd ** 2 if up_out else 0.0)
+    after = p[-1] if leak_after is None else leak_after
+    leak = p[k0] * (t_in - t0) + after * (t[-1] - t_in)
+    owed = vdd * load_pf * 1e-12 * (vdd - vout[-1]) if up_out and leak_after is not None else 0.0
+    energy = supply + owed - leak - (load_pf * 1e-12 * vdd ** 2 if up_out else 0.0)
     charge = -integral(t, w[f"i(v{pin.lower()})"], t0, t[-1])
     return dict(delay=(t_out - t_in) * 1e9, slew=slew * 1e9, energy=energy * 1e12,
                 charge=charge * 1e12)
@@ -138,7 +143,7 @@ def sequence(w, pt, vdd):
                            f"point lost the stored {pt['stored']}")
     if kind == "edge":
         pin, in_edge, out_edge, t0 = args
-        return edge(w, pin, out, in_edge, out_edge, vdd, load, t0)
+        return edge(w, pin, out, in_edge, out_edge, vdd, load, t0, pt.get("leak_after"))
     if kind == "passive":
         pin, first, ta, tb = args
         return passive(w, pin, first, ta, tb, vdd)

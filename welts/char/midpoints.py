@@ -35,12 +35,23 @@ def load_index(lib_cell, name):
 
 
 def plan(name, corner, lib_cell):
-    """Runs of every arc and side state at every slew row and every midpoint load."""
+    """Runs of every arc and side state at every slew row and every midpoint load.
+
+    Only delay and slew are compared, so a run stops once its output has settled as far as
+    the measure asks (half of SETTLED), with no energy to account for after it."""
     mids = between(load_index(lib_cell, name))
     if cells.cell(name).get("ff"):
-        return [t for t in seq.plan(name, corner, loads=mids)
-                if t.get("what", ("op",))[0] in ("clk_q", "rst_q")]
-    return [t for t in R.plan(name, corner, loads=mids) if t["kind"] == "tran"]
+        tasks = [t for t in seq.plan(name, corner, loads=mids)
+                 if t.get("what", ("op",))[0] in ("clk_q", "rst_q")]
+    else:
+        tasks = [t for t in R.plan(name, corner, loads=mids) if t["kind"] == "tran"]
+    for t in tasks:
+        for p in t["points"]:
+            out, level, _, _ = p["stop"]
+            ramps = max(w[-1][0] for w in p["waves"].values() if len(w) > 1)
+            p["stop"] = (out, level, ramps, G.SETTLED / 2)
+            del p["final"]
+    return tasks
 
 
 def simulated(name, tasks, results):

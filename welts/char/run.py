@@ -31,8 +31,8 @@ def waves(cell, vdd, pin, edge, side, slew_ns):
 def plan(name, corner, loads=None):
     """Tasks of one combinational cell at one corner: [dict(kind, cell, corner, arc, points|states)].
 
-    A task is one chunk: one slew row of one arc in one side state, or every input state's
-    operating point. loads: the row's loads in pF, the cell's index unless given."""
+    A task is one chunk: ROWS_A_CHUNK slew rows of one arc in one side state, or every input
+    state's operating point. loads: the row's loads in pF, the cell's index unless given."""
     cell = cells.cell(name)
     if cell.get("ff"):
         raise ValueError(f"{name} is a flip-flop: welts.char.seq plans its runs")
@@ -42,14 +42,19 @@ def plan(name, corner, loads=None):
     for arc in L.arcs(cell):
         a, y, side, in_edge, out_edge = arc
         row = loads or G.loads(name)
+        final = {**side, a: int(in_edge == "rise")}
+        points = []
         for i, slew in enumerate(G.SLEWS_NS):
-            points = []
+            after = G.T0_NS + G.ramp_ns(slew) + G.STOP_AFTER_NS
             for j, load in enumerate(row):
                 points.append(dict(
                     index=(i, j), waves=waves(cell, vdd, a, in_edge, side, slew),
                     loads={p: (load if p == y else G.MIN_LOAD_PF) for p in outputs},
-                    stop_ns=G.stop_ns(slew, load, cell["drive"])))
-            tasks.append(dict(kind="tran", cell=name, corner=corner, arc=arc, points=points))
+                    stop_ns=G.stop_ns(slew, load, cell["drive"]),
+                    stop=(y, int(out_edge == "rise"), after, G.STOP_SETTLED), final=final))
+        size = G.ROWS_A_CHUNK * len(row)
+        tasks += [dict(kind="tran", cell=name, corner=corner, arc=arc, points=points[k:k + size])
+                  for k in range(0, len(points), size)]
     fs = {y: L.parse(text, inputs) for y, text in (cell["logic"] or {}).items()}
     states = [(s, {y: f(s) for y, f in fs.items()}) for s in L.states(inputs)]
     tasks.append(dict(kind="op", cell=name, corner=corner, states=states))
@@ -107,19 +112,25 @@ def work(job):
             return M.sequence(w, pt, c["vdd"])
     else:
         a, y, side, in_edge, out_edge = task["arc"]
-        deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem)
+        deck = S.tran_deck(c, task["cell"], ports, netlist, ins, outs, task["points"], stem,
+                           options=task.get("options", G.OPTIONS))
         what = task["arc"]
 
         def measure(w, pt):
-            return M.edge(w, a, y, in_edge, out_edge, c["vdd"], pt["loads"][y])
+            return M.edge(w, a, y, in_edge, out_edge, c["vdd"], pt["loads"][y],
+                          leak_after=pt.get("leak_after"))
     S.run(_folder, stem, deck)
     vecs = S.tran_vectors(ins, outs)
     out = []
     for k, pt in enumerate(task["points"]):
         path = _folder / f"{stem}.{k}.txt"
         w = S.read_wrdata(path, vecs)
-        if abs(w["time"][-1] - pt["stop_ns"] * 1e-9) > 1e-15:
-            raise S.SpiceError(f"{path}: ends at {w['time'][-1]:.4g} s, not at the stop time")
+        end = w["time"][-1]
+        if pt.get("stop"):
+            if not pt["stop"][2] * 1e-9 < end <= pt["stop_ns"] * 1e-9 + 1e-15:
+                raise S.SpiceError(f"{path}: ends at {end:.4g} s, outside its stop window")
+        elif abs(end - pt["stop_ns"] * 1e-9) > 1e-15:
+            raise S.SpiceError(f"{path}: ends at {end:.4g} s, not at the stop time")
         try:
             m = measure(w, pt)
         except M.MeasureError as e:
@@ -129,14 +140,63 @@ def work(job):
     return out
 
 
+def leakage(task, result):
+    """[(state with its outputs, supplies' power in W)] of an operating-point task."""
+    if len(result) != len(task["states"]):
+        raise S.SpiceError(f"{task['cell']}: {len(result)} operating points for "
+                           f"{len(task['states'])} states")
+    return [({**state, **expect}, r["supply"] * 1e-12)
+            for (state, expect), r in zip(task["states"], result)]
+
+
+def leak_after(point, states, what):
+    """The supplies' power (W) in the state that a point ends in (its `final` levels)."""
+    found = [w for state, w in states if all(state.get(p) == v for p, v in point["final"].items())]
+    if len(found) != 1:
+        raise S.SpiceError(f"{what}: {len(found)} operating points match the final state "
+                           f"{point['final']}, not one")
+    return found[0]
+
+
+def cost(task, netlists):
+    """A task's rough cost, to hand the pool its longest tasks first: simulated time
+    times the netlist's size."""
+    size = pathlib.Path(netlists[task["cell"]]).stat().st_size
+    return size * sum(p["stop_ns"] for p in task.get("points", []))
+
+
 def execute(tasks, netlists, base, workers=None):
-    """Run every task on a pool of `workers` (default: nproc) processes; results in task order."""
+    """Run every task on a pool of `workers` (default: nproc) processes; results in task order.
+
+    The operating points come first: a run that stops once its output settles (a point
+    with `final` levels) takes the leakage after its edge from its cell's operating points,
+    which must be among the tasks."""
     workers = workers or len(os.sched_getaffinity(0))
     base = pathlib.Path(base)
-    jobs = [(n, t, netlists[t["cell"]]) for n, t in enumerate(tasks)]
+    first = [t for t in tasks if t["kind"] == "op"]
+    have = {(t["cell"], t["corner"]["name"]) for t in first}
+    for t in tasks:
+        key = (t["cell"], t["corner"]["name"])
+        if key not in have and any(p.get("final") for p in t.get("points", [])):
+            raise S.SpiceError(f"{key[0]} at {key[1]}: runs that stop once settled, and no "
+                               f"operating points to take their leakage from")
+    rest = sorted((t for t in tasks if t["kind"] != "op"), key=lambda t: -cost(t, netlists))
     counter = multiprocessing.Value("i", 0)
     with multiprocessing.get_context("fork").Pool(workers, _init, (counter, base)) as pool:
-        return pool.map(work, jobs, chunksize=1)
+        done = pool.map(work, [(n, t, netlists[t["cell"]]) for n, t in enumerate(first)], chunksize=1)
+        states = {(t["cell"], t["corner"]["name"]): leakage(t, r) for t, r in zip(first, done)}
+        ready = []
+        for t in rest:
+            if any(p.get("final") for p in t.get("points", [])):
+                key = (t["cell"], t["corner"]["name"])
+                t = dict(t, points=[dict(p, leak_after=leak_after(p, states[key], f"{key[0]} {key[1]}"))
+                                    if p.get("final") else p for p in t["points"]])
+            ready.append(t)
+        later = pool.map(work, [(len(first) + n, t, netlists[t["cell"]]) for n, t in enumerate(ready)],
+                         chunksize=1)
+    by_id = {id(t): r for t, r in zip(first, done)}
+    by_id.update({id(t): r for t, r in zip(rest, later)})
+    return [by_id[id(t)] for t in tasks]
 
 
 def tables(name, corner, tasks, results):

@@ -49,12 +49,18 @@ def waves(vdd, start, edges):
     return out
 
 
-def point(index, vdd, start, edges, out, load, stop_ns, measure):
+def point(index, vdd, start, edges, out, load, stop_ns, measure, settles_at=None):
+    """One run; settles_at, the output's final level, lets the run stop once it is there."""
     last = max((t50 + ramp(s) / 2 for _, t50, _, s in edges), default=0.0)
     if stop_ns <= last:
         raise SequenceError(f"point {index}: the run stops at {stop_ns} ns, before its last edge ends")
-    return dict(index=index, waves=waves(vdd, start, edges), loads={out: load},
-                stop_ns=stop_ns, measure=measure)
+    pt = dict(index=index, waves=waves(vdd, start, edges), loads={out: load},
+              stop_ns=stop_ns, measure=measure)
+    if settles_at is not None:
+        pt["stop"] = (out, settles_at, last + G.STOP_AFTER_NS, G.STOP_SETTLED)
+        pt["final"] = {p: round(w[-1][1] / vdd) for p, w in pt["waves"].items()}
+        pt["final"][out] = settles_at
+    return pt
 
 
 def inner(cell, slave, master):
@@ -101,7 +107,7 @@ def plan(name, corner, loads=None):
             t = G.LEAD_NS + ramp(slew) / 2
             pts = [point((i, j), vdd, {clk: 0, d: new, rst: 1}, [(clk, t, 1, slew)], q, load,
                          t + ramp(slew) / 2 + _settle(load, drive),
-                         ("edge", clk, "rise", edge, t - ramp(slew) / 2))
+                         ("edge", clk, "rise", edge, t - ramp(slew) / 2), new)
                    for j, load in enumerate(loads)]
             tasks.append(dict(base, what=("clk_q", edge), side={}, nodeset=stored(cell, 1 - new), points=pts))
     # Reset to Q: Q is 1, D at either level; the clock low, or high after a rise that kept
@@ -118,7 +124,7 @@ def plan(name, corner, loads=None):
             for i, slew in enumerate(G.SLEWS_NS):
                 t = t0 + ramp(slew) / 2
                 pts = [point((i, j), vdd, start, pre + [(rst, t, 0, slew)], q, load,
-                             t + ramp(slew) / 2 + _settle(load, drive), ("edge", rst, "fall", "fall", t0))
+                             t + ramp(slew) / 2 + _settle(load, drive), ("edge", rst, "fall", "fall", t0), 0)
                        for j, load in enumerate(loads)]
                 tasks.append(dict(base, what=("rst_q", "fall"), side={clk: c, d: dv},
                                   nodeset=stored(cell, 1), points=pts))
@@ -156,7 +162,21 @@ def plan(name, corner, loads=None):
     for task in tasks:
         for p in task.get("points", []):
             p["stored"] = task["nodeset"][q]
-    return tasks
+    return _rows(tasks, G.ROWS_A_CHUNK * len(loads))
+
+
+def _rows(tasks, size):
+    """The delay tables' tasks, one a slew row, joined into chunks of `size` points."""
+    out = []
+    for t in tasks:
+        last = out[-1] if out else None
+        if (t.get("what", ("",))[0] in ("clk_q", "rst_q") and last is not None
+                and all(last.get(k) == t.get(k) for k in ("kind", "what", "side", "nodeset"))
+                and len(last["points"]) + len(t["points"]) <= size):
+            out[-1] = dict(last, points=last["points"] + t["points"])
+        else:
+            out.append(t)
+    return out
 
 
 # --- constraints -----------------------------------------------------------------------

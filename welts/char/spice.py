@@ -54,8 +54,10 @@ def tran_deck(corner, cell, ports, netlist, inputs, outputs, points, stem, nodes
               options=G.OPTIONS):
     """A deck that runs every point of a chunk and writes STEM.N.txt for point N.
 
-    A point is dict(waves={pin: [(t_ns, v)]}, loads={pin: pF}, stop_ns). nodeset
-    {output: share of vdd} starts a storing cell's operating point in its stored state.
+    A point is dict(waves={pin: [(t_ns, v)]}, loads={pin: pF}, stop_ns), and may hold
+    stop=(output, its final level, ns, share of vdd): the run then ends early, once that output
+    lies within that share of its rail after that time. nodeset {output: share of vdd} starts a
+    storing cell's operating point in its stored state.
     """
     vecs = tran_vectors(inputs, outputs)
     lines = [models.header(corner, f"welts.char {cell} at {corner['name']}: {stem}")]
@@ -69,11 +71,40 @@ def tran_deck(corner, cell, ports, netlist, inputs, outputs, points, stem, nodes
         for p in outputs:
             lines.append(f"alter cload_{p.lower()} = {pt['loads'][p] * 1e-12:.9g}")
         tmax = G.TMAX_NS * 1e-9 if "tmax_ns" not in pt else pt["tmax_ns"] * 1e-9
-        lines.append(f"tran {tmax:.9g} {pt['stop_ns'] * 1e-9:.9g} 0 {tmax:.9g}")
+        tstop = f"{pt['stop_ns'] * 1e-9:.9g}"
+        if pt.get("stop"):
+            lines.append(stop_line(corner["vdd"], *pt["stop"], float(tstop) * 1e9,
+                                   pt.get("leak_after")))
+        lines.append(f"tran {tmax:.9g} {tstop} 0 {tmax:.9g}")
         lines.append(f"wrdata {stem}.{n}.txt " + " ".join(vecs))
         lines.append("destroy all")
+        if pt.get("stop"):
+            lines.append("delete all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def stop_line(vdd, out, level, after_ns, share, stop_ns, leak=None):
+    """ngspice's condition that ends a run once `out` lies within `share` of vdd of the rail
+    of `level` after after_ns, and, given the final state's leakage (W), once the supply's
+    current lies within STOP_CURRENT_A of it.
+
+    A condition met at the run's last point leaves ngspice's pause pending, and the next
+    run of the deck stops at its first point; so it is never tested there."""
+    if level not in (0, 1):
+        raise SpiceError(f"{out}: a stop at level {level!r}, not 0 or 1")
+    if not 0 < after_ns < stop_ns:
+        raise SpiceError(f"{out}: a stop after {after_ns} ns in a run of {stop_ns} ns")
+    if not 0 < share <= G.SETTLED:
+        raise SpiceError(f"{out}: a stop within {share} of vdd, not within the {G.SETTLED} settled")
+    bound = vdd * (1 - share) if level else vdd * share
+    line = (f"stop when v({out.lower()}) {'>' if level else '<'} {bound:.9g} "
+            f"when time > {after_ns * 1e-9:.9g} when time < {stop_ns * (1 - 1e-9) * 1e-9:.12g}")
+    if leak is not None:
+        i = -leak / vdd      # the source's current: negative while it delivers
+        line += (f" when i(vvdd) > {i - G.STOP_CURRENT_A:.9g}"
+                 f" when i(vvdd) < {i + G.STOP_CURRENT_A:.9g}")
+    return line
 
 
 def op_deck(corner, cell, ports, netlist, inputs, outputs, states, stem, nodesets=None):

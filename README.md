@@ -69,8 +69,9 @@ pinned dependencies of `pyproject.toml`.
 The steps of `make`, each one reading only what the one before wrote: `make cells` (Magic:
 GDS and LEF), `make extract` (`signoff extract`, ours and the kit cells of
 `signoff/kitref.toml`), `make lib` (`python -m welts.char`: every built cell and every kit cell
-of the reference at every corner into `build/lib/`, on a pool of nproc workers; it prints its
-runs per cell and corner, and the kit reference's runs and time apart), `make verilog` and `make datasheets` (into `build/cells/`), and
+of the reference at every corner into `build/lib/`, on a pool of nproc workers, the kit
+reference beside the flip-flop's searches; it prints its runs per cell and corner, and the wall
+time and core-seconds of our tables, the searches and the kit reference), `make verilog` and `make datasheets` (into `build/cells/`), and
 `make block` (the platform assembled in `build/platform/` with links to the kit's technology
 LEF and KLayout files, then the flow into `build/block/`, then `python -m welts.block`, which
 fails when the routed netlist lost or changed a cell of the structural one).
@@ -90,6 +91,12 @@ reads the built typical Liberty half way between its loads against ngspice (`pyt
 welts.char.midpoints` takes any built Liberty, the kit reference's too); neither is part of
 `make`, and `tests/test_forms.py` and `tests/test_char_midpoints.py` run them again.
 
+`python -m welts.char.profile [CORNER]` times one chunk of each kind in ngspice (start-up,
+operating points, transient, time steps), and `python -m welts.char.tolerance SETTING...` runs
+one arc of every cell family at a setting of the simulator against the 1 ps reference
+(`doc/ci.md`); neither is part of `make`, and `tests/test_char_sim.py` runs the second at the
+characteriser's own setting.
+
 `make views` copies the built views (Tcl, LEF, site LEF, Verilog, datasheets, Liberty) to
 their committed paths; it is run by hand after a change, never in CI, so that `[[rebuilt]]`
 catches a stale view.
@@ -108,7 +115,8 @@ items; no release is cut while it holds a row.
     welts/            template.py (every number of the grid), cells.py (the cell table),
                       magic.py (Tcl writer and runner), lef.py (LEF reader),
                       layout/ (one generator a family),
-                      char/ (the characteriser; grid.py holds its numbers),
+                      char/ (the characteriser; grid.py holds its numbers; profile.py and
+                      tolerance.py measure its runs),
                       views/ (LEF finisher and site LEF, Verilog, datasheets),
                       prbs.py (PRBS7 model), prbs_sim.py (Icarus runs), sdf.py, yosys.py, block.py,
                       sta.py, schematic.py, rate.py (the block's STA, LVS netlist and rate bench)

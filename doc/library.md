@@ -371,7 +371,8 @@ Its numbers live in `welts/char/grid.py`; the method, in short:
 | pin capacitance | charge drawn from the input's source over its whole edge, over vdd; mean of all runs of that edge | signoff's "charge over swing" |
 | leakage | one operating point per input state, power of all sources; the cell's figure is the mean | |
 | internal energy | the supplies' energy from the edge to the end of the run, less leakage, less C vdd^2 of the load when the output rises | signoff's definition |
-| time step | tmax 10 ps, trtol 0.5, gear | within 0.5 ps of a 1 ps run (`tests/test_char_sim.py`) |
+| run length | a delay table's run stops once its output lies within 0.01 % of the rail and the last input ramp has been over for 0.3 ns; the leakage after the edge is then the operating point of the final state, and a rising output's last step to the rail is added to the supply's energy | within 0.23 fJ of the same run taken 2.5 times as long (below) |
+| time step | tmax 10 ps, trtol 0.5, the trapezoidal rule | within 0.5 ps of a 1 ps run with gear and the same tolerances, on one arc of every family (`tests/test_char_sim.py`) |
 | operating points | up to 500 Newton steps (itl1) | with the default 100, twelve sg13g2_dfrbpq_2 states in one deck fell back to gmin stepping, which drops the `.nodeset`, and every stored 1 was lost |
 
 The characteriser's modules (`welts/char/`), each below the view writers of `welts/views/`:
@@ -401,6 +402,37 @@ and as the kit's Liberty gives them (below, against the kit), at 96.6 ps and the
 second load (93.6 fF for sg13g2_inv_4), a grid point of all three Liberty files, so no side is
 interpolated; a flip-flop's constraints at 18.6 ps on both pins, likewise a grid point of each.
 
+### Run length
+
+A run used to last to a fixed stop time, 0.5 ns plus 40 ns for each pF and unit of drive after
+the input ramp, which WE_XOR2_X2 needs to settle within 1 % at slow_1p08V_125C, and its energy
+took the supply's last sample as the leakage after the edge. Most runs settle far sooner: 47 %
+of the time steps of one arc a family on four slew rows at typ came after the output had settled
+within 1 %. Where a run ended before its inner nodes had, the last sample was no leakage figure
+and the energy read low: WE_XOR2_X2's A->X rise energy at 18.6 ps and 600 fF was 0.795 fJ at slow against
+13.0 fJ now (15.9 against 16.5 fJ at typ), and WE_DFFRQ_X2's clear with the clock high, which
+draws 20 to 45 uA for about 0.3 ns after Q has settled at slow, read 25.0 against 26.2 fJ at
+18.6 ps and 1 fF.
+
+A delay table's run now stops (ngspice's `stop when`) once three things hold: its output lies
+within 0.01 % of the rail, the last input ramp has been over for 0.3 ns, and the supply's
+current lies within 0.3 uA of the final state's leakage. Each cell's operating points run
+first, and the energy takes the leakage after the edge from the one of the final state; a
+rising output is owed vdd x C x its last step to the rail. The fixed stop time stays as the
+limit, and an output not settled there fails the run as before. Against the same points run
+2.5 times as long with the same leakage (three slew rows of one arc a family, every side state
+and load, at each corner; scratch runs), every energy lies within 0.23 fJ, the worst WE_XOR2_X2's
+B rising X at 2507 ps, where an inner node settles for nanoseconds below 0.1 uA.
+`tests/test_char_sim.py` holds WE_XOR2_X2's B rising X at 1 and 600 fF to 0.25 fJ. Delay and slew are taken before the run
+stops, and the Liberty's moved by at most 0.32 ps.
+
+Two hazards of ngspice 45 shape the stop. A condition met at a run's last point leaves the pause
+pending, and the next run of the deck stops at its first point, so the condition is tested only
+before the last point, and a run of one point fails. And with the trapezoidal rule the supply's
+current rings by about 35 nA about its steady value (WE_BUF_X8 at 2.4 pF, typ), so a last
+sample would be no leakage figure either. The midpoint runs (below) compare delay and slew
+only; they stop once the output lies within half of the measure's 1 % after the last ramp.
+
 ### Between load points
 
 A tool reads Liberty between grid points by linear interpolation, and signoff's arcs check
@@ -412,15 +444,16 @@ sweep at typ_1p20V_25C (36 or 37 loads a slew row over every arc and side state,
 scratch folder that was not kept), so that half way between neighbouring loads every delay
 and slew table stays within 3 % or 2 ps of ngspice on every slew row. WE_XOR2_X2's 14 fF
 point was placed later, on a sweep at every corner (below). Each index holds the kit cell's
-second load, the datasheets' point. The runs a corner are those that `make lib` prints.
+second load, the datasheets' point. Six points the rule held without were taken out later
+(below, fewer loads). The runs a corner are those that `make lib` prints.
 
 | cell | loads (fF) | runs a corner | budget |
 |---|---|---|---|
 | WE_INV_X4 | 1, 7.5, 20, 45, 93.6, 190, 360, 720, 1200 | 146 | 1,000 |
-| WE_MUX2_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 | 776 | 1,000 |
+| WE_MUX2_X2 | 1, 10, 20, 46.8, 77, 150, 600 | 680 | 1,000 |
 | WE_XOR2_X2 | 1, 6.5, 14, 20, 23.4, 33, 45, 83, 167, 330, 600 | 708 | 1,000 |
-| WE_DFFRQ_X2 | 1, 10, 20, 46.8, 77, 150, 300, 600 | at most 1,418 | 1,600 |
-| WE_BUF_X8 | 1, 15, 40, 90, 187.2, 380, 720, 1440, 2400 | 146 | 1,000 |
+| WE_DFFRQ_X2 | 1, 10, 20, 46.8, 77, 600 | at most 1,322 | 1,600 |
+| WE_BUF_X8 | 1, 40, 90, 187.2, 380, 2400 | 98 | 1,000 |
 
 WE_XOR2_X2 needs eleven: its worst side state changes with the load at different points on
 each slew row and at each corner, and each change is a bend in the table. Its 704 transient
@@ -477,6 +510,31 @@ folder that was not kept). On the 1263 ps row the first load at which A = 1 is t
 one past it. 14 fF lies near the middle, and its two midpoints came closest at fast on the
 2507.4 ps row (B->X fall, 10.25 fF, +1.4 %, under half its limit, in a second run at the exact
 midpoints).
+
+### Fewer loads
+
+The CI budget's repair took out the points that the rule holds without. For each inner point
+but the datasheets' point, ngspice ran every arc and side state at every slew row at the new
+midpoint of its two neighbours, and the Liberty of the stopped runs was read there between
+those neighbours alone (a scratch script over `welts.char.midpoints`, at all three corners, on
+our cell and on the kit cell that shares its index). A point whose new midpoint stays within
+its limit at every corner on both cells was taken out. Neighbouring points were then checked
+together, over the gap they leave. The worst reading against its limit (3 % or 2 ps):
+
+| cell | taken out (fF) | new gap (fF) | typ | slow | fast | kit cell, worst corner |
+|---|---|---|---|---|---|---|
+| WE_MUX2_X2 | 300 | 150 to 600 | 0.53 | 0.32 | 0.52 | 0.59 (fast) |
+| WE_DFFRQ_X2 | 150, 300 | 77 to 600 | 0.52 | 0.24 | 0.78 | 0.03 (typ) |
+| WE_BUF_X8 | 15 | 1 to 40 | 0.59 | 0.68 | 0.46 | 0.66 (slow) |
+| WE_BUF_X8 | 720, 1440 | 380 to 2400 | 0.72 | 0.44 | 0.70 | 0.70 (fast) |
+
+Every other inner point of WE_INV_X4 and WE_XOR2_X2 left a midpoint past its limit at some
+corner (WE_INV_X4 between 1.5 and 2.1 of it at each point, its A->Y delay at the slowest
+slews), and so did WE_MUX2_X2's 20, 77 and 150 fF, WE_DFFRQ_X2's 10, 20 and 77 fF and
+WE_BUF_X8's 90 fF. WE_MUX2_X2's 10 fF (0.92 of its limit at typ) and WE_BUF_X8's 40 fF (0.94
+at slow) held, and stay: with so little margin, a small change of the layout or the models
+would put them past it. The six points are a tenth of the table runs of ours and the kit's
+and, being heavy loads, more of their time.
 
 ### Between slew points
 

@@ -25,8 +25,8 @@ Delay, slew and energy at 96.6 ps input slew and 187.2 fF load (sg13g2_buf_8's s
 | delay A->X, X rise | ps | 144 | 150 | 168 | 0.96 |
 | delay A->X, X fall | ps | 139 | 147 | 167 | 0.94 |
 | output slew A->X, X rise | ps | 101 | 103 | 105 | 0.99 |
-| output slew A->X, X fall | ps | 74.7 | 81.3 | 85.0 | 0.92 |
-| internal energy A->X, rise + fall | fJ | 64.9 | 69.0 | 77.5 | 0.94 |
+| output slew A->X, X fall | ps | 74.6 | 81.3 | 85.0 | 0.92 |
+| internal energy A->X, rise + fall | fJ | 64.8 | 68.9 | 77.5 | 0.94 |
 | leakage | pW | 662 | 638 | 693 | 1.04 |
 
 ## slow_1p08V_125C: ss, 1.08 V, 125 C
@@ -39,7 +39,7 @@ Delay, slew and energy at 96.6 ps input slew and 187.2 fF load (sg13g2_buf_8's s
 | input capacitance A | fF | 8.49 | 8.83 | 8.00 | 0.96 |
 | delay A->X, X rise | ps | 207 | 215 | 241 | 0.96 |
 | delay A->X, X fall | ps | 200 | 214 | 240 | 0.93 |
-| output slew A->X, X rise | ps | 158 | 160 | 162 | 0.99 |
+| output slew A->X, X rise | ps | 158 | 159 | 162 | 0.99 |
 | output slew A->X, X fall | ps | 121 | 133 | 137 | 0.91 |
 | internal energy A->X, rise + fall | fJ | 51.9 | 55.4 | 62.1 | 0.94 |
 | leakage | pW | 3530 | 3340 | 3370 | 1.06 |
@@ -51,10 +51,10 @@ Delay, slew and energy at 96.6 ps input slew and 187.2 fF load (sg13g2_buf_8's s
 | figure | unit | WE_BUF_X8 | sg13g2_buf_8 (welts.char) | sg13g2_buf_8 (Liberty) | ratio |
 |---|---|---|---|---|---|
 | area | um2 | 19.4 | 23.6 | 23.6 | 0.82 |
-| input capacitance A | fF | 9.22 | 9.56 | 9.25 | 0.96 |
+| input capacitance A | fF | 9.23 | 9.56 | 9.25 | 0.96 |
 | delay A->X, X rise | ps | 103 | 107 | 119 | 0.96 |
 | delay A->X, X fall | ps | 99.9 | 105 | 119 | 0.95 |
-| output slew A->X, X rise | ps | 65.6 | 66.5 | 69.0 | 0.99 |
+| output slew A->X, X rise | ps | 65.5 | 66.6 | 69.0 | 0.98 |
 | output slew A->X, X fall | ps | 51.8 | 55.6 | 59.1 | 0.93 |
 | internal energy A->X, rise + fall | fJ | 81.6 | 86.1 | 97.5 | 0.95 |
 | leakage | pW | 1300 | 1190 | 1300 | 1.09 |

@@ -27,11 +27,11 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's
 | delay CLK->Q, Q rise | ps | 253 | 246 | 277 | 1.03 |
 | delay CLK->Q, Q fall | ps | 255 | 248 | 267 | 1.03 |
 | output slew CLK->Q, Q rise | ps | 105 | 103 | 104 | 1.02 |
-| output slew CLK->Q, Q fall | ps | 74.6 | 79.9 | 82.3 | 0.93 |
+| output slew CLK->Q, Q fall | ps | 74.6 | 80.0 | 82.3 | 0.93 |
 | internal energy CLK->Q, rise + fall | fJ | 55.8 | 51.8 | 58.7 | 1.08 |
 | delay RESET_B->Q, Q fall | ps | 150 | 325 | 338 | 0.46 |
 | output slew RESET_B->Q, Q fall | ps | 78.4 | 80.3 | 82.2 | 0.98 |
-| internal energy RESET_B->Q, Q fall | fJ | 33.0 | 37.1 | 20.3 | 0.89 |
+| internal energy RESET_B->Q, Q fall | fJ | 32.9 | 37.1 | 20.3 | 0.89 |
 | setup, D rise | ps | 92.9 | - | 112 | - |
 | setup, D fall | ps | 104 | - | 112 | - |
 | hold, D rise | ps | -29.7 | - | -61.1 | - |
@@ -41,7 +41,7 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's
 | minimum pulse width, CLK high | ps | 80.2 | - | 89.4 | - |
 | minimum pulse width, CLK low | ps | 183 | - | 131 | - |
 | minimum pulse width, RESET_B low | ps | 165 | - | 109 | - |
-| energy per clock: CLK rise + fall, Q standing | fJ | 26.0 | 22.1 | 31.1 | 1.17 |
+| energy per clock: CLK rise + fall, Q standing | fJ | 26.0 | 22.2 | 31.1 | 1.17 |
 | leakage | pW | 561 | 515 | 573 | 1.09 |
 
 sg13g2_dfrbpq_2's constraints and pulse widths are not characterised by welts.char (left out to hold the CI budget), so those rows compare only with the kit's Liberty.
@@ -59,11 +59,11 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's
 | delay CLK->Q, Q rise | ps | 381 | 372 | 415 | 1.03 |
 | delay CLK->Q, Q fall | ps | 389 | 379 | 404 | 1.03 |
 | output slew CLK->Q, Q rise | ps | 164 | 159 | 161 | 1.03 |
-| output slew CLK->Q, Q fall | ps | 122 | 132 | 134 | 0.93 |
-| internal energy CLK->Q, rise + fall | fJ | 45.0 | 41.7 | 46.4 | 1.08 |
+| output slew CLK->Q, Q fall | ps | 122 | 131 | 134 | 0.93 |
+| internal energy CLK->Q, rise + fall | fJ | 45.1 | 41.8 | 46.4 | 1.08 |
 | delay RESET_B->Q, Q fall | ps | 217 | 502 | 508 | 0.43 |
 | output slew RESET_B->Q, Q fall | ps | 128 | 132 | 134 | 0.97 |
-| internal energy RESET_B->Q, Q fall | fJ | 26.5 | 29.9 | 15.8 | 0.89 |
+| internal energy RESET_B->Q, Q fall | fJ | 26.5 | 29.9 | 15.8 | 0.88 |
 | setup, D rise | ps | 156 | - | 191 | - |
 | setup, D fall | ps | 164 | - | 178 | - |
 | hold, D rise | ps | -46.3 | - | -100 | - |
@@ -73,7 +73,7 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's
 | minimum pulse width, CLK high | ps | 127 | - | 144 | - |
 | minimum pulse width, CLK low | ps | 294 | - | 214 | - |
 | minimum pulse width, RESET_B low | ps | 257 | - | 166 | - |
-| energy per clock: CLK rise + fall, Q standing | fJ | 21.0 | 17.9 | 25.2 | 1.18 |
+| energy per clock: CLK rise + fall, Q standing | fJ | 21.0 | 17.9 | 25.2 | 1.17 |
 | leakage | pW | 2810 | 2680 | 2720 | 1.05 |
 
 sg13g2_dfrbpq_2's constraints and pulse widths are not characterised by welts.char (left out to hold the CI budget), so those rows compare only with the kit's Liberty.
@@ -92,7 +92,7 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's
 | delay CLK->Q, Q fall | ps | 178 | 172 | 185 | 1.03 |
 | output slew CLK->Q, Q rise | ps | 67.9 | 66.3 | 67.7 | 1.03 |
 | output slew CLK->Q, Q fall | ps | 51.4 | 54.4 | 56.4 | 0.94 |
-| internal energy CLK->Q, rise + fall | fJ | 68.9 | 64.2 | 73.6 | 1.07 |
+| internal energy CLK->Q, rise + fall | fJ | 68.9 | 64.1 | 73.6 | 1.07 |
 | delay RESET_B->Q, Q fall | ps | 108 | 222 | 235 | 0.49 |
 | output slew RESET_B->Q, Q fall | ps | 53.8 | 54.7 | 56.3 | 0.98 |
 | internal energy RESET_B->Q, Q fall | fJ | 41.1 | 45.7 | 25.7 | 0.90 |

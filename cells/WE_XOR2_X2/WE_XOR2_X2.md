@@ -29,11 +29,11 @@ Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's s
 | delay A->X, X fall | ps | 155 | 169 | 176 | 0.92 |
 | output slew A->X, X rise | ps | 125 | 216 | 220 | 0.58 |
 | output slew A->X, X fall | ps | 79.4 | 149 | 153 | 0.53 |
-| internal energy A->X, rise + fall | fJ | 30.9 | 20.8 | 15.6 | 1.48 |
+| internal energy A->X, rise + fall | fJ | 31.0 | 20.9 | 15.6 | 1.48 |
 | delay B->X, X rise | ps | 178 | 232 | 215 | 0.77 |
 | delay B->X, X fall | ps | 158 | 168 | 176 | 0.94 |
 | output slew B->X, X rise | ps | 125 | 216 | 211 | 0.58 |
-| output slew B->X, X fall | ps | 80.1 | 149 | 156 | 0.54 |
+| output slew B->X, X fall | ps | 80.0 | 149 | 156 | 0.54 |
 | internal energy B->X, rise + fall | fJ | 31.5 | 17.9 | 14.3 | 1.76 |
 | leakage | pW | 283 | 167 | 185 | 1.69 |
 
@@ -50,12 +50,12 @@ Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's s
 | delay A->X, X fall | ps | 226 | 256 | 264 | 0.88 |
 | output slew A->X, X rise | ps | 194 | 335 | 338 | 0.58 |
 | output slew A->X, X fall | ps | 127 | 246 | 247 | 0.52 |
-| internal energy A->X, rise + fall | fJ | 24.4 | 16.4 | 12.5 | 1.49 |
+| internal energy A->X, rise + fall | fJ | 24.6 | 16.5 | 12.5 | 1.49 |
 | delay B->X, X rise | ps | 262 | 348 | 319 | 0.75 |
-| delay B->X, X fall | ps | 235 | 251 | 258 | 0.94 |
+| delay B->X, X fall | ps | 235 | 251 | 258 | 0.93 |
 | output slew B->X, X rise | ps | 194 | 335 | 328 | 0.58 |
 | output slew B->X, X fall | ps | 127 | 246 | 247 | 0.52 |
-| internal energy B->X, rise + fall | fJ | 25.0 | 14.3 | 11.5 | 1.75 |
+| internal energy B->X, rise + fall | fJ | 25.0 | 14.3 | 11.5 | 1.74 |
 | leakage | pW | 1410 | 851 | 862 | 1.66 |
 
 ## fast_1p32V_m40C: ff, 1.32 V, -40 C
@@ -65,13 +65,13 @@ Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's s
 | figure | unit | WE_XOR2_X2 | sg13g2_xor2_1 (welts.char) | sg13g2_xor2_1 (Liberty) | ratio |
 |---|---|---|---|---|---|
 | area | um2 | 19.4 | 14.5 | 14.5 | 1.33 |
-| input capacitance A | fF | 7.31 | 5.16 | 6.25 | 1.42 |
+| input capacitance A | fF | 7.31 | 5.15 | 6.25 | 1.42 |
 | input capacitance B | fF | 7.29 | 4.73 | 5.49 | 1.54 |
 | delay A->X, X rise | ps | 118 | 157 | 151 | 0.75 |
 | delay A->X, X fall | ps | 110 | 117 | 129 | 0.94 |
 | output slew A->X, X rise | ps | 82.6 | 138 | 144 | 0.60 |
 | output slew A->X, X fall | ps | 60.2 | 106 | 112 | 0.57 |
-| internal energy A->X, rise + fall | fJ | 38.6 | 26.0 | 19.4 | 1.49 |
+| internal energy A->X, rise + fall | fJ | 38.7 | 26.0 | 19.4 | 1.49 |
 | delay B->X, X rise | ps | 125 | 155 | 145 | 0.80 |
 | delay B->X, X fall | ps | 108 | 119 | 133 | 0.91 |
 | output slew B->X, X rise | ps | 80.5 | 138 | 138 | 0.58 |
