@@ -5,6 +5,7 @@ import pytest
 
 from welts import prbs
 from welts import rate
+from welts import rate_study
 from welts.char import models
 from welts.char import spice
 
@@ -157,8 +158,16 @@ def test_the_deck_is_filled_in():
     assert "{" not in text and "}" not in text
     assert "xdut clk frame rst_n sout vdd vss WE_PRBS_SER" in text
     assert "vclk clk 0 pulse(0 1.2 375p 50p 50p 350p 800p)" in text
-    assert "tran 10p 113600p 0 10p" in text
+    assert f"tran {rate.TMAX_PS}p 113600p 0 {rate.TMAX_PS}p" in text
+    assert f".option klu method={rate.METHOD} reltol={rate.RELTOL:g}" in text
     assert "csout sout 0 50f" in text
+
+
+def test_a_study_s_step_reaches_the_deck():
+    text = rate.deck(rate.DECK.read_text(), "typ_1p20V_25C", 1.2, 1.25, 139, "/h.spice", "/n.spice",
+                     ["clk", "frame", "rst_n", "sout", "VDD", "VSS"], 50, 2.5, "trap", 2e-4)
+    assert "tran 2.5p 113600p 0 2.5p" in text
+    assert ".option klu method=trap reltol=0.0002" in text
 
 
 # capture
@@ -184,6 +193,45 @@ def test_a_level_past_the_threshold_is_an_error(tmp_path):
     text = GOOD.replace("6.010000000e-01", "5.990000000e-01")
     bits, _ = rate.capture(waves(tmp_path, text), VDD, CYCLES)
     assert prbs.compare(bits, CYCLES - prbs.LATENCY)["sout_errors"] == 1
+
+
+def test_crossings_fall_in_the_cycle_sampled_after_them(tmp_path):
+    w = waves(tmp_path)
+    at, _ = rate.samples(w, VDD, CYCLES)
+    assert at[4] == pytest.approx(7.4375e-9)
+    moves = rate.transitions(w, VDD, at)
+    assert [t for t, xs in enumerate(moves["v(sout)"]) if xs] == [4, 5, 10]
+    assert [t for t, xs in enumerate(moves["v(frame)"]) if xs] == [4, 5, 8, 9]
+    assert moves["v(frame)"][4] == [pytest.approx(6.82e-9)]
+    setup, hold = rate.margins(at, moves)
+    # sout rises at 6.840 ns, 597.6 ps before its sample; both fall at 7.82 ns, 382.5 ps after one
+    assert setup[0] == pytest.approx(597.6e-12, abs=0.1e-12) and setup[1:] == ("v(sout)", 4)
+    assert hold[0] == pytest.approx(382.5e-12) and hold[2] == 5
+
+
+def test_a_crossing_at_a_sample_is_that_cycle_s(tmp_path):
+    # frame crosses vdd/2 on sample 4 (7.4375 ns), then 1 fs after it
+    at = rate.samples(waves(tmp_path), VDD, CYCLES)[0]
+    for x, cycle, setup in ((at[4], 4, 0.0), (at[4] + 1e-15, 5, 1e-9 - 1e-15)):
+        w = {"time": [0, x, 20e-9], "v(sout)": [0.1] * 3, "v(frame)": [0.1, 0.6, 1.1]}
+        moves = rate.transitions(w, VDD, at)
+        assert [t for t, xs in enumerate(moves["v(frame)"]) if xs] == [cycle]
+        assert rate.margins(at, moves)[0][0] == pytest.approx(setup, abs=1e-18)
+
+
+@pytest.mark.parametrize("sout, frame, worst", [(0.30, 0.31, "v(sout)"), (0.31, 0.30, "v(frame)")])
+def test_the_least_margin_is_picked_either_way(sout, frame, worst):
+    at = [0.0, 1e-9, 2e-9]
+    moves = {"v(sout)": [[], [1e-9 - sout * 1e-9], []], "v(frame)": [[], [], [2e-9 - frame * 1e-9]]}
+    setup, hold = rate.margins(at, moves)
+    assert setup[1] == worst and setup[0] == pytest.approx(min(sout, frame) * 1e-9)
+    assert hold[1] != worst and hold[0] == pytest.approx((1 - max(sout, frame)) * 1e-9)
+
+
+def test_outputs_that_never_move_have_no_margin():
+    margins = rate.margins([0.0, 1e-9], {"v(sout)": [[], []], "v(frame)": [[], []]})
+    assert margins == (None, None)
+    assert rate.say_margin(None) == "no crossing"
 
 
 def test_a_missing_sample_fails(tmp_path):
@@ -252,3 +300,51 @@ def test_without_signoff_s_variables_it_fails(monkeypatch):
     for k in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(k, raising=False)
     assert rate.main([]) == 2
+
+
+# step
+
+def study_tables(text):
+    """Rows of each table of welts.rate_study in a document, as {column: cell}."""
+    tables, head, rows = [], None, None
+    for line in text.splitlines():
+        if not line.startswith("|"):
+            rows = None
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if cells[:4] == ["tmax (ps)", "method", "reltol", "bits differing"]:
+            head, rows = cells, []
+            tables.append(rows)
+        elif rows is not None and not set(line.strip()) <= set("|-"):
+            rows.append(dict(zip(head, cells)))
+    return tables
+
+
+def study_row(rows, tmax_ps, method, reltol):
+    found = [r for r in rows
+             if (float(r["tmax (ps)"]), r["method"], float(r["reltol"])) == (tmax_ps, method, reltol)]
+    assert len(found) == 1, f"{len(found)} rows of tmax {tmax_ps} ps, {method}, reltol {reltol:g}"
+    return found[0]
+
+
+def test_the_bench_s_step_is_the_study_s_and_agrees_at_every_corner():
+    # doc/prbs_ser.md, "Step size": every bit as the reference's, and every crossing no further
+    # from it than with the step of release 0.1
+    tables = study_tables((ROOT / "doc/prbs_ser.md").read_text())
+    assert len(tables) == 2
+    judged = set()
+    for rows in tables:
+        step = study_row(rows, rate.TMAX_PS, rate.METHOD, rate.RELTOL)
+        release = study_row(rows, **rate_study.RELEASE_STEP)
+        assert step["bits differing"] == "0" and step["agrees"] in ("1 ps", "release")
+        for key in (k for k in step if k.startswith("shift at")):
+            assert float(step[key]) <= float(release[key])
+            judged.add(key)
+    assert judged == {"shift at typ (ps)", "shift at slow (ps)", "shift at fast (ps)"}
+
+
+def test_a_study_table_is_read():
+    text = ("| tmax (ps) | method | reltol | bits differing | shift at typ (ps) | agrees |\n"
+            "|---|---|---|---|---|---|\n| 10 | gear | 0.001 | 0 | 4.19 | release |\n\nafter\n| a |\n")
+    assert study_tables(text) == [[{"tmax (ps)": "10", "method": "gear", "reltol": "0.001",
+                                    "bits differing": "0", "shift at typ (ps)": "4.19", "agrees": "release"}]]

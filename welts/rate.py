@@ -1,5 +1,6 @@
 """Rate bench of WE_PRBS_SER: the extracted block in ngspice at one corner, against welts.prbs."""
 import argparse
+import bisect
 import math
 import os
 import pathlib
@@ -23,13 +24,16 @@ CAPTURE = "capture.txt"
 
 # the slow corner runs a little under its own STA rate, as a second opinion on that figure
 SLOW_SHARE = 0.95
-TMAX_PS = 10
+# step (doc/prbs_ser.md, "Step size")
+TMAX_PS = 15
+METHOD = "trap"
+RELTOL = 1e-3
 # clock and reset ramps, 0 to 100 %
 EDGE_PS = 50
 # sample this share of a bit before each rising edge, as the Icarus bench (50 ps of 800 ps)
 EARLY = 1 / 16
 THRESHOLD = 0.5
-OPTIONS = "klu method=gear"
+OUTPUTS = ("v(sout)", "v(frame)")
 STA_NUMBERS = ("sta_max_gbps", "period_min_ps", "setup_slack_ps", "hold_slack_ps")
 
 
@@ -112,7 +116,11 @@ def set_load_ff(text, port):
 
 # deck
 
-def times(gbps, cycles):
+def options(method=METHOD, reltol=RELTOL):
+    return f"klu method={method} reltol={reltol:g}"
+
+
+def times(gbps, cycles, tmax_ps=TMAX_PS):
     """Sources' and run's times in ps: edge k crosses vdd/2 at (k + 1/2) T, reset is released
     at 3.25 T, a quarter bit before edge 1, and the run ends half a bit after edge `cycles`,
     which closes the last cycle."""
@@ -120,14 +128,15 @@ def times(gbps, cycles):
     return dict(period_ps=period, clk_delay_ps=period / 2 - EDGE_PS / 2, edge_ps=EDGE_PS,
                 clk_high_ps=period / 2 - EDGE_PS, rst_start_ps=3.25 * period - EDGE_PS / 2,
                 rst_end_ps=3.25 * period + EDGE_PS / 2, stop_ps=(3 + cycles) * period,
-                tmax_ps=TMAX_PS)
+                tmax_ps=tmax_ps)
 
 
-def deck(template, corner, vdd, gbps, cycles, header, netlist, ports, load_ff):
+def deck(template, corner, vdd, gbps, cycles, header, netlist, ports, load_ff,
+         tmax_ps=TMAX_PS, method=METHOD, reltol=RELTOL):
     values = dict(corner=corner, gbps=gbps, cycles=cycles, header=header, netlist=netlist,
                   ports=" ".join(p.lower() for p in ports), vdd=f"{vdd:g}", load_ff=f"{load_ff:g}",
-                  options=OPTIONS, waves=WAVES)
-    values.update({k: f"{v:.6g}" for k, v in times(gbps, cycles).items()})
+                  options=options(method, reltol), waves=WAVES)
+    values.update({k: f"{v:.6g}" for k, v in times(gbps, cycles, tmax_ps).items()})
     return template.format(**values)
 
 
@@ -159,8 +168,8 @@ def value_at(t, v, at):
     return v[lo] + (v[hi] - v[lo]) * (at - t[lo]) / (t[hi] - t[lo])
 
 
-def capture(waves, vdd, cycles):
-    """[(sout, frame)] of cycles 0 .. cycles-1 and the mean clock period (s). Cycle t is
+def samples(waves, vdd, cycles):
+    """Sample instants of cycles 0 .. cycles-1 and the mean clock period (s). Cycle t is
     sampled EARLY of a bit before the (t+1)-th rising clk edge after rst_n rises."""
     level = THRESHOLD * vdd
     release = crossings(waves["time"], waves["v(rst_n)"], level)
@@ -171,12 +180,51 @@ def capture(waves, vdd, cycles):
         raise RateError(f"{len(edges)} rising clk edges after reset, {cycles} needed")
     edges = edges[:cycles]
     period = (edges[-1] - edges[0]) / (cycles - 1) if cycles > 1 else edges[0] - release[0]
-    out = []
-    for edge in edges:
-        at = edge - EARLY * period
-        out.append(tuple(int(value_at(waves["time"], waves[n], at) > level)
-                         for n in ("v(sout)", "v(frame)")))
-    return out, period
+    return [edge - EARLY * period for edge in edges], period
+
+
+def capture(waves, vdd, cycles):
+    """[(sout, frame)] of cycles 0 .. cycles-1 and the mean clock period (s)."""
+    at, period = samples(waves, vdd, cycles)
+    level = THRESHOLD * vdd
+    return [tuple(int(value_at(waves["time"], waves[n], a) > level) for n in OUTPUTS)
+            for a in at], period
+
+
+def transitions(waves, vdd, at):
+    """{output: [crossings of vdd/2, either way, in cycle t]}; cycle t holds those after
+    sample t-1 up to sample t, and those after the last sample are left out."""
+    level = THRESHOLD * vdd
+    out = {}
+    for n in OUTPUTS:
+        per = [[] for _ in at]
+        for x in sorted(crossings(waves["time"], waves[n], level)
+                        + crossings(waves["time"], waves[n], level, rising=False)):
+            k = bisect.bisect_left(at, x)
+            if k < len(at):
+                per[k].append(x)
+        out[n] = per
+    return out
+
+
+def margins(at, moves):
+    """The worst (s, output, cycle) from a crossing to the sample after it (setup) and from
+    the sample before it (hold); None where nothing crosses."""
+    setup = hold = None
+    for n, per in moves.items():
+        for t, xs in enumerate(per):
+            for x in xs:
+                if setup is None or at[t] - x < setup[0]:
+                    setup = (at[t] - x, n, t)
+                if t and (hold is None or x - at[t - 1] < hold[0]):
+                    hold = (x - at[t - 1], n, t)
+    return setup, hold
+
+
+def say_margin(margin):
+    if margin is None:
+        return "no crossing"
+    return f"{margin[0] * 1e12:.1f} ps ({margin[1][2:-1]}, cycle {margin[2]})"
 
 
 def write_capture(path, bits):
@@ -193,6 +241,10 @@ def main(argv=None):
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--sta", default=STA, help="STA summary, {corner} filled in")
     ap.add_argument("--bits", type=int, help="fewer bits, while developing")
+    # step, for the study (welts.rate_study); signoff runs the defaults
+    ap.add_argument("--tmax-ps", type=float, default=TMAX_PS)
+    ap.add_argument("--method", choices=("gear", "trap"), default=METHOD)
+    ap.add_argument("--reltol", type=float, default=RELTOL)
     a = ap.parse_args(argv)
     missing = [k for k in ("corner", "header", "netlist", "dir") if not getattr(a, k)]
     if missing:
@@ -214,11 +266,14 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         models.spiceinit(folder)
         text = deck(DECK.read_text(), a.corner, corner["vdd"], gbps, cycles,
-                    pathlib.Path(a.header).resolve(), pathlib.Path(a.netlist).resolve(), ports, load_ff)
+                    pathlib.Path(a.header).resolve(), pathlib.Path(a.netlist).resolve(), ports, load_ff,
+                    a.tmax_ps, a.method, a.reltol)
         (folder / WAVES).unlink(missing_ok=True)
         spice.run(folder, "rate", text)
-        waves = spice.read_wrdata(folder / WAVES, ["v(clk)", "v(rst_n)", "v(sout)", "v(frame)"])
+        waves = spice.read_wrdata(folder / WAVES, ["v(clk)", "v(rst_n)", *OUTPUTS])
         sampled, period = capture(waves, corner["vdd"], cycles)
+        at, _ = samples(waves, corner["vdd"], cycles)
+        setup, hold = margins(at, transitions(waves, corner["vdd"], at))
         write_capture(folder / CAPTURE, sampled)
         result = prbs.compare(prbs.read(folder / CAPTURE), bits)
     except (OSError, ValueError, spice.SpiceError, models.CornerError) as e:
@@ -234,7 +289,9 @@ def main(argv=None):
     else:
         print(f"rate: no sta_max_gbps at {a.corner}, where the cells have no Liberty yet")
     print(f"rate: {prbs.report(result)}")
-    print(f"rate: {waves['time'][-1] * 1e9:.1f} ns simulated at tmax {TMAX_PS} ps in {wall:.0f} s of wall time, one ngspice run")
+    print(f"rate: sampling margin {say_margin(setup)} before the sample, {say_margin(hold)} after it")
+    print(f"rate: {waves['time'][-1] * 1e9:.1f} ns simulated at tmax {a.tmax_ps:g} ps, "
+          f"{options(a.method, a.reltol)}, in {wall:.0f} s of wall time, one ngspice run")
     return 0
 
 

@@ -127,17 +127,89 @@ VOLTAGE and TEMPERATURE header lines (`welts/sdf.py`). OpenSTA writes RESET_B->Q
 
 ## Rate bench
 
-`signoff/prbs.toml` judges the block on the netlist that signoff extracts from its GDS, with
-LVS against the final netlist written as SPICE over the cells' CDL (`make schematic`,
+`signoff/prbs.toml` judges the block on the netlist that signoff extracts from its GDS, with LVS
+against the final netlist written as SPICE over the cells' CDL (`make schematic`,
 `welts/schematic.py`). Taps and fill hold no device, so that netlist leaves them out. The rate
 bench (`welts/rate.py` with `benches/rate.sp`) runs the extracted block in ngspice once at each
-corner, with one thread and tmax 10 ps. The clock is a straight 50 ps ramp at the corner's VDD.
-`rst_n` is released a quarter bit before a rising edge, as in the Icarus bench, and `sout` and
-`frame` each drive 50 fF, the SDC's `set_load`. Both outputs are sampled at VDD/2, 1/16 of a
-bit before each rising edge, and the capture is compared with `welts.prbs`. Mismatches of
-either output count in `rate.errors`. Typ runs at the 1.25 Gb/s target over 135 bits (one
-period and 8 bits), fast at the target over 32 bits, and slow at 0.95 x its STA rate over 32
-bits, which makes it a second check of that figure.
+corner, with one thread and the step chosen below. The clock is a straight 50 ps ramp at the
+corner's VDD. `rst_n` is released a quarter bit before a rising edge, as in the Icarus bench,
+and `sout` and `frame` each drive 50 fF, the SDC's `set_load`. Both outputs are sampled at
+VDD/2, 1/16 of a bit before each rising edge, and the capture is compared with `welts.prbs`.
+Mismatches of either output count in `rate.errors`. Typ runs at the 1.25 Gb/s target over 135
+bits (one period and 8 bits), fast at the target over 32 bits, and slow at 0.95 x its STA rate
+over 32 bits, which makes it a second check of that figure.
+
+### Step size
+
+Between clock edges the block is quiet, and ngspice takes nearly every step at tmax. So tmax
+sets the work per simulated ns, and it also sets how exactly the edges are placed.
+`python -m welts.rate_study` runs the bench at a list of steps on signoff's decks and netlists
+and compares each run with a reference at tmax 1 ps, gear and reltol 1e-4. For every bit it
+compares the captured `sout` and `frame`, and the time at which each crosses VDD/2. It also
+reports the sampling margin, the least time from a crossing to the sample after it (setup) and
+from the sample before it (hold).
+
+We aimed for every crossing within 1 ps of the reference, under 0.4 % of the reference's least
+sampling margin at any corner (298 ps, hold at fast). The step that release 0.1 was signed off
+with, gear at 10 ps, does not reach that. Its crossings lie 1.9 to 6.3 ps late, so a setting is
+also taken if every bit equals the reference's and no crossing lies further off than with gear
+at 10 ps, at every corner. Such a step makes the bench more exact than it was, never less.
+
+All runs below captured every bit as the reference did, and every crossing came late, never
+early. The reference at 2 ps lies within 0.27 ps of the one at 1 ps. At 10 and 15 ps the
+trapezoidal rule places the edges two to four times closer than gear at the same tmax. Raising
+reltol to 2e-3 or 5e-3 with gear at 10 ps changes the largest shift by 0.02 ps at most (single
+crossings by up to 0.55 ps, at fast) and saves no time, because tmax holds the step. Slow and
+fast run 32 bits in sign-off, so their columns are whole runs. Core-s is the CPU time of
+`welts.rate` and its ngspice, wall time in parentheses.
+
+| tmax (ps) | method | reltol | bits differing | shift at typ (ps) | shift at slow (ps) | shift at fast (ps) | core-s (wall) at typ | core-s (wall) at slow | core-s (wall) at fast | agrees |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | gear | 0.0001 | 0 | 0.00 | 0.00 | 0.00 | 881 (1244) | 1075 (1487) | 814 (865) | 1 ps |
+| 2 | gear | 0.0001 | 0 | 0.14 | 0.06 | 0.27 | 490 (544) | 555 (667) | 468 (537) | 1 ps |
+| 10 | gear | 0.001 | 0 | 4.19 | 1.92 | 6.27 | 138 (184) | 139 (143) | 121 (121) | release |
+| 15 | gear | 0.001 | 0 | 8.35 | 4.34 | 9.83 | 105 (105) | 121 (121) | 110 (110) | no |
+| 20 | gear | 0.001 | 0 | 12.42 | 7.74 | 11.55 | 90 (90) | 86 (86) | 98 (99) | no |
+| 25 | gear | 0.001 | 0 | 15.50 | 14.42 | 10.17 | 77 (77) | 86 (87) | 99 (99) | no |
+| 10 | trap | 0.001 | 0 | 1.14 | 0.54 | 2.04 | 118 (118) | 131 (131) | 116 (116) | release |
+| 15 | trap | 0.001 | 0 | 2.65 | 1.38 | 5.05 | 100 (101) | 124 (124) | 102 (103) | release |
+| 20 | trap | 0.001 | 0 | 4.99 | 2.37 | 8.27 | 69 (70) | 79 (79) | 83 (84) | no |
+| 25 | trap | 0.001 | 0 | 7.94 | 4.23 | 14.40 | 75 (75) | 75 (75) | 75 (75) | no |
+| 10 | gear | 0.002 | 0 | 4.18 | 1.92 | 6.27 | 132 (133) | 139 (139) | 133 (134) | release |
+| 10 | gear | 0.005 | 0 | 4.17 | 1.92 | 6.26 | 134 (134) | 146 (146) | 118 (118) | release |
+
+| corner | setup (reference) | hold (reference) | least setup | least hold |
+|---|---|---|---|---|
+| typ_1p20V_25C | 365.4 ps | 420.0 ps | 350.1 ps | 420.0 ps |
+| slow_1p08V_125C | 303.0 ps | 643.6 ps | 288.5 ps | 643.6 ps |
+| fast_1p32V_m40C | 492.7 ps | 298.3 ps | 478.3 ps | 298.3 ps |
+
+Typ over its whole 135 bits, at the steps that pass above, and trap at 20 ps:
+
+| tmax (ps) | method | reltol | bits differing | shift at typ (ps) | core-s (wall) at typ | agrees |
+|---|---|---|---|---|---|---|
+| 1 | gear | 0.0001 | 0 | 0.00 | 2852 (2872) | 1 ps |
+| 10 | gear | 0.001 | 0 | 4.20 | 388 (389) | release |
+| 10 | trap | 0.001 | 0 | 1.14 | 395 (396) | release |
+| 15 | trap | 0.001 | 0 | 2.68 | 318 (318) | release |
+| 20 | trap | 0.001 | 0 | 4.99 | 274 (274) | no |
+
+Over these 135 bits the reference's margins at typ are 364.8 ps (setup) and 419.9 ps (hold).
+
+The bench runs the trapezoidal rule at tmax 15 ps. At every corner it lies closer to the
+reference than gear at 10 ps, by 1.5 ps at typ, 0.5 ps at slow and 1.2 ps at fast. At typ it
+takes 18 % less CPU time over the whole run. The same two steps once more, started together on
+cores 5 and 6 through `welts.rate_study.run`, took 433 and 306 core-s (29 % less). Trap at 10 ps
+is the most exact, but over typ's whole run it is no quicker than gear at 10 ps. Trap at 20 ps
+would save another 14 %, but it lies further off than gear at 10 ps at typ and at fast. No step
+above 2 ps reaches 1 ps at every corner.
+
+The decks came from `signoff run signoff/prbs.toml --only spec --out build/signoff/prbs_spec10`,
+and the tables from `python -m welts.rate_study --runs build/signoff/prbs_spec10/spec/rate
+--bits 32 --jobs 3` and, for typ's whole run, the same without `--bits`, with `--corner
+typ_1p20V_25C` and a `--setting` for each row. Each ran under `taskset -c 5,6,7` on the shared
+8-core machine, with other jobs on the same cores at times, so the times vary by up to 20 % from
+run to run.
 
 ## Floorplan and flow
 
