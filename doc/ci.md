@@ -44,3 +44,25 @@ idle; two slew rows to an ngspice process, which halves the 1,527 model loads of
 (about 0.3 s each); and `signoff run signoff/kitref.toml` beside the rate bench, whose
 typical corner keeps one core busy for 5 minutes while the other is idle. On 2 cores the
 Liberty midpoint tests at typ and fast take most of the test step.
+
+## The prbs step on 2 cores
+
+The prbs step alone, `taskset -c 0,1 signoff run signoff/prbs.toml` on a built clone of a11a5b9,
+ran four times in turn: with the rate bench at gear and tmax 10 ps (the step of release 0.1, put
+back in `welts/rate.py` for the run) and at trapezoidal and tmax 15 ps (`doc/prbs_ser.md`, "Step
+size"). Other jobs' ngspice ran on core 0 or 1 in about half of the samples taken every 5 s. The
+bench's times are each corner's wall time as `welts.rate` prints it.
+
+| run | bench step | prbs step | typ | slow | fast | typ running alone |
+|---|---|---|---|---|---|---|
+| 1 | gear, 10 ps | 438 s | 424 s | 124 s | 124 s | 160 s |
+| 2 | trap, 15 ps | 364 s | 349 s | 84 s | 113 s | 137 s |
+| 3 | gear, 10 ps | 549 s | 535 s | 181 s | 170 s | 163 s |
+| 4 | trap, 15 ps | 447 s | 425 s | 133 s | 127 s | 145 s |
+
+signoff starts typ and slow at once, beside DRC and LVS, and fast once slow and the DRC have
+ended. Typ runs from the start of the step almost to its end, and for its last 137 to 163 s it
+runs alone, so one of the two cores is idle for about a third of the step. The trapezoidal step
+made the prbs step 17 % shorter in run 2 against run 1 and 19 % in run 4 against run 3. All four
+runs ended SIGNOFF PASS with 0 errors at every corner, and all are over the 7-minute row of the
+2-core budget except run 2.
