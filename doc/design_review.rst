@@ -3,10 +3,11 @@ Design review
 
 The plan (WELTS architecture) was read for faults before its parts were built. One round had
 three reviewers, each hunting one kind of failure (ordinary operation, limits and mode changes,
-budgets), and single findings followed as the plan grew. Findings DR1 to DR24 are written up in
-"Design review of the WELTS plan", with the short tool runs that decided them. D1 and D2 are two
-faults of the template that signoff's runs found while WE_MUX2_X2 and WE_XOR2_X2 were drawn, D3
-and D4 two of the characteriser that its arcs check on the kit reference found.
+budgets), and single findings followed as the plan grew. Findings DR1 to DR24 and DR37 are
+written up in "Design review of the WELTS plan", with the short tool runs that decided them. D1
+and D2 are two faults of the template that signoff's runs found while WE_MUX2_X2 and WE_XOR2_X2
+were drawn, D3 and D4 two of the characteriser that its arcs check on the kit reference found,
+and D5 one that the CI budget's repair found.
 The first round left out the layout rules inside single cells, which signoff's drc judges, and
 release 0.3's top beyond its level shifting.
 
@@ -82,12 +83,14 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - 16 DFFs (512 MOSFETs) took 248 s for 20 ns at 1 ps steps, and 135 bits with a five-rate
        search is 26 to 155 min a corner
      - cost
-     - One ngspice run a corner with tmax 10 ps (typ at the target over 135 bits, slow at
+     - One ngspice run a corner, now with the trapezoidal rule at tmax 15 ps, whose edges lie
+       closer to a 1 ps run than gear's at 10 ps did (typ at the target over 135 bits, slow at
        0.95 x its STA rate and fast at the target over 32 bits each). The highest rate comes
        from OpenSTA on the routed parasitics.
-     - the rate bench (``welts/rate.py``, ``benches/rate.sp``) prints its simulated ns and wall
-       time, and ``.ci/run`` the ``prbs`` step's time (``doc/prbs_ser.md``). The step took
-       340 s on 8 cores and 439 s on 2 (``doc/ci.md``), against rows of 8 and 15 min.
+     - the rate bench (``welts/rate.py``, ``benches/rate.sp``) prints its simulated ns, wall
+       time and sampling margins, ``python -m welts.rate_study`` compares its step with the
+       1 ps run (``doc/prbs_ser.md``, ``tests/test_rate.py``), and ``.ci/run`` prints the
+       ``prbs`` step's time (``doc/ci.md``)
      - nothing left
    * - DR5
      - the XOR fault re-runs the flow and the bench
@@ -108,18 +111,17 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        core
      - cost
      - 4 x 4 constraint tables, 10 bisection steps (``grid.BISECT_STEPS``), tmax 10 ps, each
-       arc cut into chunks of one slew row on a pool of nproc workers with one ngspice thread
+       arc cut into chunks of four slew rows on a pool of nproc workers with one ngspice thread
        each (``welts/char/``)
-     - ``tests/test_char_sim.py::test_tmax_10_ps_agrees_with_1_ps`` (within 0.5 ps in delay and
-       slew over WE_INV_X4's second slew row, both edges),
+     - ``tests/test_char_sim.py::test_the_time_step_and_options_agree_with_1_ps`` (within 0.5 ps
+       in delay and slew over the 96.6 ps row of one arc of every family, both edges, every side
+       state and load),
        ``tests/test_char_run.py::test_every_built_cell_keeps_the_run_budget`` (1,000 runs a
        cell and corner) and ``::test_every_worker_of_eight_has_four_tasks``,
-       ``tests/test_char_seq.py::test_the_flip_flop_keeps_its_run_budget`` (444 table runs and
+       ``tests/test_char_seq.py::test_the_flip_flop_keeps_its_run_budget`` (348 table runs and
        at most 974 search runs a corner, within 1,600), and the search tests of that file, with
        ``make lib`` printing runs per cell and corner and ``.ci/run`` each step's time
-     - the lib step's row (``plan:budget:eight_cores``, ``plan:budget:two_cores``). The
-       searches now take 35 % fewer runs, and with the kit reference the lib step took 591 s
-       on 8 cores and 2,315 s on 2 (``doc/ci.md``), against rows of 6 and 20 min.
+     - the budget rows of DR37
    * - DR7
      - the gate-level run never applies the SDF
      - OpenSTA 3.1 ``write_sdf`` writes ``(0.350::0.350)`` and Icarus 13 drops the empty
@@ -389,6 +391,36 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        table takes the worst at each point
      - ``signoff run signoff/kitref.toml`` and signoff/welts.toml (``arcs``, the slowest side
        state) and ``tests/test_char_seq.py::test_the_clear_arc_runs_every_clock_state_with_d_at_either_level``
+     - nothing left
+   * - DR37
+     - the CI budget could not close by scheduling
+     - on 2 cores the characterisation used 4,630 of 4,630 core-seconds, so sharing the pool
+       recovers almost nothing; release 0.1 needed a 1.6-fold cut there, and on 8 cores the
+       test and lib steps had outgrown their rows
+     - cost
+     - A profile of the lib and test steps first, then cuts that each were measured before they
+       were taken: the simulator's settings against the 1 ps reference, runs that stop once
+       settled, four slew rows a chunk, six loads that the midpoint rule holds without, the kit
+       reference beside the searches, and the signoff configurations side by side
+       (``doc/ci.md``)
+     - ``welts.char.profile`` and ``welts.char.tolerance`` (``tests/test_char_profile.py``,
+       ``tests/test_char_tolerance.py``), the DR6 and D5 tests, ``make lib`` printing each
+       part's wall time and core-seconds, and ``.ci/run`` each step's
+     - PLACEHOLDER_DR37
+   * - D5
+     - energy read low where a run ended before the cell settled
+     - a run lasted to a fixed time and took its last sample for the leakage after the edge;
+       WE_XOR2_X2's A->X rise energy at 18.6 ps and 600 fF read 0.795 fJ at slow_1p08V_125C
+       against 13.0 fJ from a run that had settled, and WE_DFFRQ_X2's clear with the clock high,
+       which draws current for 0.3 ns after Q has settled, 25.0 against 26.2 fJ; found while
+       the runs were shortened
+     - figure
+     - A delay table's run stops once its output has settled within 0.01 %, the last ramp has
+       been over for 0.3 ns and the supply's current lies within 0.3 uA of the final state's
+       leakage, which the cell's operating points give (``welts/char/run.py``, ``grid.STOP_*``)
+     - ``tests/test_char_sim.py::test_a_stopped_run_keeps_the_energy_of_a_run_two_and_a_half_times_as_long``
+       (within 0.25 fJ), ``tests/test_char_measure.py`` (the leakage and the charge a rising
+       load is owed, by hand), ``tests/test_char_spice.py`` (the stop's condition)
      - nothing left
 
 Listed misses

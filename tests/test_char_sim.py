@@ -13,14 +13,22 @@ TYP = models.corner("typ_1p20V_25C")
 ROW = G.SLEWS_NS.index(G.POINT_SLEW_NS)
 
 
+@pytest.fixture(scope="module")
+def step_rows(extracted, tmp_path_factory):
+    """{family: rows} of the characteriser's setting against the reference, every family in
+    one pool."""
+    found, _ = T.run(sorted(T.ARCS), TYP, ROW, [""], tmp_path_factory.mktemp("step"),
+                     extracted=extracted)
+    (rows, _), = found.values()
+    return rows
+
+
 @pytest.mark.parametrize("family", sorted(T.ARCS))
-def test_the_time_step_and_options_agree_with_1_ps(extracted, tmp_path, family):
+def test_the_time_step_and_options_agree_with_1_ps(step_rows, family):
     # DR6: the characteriser's step and options give each delay and slew of one arc a
     # family (both edges, every side state, every load of one slew row) within 0.5 ps of
     # a 1 ps run with the tight options of REFERENCE_OPTIONS.
-    found, _ = T.run([family], TYP, ROW, [""], tmp_path, extracted=extracted)
-    (rows, _), = found.values()
-    rows = rows[family]
+    rows = step_rows[family]
     assert len(rows) == sum(len(t["points"]) for t in T.tasks(family, TYP, ROW))
     print(f"\n{family}: worst delay {T.worst(rows, 'delay_ps')['delay_ps']:+.3f} ps, "
           f"slew {T.worst(rows, 'slew_ps')['slew_ps']:+.3f} ps over {len(rows)} points")

@@ -116,12 +116,14 @@ def main(out="build/lib"):
     print(f"welts.char: tables in {time.monotonic() - t0:.1f} s, {core_seconds() - c0:.0f} core-s",
           flush=True)
 
-    # The kit reference runs in a process of its own beside the flip-flop's searches,
-    # whose last passes hold too few runs to keep every worker busy.
+    # On more than two cores the kit reference runs in a process of its own beside the
+    # flip-flop's searches, whose last passes hold too few runs to keep every worker busy.
+    # On two it slowed the searches by a third and ended later, so it runs after them.
     fork = multiprocessing.get_context("fork")
     spent = fork.Value("d", 0.0)
     kit_run = fork.Process(target=beside, args=(out, kit, corners, paths, areas, workers, spent))
-    kit_run.start()
+    if workers > 2:
+        kit_run.start()
     found = {}
     try:
         for n in ours:
@@ -129,7 +131,7 @@ def main(out="build/lib"):
                 t1, c1 = time.monotonic(), core_seconds()
                 found[n] = seq.constraints(n, corners, execute)
                 # a pool's start reaps the kit reference's process once it has ended
-                ended = kit_run.exitcode is not None
+                ended = kit_run.pid is not None and kit_run.exitcode is not None
                 cost = core_seconds() - c1 - (spent.value if ended else 0)
                 print(f"welts.char: {n} constraint searches in {time.monotonic() - t1:.1f} s, "
                       f"{cost:.0f} core-s", flush=True)
@@ -137,9 +139,12 @@ def main(out="build/lib"):
         print(f"welts.char: {sum(total)} runs in all: {total[0]} transient runs, {total[1]} "
               f"operating points, {total[2]} search runs", flush=True)
     except BaseException:
-        kit_run.terminate()
-        kit_run.join()
+        if kit_run.pid is not None:
+            kit_run.terminate()
+            kit_run.join()
         raise
+    if kit_run.pid is None:
+        kit_run.start()
     kit_run.join()
     if kit_run.exitcode != 0:
         raise SystemExit(f"welts.char: the kit reference failed (exit {kit_run.exitcode})")

@@ -717,22 +717,22 @@ cell's CLK->Q within 2 % of its Liberty.
 
 Each cell's ratios at the datasheets' point, ours over the kit cell like for like, and the
 delays over the kit's Liberty for comparison (`python -m welts.views.datasheet --summary` on the
-Liberty of commit 8683cf4). A range spans the cell's delay rows (each arc and output edge) or
+Liberty of commit 7cc8e8c). A range spans the cell's delay rows (each arc and output edge) or
 its internal energy rows:
 
 | cell | kit cell | corner | delay | internal energy | leakage | delay against the kit's Liberty |
 |---|---|---|---|---|---|---|
 | WE_INV_X4 | sg13g2_inv_4 | typ_1p20V_25C | 0.95 to 0.98 | 0.92 | 1.04 | 0.83 to 0.89 |
 | WE_INV_X4 | sg13g2_inv_4 | slow_1p08V_125C | 0.93 to 0.99 | 0.92 | 1.07 | 0.82 to 0.91 |
-| WE_INV_X4 | sg13g2_inv_4 | fast_1p32V_m40C | 0.96 to 0.99 | 0.94 | 1.10 | 0.86 to 0.90 |
+| WE_INV_X4 | sg13g2_inv_4 | fast_1p32V_m40C | 0.96 to 0.99 | 0.94 | 1.10 | 0.87 to 0.90 |
 | WE_MUX2_X2 | sg13g2_mux2_2 | typ_1p20V_25C | 0.87 to 0.94 | 0.88 to 0.93 | 1.01 | 0.81 to 1.02 |
 | WE_MUX2_X2 | sg13g2_mux2_2 | slow_1p08V_125C | 0.85 to 0.93 | 0.87 to 0.92 | 1.02 | 0.81 to 1.04 |
 | WE_MUX2_X2 | sg13g2_mux2_2 | fast_1p32V_m40C | 0.88 to 0.94 | 0.88 to 0.93 | 1.03 | 0.81 to 1.00 |
 | WE_XOR2_X2 | sg13g2_xor2_1 | typ_1p20V_25C | 0.72 to 0.94 | 1.48 to 1.76 | 1.69 | 0.75 to 0.90 |
-| WE_XOR2_X2 | sg13g2_xor2_1 | slow_1p08V_125C | 0.71 to 0.94 | 1.49 to 1.75 | 1.66 | 0.75 to 0.91 |
+| WE_XOR2_X2 | sg13g2_xor2_1 | slow_1p08V_125C | 0.71 to 0.93 | 1.49 to 1.74 | 1.66 | 0.75 to 0.91 |
 | WE_XOR2_X2 | sg13g2_xor2_1 | fast_1p32V_m40C | 0.75 to 0.94 | 1.49 to 1.75 | 1.75 | 0.78 to 0.86 |
 | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | typ_1p20V_25C | 0.46 to 1.03 | 0.89 to 1.08 | 1.09 | 0.44 to 0.96 |
-| WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | slow_1p08V_125C | 0.43 to 1.03 | 0.89 to 1.08 | 1.05 | 0.43 to 0.96 |
+| WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | slow_1p08V_125C | 0.43 to 1.03 | 0.88 to 1.08 | 1.05 | 0.43 to 0.96 |
 | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | fast_1p32V_m40C | 0.49 to 1.04 | 0.90 to 1.07 | 1.19 | 0.46 to 0.96 |
 | WE_BUF_X8 | sg13g2_buf_8 | typ_1p20V_25C | 0.94 to 0.96 | 0.94 | 1.04 | 0.83 to 0.86 |
 | WE_BUF_X8 | sg13g2_buf_8 | slow_1p08V_125C | 0.93 to 0.96 | 0.94 | 1.06 | 0.83 to 0.86 |
