@@ -202,8 +202,11 @@ signoff-prbs: block schematic sta prbs-gate
 signoff-kitref: lib
 	signoff run signoff/kitref.toml
 
-test: $(VENV)/ready
-	$(PY) -m pytest -q
+# Two pytest workers, a test file each at a time: the serial tests run beside the ngspice pools
+# of the midpoint and time-step tests. The netlists are made first, so that the workers'
+# fixtures find them built and never run make at once.
+test: $(VENV)/ready $(SPICE) $(KIT_SPICE)
+	$(PY) -m pytest -q -n 2 --dist loadfile
 
 # By hand, never in CI: the built views to their committed paths. Every other target writes
 # only under build/ (and the venv under .venv/).

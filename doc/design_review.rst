@@ -114,8 +114,8 @@ takes three grades: ``release`` where the fault would stop a release or a workin
        arc cut into chunks of four slew rows on a pool of nproc workers with one ngspice thread
        each (``welts/char/``)
      - ``tests/test_char_sim.py::test_the_time_step_and_options_agree_with_1_ps`` (within 0.5 ps
-       in delay and slew over the 96.6 ps row of one arc of every family, both edges, every side
-       state and load),
+       in delay and slew over the 96.6 ps row of one arc of every family in one side state,
+       both edges and every load),
        ``tests/test_char_run.py::test_every_built_cell_keeps_the_run_budget`` (1,000 runs a
        cell and corner) and ``::test_every_worker_of_eight_has_four_tasks``,
        ``tests/test_char_seq.py::test_the_flip_flop_keeps_its_run_budget`` (348 table runs and

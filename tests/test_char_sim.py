@@ -26,8 +26,8 @@ def step_rows(extracted, tmp_path_factory):
 @pytest.mark.parametrize("family", sorted(T.ARCS))
 def test_the_time_step_and_options_agree_with_1_ps(step_rows, family):
     # DR6: the characteriser's step and options give each delay and slew of one arc a
-    # family (both edges, every side state, every load of one slew row) within 0.5 ps of
-    # a 1 ps run with the tight options of REFERENCE_OPTIONS.
+    # family (one side state, both edges, every load of one slew row) within 0.5 ps of a
+    # 1 ps run with the tight options of REFERENCE_OPTIONS.
     rows = step_rows[family]
     assert len(rows) == sum(len(t["points"]) for t in T.tasks(family, TYP, ROW))
     print(f"\n{family}: worst delay {T.worst(rows, 'delay_ps')['delay_ps']:+.3f} ps, "

@@ -62,11 +62,14 @@ def test_settings_read_over_the_characteriser_s():
 
 
 def test_one_arc_of_every_family_at_one_row():
-    for family, (name, pin) in T.ARCS.items():
+    for family, (name, pin, side) in T.ARCS.items():
         tasks = T.tasks(family, TYP, 2, "method=gear", 0.005)
         assert tasks and all(p["index"][0] == 2 for t in tasks for p in t["points"])
         assert all(t["options"] == "method=gear" and p["tmax_ns"] == 0.005
                    for t in tasks for p in t["points"])
         assert {p["index"][1] for t in tasks for p in t["points"]} == set(range(len(G.loads(name))))
+        assert all(t.get("arc", ("", "", {}))[2] == side for t in tasks)
+        assert sorted(p["index"] for t in tasks for p in t["points"]) == sorted(
+            (2, j) for j in range(len(G.loads(name))) for _ in range(2))
         full = T.tasks(family, TYP, 2, stop=False)
         assert not any("stop" in p for t in full for p in t["points"])

@@ -10,9 +10,10 @@ from welts.char import models
 from welts.char import run as R
 from welts.char import seq
 
-# one arc a family: each cell's slowest input
-ARCS = {"inv": ("WE_INV_X4", "A"), "mux2": ("WE_MUX2_X2", "S"), "xor2": ("WE_XOR2_X2", "B"),
-        "buf": ("WE_BUF_X8", "A"), "dffrq": ("WE_DFFRQ_X2", "CLK")}
+# one arc a family, each cell's slowest input, in one side state
+ARCS = {"inv": ("WE_INV_X4", "A", {}), "mux2": ("WE_MUX2_X2", "S", {"A0": 0, "A1": 1}),
+        "xor2": ("WE_XOR2_X2", "B", {"A": 0}), "buf": ("WE_BUF_X8", "A", {}),
+        "dffrq": ("WE_DFFRQ_X2", "CLK", {})}
 
 
 class ToleranceError(ValueError):
@@ -20,13 +21,14 @@ class ToleranceError(ValueError):
 
 
 def tasks(family, corner, row, options=G.OPTIONS, tmax_ns=G.TMAX_NS, loads=None, stop=True):
-    """The table chunks of a family's arc at slew row `row`, both edges and every side state;
+    """The table chunks of a family's arc in its side state at slew row `row`, both edges;
     stop=False runs each point to its stop time, as before runs stopped once settled."""
-    name, pin = ARCS[family]
+    name, pin, side = ARCS[family]
     if cells.cell(name).get("ff"):
         picked = [t for t in seq.plan(name, corner, loads) if t.get("what", ("",))[0] == "clk_q"]
     else:
-        picked = [t for t in R.plan(name, corner, loads) if t["kind"] == "tran" and t["arc"][0] == pin]
+        picked = [t for t in R.plan(name, corner, loads)
+                  if t["kind"] == "tran" and t["arc"][0] == pin and t["arc"][2] == side]
     picked = [dict(t, points=[p for p in t["points"] if p["index"][0] == row]) for t in picked]
     picked = [t for t in picked if t["points"]]
     if not picked:
