@@ -1,8 +1,8 @@
 """One chunk of each kind timed in ngspice: start-up, operating points and transients."""
+import argparse
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 from welts import cells
@@ -23,18 +23,25 @@ class ProfileError(RuntimeError):
     pass
 
 
-def chunks(corner):
-    """{kind: (cell, task)}: one chunk of each kind the lib step runs."""
+def chunks(corner, row=None):
+    """{kind: (cell, task)}: one chunk of each kind the lib step runs; given a slew row, the
+    table chunks hold that row's points alone."""
+
+    def one_row(tasks):
+        if row is None:
+            return tasks[0]
+        for t in tasks:
+            points = [p for p in t["points"] if p["index"][0] == row]
+            if points:
+                return dict(t, points=points)
+        raise ProfileError(f"no table chunk holds slew row {row}")
 
     def table(name):
-        for t in R.plan(name, corner):
-            if t["kind"] == "tran" and t["arc"][4] == "rise":
-                return t
-        raise ProfileError(f"{name}: no rising table chunk")
+        return one_row([t for t in R.plan(name, corner) if t["kind"] == "tran" and t["arc"][4] == "rise"])
 
     ff = "WE_DFFRQ_X2"
     ff_tasks = seq.plan(ff, corner)
-    clk_q = [t for t in ff_tasks if t.get("what") == ("clk_q", "rise")][0]
+    clk_q = one_row([t for t in ff_tasks if t.get("what") == ("clk_q", "rise")])
     ops = [t for t in ff_tasks if t["kind"] == "op"][0]
     # a search pass: the first setup searches' reference runs, one chunk of SEQ_CHUNK
     ss = [s for s in seq.searches(ff, corner) if s["type"] == "setup"][:G.SEQ_CHUNK]
@@ -113,7 +120,7 @@ def split(startup_s, total_s, rusage, analyses):
     if any(b["analysis"] < a["analysis"] or b["accepted"] < a["accepted"]
            for a, b in zip(rusage, rusage[1:])):
         raise ProfileError("rusage totals that fall")
-    if not 0 <= last["transient"] <= last["analysis"] <= total_s or startup_s > total_s:
+    if not 0 <= last["transient"] <= last["analysis"] <= total_s or not 0 < startup_s < total_s:
         raise ProfileError(f"times out of order: start-up {startup_s} s, analysis "
                            f"{last['analysis']} s, transient {last['transient']} s, "
                            f"whole run {total_s} s")
@@ -132,33 +139,50 @@ def _cpu(folder, stem, text):
 
 
 def profile(name, task, netlist, folder, repeat=3):
-    """The split of one chunk: each deck run `repeat` times, the least time kept."""
+    """The split of one chunk: each deck run `repeat` times, the least of each time kept."""
     text, bare = timed(deck(name, task, netlist, "p"))
     analyses = text.splitlines().count("rusage all")
-    best = None
+    startups, runs = [], []
     for _ in range(repeat):
-        startup, _ = _cpu(folder, "p0", bare)
+        startups.append(_cpu(folder, "p0", bare)[0])
         total, log = _cpu(folder, "p", text)
-        row = split(startup, total, blocks(log), analyses)
-        if best is None or row["total"] < best["total"]:
-            best = row
+        runs.append((total, blocks(log)))
+    total, log = min(runs, key=lambda r: r[0])
+    best = split(min(startups), total, log, analyses)
     best["runs"] = len(task.get("points") or task.get("states"))
     return best
 
 
+def with_leakage(name, task, netlist, folder):
+    """A table chunk whose runs stop once settled, with the leakage after each edge from
+    the cell's operating points, as the characteriser runs it."""
+    if not any(p.get("final") for p in task.get("points", [])):
+        return task
+    plan = seq.plan if cells.cell(name).get("ff") else R.plan
+    (op,) = [t for t in plan(name, task["corner"]) if t["kind"] == "op"]
+    states = R.leakage(op, R.execute([op], {name: netlist}, folder / "op", 1)[0])
+    return dict(task, points=[dict(p, leak_after=R.leak_after(p, states, name)) if p.get("final")
+                              else p for p in task["points"]])
+
+
 def main(argv):
-    corner = models.corner(argv[0] if argv else "typ_1p20V_25C")
+    ap = argparse.ArgumentParser(prog="python -m welts.char.profile")
+    ap.add_argument("corner", nargs="?", default="typ_1p20V_25C")
+    ap.add_argument("--row", type=int, help="the table chunks' points of one slew row alone")
+    args = ap.parse_args(argv)
+    corner = models.corner(args.corner)
     folder = pathlib.Path("build/profile")
     folder.mkdir(parents=True, exist_ok=True)
     models.spiceinit(folder)
-    print(f"welts.char.profile at {corner['name']}, one chunk of each kind, core-seconds "
+    rows = "" if args.row is None else f", tables at {1e3 * G.SLEWS_NS[args.row]:g} ps alone"
+    print(f"welts.char.profile at {corner['name']}, one chunk of each kind{rows}, core-seconds "
           f"(the least of 3 runs)")
     print("| chunk | cell | runs | start-up | operating points | transient | whole | "
           "time steps | rejected |")
     print("|---|---|---|---|---|---|---|---|---|")
-    for kind, (name, task) in chunks(corner).items():
+    for kind, (name, task) in chunks(corner, args.row).items():
         netlist = str(pathlib.Path(f"build/extracted/{name}.spice").resolve())
-        r = profile(name, task, netlist, folder)
+        r = profile(name, with_leakage(name, task, netlist, folder), netlist, folder)
         steps = f"{r['accepted']:,}" if task["kind"] != "op" else "-"
         rejected = f"{r['rejected']:,}" if task["kind"] != "op" else "-"
         print(f"| {kind} | {name} | {r['runs']} | {r['startup']:.2f} | {r['op']:.2f} | "
