@@ -64,7 +64,7 @@ pinned dependencies of `pyproject.toml`.
 
     make          # builds every cell, view and the block (build/), then signoff run on
                   # signoff/welts.toml, signoff/prbs.toml and signoff/kitref.toml
-    make test     # the unit tests (pytest); a few build and extract the cells first
+    make test     # the unit tests (pytest, two workers), after make cells and make extract
 
 The steps of `make`, each one reading only what the one before wrote: `make cells` (Magic:
 GDS and LEF), `make extract` (`signoff extract`, ours and the kit cells of
@@ -100,8 +100,8 @@ characteriser's own setting.
 `make views` copies the built views (Tcl, LEF, site LEF, Verilog, datasheets, Liberty) to
 their committed paths; it is run by hand after a change, never in CI, so that `[[rebuilt]]`
 catches a stale view.
-`.ci/run` is what CI runs: install, `make test`, `make`, each step's wall time, and
-`signoff/pending`.
+`.ci/run` is what CI runs: install, the targets of `make` one by one, then the three `signoff
+run`s and `make test` side by side, each step's wall time, and `signoff/pending` (`doc/ci.md`).
 
 ## Sign-off
 

@@ -1,68 +1,114 @@
 # CI budget
 
-`.ci/run` installs what it needs, runs `make test`, then the targets of `make` one by one,
-and prints each step's wall time. The whole run must stay under 60 minutes on 8 cores and on
-2 (WELTS architecture, section 10, with its rows for the whole of release 0.1).
+`.ci/run` installs what it needs, runs `make test`, then the targets of `make` one by one, and
+prints each step's wall time. The whole run must stay under 60 minutes on 8 cores and on 2, and
+release 0.1's rows are 19 and 35 minutes (WELTS architecture, section 10). A 2-core run goes
+under `taskset -c 0,1`, so `nproc` gives 2, and the characteriser's pool, make's pool and
+signoff's jobs all follow it. On 2 cores the characterisation kept both cores busy, so the cuts
+below take work away from each run or take runs away; none drops a cell, a corner, a kit cell
+or a check.
 
-Each run below started from a clean clone under `env -i` with an empty HOME. The 2-core runs
-ran under `taskset -c 0,1`, so `nproc` gave 2, and characterisation, the rate bench's corners
-and make's pool all follow `nproc`. During every 2-core run other jobs were busy on the
-remaining six cores. The first pair of runs had the cells at three corners. The second pair
-adds the kit reference (`signoff/kitref.toml`, its tables in the lib step), the 50 ps slew row
-and the clear over D, and the flip-flop's searches in windows (2,563 runs at three corners
-against 3,912, `doc/library.md`).
+## Where the time went
 
-| step | what runs | 8 cores | 2 cores | 8 cores, kit reference | 2 cores, kit reference | row, 8 cores | row, 2 cores |
-|---|---|---|---|---|---|---|---|
-| commit | | 50797a2 | e276f18 | 85ba75a | 3ffa64b | | |
-| install | venv and pinned packages | 25 s | 24 s | 22 s | 24 s | 1 min | 1 min |
-| test | `make test` (pytest, with the Icarus runs and the Liberty midpoints) | 176 s | 415 s | 186 s | 503 s | 2 min | 3 min |
-| cells, extract | Magic, `signoff extract` (ours and the kit cells) | 1 s | 1 s | 2 s | 2 s | 1 min | 1 min |
-| lib | `welts.char`: our tables, the flip-flop's searches, the kit cells' tables | 366 s (142 + 222) | 1,306 s (596 + 709) | 591 s (211 + 175 + 204) | 2,315 s (890 + 541 + 883) | 6 min | 20 min |
-| views | Verilog and datasheets | 6 s | 6 s | 6 s | 5 s | 1 min | 1 min |
-| block, timing | the flow, `welts.block`, OpenRCX, OpenSTA, the gate-level run | 48 s | 48 s | 47 s | 45 s | 5 min | 10 min |
-| welts | `signoff run signoff/welts.toml` | 40 s | 92 s | 35 s | 96 s | 2 min | 5 min |
-| prbs | `signoff run signoff/prbs.toml` (DRC, LVS, rate bench at 3 corners) | 375 s | 354 s | 301 s | 348 s | 8 min | 15 min |
-| kitref | `signoff run signoff/kitref.toml` | | | 19 s | 49 s | 2 min | 4 min |
-| total | | 17 min 18 s | 37 min 26 s | 20 min 9 s | 56 min 28 s | 28 min | 60 min |
+Measured on this machine before the cuts, on the characteriser of commit 682b2a0 with the
+lines that print each part's core-seconds (`welts.char` prints them now). The 8-core run had the
+machine to itself. The 2-core run had the tolerance studies below on the other six cores.
 
-A second 8-core run with the kit reference, of commit 132e33f, took 20 min 13 s: test 234 s,
-lib 584 s (196 + 173 + 213), prbs 265 s, kitref 21 s, and the rest as above. Both runs with the
-kit reference end under 60 minutes, the 2-core one by 3.5 minutes. Two rows
-are outgrown on both machines, the test step (186 and 234 s against 2 min, 503 s against 3 min) and
-characterisation (591 s against 6 min, 2,315 s against 20 min). The kit cells' tables take
-6,474 runs at three corners, 204 s on 8 cores and 883 s on 2. The 2-core run is of the commit
-before sg13g2_xor2_1 gained its 3.5 fF load, 192 transient runs more at three corners (1 % of
-the lib step's runs). During its test step and the first part of its lib step, jobs of 6
-workers ran on the other six cores.
+| lib step part | runs (three corners) | 8 cores | 2 cores | core-s, 2 cores |
+|---|---|---|---|---|
+| our tables | 6,576 transient, 99 operating points | 307 s | 841 s | 1,680 |
+| the flip-flop's searches | 2,563 | 255 s | 597 s | 1,156 |
+| the kit reference's tables | 6,576 transient, 90 operating points | 304 s | 1,123 s | 2,226 |
+| lib step | | 865 s (6,282 core-s) | 2,562 s | 5,062 |
 
-The windowed searches take 35 % fewer runs, but on 8 cores their wall time hardly moved (175 s
-against 222 s), because their last passes hold too few runs to fill the pool. On 2 cores they
-took 541 s against 709 s. Further cuts, in the order of their gain on 2 cores: the kit cells'
-tables run beside the searches, so that their runs fill the passes that the searches leave
-idle; two slew rows to an ngspice process, which halves the 1,527 model loads of the tables
-(about 0.3 s each); and `signoff run signoff/kitref.toml` beside the rate bench, whose
-typical corner keeps one core busy for 5 minutes while the other is idle. On 2 cores the
-Liberty midpoint tests at typ and fast take most of the test step.
+One chunk of each kind, `python -m welts.char.profile` on the same characteriser at
+typ_1p20V_25C, tables at 96.6 ps alone (a chunk was one slew row then), core-seconds, the least
+of three runs on an idle machine. Start-up is ngspice reading the models and the netlist; an
+operating point comes before each transient run:
 
-## The prbs step on 2 cores
+| chunk | cell | runs | start-up | operating points | transient | whole | time steps | rejected |
+|---|---|---|---|---|---|---|---|---|
+| table | WE_XOR2_X2 | 11 | 0.20 | 0.05 | 1.61 | 1.96 | 5,996 | 485 |
+| kit table | sg13g2_xor2_1 | 11 | 0.24 | 0.04 | 1.32 | 1.58 | 5,823 | 494 |
+| flip-flop table | WE_DFFRQ_X2 | 8 | 0.23 | 0.16 | 3.20 | 3.62 | 5,170 | 499 |
+| search | WE_DFFRQ_X2 | 3 | 0.23 | 0.03 | 0.97 | 1.24 | 1,177 | 254 |
+| operating points | WE_DFFRQ_X2 | 12 | 0.93 | 0.20 | 0.00 | 1.11 | - | - |
 
-The prbs step alone, `taskset -c 0,1 signoff run signoff/prbs.toml` on a built clone of a11a5b9,
-ran four times in turn: with the rate bench at gear and tmax 10 ps (the step of release 0.1, put
-back in `welts/rate.py` for the run) and at trapezoidal and tmax 15 ps (`doc/prbs_ser.md`, "Step
-size"). Other jobs' ngspice ran on core 0 or 1 in about half of the samples taken every 5 s. The
-bench's times are each corner's wall time as `welts.rate` prints it.
+The transient dominates, and within it the time steps: 10 ps apart wherever the waveforms are
+quiet (tmax), and 1 to 3 ps apart through each edge, where trtol 0.5 and reltol 1e-4 hold the
+step. At large loads most steps came after the output had settled, in a tail long enough for
+WE_XOR2_X2 at slow. A model load costs 0.2 s, a tenth of a one-row chunk.
 
-| run | bench step | prbs step | typ | slow | fast | typ running alone |
-|---|---|---|---|---|---|---|
-| 1 | gear, 10 ps | 438 s | 424 s | 124 s | 124 s | 160 s |
-| 2 | trap, 15 ps | 364 s | 349 s | 84 s | 113 s | 137 s |
-| 3 | gear, 10 ps | 549 s | 535 s | 181 s | 170 s | 163 s |
-| 4 | trap, 15 ps | 447 s | 425 s | 133 s | 127 s | 145 s |
+The test step, `pytest --durations` of commit 682b2a0 on 8 cores (245 s in all, 1,104 core-s):
 
-signoff starts typ and slow at once, beside DRC and LVS, and fast once slow and the DRC have
-ended. Typ runs from the start of the step almost to its end, and for its last 137 to 163 s it
-runs alone, so one of the two cores is idle for about a third of the step. The trapezoidal step
-made the prbs step 17 % shorter in run 2 against run 1 and 19 % in run 4 against run 3. All four
-runs ended SIGNOFF PASS with 0 errors at every corner, and all are over the 7-minute row of the
-2-core budget except run 2.
+| test | 8 cores |
+|---|---|
+| midpoints of every cell at typ, fast | 65.7 s, 62.3 s |
+| the pool on one worker or three (WE_INV_X4's whole plan twice) | 21.4 s |
+| make cells, make cells extract in a copy | 15.6 s, 10.5 s |
+| the forms decks, MUX2 and XOR2 | 10.9 s, 10.5 s |
+| the datasheets' kit Liberty (setup) | 7.7 s |
+| the flip-flops' second simulation | 7.3 s, 5.7 s |
+| tmax 10 ps against 1 ps, WE_INV_X4 rise and fall | 4.0 s, 3.6 s |
+| the other 552 tests | 30 s |
+
+## The simulator's settings
+
+`python -m welts.char.tolerance` runs one arc of every family (WE_INV_X4 A, WE_MUX2_X2 S,
+WE_XOR2_X2 B, WE_BUF_X8 A, WE_DFFRQ_X2 CLK) at a setting and at the reference, tmax 1 ps with
+gear and the tight options, and prints the worst delay and slew against it (DR6's bar is
+0.5 ps). The runs below took every side state of each arc, both edges and every load, at all
+eight slew rows and all three corners, with runs that stop once settled (next section); the
+cost is the Newton iterations of two chunks of each arc on three slew rows at typ, over those
+of the setting before (gear at 10 ps with runs to the stop time), from ngspice's `rusage`.
+
+| setting | worst delay (ps) | worst slew (ps) | worst energy (fJ) | Newton iterations | taken |
+|---|---|---|---|---|---|
+| gear, 10 ps | 0.23 | 0.44 | 0.20 | 0.74 | |
+| gear, 15 ps | 0.29 | 0.72 | 0.20 | | no |
+| gear, 20 ps | 0.32 | 0.82 | 0.22 | 0.64 | no |
+| trapezoidal, 10 ps | 0.12 | 0.36 | 0.02 | 0.71 | yes |
+| trapezoidal, 12 ps (WE_INV_X4 alone) | 0.15 | 0.44 | 0.02 | 0.68 | no, 0.06 ps of margin |
+| trapezoidal, 13 ps (WE_INV_X4 alone) | 0.16 | 0.58 | 0.02 | | no |
+| trapezoidal, 15 ps | 0.18 | 0.64 | 0.02 | 0.64 | no |
+| trapezoidal, 20 ps | 0.25 | 0.74 | 0.02 | 0.61 | no |
+| trapezoidal, 20 ps, trtol 0.25 (WE_INV_X4, WE_XOR2_X2, 19 of the 24 rows and corners) | 0.16 | 0.66 | 0.02 | 0.61 | no |
+| trapezoidal, 30 ps, trtol 0.2 (WE_INV_X4, WE_XOR2_X2, 19 of the 24 rows and corners) | 0.21 | 0.85 | 0.03 | 0.58 | no |
+
+A coarser step always failed first on WE_INV_X4's slew at large loads. reltol 1e-3 (gear,
+10 ps, WE_XOR2_X2 at 96.6 ps, typ) put a slew 0.60 ps off; with the trapezoidal rule at 10 ps,
+reltol 3e-4 or 1e-3, chgtol 1e-16 or 1e-15 and trtol 1 each saved 2 to 7 % of the iterations,
+and vntol 1e-6 and abstol 1e-12 nothing seen within the noise, so none was taken. The
+trapezoidal rule at 10 ps is taken: 4 % fewer iterations, and energies ten times closer to the
+reference. `tests/test_char_sim.py` holds it to 0.5 ps on the 96.6 ps row of each family at
+typ. The flip-flop's searches stay on gear: at 15 ps the trapezoidal rule took 19 % less time
+at typ but moved 6 of 120 limits by one grid step, up to 3 ps, so its Liberty would have moved.
+
+The rate bench's step is studied apart (`doc/prbs_ser.md`, step size): the trapezoidal rule at
+15 ps places every edge closer to a 1 ps run than gear at 10 ps did, with every bit the same,
+and takes 18 % less time at typ.
+
+## Cuts
+
+Each cut was measured before it was taken (the run named in its row).
+
+| cut | change | saving | accuracy |
+|---|---|---|---|
+| runs that stop once settled | a delay table's run ends once its output is within 0.01 % of the rail, the last ramp has been over for 0.3 ns and the supply's current is within 0.3 uA of the final state's leakage (`doc/library.md`, run length) | 26 % of the Newton iterations (the cost column above) | energy within 0.23 fJ of runs 2.5 times as long; the runs to the old stop time read up to 12 fJ low (D5) |
+| the trapezoidal rule | `grid.OPTIONS` | 4 % of the iterations | the table above |
+| four slew rows a chunk | `grid.ROWS_A_CHUNK`: 228 table tasks of ours and 1,140 model loads fewer at three corners | start-up, 0.2 s a chunk | none: each run stands alone |
+| six loads out | WE_MUX2_X2's 300 fF, WE_DFFRQ_X2's 150 and 300 fF, WE_BUF_X8's 15, 720 and 1440 fF, and the kit cells' with them (`doc/library.md`, fewer loads) | 720 table runs at three corners (6 % of ours and the kit's), and 384 midpoint runs a corner of the tests | every new midpoint within 0.78 of its limit at every corner, ours and the kit cell's |
+| the kit reference beside the searches | on more than two cores, at a lower priority, where the searches' last passes leave workers idle | on 8 cores | none |
+| the rate bench's step | trapezoidal at 15 ps (`doc/prbs_ser.md`) | 18 % of typ's time, the prbs step's long pole | closer to 1 ps than before |
+| signoff side by side | `.ci/run` runs prbs, welts and kitref at once, the last two niced | the idle core while the rate bench's typ runs alone | none |
+| tests | two pytest workers; the pool test on two slew rows; one copy for make cells extract; the step test over every family in one pool and one side state | see the runs | every check kept; DR6's test now covers every family |
+
+Measured and left out: eight slew rows a chunk, whose bigger tasks left more of the 8-core
+pool idle at its end (our tables took 290 s against 243 s with four, both runs beside the rate
+bench's study on three cores); and narrower search windows (half as wide: a replay of the
+committed limits through `seq.constraints` missed more than the 24 windows a corner allows at
+typ and slow).
+
+## Runs
+
+PLACEHOLDER_RUNS
