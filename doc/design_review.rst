@@ -7,7 +7,7 @@ budgets), and single findings followed as the plan grew. Findings DR1 to DR24 an
 written up in "Design review of the WELTS plan", with the short tool runs that decided them. D1
 and D2 are two faults of the template that signoff's runs found while WE_MUX2_X2 and WE_XOR2_X2
 were drawn, D3 and D4 two of the characteriser that its arcs check on the kit reference found,
-and D5 one that the CI budget's repair found.
+D5 one that the CI budget's repair found, and D6 one of the runs' start state.
 The first round left out the layout rules inside single cells, which signoff's drc judges, and
 release 0.3's top beyond its level shifting.
 
@@ -406,7 +406,7 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - ``welts.char.profile`` and ``welts.char.tolerance`` (``tests/test_char_profile.py``,
        ``tests/test_char_tolerance.py``), the DR6 and D5 tests, ``make lib`` printing each
        part's wall time and core-seconds, and ``.ci/run`` each step's
-     - PLACEHOLDER_DR37
+     - ``plan:budget:eight_cores``, ``plan:budget:two_cores``
    * - D5
      - energy read low where a run ended before the cell settled
      - a run lasted to a fixed time and took its last sample for the leakage after the edge;
@@ -421,6 +421,13 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - ``tests/test_char_sim.py::test_a_stopped_run_keeps_the_energy_of_a_run_two_and_a_half_times_as_long``
        (within 0.25 fJ), ``tests/test_char_measure.py`` (the leakage and the charge a rising
        load is owed, by hand), ``tests/test_char_spice.py`` (the stop's condition)
+     - nothing left
+   * - D6
+     - DC-start Liberty optimistic in use
+     - undriven stack nodes keep the last edge's level; setup pushed CLK->Q out 19 %
+     - figure
+     - runs measure again after the preceding edges, keeping the worse (``doc/library.md``)
+     - ``tests/test_char_in_use.py``
      - nothing left
 
 Listed misses

@@ -162,3 +162,22 @@ def test_a_falling_output_owes_nothing():
     w = inverter_fall()
     assert (M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001, leak_after=0.0)["energy"]
             == pytest.approx(M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001)["energy"], abs=1e-12))
+
+
+def test_until_cuts_at_a_sample_and_fails_off_one():
+    w = inverter_fall()
+    cut = M.until(w, 0.3)
+    assert cut["time"][-1] == pytest.approx(300 * PS) and len(cut["v(y)"]) == 301
+    with pytest.raises(M.MeasureError):
+        M.until(w, 0.3005)
+    with pytest.raises(M.MeasureError):
+        M.until(w, 2.0)
+
+
+def test_the_leakage_before_an_edge_stands_for_the_power_at_its_start():
+    # 1 uA at the start; a leakage of 0 before the 50 % crossing (100 ps) adds 0.12 fJ
+    w = inverter_fall()
+    w["i(vvdd)"] = [i - (1e-6 if x <= 50 * PS else 0.0) for i, x in zip(w["i(vvdd)"], w["time"])]
+    own = M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001, leak_after=0.0)
+    none = M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001, leak_after=0.0, leak_before=0.0)
+    assert none["energy"] - own["energy"] == pytest.approx(VDD * 1e-6 * 50 * PS * 1e12, rel=1e-6)

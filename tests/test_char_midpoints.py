@@ -176,3 +176,14 @@ def test_every_midpoint_of_every_cell_at_typ(midpoints, name, capsys):
 def test_every_midpoint_of_every_cell_at_fast(midpoints, name, capsys):
     with capsys.disabled():
         check(midpoints("fast_1p32V_m40C")[name], "fast_1p32V_m40C", name)
+
+
+def test_each_run_gives_two_results_and_one_short_fails(committed):
+    c = liberty.cell(committed, "WE_INV_X4")
+    tasks = MP.plan("WE_INV_X4", TYP, c)
+    full = [[dict(index=p["index"], arc=arc, delay=0.1, slew=0.1, energy=0.0, charge=0.0)
+             for p in t["points"] for arc in (t["arc"], p["back"])] for t in tasks]
+    got = MP.simulated("WE_INV_X4", tasks, full)
+    assert sorted(got) == [("A", "Y", "fall"), ("A", "Y", "rise")]
+    with pytest.raises(MP.MidpointError):
+        MP.simulated("WE_INV_X4", tasks, [r[:-1] for r in full])

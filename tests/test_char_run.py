@@ -127,3 +127,82 @@ def test_leakage_after_is_the_one_operating_point_of_the_final_state():
         R.leak_after(dict(final={"A0": 1}), states, "x")
     with pytest.raises(S.SpiceError):
         R.leakage(op, [])
+
+
+def test_a_point_takes_the_leakage_of_each_state_it_names():
+    (op,) = [t for t in R.plan("WE_MUX2_X2", TYP) if t["kind"] == "op"]
+    states = R.leakage(op, [dict(state=s, leak=0.0, supply=float(k)) for k, (s, _) in enumerate(op["states"])])
+    names = {"final": "leak_after", "middle": "leak_middle", "before": "leak_before", "second": "leak_second"}
+    levels = [s for s, _ in op["states"]][:4]
+    point = dict(zip(names, levels))
+    got = R.with_leakage(point, states, "x")
+    for (key, field), state in zip(names.items(), levels):
+        k = [n for n, (s, _) in enumerate(op["states"]) if s == state][0]
+        assert got[field] == pytest.approx(k * 1e-12), key
+    assert "leak_second" not in R.with_leakage(dict(final=levels[0]), states, "x")
+
+
+def test_each_run_ramps_back_where_a_run_of_its_edge_alone_ends():
+    tasks = [t for t in R.plan("WE_XOR2_X2", TYP) if t["kind"] == "tran"]
+    arcs = [t["arc"][:4] for t in tasks]
+    for t in tasks:
+        a, y, side, in_edge, out_edge = t["arc"]
+        for p in t["points"]:
+            i, j = p["index"]
+            slew, load = G.SLEWS_NS[i], G.loads("WE_XOR2_X2")[j]
+            back = G.stop_ns(slew, load, 2)
+            w = p["waves"][a]
+            assert [x for x, _ in w] == pytest.approx([0.0, G.T0_NS, G.T0_NS + G.ramp_ns(slew),
+                                                        back, back + G.ramp_ns(slew)])
+            assert w[0][1] == w[-1][1] and p["back_ns"] == back
+            assert p["back"][:4] == (a, y, side, "fall" if in_edge == "rise" else "rise")
+            assert p["back"][:4] in arcs and p["back"][4] != out_edge
+            assert p["stop"][:2] == (y, int(p["back"][4] == "rise"))
+            assert p["stop"][2] > back + G.ramp_ns(slew) and p["stop_ns"] > p["stop"][2]
+            assert p["middle"] == {**side, a: int(in_edge == "rise")}
+            assert p["final"] == {**side, a: int(in_edge != "rise")}
+
+
+@pytest.mark.parametrize("slow", ["dc", "use"])
+def test_tables_take_the_worse_of_the_dc_start_and_use_in_either_order(slow):
+    tasks = R.plan("WE_INV_X4", TYP)
+    results = []
+    for t in tasks:
+        if t["kind"] == "op":
+            results.append([dict(state=s, leak=100.0, supply=90.0) for s, _ in t["states"]])
+            continue
+        rs = []
+        for p in t["points"]:
+            for arc, start in ((t["arc"], "dc"), (p["back"], "use")):
+                d = 0.2 if start == slow and p["index"] == (1, 2) else 0.1
+                rs.append(dict(index=p["index"], arc=arc, start=start, delay=d, slew=2 * d,
+                               energy=0.001, charge=-0.012))
+        results.append(rs)
+    t = R.tables("WE_INV_X4", TYP, tasks, results)
+    for edge in ("rise", "fall"):
+        delay = t["arcs"][("A", "Y")][("delay", edge)]
+        assert delay[1][2] == 0.2 and delay[1][1] == 0.1
+        assert t["arcs"][("A", "Y")][("slew", edge)][1][2] == 0.4
+
+
+def test_a_run_that_ramps_back_before_its_edge_ends_is_refused():
+    cell = cells.cell("WE_INV_X4")
+    with pytest.raises(ValueError):
+        R.waves(cell, 1.2, "A", "rise", {}, 0.3294, back_ns=G.T0_NS + 0.5)
+
+
+@pytest.mark.parametrize("end_ns, ok", [(5.0, True), (2.0, True), (2.0 - 1e-7, True), (2.0 - 1e-5, False),
+                                        (5.0 + 1e-5, False), (1.0, False)])
+def test_a_stopped_run_ends_within_its_window(end_ns, ok):
+    point = dict(stop=("Y", 1, 2.0, 1e-4), stop_ns=5.0)
+    if ok:
+        R.ended(point, end_ns * 1e-9, "x")
+    else:
+        with pytest.raises(S.SpiceError):
+            R.ended(point, end_ns * 1e-9, "x")
+
+
+def test_a_run_without_a_stop_ends_at_its_stop_time():
+    R.ended(dict(stop_ns=5.0), 5.0e-9, "x")
+    with pytest.raises(S.SpiceError):
+        R.ended(dict(stop_ns=5.0), 4.9e-9, "x")

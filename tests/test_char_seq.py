@@ -355,19 +355,137 @@ def test_the_clear_arc_runs_every_clock_state_with_d_at_either_level():
     for side in set(sides):
         points = [p["index"] for t in runs if tuple(sorted(t["side"].items())) == side for p in t["points"]]
         assert sorted(points) == [(i, j) for i in range(len(G.SLEWS_NS)) for j in range(len(G.loads(NAME)))]
+    vdd = TYP["vdd"]
+
+    def level(wave, t):
+        return [v for x, v in wave if x <= t][-1]
+
     for t in runs:
         assert len(t["points"]) <= G.ROWS_A_CHUNK * len(G.loads(NAME))
         for p in t["points"]:
             w = p["waves"]
-            reset_start = w["RESET_B"][1][0]
-            assert t["nodeset"]["Q"] == 1 and w["RESET_B"][-1][1] == 0
-            if t["side"]["CLK"]:
-                assert w["CLK"][-1][1] == TYP["vdd"] and w["CLK"][2][0] < reset_start
-            else:
-                assert len(w["CLK"]) == 1 and w["CLK"][0][1] == 0
-            # D reaches its level before RESET_B starts to fall, and never moves after it
-            assert w["D"][-1][1] == TYP["vdd"] * t["side"]["D"]
-            assert w["D"][-1][0] < reset_start
+            # RESET_B falls, rises, and falls again after a clock cycle
+            assert [v for _, v in w["RESET_B"]] == [vdd, vdd, 0, 0, vdd, vdd, 0]
+            first, back, second = w["RESET_B"][1][0], w["RESET_B"][3][0], w["RESET_B"][5][0]
+            assert p["then"]["from_ns"] == back and p["then"]["measure"][-1] == pytest.approx(second)
+            assert t["nodeset"]["Q"] == 1 and p["stored"] == 1
+            for start, end in ((first, back), (second, p["stop_ns"])):
+                # the clock at its side level, D at its own, neither moving while Q clears
+                assert level(w["CLK"], start) == vdd * t["side"]["CLK"]
+                assert level(w["D"], start) == vdd * t["side"]["D"]
+                assert not [x for x, _ in w["CLK"] + w["D"] if start < x < end]
+            # between the clears the clock rises with D high: the second clear starts from a stored 1
+            rises = [x for (x, v), (y, u) in zip(w["CLK"], w["CLK"][1:]) if u > v and back < x < second]
+            assert rises and all(level(w["D"], x) == vdd for x in rises)
+            # Q, which rises there, settles before anything moves again
+            load = G.loads(NAME)[p["index"][1]]
+            after = [x for x, _ in w["CLK"] + w["D"] + w["RESET_B"] if x > rises[0] + 0.1]
+            assert min(after) - rises[0] >= G.SETTLE_NS + G.SETTLE_NS_PER_PF * load / 2 - 1e-9
+            if not t["side"]["CLK"]:
+                assert level(w["CLK"], first) == 0 and not [x for x, _ in w["CLK"][1:] if x < back]
             # the run may stop once Q has cleared, in the state that the leakage is read at
             assert p["stop"][:2] == ("Q", 0) and p["stop"][2] > w["RESET_B"][-1][0]
             assert p["final"] == {"CLK": t["side"]["CLK"], "D": t["side"]["D"], "RESET_B": 0, "Q": 0}
+
+
+def level_at(wave, t):
+    return round([v for x, v in wave if x <= t][-1] / TYP["vdd"])
+
+
+def rises(wave, after, before):
+    return [x for (x, v), (y, u) in zip(wave, wave[1:]) if u > v and after <= x < before]
+
+
+def test_every_search_step_runs_again_after_a_clock_cycle_that_stores_q_s_old_level():
+    for s in Q.searches(NAME, TYP):
+        nodeset, pt = Q.search_point(s, TYP, Q.gap(s, 512))
+        w, then = pt["waves"], pt["then"]
+        first = {p: [e for e in v if e[0] < then["from_ns"]] for p, v in w.items()}
+        again = {p: [e for e in v if e[0] >= then["from_ns"]] for p, v in w.items()}
+        assert then["measure"] == pt["measure"] and pt["stop_ns"] > then["from_ns"]
+        # the cycle: one clock rise before the second sequence starts, D at the stored
+        # level there (RESET_B low through it where the sequence starts low)
+        assert any(again.values())
+        shift = None
+        for p, v in first.items():
+            edges = [(x, u) for x, u in v[1:]]
+            if edges:
+                # the sequence's own edges, once more and moved by one shift
+                later = [(x, u) for x, u in w[p] if x > then["from_ns"]][-len(edges):]
+                moved = {round(b[0] - a[0], 9) for a, b in zip(edges, later)}
+                assert len(moved) == 1 and [u for _, u in later] == [u for _, u in edges], (s, p)
+                shift = moved.pop() if shift is None else shift
+        t2 = G.LEAD_NS + shift
+        cycle = rises(w["CLK"], then["from_ns"], t2)
+        assert cycle, s
+        x = cycle[0]
+        # the cycle's clock stays high and low for their times before the sequence runs again
+        falls = [a for (a, v), (b, u) in zip(w["CLK"], w["CLK"][1:]) if u < v and x < a < t2]
+        assert falls and falls[0] - x >= G.CYCLE_HIGH_NS - 1e-9
+        assert min(a for v in again.values() for a, _ in v[1:] if a >= t2 - 1e-9) - falls[0] >= G.CYCLE_LOW_NS - 1e-9
+        if level_at(w["RESET_B"], x):
+            assert level_at(w["D"], x) == pt["stored"], (s["type"], s["pin"], s["side"])
+        else:
+            assert s["type"] in ("recovery", "removal")
+        # the second sequence starts from the first one's start levels
+        for p, v in w.items():
+            assert level_at(v, t2 - 1e-6) == round(v[0][1] / TYP["vdd"]), (s["type"], p)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_a_step_passes_only_when_both_its_runs_do_in_either_order(late):
+    s, refs = one(), [0.200, 0.250]
+    ok = [dict(delay=0.21, end=True, stand=0), dict(delay=0.26, end=True, stand=0)]
+    assert Q.passes(s, dict(parts=ok), refs)
+    parts = [dict(p) for p in ok]
+    parts[late]["delay"] = (1 + G.PUSH_OUT) * refs[late] + 1e-6
+    assert not Q.passes(s, dict(parts=parts), refs)
+    # each run is held to its own reference
+    assert not Q.passes(s, dict(parts=ok), list(reversed([0.190, 0.250])) if late else [0.250, 0.190])
+    assert Q.reference(s, dict(parts=ok)) == [0.21, 0.26]
+
+
+def test_a_step_with_one_reference_for_two_runs_or_a_garbled_part_fails():
+    s = one()
+    ok = dict(delay=0.21, end=True, stand=0)
+    with pytest.raises(M.MeasureError):
+        Q.passes(s, dict(parts=[ok, ok]), [0.2])
+    with pytest.raises(M.MeasureError):
+        Q.passes(s, dict(parts=[ok, dict(delay=0.2)]), [0.2, 0.2])
+    with pytest.raises(M.MeasureError):
+        Q.reference(s, dict(parts=[]))
+
+
+@pytest.mark.parametrize("slow", ["dc", "use"])
+def test_clock_to_q_takes_the_worse_of_the_dc_start_and_use_in_either_order(slow):
+    tasks = Q.plan(NAME, TYP)
+    out = fake(tasks, lambda task, ij: 0.1)
+    for t, rs in zip(tasks, out):
+        if t.get("what", ("",))[0] in ("clk_q", "rst_q"):
+            # each run's two edges: from DC, and after a clock cycle (the other CLK->Q edge)
+            rs[:] = [dict(r, start=start, delay=0.3 if start == slow and r["index"] == (2, 3) else 0.1,
+                          **({"what": p["then"]["what"]} if start == "use" else {}))
+                     for r, p in zip(list(rs), t["points"]) for start in ("dc", "use")]
+    t = Q.tables(NAME, TYP, tasks, out, found(0.1))
+    for edge in ("rise", "fall"):
+        assert t["arcs"][("CLK", "Q")][("delay", edge)][2][3] == 0.3
+        assert t["arcs"][("CLK", "Q")][("delay", edge)][2][2] == 0.1
+    assert t["arcs"][("RESET_B", "Q")][("delay", "fall")][2][3] == 0.3
+
+
+def test_clock_to_q_runs_again_a_clock_cycle_after_its_edge():
+    for t in Q.plan(NAME, TYP):
+        if t.get("what", ("",))[0] != "clk_q":
+            continue
+        for p in t["points"]:
+            w = p["waves"]
+            edges = [x for (x, v), (y, u) in zip(w["CLK"], w["CLK"][1:]) if u > v]
+            falls = [x for (x, v), (y, u) in zip(w["CLK"], w["CLK"][1:]) if u < v]
+            assert len(edges) == 2 and len(falls) == 1
+            # the clock falls once Q has settled, and stays low for CYCLE_LOW_NS
+            load = G.loads(NAME)[p["index"][1]]
+            assert falls[0] - edges[0] >= G.SETTLE_NS + G.SETTLE_NS_PER_PF * load / 2
+            assert edges[1] - falls[0] >= G.CYCLE_LOW_NS - 1e-9
+            # D moves back to Q's level as the clock falls, and has settled before it rises
+            assert level_at(w["D"], edges[1]) == 1 - round(w["D"][0][1] / TYP["vdd"])
+            assert p["then"]["what"][1] != t["what"][1] and p["then"]["from_ns"] < edges[1]

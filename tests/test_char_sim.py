@@ -29,7 +29,8 @@ def test_the_time_step_and_options_agree_with_1_ps(step_rows, family):
     # family (one side state, both edges, every load of one slew row) within 0.5 ps of a
     # 1 ps run with the tight options of REFERENCE_OPTIONS.
     rows = step_rows[family]
-    assert len(rows) == sum(len(t["points"]) for t in T.tasks(family, TYP, ROW))
+    # each run measures its edge from DC and the opposite edge after it
+    assert len(rows) == 2 * sum(len(t["points"]) for t in T.tasks(family, TYP, ROW))
     print(f"\n{family}: worst delay {T.worst(rows, 'delay_ps')['delay_ps']:+.3f} ps, "
           f"slew {T.worst(rows, 'slew_ps')['slew_ps']:+.3f} ps over {len(rows)} points")
     assert T.agrees(rows), [r for r in rows if abs(r["delay_ps"]) > 0.5 or abs(r["slew_ps"]) > 0.5]

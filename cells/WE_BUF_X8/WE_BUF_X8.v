@@ -9,7 +9,7 @@ module WE_BUF_X8 (A, X);
   specify
     // welts_typ_1p20V_25C at input slew 0.0966 ns, load 0.1872 pF.
     // (RISE, FALL) = delay to the output's rise, to the output's fall (ns).
-    (A => X) = (0.143823, 0.138593);
+    (A => X) = (0.143825, 0.138593);
   endspecify
 endmodule
 `endcelldefine

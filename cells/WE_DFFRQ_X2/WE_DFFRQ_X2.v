@@ -17,14 +17,14 @@ module WE_DFFRQ_X2 (D, CLK, RESET_B, Q);
     // welts_typ_1p20V_25C: delays at input slew 0.0966 ns, load 0.0468 pF,
     // (RISE, FALL) of the output in ns; limits at constraint grid point (1, 1)
     // (constrained slew 0.0186 ns, related slew 0.0186 ns).
-    (posedge CLK => (Q +: D)) = (0.253492, 0.255109);
+    (posedge CLK => (Q +: D)) = (0.253879, 0.255225);
     (negedge RESET_B => (Q +: 1'b0)) = (0.149546, 0.149546);
-    $setuphold(posedge CLK, posedge D, 0.0928965, -0.0296775);
-    $setuphold(posedge CLK, negedge D, 0.103607, -0.00587676);
-    $recrem(posedge RESET_B, posedge CLK, -0.0915596, 0.173819);
+    $setuphold(posedge CLK, posedge D, 0.0928965, -0.0272975);
+    $setuphold(posedge CLK, negedge D, 0.111937, -0.00349668);
+    $recrem(posedge RESET_B, posedge CLK, -0.0820393, 0.173819);
     $width(posedge CLK, 0.0802187);
-    $width(negedge CLK, 0.182758);
-    $width(negedge RESET_B, 0.164594);
+    $width(negedge CLK, 0.183344);
+    $width(negedge RESET_B, 0.165766);
   endspecify
 endmodule
 `endcelldefine

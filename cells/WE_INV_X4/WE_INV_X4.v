@@ -9,7 +9,7 @@ module WE_INV_X4 (A, Y);
   specify
     // welts_typ_1p20V_25C at input slew 0.0966 ns, load 0.0936 pF.
     // (RISE, FALL) = delay to the output's rise, to the output's fall (ns).
-    (A => Y) = (0.11289, 0.0972489);
+    (A => Y) = (0.11289, 0.0972939);
   endspecify
 endmodule
 `endcelldefine

@@ -137,9 +137,19 @@ SEARCH_MISSES = 24
 # after the last ramp a run settles for SETTLE_NS (plus the load's share, as above).
 LEAD_NS = 0.05
 PREAMBLE_NS = 0.5
+# Each flip-flop run measures again after a clock cycle that stored Q's old level: the clock
+# stays high for CYCLE_HIGH_NS in a search (in a table run until Q has settled), then low
+# for CYCLE_LOW_NS before the measured edges, while D moves back. Stack nodes that no device drives keep the levels that cycle leaves (the master
+# keeper's p5 about 0.5 V against 1.17 V at DC, typ): WE_DFFRQ_X2's setup with D falling at
+# 18.6 ps then pushes clock-to-Q out by 19 % at the DC start's limit. A longer high phase
+# reads setup worse, up to at least 10 ns (at 110.7 ps of setup, typ, 9.6 % after 1.5 ns, 10.1 %
+# after 10 ns), and a shorter low phase hold (D falling, 516 ps, slow: 10.1 % at 8.9 ps after
+# 1.5 ns, 10.0 % after 3 ns).
+CYCLE_HIGH_NS = 10.0
+CYCLE_LOW_NS = 1.5
 # Points of a sequential search run in chunks of this many, whatever the worker count,
 # so that the Liberty does not depend on the machine.
-SEQ_CHUNK = 6
+SEQ_CHUNK = 2
 # A search step decides pass or fail against a reference run made with the same options,
 # so it keeps ngspice's default truncation tolerance (trtol 7): half the iterations of
 # trtol 0.5 on a flip-flop run (1,100 against 1,934), and still fixed. It stays on gear:

@@ -53,7 +53,17 @@ def _index(t, t0):
     return k
 
 
-def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS, leak_after=None):
+def until(w, t_ns):
+    """The waveforms up to t_ns, which must be a sample (a ramp's corner is one)."""
+    t = w["time"]
+    k = _index(t, t_ns * 1e-9 + 1e-15)
+    if abs(t[k] - t_ns * 1e-9) > 1e-15:
+        raise MeasureError(f"no sample at {t_ns:.6g} ns (the nearest before is {t[k]:.6g} s)")
+    return {name: v[:k + 1] for name, v in w.items()}
+
+
+def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS, leak_after=None,
+         leak_before=None):
     """Delay, slew (ns), internal energy (pJ) and input charge (pC) of one run.
 
     w is a read_wrdata result; the measured edge of `pin` is its last one, and its ramp
@@ -62,7 +72,8 @@ def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS, leak_after
     less the load's C vdd^2 when the output rises (the supply charges it). leak_after (W):
     the supplies' power in the final state, for a run that stopped once the output settled;
     a rising output is then owed the charge of its last step to the rail. Without it the
-    run's last sample stands for the leakage after the edge.
+    run's last sample stands for the leakage after the edge. leak_before (W), the leakage
+    of the state at t0, stands in for the power there after earlier edges.
     """
     t, vin, vout = w["time"], w[f"v({pin.lower()})"], w[f"v({out.lower()})"]
     up_in, up_out = in_edge == "rise", out_edge == "rise"
@@ -80,7 +91,8 @@ def edge(w, pin, out, in_edge, out_edge, vdd, load_pf, t0_ns=G.T0_NS, leak_after
     p = [-vdd * i for i in w["i(vvdd)"]]
     supply = integral(t, p, t0, t[-1])
     after = p[-1] if leak_after is None else leak_after
-    leak = p[k0] * (t_in - t0) + after * (t[-1] - t_in)
+    before = p[k0] if leak_before is None else leak_before
+    leak = before * (t_in - t0) + after * (t[-1] - t_in)
     owed = vdd * load_pf * 1e-12 * (vdd - vout[-1]) if up_out and leak_after is not None else 0.0
     energy = supply + owed - leak - (load_pf * 1e-12 * vdd ** 2 if up_out else 0.0)
     charge = -integral(t, w[f"i(v{pin.lower()})"], t0, t[-1])
@@ -135,15 +147,29 @@ def trace(w, related, rel_edge, out, want, vdd):
 
 
 def sequence(w, pt, vdd):
-    """The figures of one run of a flip-flop's sequence, by the point's `measure` entry."""
-    kind, *args = pt["measure"]
+    """The figures of one run of a flip-flop's sequence, by the point's `measure` entry, and
+    its `then` entry's after it: a list of two edges' figures, or a search step's two traces
+    as `parts`."""
     (out, load), = pt["loads"].items()
     if abs(w[f"v({out.lower()})"][0] - vdd * pt["stored"]) > G.SETTLED * vdd:
         raise MeasureError(f"{out} starts at {w[f'v({out.lower()})'][0]:.4g} V: the operating "
                            f"point lost the stored {pt['stored']}")
+    then = pt.get("then")
+    if then is None:
+        return _figures(w, pt["measure"], out, load, vdd, pt.get("leak_before"), pt.get("leak_after"))
+    first = _figures(until(w, then["from_ns"]), pt["measure"], out, load, vdd,
+                     pt.get("leak_before"), pt.get("leak_middle"))
+    second = _figures(w, then["measure"], out, load, vdd, pt.get("leak_second"), pt.get("leak_after"))
+    if pt["measure"][0] == "trace":
+        return dict(parts=[first, second])
+    return [dict(first, start="dc"), dict(second, what=then["what"], start="use")]
+
+
+def _figures(w, measure, out, load, vdd, leak_before, leak_after):
+    kind, *args = measure
     if kind == "edge":
         pin, in_edge, out_edge, t0 = args
-        return edge(w, pin, out, in_edge, out_edge, vdd, load, t0, pt.get("leak_after"))
+        return edge(w, pin, out, in_edge, out_edge, vdd, load, t0, leak_after, leak_before)
     if kind == "passive":
         pin, first, ta, tb = args
         return passive(w, pin, first, ta, tb, vdd)

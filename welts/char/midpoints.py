@@ -50,7 +50,8 @@ def plan(name, corner, lib_cell):
             out, level, _, _ = p["stop"]
             ramps = max(w[-1][0] for w in p["waves"].values() if len(w) > 1)
             p["stop"] = (out, level, ramps, G.SETTLED / 2)
-            del p["final"]
+            for key in ("final", "middle", "before", "second"):
+                p.pop(key, None)
     return tasks
 
 
@@ -61,16 +62,17 @@ def simulated(name, tasks, results):
     cell = cells.cell(name)
     found = {}
     for task, res in zip(tasks, results):
-        if len(res) != len(task["points"]):
-            raise MidpointError(f"{name}: {len(res)} results for {len(task['points'])} points")
-        if task["kind"] == "seq":
-            clk, _, rst, q = seq.roles(cell)
-            kind, edge = task["what"]
-            key = (clk if kind == "clk_q" else rst, q, edge)
-        else:
-            a, y, _, _, edge = task["arc"]
-            key = (a, y, edge)
+        want = sum(R.measures(p) for p in task["points"])
+        if len(res) != want:
+            raise MidpointError(f"{name}: {len(res)} results for {len(task['points'])} points, not {want}")
         for r in res:
+            if task["kind"] == "seq":
+                clk, _, rst, q = seq.roles(cell)
+                kind, edge = r.get("what", task["what"])
+                key = (clk if kind == "clk_q" else rst, q, edge)
+            else:
+                a, y, _, _, edge = r.get("arc", task["arc"])
+                key = (a, y, edge)
             found.setdefault(key, {}).setdefault(r["index"], []).append(r)
     return {k: {ij: L.worst(c) for ij, c in pts.items()} for k, pts in found.items()}
 

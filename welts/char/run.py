@@ -16,42 +16,65 @@ def pins(cell, direction):
     return [p for p, d in cell["pins"] if d == direction]
 
 
-def waves(cell, vdd, pin, edge, side, slew_ns):
-    """Input waveforms of one point: `pin` ramps at T0_NS, the others hold their side state."""
+def waves(cell, vdd, pin, edge, side, slew_ns, back_ns=None):
+    """Input waveforms of one point: `pin` ramps at T0_NS, the others hold their side state;
+    given back_ns, `pin` ramps back to its first level from back_ns on."""
     out = {}
+    r = G.ramp_ns(slew_ns)
     for p in pins(cell, "input"):
         if p == pin:
             a, b = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-            out[p] = [(0.0, a), (G.T0_NS, a), (G.T0_NS + G.ramp_ns(slew_ns), b)]
+            out[p] = [(0.0, a), (G.T0_NS, a), (G.T0_NS + r, b)]
+            if back_ns is not None:
+                if back_ns <= G.T0_NS + r:
+                    raise ValueError(f"{pin} ramps back at {back_ns} ns, before its edge ends")
+                out[p] += [(back_ns, b), (back_ns + r, a)]
         else:
             out[p] = [(0.0, vdd * side[p])]
     return out
+
+
+def opposite(arcs, arc):
+    """The arc of the same input and side state with the other input edge."""
+    a, y, side, in_edge, _ = arc
+    found = [x for x in arcs if x[:3] == (a, y, side) and x[3] != in_edge]
+    if len(found) != 1:
+        raise ValueError(f"{a}->{y} {side}: {len(found)} arcs ramp back, not one")
+    return found[0]
 
 
 def plan(name, corner, loads=None):
     """Tasks of one combinational cell at one corner: [dict(kind, cell, corner, arc, points|states)].
 
     A task is one chunk: ROWS_A_CHUNK slew rows of one arc in one side state, or every input
-    state's operating point. loads: the row's loads in pF, the cell's index unless given."""
+    state's operating point. Each run takes its arc's edge from the DC operating point, and
+    at the time a run of that edge alone would end at the latest, the opposite edge of the
+    same input (`back`), which starts from the state that use leaves. loads: the row's loads
+    in pF, the cell's index unless given."""
     cell = cells.cell(name)
     if cell.get("ff"):
         raise ValueError(f"{name} is a flip-flop: welts.char.seq plans its runs")
     vdd = corner["vdd"]
     outputs, inputs = pins(cell, "output"), pins(cell, "input")
     tasks = []
-    for arc in L.arcs(cell):
+    every = L.arcs(cell)
+    for arc in every:
         a, y, side, in_edge, out_edge = arc
+        back = opposite(every, arc)
         row = loads or G.loads(name)
-        final = {**side, a: int(in_edge == "rise")}
+        middle = {**side, a: int(in_edge == "rise")}
+        final = {**side, a: int(in_edge != "rise")}
         points = []
         for i, slew in enumerate(G.SLEWS_NS):
-            after = G.T0_NS + G.ramp_ns(slew) + G.STOP_AFTER_NS
+            r = G.ramp_ns(slew)
             for j, load in enumerate(row):
+                back_ns = G.stop_ns(slew, load, cell["drive"])
                 points.append(dict(
-                    index=(i, j), waves=waves(cell, vdd, a, in_edge, side, slew),
+                    index=(i, j), waves=waves(cell, vdd, a, in_edge, side, slew, back_ns),
                     loads={p: (load if p == y else G.MIN_LOAD_PF) for p in outputs},
-                    stop_ns=G.stop_ns(slew, load, cell["drive"]),
-                    stop=(y, int(out_edge == "rise"), after, G.STOP_SETTLED), final=final))
+                    stop_ns=back_ns + G.stop_ns(slew, load, cell["drive"]) - G.T0_NS,
+                    stop=(y, int(back[4] == "rise"), back_ns + r + G.STOP_AFTER_NS, G.STOP_SETTLED),
+                    back_ns=back_ns, back=back, middle=middle, final=final))
         size = G.ROWS_A_CHUNK * len(row)
         tasks += [dict(kind="tran", cell=name, corner=corner, arc=arc, points=points[k:k + size])
                   for k in range(0, len(points), size)]
@@ -117,27 +140,46 @@ def work(job):
         what = task["arc"]
 
         def measure(w, pt):
-            return M.edge(w, a, y, in_edge, out_edge, c["vdd"], pt["loads"][y],
-                          leak_after=pt.get("leak_after"))
+            if "back_ns" not in pt:
+                return M.edge(w, a, y, in_edge, out_edge, c["vdd"], pt["loads"][y],
+                              leak_after=pt.get("leak_after"))
+            b, t1 = pt["back"], pt["back_ns"]
+            first = M.edge(M.until(w, t1), a, y, in_edge, out_edge, c["vdd"], pt["loads"][y],
+                           leak_after=pt.get("leak_middle"))
+            second = M.edge(w, a, y, b[3], b[4], c["vdd"], pt["loads"][y], t1,
+                            leak_after=pt.get("leak_after"), leak_before=pt.get("leak_middle"))
+            return [dict(first, arc=task["arc"], start="dc"), dict(second, arc=b, start="use")]
     S.run(_folder, stem, deck)
     vecs = S.tran_vectors(ins, outs)
     out = []
     for k, pt in enumerate(task["points"]):
         path = _folder / f"{stem}.{k}.txt"
         w = S.read_wrdata(path, vecs)
-        end = w["time"][-1]
-        if pt.get("stop"):
-            if not pt["stop"][2] * 1e-9 < end <= pt["stop_ns"] * 1e-9 + 1e-15:
-                raise S.SpiceError(f"{path}: ends at {end:.4g} s, outside its stop window")
-        elif abs(end - pt["stop_ns"] * 1e-9) > 1e-15:
-            raise S.SpiceError(f"{path}: ends at {end:.4g} s, not at the stop time")
+        ended(pt, w["time"][-1], path)
         try:
             m = measure(w, pt)
         except M.MeasureError as e:
             raise M.MeasureError(f"{task['cell']} {c['name']} {what} point {pt['index']}: {e}")
         path.unlink()
-        out.append(dict(index=pt["index"], **m))
+        out += [dict(index=pt["index"], **x) for x in (m if isinstance(m, list) else [m])]
     return out
+
+
+def measures(point):
+    """How many results a point's run gives: two where it measures again after its first edge."""
+    two = "back_ns" in point or (point.get("then") and point["measure"][0] == "edge")
+    return 2 if two else 1
+
+
+def ended(point, end, what):
+    """A run must end within its stop window (after its `stop` time, by its stop_ns), or at
+    stop_ns when it has no stop."""
+    if point.get("stop"):
+        # ngspice may take `time > after` at a breakpoint that lies on `after` itself
+        if not point["stop"][2] * 1e-9 - 1e-15 < end <= point["stop_ns"] * 1e-9 + 1e-15:
+            raise S.SpiceError(f"{what}: ends at {end:.4g} s, outside its stop window")
+    elif abs(end - point["stop_ns"] * 1e-9) > 1e-15:
+        raise S.SpiceError(f"{what}: ends at {end:.4g} s, not at the stop time")
 
 
 def leakage(task, result):
@@ -149,13 +191,24 @@ def leakage(task, result):
             for (state, expect), r in zip(task["states"], result)]
 
 
-def leak_after(point, states, what):
-    """The supplies' power (W) in the state that a point ends in (its `final` levels)."""
-    found = [w for state, w in states if all(state.get(p) == v for p, v in point["final"].items())]
+def leak_after(point, states, what, key="final"):
+    """The supplies' power (W) in the state that a point ends in (its `final` levels), or in
+    another state of its run: before its first edge, after it (`middle`), before its second."""
+    found = [w for state, w in states if all(state.get(p) == v for p, v in point[key].items())]
     if len(found) != 1:
-        raise S.SpiceError(f"{what}: {len(found)} operating points match the final state "
-                           f"{point['final']}, not one")
+        raise S.SpiceError(f"{what}: {len(found)} operating points match the {key} state "
+                           f"{point[key]}, not one")
     return found[0]
+
+
+def with_leakage(point, states, what):
+    """A point with the leakage of the states it settles in, from its cell's operating points."""
+    out = dict(point)
+    for key, field in (("final", "leak_after"), ("middle", "leak_middle"), ("before", "leak_before"),
+                       ("second", "leak_second")):
+        if point.get(key):
+            out[field] = leak_after(point, states, what, key)
+    return out
 
 
 def cost(task, netlists):
@@ -177,7 +230,7 @@ def execute(tasks, netlists, base, workers=None):
     have = {(t["cell"], t["corner"]["name"]) for t in first}
     for t in tasks:
         key = (t["cell"], t["corner"]["name"])
-        if key not in have and any(p.get("final") for p in t.get("points", [])):
+        if key not in have and any(p.get("final") or p.get("middle") for p in t.get("points", [])):
             raise S.SpiceError(f"{key[0]} at {key[1]}: runs that stop once settled, and no "
                                f"operating points to take their leakage from")
     rest = sorted((t for t in tasks if t["kind"] != "op"), key=lambda t: -cost(t, netlists))
@@ -187,10 +240,10 @@ def execute(tasks, netlists, base, workers=None):
         states = {(t["cell"], t["corner"]["name"]): leakage(t, r) for t, r in zip(first, done)}
         ready = []
         for t in rest:
-            if any(p.get("final") for p in t.get("points", [])):
+            if any(p.get("final") or p.get("middle") for p in t.get("points", [])):
                 key = (t["cell"], t["corner"]["name"])
-                t = dict(t, points=[dict(p, leak_after=leak_after(p, states[key], f"{key[0]} {key[1]}"))
-                                    if p.get("final") else p for p in t["points"]])
+                t = dict(t, points=[with_leakage(p, states[key], f"{key[0]} {key[1]}")
+                                    for p in t["points"]])
             ready.append(t)
         later = pool.map(work, [(len(first) + n, t, netlists[t["cell"]]) for n, t in enumerate(ready)],
                          chunksize=1)
@@ -210,8 +263,8 @@ def tables(name, corner, tasks, results):
         if task["kind"] == "op":
             leakage = res
             continue
-        a, y, side, in_edge, out_edge = task["arc"]
         for r in res:
+            a, y, side, in_edge, out_edge = r.get("arc", task["arc"])
             points.setdefault((a, y, out_edge), {}).setdefault(r["index"], []).append(r)
             charge.setdefault((a, in_edge), []).append(abs(r["charge"]))
     if leakage is None:

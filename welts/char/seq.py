@@ -49,18 +49,73 @@ def waves(vdd, start, edges):
     return out
 
 
-def point(index, vdd, start, edges, out, load, stop_ns, measure, settles_at=None):
-    """One run; settles_at, the output's final level, lets the run stop once it is there."""
+def levels_at(waves, t_ns, vdd):
+    """Each pin's level (0 or 1) at t_ns, where no pin is mid-ramp."""
+    return {p: round([v for t, v in w if t <= t_ns][-1] / vdd) for p, w in waves.items()}
+
+
+def point(index, vdd, start, edges, out, load, stop_ns, measure, settles_at=None, then=None):
+    """One run; settles_at, the output's final level, lets the run stop once it is there.
+
+    then=dict(from_ns, measure, what): a second measure, of the edges after from_ns, where
+    the first one's window ends; `what` names the table of an edge measure."""
     last = max((t50 + ramp(s) / 2 for _, t50, _, s in edges), default=0.0)
     if stop_ns <= last:
         raise SequenceError(f"point {index}: the run stops at {stop_ns} ns, before its last edge ends")
     pt = dict(index=index, waves=waves(vdd, start, edges), loads={out: load},
               stop_ns=stop_ns, measure=measure)
+    if then is not None:
+        pt["then"] = then
     if settles_at is not None:
         pt["stop"] = (out, settles_at, last + G.STOP_AFTER_NS, G.STOP_SETTLED)
         pt["final"] = {p: round(w[-1][1] / vdd) for p, w in pt["waves"].items()}
         pt["final"][out] = settles_at
+        # the states about each measured edge, for their leakage
+        if measure[0] == "edge":
+            pt["before"] = {**levels_at(pt["waves"], measure[4], vdd), out: 1 - _level(measure)}
+        if then is not None and then["measure"][0] == "edge":
+            pt["middle"] = {**levels_at(pt["waves"], then["from_ns"], vdd), out: _level(measure)}
+            pt["second"] = {**levels_at(pt["waves"], then["measure"][4], vdd),
+                            out: 1 - _level(then["measure"])}
     return pt
+
+
+def _level(measure):
+    """The output's level after an edge measure's edge."""
+    return int(measure[3] == "rise")
+
+
+def cycle(roles, start, edges, stored_q, t_ns, settle_ns=0.0, high_ns=G.CYCLE_HIGH_NS):
+    """Edges from t_ns on, at the fastest slew, that bring a sequence's end levels back to its
+    start levels through a clock cycle that stores stored_q (with RESET_B low where the
+    sequence starts with it low) and keeps the clock high for high_ns, or longer if Q needs
+    settle_ns to settle, then low for CYCLE_LOW_NS; and the time at which the sequence may
+    run again."""
+    clk, d, rst, _ = roles
+    level = dict(start)
+    for pin, _, new, _ in sorted(edges, key=lambda e: e[1]):
+        level[pin] = new
+    fast = G.SLEWS_NS[0]
+    rf = ramp(fast)
+    out, t = [], t_ns
+    for moves, wait in (({clk: 0, rst: start[rst], d: stored_q if start[rst] else start[d]},
+                         rf + G.PREAMBLE_NS),
+                        ({clk: 1}, max(high_ns, settle_ns)), ({clk: 0, d: start[d]}, G.CYCLE_LOW_NS)):
+        moved = [(p, t + rf / 2, v, fast) for p, v in moves.items() if level[p] != v]
+        if not moved and not out:
+            continue
+        out += moved
+        level.update(moves)
+        t += wait
+    return out, t
+
+
+def again(roles, start, edges, stored_q, from_ns, settle_ns=0.0, high_ns=G.CYCLE_HIGH_NS):
+    """A sequence's edges, then a clock cycle that stores stored_q and the same edges once
+    more: (every edge, how far the second time is moved)."""
+    back, t = cycle(roles, start, edges, stored_q, from_ns, settle_ns, high_ns)
+    shift = t - G.LEAD_NS
+    return edges + back + [(p, t50 + shift, v, s) for p, t50, v, s in edges], shift
 
 
 def inner(cell, slave, master):
@@ -100,18 +155,31 @@ def plan(name, corner, loads=None):
     loads, rf = loads or G.loads(name), ramp(G.SLEWS_NS[0])
     base = dict(kind="seq", cell=name, corner=corner)
     tasks = []
-    # Clock to Q: Q holds the other level, D waits at the new one; CLK rises.
+    # Clock to Q: Q holds the other level, D waits at the new one; CLK rises from DC. Then
+    # CLK falls once Q has settled, as D moves back, and rises again CYCLE_LOW_NS later: the
+    # other edge after a clock cycle that stored its old level. With D long settled the
+    # clock's high phase leaves clock-to-Q alone (164.9 to 165.0 ps after 1 to 20 ns, typ),
+    # so only the searches keep the clock high for CYCLE_HIGH_NS.
     for edge in ("rise", "fall"):
-        new = int(edge == "rise")
+        new, other = int(edge == "rise"), ("fall" if edge == "rise" else "rise")
         for i, slew in enumerate(G.SLEWS_NS):
-            t = G.LEAD_NS + ramp(slew) / 2
-            pts = [point((i, j), vdd, {clk: 0, d: new, rst: 1}, [(clk, t, 1, slew)], q, load,
-                         t + ramp(slew) / 2 + _settle(load, drive),
-                         ("edge", clk, "rise", edge, t - ramp(slew) / 2), new)
-                   for j, load in enumerate(loads)]
+            r = ramp(slew)
+            t = G.LEAD_NS + r / 2
+            pts = []
+            for j, load in enumerate(loads):
+                u = t + r / 2 + _settle(load, drive)
+                fall = u + rf / 2
+                t2 = fall - rf / 2 + G.CYCLE_LOW_NS + r / 2
+                edges = [(clk, t, 1, slew), (clk, fall, 0, fast), (d, fall, 1 - new, fast),
+                         (clk, t2, 1, slew)]
+                pts.append(point((i, j), vdd, {clk: 0, d: new, rst: 1}, edges, q, load,
+                                 t2 + r / 2 + _settle(load, drive), ("edge", clk, "rise", edge, t - r / 2),
+                                 1 - new, then=dict(from_ns=fall - rf / 2, what=("clk_q", other),
+                                                    measure=("edge", clk, "rise", other, t2 - r / 2))))
             tasks.append(dict(base, what=("clk_q", edge), side={}, nodeset=stored(cell, 1 - new), points=pts))
     # Reset to Q: Q is 1, D at either level; the clock low, or high after a rise that kept
     # Q at 1 (D falls after it). A clear through the slave loop, as the kit's, is slower with D low.
+    # Each run clears again after a clock cycle that stored 1.
     for c in (0, 1):
         for dv in (1, 0):
             if c:
@@ -122,10 +190,17 @@ def plan(name, corner, loads=None):
             else:
                 pre, t0, start = [], G.LEAD_NS, {clk: 0, d: dv, rst: 1}
             for i, slew in enumerate(G.SLEWS_NS):
-                t = t0 + ramp(slew) / 2
-                pts = [point((i, j), vdd, start, pre + [(rst, t, 0, slew)], q, load,
-                             t + ramp(slew) / 2 + _settle(load, drive), ("edge", rst, "fall", "fall", t0), 0)
-                       for j, load in enumerate(loads)]
+                r = ramp(slew)
+                t = t0 + r / 2
+                pts = []
+                for j, load in enumerate(loads):
+                    u = t + r / 2 + _settle(load, drive)
+                    edges, shift = again((clk, d, rst, q), start, pre + [(rst, t, 0, slew)], 1, u,
+                                         _settle(load, drive), high_ns=0.0)
+                    pts.append(point((i, j), vdd, start, edges, q, load, u + shift,
+                                     ("edge", rst, "fall", "fall", t0), 0,
+                                     then=dict(from_ns=u, what=("rst_q", "fall"),
+                                               measure=("edge", rst, "fall", "fall", t0 + shift))))
                 tasks.append(dict(base, what=("rst_q", "fall"), side={clk: c, d: dv},
                                   nodeset=stored(cell, 1), points=pts))
     # Each input's own energy and charge: two edges that move no output, in two side states.
@@ -296,8 +371,11 @@ def search_point(s, corner, gap):
             start, stored_q = {clk: 0, d: 1, rst: 0}, 0
         edges = [(clk, t, 1, sr), (s["pin"], con, new, sc)]
         trace = (clk, "rise", s["want"])
-    pt = point(("gap", round(gap, 6)), vdd, start, edges, q, G.CONSTRAINT_LOAD_PF, stop,
-               ("trace",) + trace)
+    # The same edges again after a clock cycle that stored Q's old level: a step passes
+    # when both runs do, so a search finds the later of the two limits.
+    edges, shift = again((clk, d, rst, q), start, edges, stored_q, stop, settle)
+    pt = point(("gap", round(gap, 6)), vdd, start, edges, q, G.CONSTRAINT_LOAD_PF, stop + shift,
+               ("trace",) + trace, then=dict(from_ns=stop, measure=("trace",) + trace))
     pt["stored"] = stored_q
     return stored(cells.cell(s["cell"]), stored_q), pt
 
@@ -307,30 +385,39 @@ def gap(s, k):
     return s["lo"] + k * (s["hi"] - s["lo"]) / 2 ** G.BISECT_STEPS
 
 
+def _parts(s, m, what):
+    """The measures of a step's run: its run from DC and, where there is one, the run after
+    a clock cycle."""
+    parts = m.get("parts", [m]) if isinstance(m, dict) else None
+    if not parts or not all(isinstance(x, dict) and {"end", "delay", "stand"} <= x.keys() for x in parts):
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no {what} in {m!r}")
+    return parts
+
+
 def passes(s, m, ref):
-    """Whether one step's run keeps the criterion, against the reference's delay (ns)."""
-    if not isinstance(m, dict) or not {"end", "delay", "stand"} <= m.keys():
-        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no measure in {m!r}")
+    """Whether one step's runs keep the criterion, each against its reference's delay (ns)."""
+    parts = _parts(s, m, "measure")
     if s["type"] == "removal":
-        return m["end"] and m["stand"] <= G.STAND
-    if ref is None or not ref > 0:
+        return all(x["end"] and x["stand"] <= G.STAND for x in parts)
+    refs = ref if isinstance(ref, (list, tuple)) else [ref]
+    if len(refs) != len(parts) or not all(r is not None and r > 0 for r in refs):
         raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no reference delay")
-    return m["end"] and m["delay"] is not None and m["delay"] <= (1 + G.PUSH_OUT) * ref
+    return all(x["end"] and x["delay"] is not None and x["delay"] <= (1 + G.PUSH_OUT) * r
+               for x, r in zip(parts, refs))
 
 
 def reference(s, m):
-    """The reference delay (ns) of a search from its run at hi; a run that fails there
-    has a bracket too short, and fails."""
-    if not isinstance(m, dict) or not {"end", "delay", "stand"} <= m.keys():
-        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no reference measure in {m!r}")
+    """The reference delays (ns) of a search from its run at hi, one a run; a run that
+    fails there has a bracket too short, and fails."""
+    parts = _parts(s, m, "reference measure")
     if s["type"] == "removal":
-        if not (m["end"] and m["stand"] <= G.STAND):
+        if not all(x["end"] and x["stand"] <= G.STAND for x in parts):
             raise M.MeasureError(f"removal {s['index']}: Q does not stand at the far end {s['hi']} ns")
         return None
-    if not (m["end"] and m["delay"] is not None):
+    if not all(x["end"] and x["delay"] is not None for x in parts):
         raise M.MeasureError(f"{s['type']} {s['pin']} {s['edge']} {s['index']} {s['side']}: "
                              f"Q does not reach {s['want']} at the far end {s['hi']} ns")
-    return m["delay"]
+    return [x["delay"] for x in parts]
 
 
 def walk(window, known):
@@ -531,9 +618,10 @@ def tables(name, corner, tasks, results, found):
     for task, res in zip(tasks, results):
         what = task.get("what", ("op",))
         if what[0] in ("clk_q", "rst_q"):
-            rel = clk if what[0] == "clk_q" else rst
             for r in res:
-                grid.setdefault((rel, what[1]), {}).setdefault(r["index"], []).append(r)
+                kind, edge = r.get("what", what)
+                rel = clk if kind == "clk_q" else rst
+                grid.setdefault((rel, edge), {}).setdefault(r["index"], []).append(r)
         elif what[0] == "passive":
             for r in res:
                 for edge in ("rise", "fall"):

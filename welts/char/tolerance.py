@@ -40,8 +40,8 @@ def tasks(family, corner, row, options=G.OPTIONS, tmax_ns=G.TMAX_NS, loads=None,
         for p in t["points"]:
             p["tmax_ns"] = tmax_ns
             if not stop:
-                p.pop("stop", None)
-                p.pop("final", None)
+                for key in ("stop", "final", "middle", "before", "second"):
+                    p.pop(key, None)
         out.append(t)
     return out
 

@@ -26,7 +26,8 @@ LVS, extraction, LEF and `original` in `signoff run`. The project's characterise
 (`welts/char/`) runs ngspice on their extracted netlists and writes Liberty at
 typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (`lib/`), on load indices chosen for each
 cell so that a table read half way between two loads stays within 3 % or 2 ps of ngspice
-(`tests/test_char_midpoints.py` at typ and fast, `doc/library.md`). The same characteriser
+(`tests/test_char_midpoints.py` at typ and fast, `doc/library.md`). Each figure is the worse of
+a run from DC and one after the edges that use puts before it (`tests/test_char_in_use.py`). The same characteriser
 runs on the kit cells nearest to ours, on their extracted layouts (`lib/kitref_CORNER.lib`),
 and `signoff/kitref.toml` holds those tables to the kit's own with signoff's `reference`.
 `welts/views/` writes each cell's Verilog with specify delays from the typical Liberty, and its

@@ -111,4 +111,24 @@ typ and slow).
 
 ## Runs
 
-PLACEHOLDER_RUNS
+`.ci/run` on a clean clone on this machine with nothing else running, wall time per step. Commit
+682b2a0 is before the cuts, f7e9e6d after them (with the unit tests still first).
+
+| step | 682b2a0, 8 cores | f7e9e6d, 8 cores |
+|---|---|---|
+| install | 23 s | 37 s |
+| test | 194 s | 131 s |
+| lib | 522 s | 566 s |
+| views | 5 s | 11 s |
+| block, timing | 40 s | 64 s |
+| sign-offs (welts, prbs, kitref) | 363 s, one after another | 346 s, side by side |
+| in all | 19 min 8 s | 19 min 17 s |
+
+In f7e9e6d's lib step our tables took 189 s, the searches 284 s and the kit reference 375 s
+beside them. Since the start state (`doc/library.md`), where each run measures again after the
+edges that use puts before it, they took 456 s, 1,076 s and 1,422 s (14,731 core-seconds in
+all), and the lib step 1,878 s, past the 19 minute row on its own. The other steps, run apart on
+the same machine: `make test` 296 s alone, block and timing 76 s, and the sign-offs side by
+side prbs 409 s (welts 121 s, kitref 96 s). On 2 cores `.ci/run` took 56 min 28 s at commit 132e33f
+and has not been run there since the start state; at the same core-seconds its lib step alone
+would take over 2 hours (`signoff/pending`).

@@ -371,6 +371,7 @@ Its numbers live in `welts/char/grid.py`; the method, in short:
 | pin capacitance | charge drawn from the input's source over its whole edge, over vdd; mean of all runs of that edge | signoff's "charge over swing" |
 | leakage | one operating point per input state, power of all sources; the cell's figure is the mean | |
 | internal energy | the supplies' energy from the edge to the end of the run, less leakage, less C vdd^2 of the load when the output rises | signoff's definition |
+| start | each run takes its edge from the DC operating point and, once the output has settled, the opposite edge of the same input (a flip-flop's, after a clock cycle that stored Q's old level); each table keeps the worse of the two at each point | a stack node that no device drives keeps the level that the edge before left for microseconds; from DC alone WE_XOR2_X2's B->X rise slew read 8 % fast 1 ns after B rose (D6) |
 | run length | a delay table's run stops once its output lies within 0.01 % of the rail and the last input ramp has been over for 0.3 ns; the leakage after the edge is then the operating point of the final state, and a rising output's last step to the rail is added to the supply's energy | within 0.23 fJ of the same run taken 2.5 times as long (below) |
 | time step | tmax 10 ps, trtol 0.5, the trapezoidal rule | within 0.5 ps of a 1 ps run with gear and the same tolerances, on one arc of every family (`tests/test_char_sim.py`) |
 | operating points | up to 500 Newton steps (itl1) | with the default 100, twelve sg13g2_dfrbpq_2 states in one deck fell back to gmin stepping, which drops the `.nodeset`, and every stored 1 was lost |
@@ -432,6 +433,63 @@ before the last point, and a run of one point fails. And with the trapezoidal ru
 current rings by about 35 nA about its steady value (WE_BUF_X8 at 2.4 pF, typ), so a last
 sample would be no leakage figure either. The midpoint runs (below) compare delay and slew
 only; they stop once the output lies within half of the measure's 1 % after the last ramp.
+
+### Start state
+
+A cell in use meets each edge in the state that the edges before it left, and some stacks
+hold a node that no device drives in that state. In WE_XOR2_X2 it is the AOI21's PMOS node p
+between the A and B pair and the n-gated PMOS. With A and B high it sits at 0.21 V at DC (typ),
+and at 0.47, 0.42 and 0.24 V 0.2 ns, 1 ns and 500 ns after B rose. That charge reaches X at the
+start of its rise and draws out its 20-80 % time. In WE_DFFRQ_X2 it is p5, the master keeper's
+PMOS node between the ma and RESET_B pair and the cn-gated PMOS: 1.17 V at DC with CLK low, D
+and Q high, and about 0.5 V after a clock cycle that stored Q = 1, where it pulls m down while
+m rises at the next capturing edge. Other stack nodes of the flip-flop (n2, n11) keep their
+history too.
+
+So no figure comes from a DC start alone. A combinational run takes its arc's edge from the DC
+operating point and then, at the time a run of that edge alone would end at the latest (the
+ramp, 0.5 ns, and 40 ns for each pF and unit of drive), the opposite edge of the same input.
+Each run so gives its arc from DC and the opposite arc in the state that use leaves, and the
+table keeps the worse of the two at each point, each figure apart, as for side states.
+
+A flip-flop's run measures its edges from DC and then once more after a clock cycle at the
+fastest slew that stores Q's old level. In a search step the clock stays high for 10 ns, in a
+table run until Q has settled, and then low for 1.5 ns (`grid.CYCLE_HIGH_NS`, `CYCLE_LOW_NS`),
+while D and RESET_B return to the levels the sequence starts from. CLK->Q takes the other edge
+this way, and the clear and every search step the same sequence. With D long settled the high
+phase leaves clock-to-Q alone (164.9 to 165.0 ps after cycles of 1 to 20 ns, 18.6 ps, 1 fF,
+typ), so the tables keep the shorter one. The phases were set on scratch runs of
+`seq.search_point` and of the deck below. A longer
+high phase reads setup worse: at 110.7 ps with D falling (18.6 ps on both pins, typ) the
+push-out was 9.6 % after 1.5 ns and 10.1 % after 10 ns, against 10.35 % in the deck of
+`tests/test_char_in_use.py`, where a 1.5 ns cycle follows a clear from DC. A shorter low phase
+reads hold worse: at 8.9 ps with D falling (516 ps, slow) 10.1 % after 1.5 ns against 10.0 %
+after 3 ns.
+
+Both starts run in one transient, so the runs are as many as before and longer. The committed
+Liberty against the one from DC alone (commit 20c1a59), where it moved most:
+
+| figure | corner | from DC alone | now |
+|---|---|---|---|
+| WE_XOR2_X2 B->X rise slew, 329.4 ps, 1 fF | typ | 58.4 ps | 63.7 ps |
+| WE_XOR2_X2 B->X rise slew, 640.8 ps, 1 fF | slow | 106.3 ps | 115.9 ps |
+| sg13g2_xor2_1 B->X rise slew, 329.4 ps, 1 fF | typ | 64.0 ps | 69.4 ps |
+| WE_DFFRQ_X2 setup, D falling, 18.6 ps on both pins | typ | 103.6 ps | 111.9 ps |
+| WE_DFFRQ_X2 setup, D falling, 2.51 ns on both pins | slow | 210.9 ps | 239.8 ps |
+| WE_DFFRQ_X2 hold, D falling, 516 ps on both pins | slow | 2.2 ps | 10.6 ps |
+| WE_DFFRQ_X2 recovery, 18.6 ps on both pins | slow | -146.3 ps | -128.5 ps |
+
+Every other delay and slew of both libraries moved by 1.1 % or less, the most sg13g2_dfrbpq_2's
+CLK->Q fall at 18.6 ps and 1 fF (+2.66 ps, slow); WE_DFFRQ_X2's CLK->Q by 0.69 ps or less.
+Setup with D rising and removal kept their limits. `make lib` on 8 cores took 1,878 s and
+14,731 core-seconds, against 566 s from DC alone (`doc/ci.md`).
+
+`tests/test_char_in_use.py` runs decks written apart from `welts.char` against the typical
+Liberty: WE_DFFRQ_X2's setup with D falling at 18.6 ps on both pins and 1 fF on Q, after a clock
+rise 3 ns before the measured one that stored Q = 1 and a fall 1.5 ns before it, held to the
+search's 10 % push-out, and WE_XOR2_X2's B->X rise slew at 329.4 ps and 1 fF 1 ns after B rose,
+within 5 % or 2 ps. On the Liberty from DC alone both failed: clock-to-Q 196.4 against 164.9 ps
+(+19.1 %), and a slew of 58.4 ps against 63.7 ps.
 
 ### Between load points
 
@@ -573,8 +631,8 @@ preamble: a clock rise at the fastest slew that keeps Q, then 0.5 ns to settle.
 
 | table | how | runs a corner |
 |---|---|---|
-| CLK->Q, rise and fall | Q holds the other level, D waits at the new one; CLK rises | 128 |
-| RESET_B->Q, fall (clear) | Q at 1 and D at either level; the clock low, and high after a rise that kept Q (D falling after it); at each point the worst | 256 |
+| CLK->Q, rise and fall | Q holds the other level, D waits at the new one; CLK rises from DC, and after a clock cycle the other edge; the worse at each point | 96 |
+| RESET_B->Q, fall (clear) | Q at 1 and D at either level; the clock low, and high after a rise that kept Q (D falling after it); from DC, and again after a clock cycle that stored 1; at each point the worst | 192 |
 | each input's own energy | two edges of the pin that move no output (CLK with D = Q; D and RESET_B with Q = 0), in two side states, the mean | 48 |
 | leakage | an operating point of each of the 12 states of (CLK, D, RESET_B, Q), with the stored state set by `.nodeset` on both loops | 12 |
 | setup, hold (D rise and fall), recovery, removal (RESET_B rise) | bisection over the gap of the two edges' 50 % crossings, 4 x 4 (constrained slew x related slew) | 96 searches |
@@ -591,7 +649,11 @@ is long enough by construction) and bisects a grid of 1,024 steps over the brack
 count, never a time). A step passes when Q crosses 50 % towards its new level no later than the
 reference's clock-to-Q (or reset-to-Q) plus 10 %, and has settled within 1 % of its rail at the
 end of the run. For removal, where Q must stand at 0, a step passes when Q moves by at most 10 %
-of the swing. The limit is the first passing grid point, so the cell works at the stated value
+of the swing. Every constraint and pulse width is taken with 1 fF on Q
+(`grid.CONSTRAINT_LOAD_PF`). Each step's run holds the sequence twice, from DC and again after a
+clock cycle that stored Q's old level (start state, above), and passes when both do, each
+against its own reference. So the search finds the later of the two limits in the same count of
+runs. The limit is the first passing grid point, so the cell works at the stated value
 and the error is under one step, 0.6 ps for a pulse and from 1.2 ps at the fastest slews of a
 table to 3.6 ps at the slowest. A search that never fails, or never passes, fails `make lib`.
 
@@ -616,8 +678,9 @@ window finds the limit that the whole bracket would. A corner may have 24 window
 at 18.6 ps slew, which fail at their ramp, four to six recovery points, whose table bends most,
 and one setup point.
 
-All searches of every corner step together, one step of each search a pass, in chunks of six
-runs. A table point starts in the pass after its near points end, and its reference runs with
+All searches of every corner step together, one step of each search a pass, in chunks of three
+runs (`grid.SEQ_CHUNK`: with the runs twice as long since the start state, six left the late passes
+on one worker). A table point starts in the pass after its near points end, and its reference runs with
 its first step. A step decides pass or fail against a reference made with the same options,
 so it keeps ngspice's default truncation tolerance (trtol 7), half the iterations of the
 tables' 0.5.
@@ -630,11 +693,11 @@ tables' 0.5.
 | in all | 1,304 | 842 to 861 |
 | most (`seq.search_runs`) | 1,304 | 974 |
 
-With the 444 runs of the tables and leakage a corner takes at most 1,418, within the budget of
-1,600 (`tests/test_char_seq.py`), and `make lib` prints that bound beside the runs made. On the committed netlists
-both ways give every limit alike at all three corners, equal to the committed Liberty to its
-six digits. The searches alone at three corners, two runs of each under `taskset` on a machine
-that other jobs shared:
+With the 348 runs of the tables and leakage a corner takes at most 1,322, within the budget of
+1,600 (`tests/test_char_seq.py`), and `make lib` prints that bound beside the runs made. When
+the windows came in (commit 35efeb3, runs from DC alone), both ways gave every limit alike at all
+three corners, equal to that commit's Liberty to its six digits. The searches alone at three
+corners then, two runs of each under `taskset` on a machine that other jobs shared:
 
 | WE_DFFRQ_X2's searches, three corners | ten steps each | now |
 |---|---|---|
@@ -673,30 +736,31 @@ net2 and net1 in the slave, net6 and net4 in the master.
 | kit cell | stands beside | transient runs a corner | operating points |
 |---|---|---|---|
 | sg13g2_inv_4 | WE_INV_X4 | 144 | 2 |
-| sg13g2_mux2_2 | WE_MUX2_X2 | 768 | 8 |
+| sg13g2_mux2_2 | WE_MUX2_X2 | 672 | 8 |
 | sg13g2_xor2_1 | WE_XOR2_X2 | 704 | 4 |
-| sg13g2_dfrbpq_2 | WE_DFFRQ_X2 | 432 | 12 |
-| sg13g2_buf_8 | WE_BUF_X8 | 144 | 2 |
+| sg13g2_dfrbpq_2 | WE_DFFRQ_X2 | 336 | 12 |
+| sg13g2_buf_8 | WE_BUF_X8 | 96 | 2 |
 | sg13g2_tiehi, sg13g2_tielo | WE_TIEHL | none | 1 each |
 
 sg13g2_dfrbpq_2's constraints are left out to hold the CI budget, since its searches would add
 up to 974 runs a corner. signoff's liberty check notes them as missing, and WE_DFFRQ_X2's
 datasheet sets its constraints beside the kit's Liberty alone. `make lib` runs the kit cells
-after ours and prints their runs and time apart: 6,666 runs at three corners in 213 s on 8
-cores (`.ci/run` of commit 132e33f, whose Liberty is committed).
+beside our searches on more than two cores, at a lower priority, and prints their runs and time
+apart: 5,946 runs at three corners in 1,422 s and 4,554 core-seconds on 8 cores (the run that
+made the committed Liberty).
 
 `signoff/kitref.toml` (kind models) judges these files at every corner with logic, liberty,
 arcs and reference. For this kind, arcs also reads each table once between grid points.
 reference takes the median error of every delay and slew table against the kit's own Liberty
 of that corner, at our grid points, where signoff reads the kit's table by interpolation. Its
-bound is 10 % for extracted layouts. `signoff run signoff/kitref.toml` in `.ci/run` of commit
-132e33f passed every check:
+bound is 10 % for extracted layouts. `signoff run signoff/kitref.toml` on the committed Liberty
+passed every check:
 
 | corner | median, all cells | sg13g2_inv_4 | sg13g2_mux2_2 | sg13g2_xor2_1 | sg13g2_dfrbpq_2 | sg13g2_buf_8 |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 3.10 % | 7.2 % | 2.5 % | 2.7 % | 2.4 % | 5.2 % |
-| slow_1p08V_125C | 2.43 % | 5.4 % | 2.0 % | 2.1 % | 2.1 % | 4.4 % |
-| fast_1p32V_m40C | 3.45 % | 7.3 % | 2.9 % | 3.0 % | 3.2 % | 5.5 % |
+| typ_1p20V_25C | 3.22 % | 7.2 % | 2.7 % | 2.6 % | 2.7 % | 5.9 % |
+| slow_1p08V_125C | 2.54 % | 5.3 % | 2.1 % | 2.1 % | 2.4 % | 4.9 % |
+| fast_1p32V_m40C | 3.52 % | 7.3 % | 3.0 % | 3.0 % | 3.5 % | 5.7 % |
 
 The first column is signoff's figure (`kit_median_error_CORNER_extracted_pct`). Each cell's
 median is read from signoff's `models/reference.CORNER.csv` as the error over the kit's value.
@@ -709,15 +773,15 @@ slower than its layout at every load, by 2.5 to 10 % (the same medians).
 
 So the kit's Liberty is slower than the kit's layout simulated as ours is, and the datasheets'
 point, 96.6 ps and the kit cell's second load, is a grid point of all three files, where only
-that gap remains. sg13g2_dfrbpq_2's CLK->Q there is 246.5 and 247.8 ps like for like, against
-276.8 and 266.7 ps in its Liberty. WE_DFFRQ_X2's 253 and 255 ps are therefore 1.03 of the kit
-cell like for like, where the kit's Liberty made them 0.92 and 0.96. A deck written apart from
+that gap remains. sg13g2_dfrbpq_2's CLK->Q there is 246.8 and 249.2 ps like for like, against
+276.8 and 266.7 ps in its Liberty. WE_DFFRQ_X2's 253.9 and 255.2 ps are therefore 1.03 and 1.02
+of the kit cell like for like, where the kit's Liberty made them 0.92 and 0.96. A deck written apart from
 `welts.char` (`tests/cases/dff_clk_q.sp`, `tests/test_dff_second_simulation.py`) gives either
 cell's CLK->Q within 2 % of its Liberty.
 
 Each cell's ratios at the datasheets' point, ours over the kit cell like for like, and the
 delays over the kit's Liberty for comparison (`python -m welts.views.datasheet --summary` on the
-Liberty of commit 7cc8e8c). A range spans the cell's delay rows (each arc and output edge) or
+committed Liberty). A range spans the cell's delay rows (each arc and output edge) or
 its internal energy rows:
 
 | cell | kit cell | corner | delay | internal energy | leakage | delay against the kit's Liberty |
@@ -725,13 +789,13 @@ its internal energy rows:
 | WE_INV_X4 | sg13g2_inv_4 | typ_1p20V_25C | 0.95 to 0.98 | 0.92 | 1.04 | 0.83 to 0.89 |
 | WE_INV_X4 | sg13g2_inv_4 | slow_1p08V_125C | 0.93 to 0.99 | 0.92 | 1.07 | 0.82 to 0.91 |
 | WE_INV_X4 | sg13g2_inv_4 | fast_1p32V_m40C | 0.96 to 0.99 | 0.94 | 1.10 | 0.87 to 0.90 |
-| WE_MUX2_X2 | sg13g2_mux2_2 | typ_1p20V_25C | 0.87 to 0.94 | 0.88 to 0.93 | 1.01 | 0.81 to 1.02 |
+| WE_MUX2_X2 | sg13g2_mux2_2 | typ_1p20V_25C | 0.87 to 0.94 | 0.87 to 0.93 | 1.01 | 0.81 to 1.02 |
 | WE_MUX2_X2 | sg13g2_mux2_2 | slow_1p08V_125C | 0.85 to 0.93 | 0.87 to 0.92 | 1.02 | 0.81 to 1.04 |
 | WE_MUX2_X2 | sg13g2_mux2_2 | fast_1p32V_m40C | 0.88 to 0.94 | 0.88 to 0.93 | 1.03 | 0.81 to 1.00 |
-| WE_XOR2_X2 | sg13g2_xor2_1 | typ_1p20V_25C | 0.72 to 0.94 | 1.48 to 1.76 | 1.69 | 0.75 to 0.90 |
+| WE_XOR2_X2 | sg13g2_xor2_1 | typ_1p20V_25C | 0.72 to 0.94 | 1.48 to 1.75 | 1.69 | 0.75 to 0.90 |
 | WE_XOR2_X2 | sg13g2_xor2_1 | slow_1p08V_125C | 0.71 to 0.93 | 1.49 to 1.74 | 1.66 | 0.75 to 0.91 |
 | WE_XOR2_X2 | sg13g2_xor2_1 | fast_1p32V_m40C | 0.75 to 0.94 | 1.49 to 1.75 | 1.75 | 0.78 to 0.86 |
-| WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | typ_1p20V_25C | 0.46 to 1.03 | 0.89 to 1.08 | 1.09 | 0.44 to 0.96 |
+| WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | typ_1p20V_25C | 0.46 to 1.03 | 0.89 to 1.07 | 1.09 | 0.44 to 0.96 |
 | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | slow_1p08V_125C | 0.43 to 1.03 | 0.88 to 1.08 | 1.05 | 0.43 to 0.96 |
 | WE_DFFRQ_X2 | sg13g2_dfrbpq_2 | fast_1p32V_m40C | 0.49 to 1.04 | 0.90 to 1.07 | 1.19 | 0.46 to 0.96 |
 | WE_BUF_X8 | sg13g2_buf_8 | typ_1p20V_25C | 0.94 to 0.96 | 0.94 | 1.04 | 0.83 to 0.86 |

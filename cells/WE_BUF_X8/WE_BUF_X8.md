@@ -25,7 +25,7 @@ Delay, slew and energy at 96.6 ps input slew and 187.2 fF load (sg13g2_buf_8's s
 | delay A->X, X rise | ps | 144 | 150 | 168 | 0.96 |
 | delay A->X, X fall | ps | 139 | 147 | 167 | 0.94 |
 | output slew A->X, X rise | ps | 101 | 103 | 105 | 0.99 |
-| output slew A->X, X fall | ps | 74.6 | 81.3 | 85.0 | 0.92 |
+| output slew A->X, X fall | ps | 74.7 | 81.3 | 85.0 | 0.92 |
 | internal energy A->X, rise + fall | fJ | 64.8 | 68.9 | 77.5 | 0.94 |
 | leakage | pW | 662 | 638 | 693 | 1.04 |
 
@@ -41,7 +41,7 @@ Delay, slew and energy at 96.6 ps input slew and 187.2 fF load (sg13g2_buf_8's s
 | delay A->X, X fall | ps | 200 | 214 | 240 | 0.93 |
 | output slew A->X, X rise | ps | 158 | 159 | 162 | 0.99 |
 | output slew A->X, X fall | ps | 121 | 133 | 137 | 0.91 |
-| internal energy A->X, rise + fall | fJ | 51.9 | 55.4 | 62.1 | 0.94 |
+| internal energy A->X, rise + fall | fJ | 51.9 | 55.5 | 62.1 | 0.94 |
 | leakage | pW | 3530 | 3340 | 3370 | 1.06 |
 
 ## fast_1p32V_m40C: ff, 1.32 V, -40 C

@@ -24,23 +24,23 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's
 | input capacitance D | fF | 1.69 | 1.83 | 1.42 | 0.92 |
 | input capacitance CLK | fF | 3.36 | 3.59 | 2.78 | 0.94 |
 | input capacitance RESET_B | fF | 5.44 | 5.77 | 5.13 | 0.94 |
-| delay CLK->Q, Q rise | ps | 253 | 246 | 277 | 1.03 |
-| delay CLK->Q, Q fall | ps | 255 | 248 | 267 | 1.03 |
+| delay CLK->Q, Q rise | ps | 254 | 247 | 277 | 1.03 |
+| delay CLK->Q, Q fall | ps | 255 | 249 | 267 | 1.02 |
 | output slew CLK->Q, Q rise | ps | 105 | 103 | 104 | 1.02 |
 | output slew CLK->Q, Q fall | ps | 74.6 | 80.0 | 82.3 | 0.93 |
-| internal energy CLK->Q, rise + fall | fJ | 55.8 | 51.8 | 58.7 | 1.08 |
+| internal energy CLK->Q, rise + fall | fJ | 56.0 | 52.2 | 58.7 | 1.07 |
 | delay RESET_B->Q, Q fall | ps | 150 | 325 | 338 | 0.46 |
 | output slew RESET_B->Q, Q fall | ps | 78.4 | 80.3 | 82.2 | 0.98 |
-| internal energy RESET_B->Q, Q fall | fJ | 32.9 | 37.1 | 20.3 | 0.89 |
+| internal energy RESET_B->Q, Q fall | fJ | 33.0 | 37.2 | 20.3 | 0.89 |
 | setup, D rise | ps | 92.9 | - | 112 | - |
-| setup, D fall | ps | 104 | - | 112 | - |
-| hold, D rise | ps | -29.7 | - | -61.1 | - |
-| hold, D fall | ps | -5.88 | - | -34.2 | - |
-| recovery, RESET_B rise | ps | -91.6 | - | 120 | - |
+| setup, D fall | ps | 112 | - | 112 | - |
+| hold, D rise | ps | -27.3 | - | -61.1 | - |
+| hold, D fall | ps | -3.50 | - | -34.2 | - |
+| recovery, RESET_B rise | ps | -82.0 | - | 120 | - |
 | removal, RESET_B rise | ps | 174 | - | -100 | - |
 | minimum pulse width, CLK high | ps | 80.2 | - | 89.4 | - |
 | minimum pulse width, CLK low | ps | 183 | - | 131 | - |
-| minimum pulse width, RESET_B low | ps | 165 | - | 109 | - |
+| minimum pulse width, RESET_B low | ps | 166 | - | 109 | - |
 | energy per clock: CLK rise + fall, Q standing | fJ | 26.0 | 22.2 | 31.1 | 1.17 |
 | leakage | pW | 561 | 515 | 573 | 1.09 |
 
@@ -56,23 +56,23 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's
 | input capacitance D | fF | 1.63 | 1.77 | 1.35 | 0.92 |
 | input capacitance CLK | fF | 3.24 | 3.47 | 2.59 | 0.93 |
 | input capacitance RESET_B | fF | 5.22 | 5.62 | 4.79 | 0.93 |
-| delay CLK->Q, Q rise | ps | 381 | 372 | 415 | 1.03 |
-| delay CLK->Q, Q fall | ps | 389 | 379 | 404 | 1.03 |
+| delay CLK->Q, Q rise | ps | 382 | 372 | 415 | 1.03 |
+| delay CLK->Q, Q fall | ps | 389 | 382 | 404 | 1.02 |
 | output slew CLK->Q, Q rise | ps | 164 | 159 | 161 | 1.03 |
-| output slew CLK->Q, Q fall | ps | 122 | 131 | 134 | 0.93 |
-| internal energy CLK->Q, rise + fall | fJ | 45.1 | 41.8 | 46.4 | 1.08 |
-| delay RESET_B->Q, Q fall | ps | 217 | 502 | 508 | 0.43 |
+| output slew CLK->Q, Q fall | ps | 122 | 132 | 134 | 0.92 |
+| internal energy CLK->Q, rise + fall | fJ | 45.2 | 42.1 | 46.4 | 1.08 |
+| delay RESET_B->Q, Q fall | ps | 217 | 503 | 508 | 0.43 |
 | output slew RESET_B->Q, Q fall | ps | 128 | 132 | 134 | 0.97 |
-| internal energy RESET_B->Q, Q fall | fJ | 26.5 | 29.9 | 15.8 | 0.88 |
+| internal energy RESET_B->Q, Q fall | fJ | 26.5 | 30.0 | 15.8 | 0.88 |
 | setup, D rise | ps | 156 | - | 191 | - |
-| setup, D fall | ps | 164 | - | 178 | - |
-| hold, D rise | ps | -46.3 | - | -100 | - |
-| hold, D fall | ps | -1.12 | - | -48.9 | - |
-| recovery, RESET_B rise | ps | -146 | - | 203 | - |
+| setup, D fall | ps | 179 | - | 178 | - |
+| hold, D rise | ps | -42.8 | - | -100 | - |
+| hold, D fall | ps | 2.45 | - | -48.9 | - |
+| recovery, RESET_B rise | ps | -128 | - | 203 | - |
 | removal, RESET_B rise | ps | 286 | - | -166 | - |
-| minimum pulse width, CLK high | ps | 127 | - | 144 | - |
-| minimum pulse width, CLK low | ps | 294 | - | 214 | - |
-| minimum pulse width, RESET_B low | ps | 257 | - | 166 | - |
+| minimum pulse width, CLK high | ps | 128 | - | 144 | - |
+| minimum pulse width, CLK low | ps | 295 | - | 214 | - |
+| minimum pulse width, RESET_B low | ps | 261 | - | 166 | - |
 | energy per clock: CLK rise + fall, Q standing | fJ | 21.0 | 17.9 | 25.2 | 1.17 |
 | leakage | pW | 2810 | 2680 | 2720 | 1.05 |
 
@@ -89,18 +89,18 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_dfrbpq_2's
 | input capacitance CLK | fF | 3.49 | 3.72 | 3.00 | 0.94 |
 | input capacitance RESET_B | fF | 5.69 | 5.94 | 5.50 | 0.96 |
 | delay CLK->Q, Q rise | ps | 176 | 169 | 190 | 1.04 |
-| delay CLK->Q, Q fall | ps | 178 | 172 | 185 | 1.03 |
+| delay CLK->Q, Q fall | ps | 178 | 173 | 185 | 1.03 |
 | output slew CLK->Q, Q rise | ps | 67.9 | 66.3 | 67.7 | 1.03 |
-| output slew CLK->Q, Q fall | ps | 51.4 | 54.4 | 56.4 | 0.94 |
-| internal energy CLK->Q, rise + fall | fJ | 68.9 | 64.1 | 73.6 | 1.07 |
+| output slew CLK->Q, Q fall | ps | 51.4 | 54.5 | 56.4 | 0.94 |
+| internal energy CLK->Q, rise + fall | fJ | 69.2 | 64.5 | 73.6 | 1.07 |
 | delay RESET_B->Q, Q fall | ps | 108 | 222 | 235 | 0.49 |
 | output slew RESET_B->Q, Q fall | ps | 53.8 | 54.7 | 56.3 | 0.98 |
-| internal energy RESET_B->Q, Q fall | fJ | 41.1 | 45.7 | 25.7 | 0.90 |
+| internal energy RESET_B->Q, Q fall | fJ | 41.2 | 45.8 | 25.7 | 0.90 |
 | setup, D rise | ps | 59.6 | - | 73.4 | - |
-| setup, D fall | ps | 62.0 | - | 68.5 | - |
-| hold, D rise | ps | -21.3 | - | -41.6 | - |
-| hold, D fall | ps | -4.69 | - | -22.0 | - |
-| recovery, RESET_B rise | ps | -59.4 | - | 78.2 | - |
+| setup, D fall | ps | 66.7 | - | 68.5 | - |
+| hold, D rise | ps | -20.2 | - | -41.6 | - |
+| hold, D fall | ps | -3.50 | - | -22.0 | - |
+| recovery, RESET_B rise | ps | -55.9 | - | 78.2 | - |
 | removal, RESET_B rise | ps | 106 | - | -66.0 | - |
 | minimum pulse width, CLK high | ps | 55.0 | - | 60.6 | - |
 | minimum pulse width, CLK low | ps | 113 | - | 86.2 | - |

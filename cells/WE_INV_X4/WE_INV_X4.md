@@ -23,7 +23,7 @@ Delay, slew and energy at 96.6 ps input slew and 93.6 fF load (sg13g2_inv_4's se
 | area | um2 | 9.68 | 10.9 | 10.9 | 0.89 |
 | input capacitance A | fF | 11.7 | 12.2 | 11.2 | 0.95 |
 | delay A->Y, Y rise | ps | 113 | 115 | 127 | 0.98 |
-| delay A->Y, Y fall | ps | 97.2 | 102 | 118 | 0.95 |
+| delay A->Y, Y fall | ps | 97.3 | 102 | 118 | 0.95 |
 | output slew A->Y, Y rise | ps | 99.7 | 101 | 110 | 0.99 |
 | output slew A->Y, Y fall | ps | 70.7 | 76.1 | 88.9 | 0.93 |
 | internal energy A->Y, rise + fall | fJ | 11.3 | 12.3 | 12.2 | 0.92 |
@@ -54,8 +54,8 @@ Delay, slew and energy at 96.6 ps input slew and 93.6 fF load (sg13g2_inv_4's se
 | input capacitance A | fF | 12.2 | 12.7 | 12.0 | 0.96 |
 | delay A->Y, Y rise | ps | 84.3 | 85.5 | 93.5 | 0.99 |
 | delay A->Y, Y fall | ps | 77.4 | 80.6 | 89.5 | 0.96 |
-| output slew A->Y, Y rise | ps | 69.6 | 70.0 | 80.1 | 0.99 |
-| output slew A->Y, Y fall | ps | 54.7 | 57.6 | 69.4 | 0.95 |
+| output slew A->Y, Y rise | ps | 69.7 | 70.1 | 80.1 | 0.99 |
+| output slew A->Y, Y fall | ps | 54.8 | 57.6 | 69.4 | 0.95 |
 | internal energy A->Y, rise + fall | fJ | 14.4 | 15.4 | 15.3 | 0.94 |
 | leakage | pW | 479 | 434 | 474 | 1.10 |
 

@@ -25,22 +25,22 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_mux2_2's s
 | area | um2 | 16.9 | 20.0 | 20.0 | 0.85 |
 | input capacitance A0 | fF | 2.92 | 3.05 | 2.77 | 0.96 |
 | input capacitance A1 | fF | 3.04 | 4.08 | 2.88 | 0.75 |
-| input capacitance S | fF | 5.14 | 4.86 | 5.04 | 1.06 |
+| input capacitance S | fF | 5.12 | 4.84 | 5.04 | 1.06 |
 | delay A0->X, X rise | ps | 175 | 187 | 206 | 0.94 |
 | delay A0->X, X fall | ps | 193 | 217 | 239 | 0.89 |
 | output slew A0->X, X rise | ps | 109 | 108 | 109 | 1.01 |
 | output slew A0->X, X fall | ps | 88.2 | 97.1 | 102 | 0.91 |
-| internal energy A0->X, rise + fall | fJ | 21.1 | 23.5 | 25.8 | 0.90 |
+| internal energy A0->X, rise + fall | fJ | 21.2 | 23.6 | 25.8 | 0.90 |
 | delay A1->X, X rise | ps | 175 | 190 | 205 | 0.92 |
 | delay A1->X, X fall | ps | 193 | 221 | 239 | 0.87 |
 | output slew A1->X, X rise | ps | 109 | 108 | 111 | 1.01 |
 | output slew A1->X, X fall | ps | 88.1 | 97.2 | 102 | 0.91 |
-| internal energy A1->X, rise + fall | fJ | 20.9 | 23.8 | 25.9 | 0.88 |
+| internal energy A1->X, rise + fall | fJ | 20.9 | 23.9 | 25.9 | 0.87 |
 | delay S->X, X rise | ps | 210 | 232 | 205 | 0.91 |
 | delay S->X, X fall | ps | 226 | 261 | 240 | 0.87 |
 | output slew S->X, X rise | ps | 108 | 107 | 109 | 1.01 |
 | output slew S->X, X fall | ps | 86.0 | 94.0 | 96.7 | 0.92 |
-| internal energy S->X, rise + fall | fJ | 35.2 | 38.0 | 26.5 | 0.93 |
+| internal energy S->X, rise + fall | fJ | 35.3 | 38.1 | 26.5 | 0.93 |
 | leakage | pW | 285 | 283 | 309 | 1.01 |
 
 ## slow_1p08V_125C: ss, 1.08 V, 125 C
@@ -52,17 +52,17 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_mux2_2's s
 | area | um2 | 16.9 | 20.0 | 20.0 | 0.85 |
 | input capacitance A0 | fF | 2.80 | 2.94 | 2.60 | 0.95 |
 | input capacitance A1 | fF | 2.93 | 3.97 | 2.70 | 0.74 |
-| input capacitance S | fF | 4.95 | 4.66 | 4.63 | 1.06 |
+| input capacitance S | fF | 4.93 | 4.64 | 4.63 | 1.06 |
 | delay A0->X, X rise | ps | 259 | 279 | 302 | 0.93 |
 | delay A0->X, X fall | ps | 287 | 327 | 353 | 0.88 |
 | output slew A0->X, X rise | ps | 170 | 167 | 169 | 1.01 |
 | output slew A0->X, X fall | ps | 142 | 157 | 163 | 0.90 |
-| internal energy A0->X, rise + fall | fJ | 17.1 | 19.1 | 19.7 | 0.90 |
+| internal energy A0->X, rise + fall | fJ | 17.2 | 19.1 | 19.7 | 0.90 |
 | delay A1->X, X rise | ps | 260 | 284 | 302 | 0.91 |
 | delay A1->X, X fall | ps | 287 | 335 | 353 | 0.86 |
 | output slew A1->X, X rise | ps | 170 | 168 | 168 | 1.01 |
 | output slew A1->X, X fall | ps | 142 | 157 | 163 | 0.90 |
-| internal energy A1->X, rise + fall | fJ | 16.9 | 19.5 | 19.8 | 0.87 |
+| internal energy A1->X, rise + fall | fJ | 17.0 | 19.5 | 19.8 | 0.87 |
 | delay S->X, X rise | ps | 317 | 352 | 306 | 0.90 |
 | delay S->X, X fall | ps | 340 | 398 | 358 | 0.85 |
 | output slew S->X, X rise | ps | 169 | 167 | 168 | 1.02 |
@@ -79,22 +79,22 @@ Delay, slew and energy at 96.6 ps input slew and 46.8 fF load (sg13g2_mux2_2's s
 | area | um2 | 16.9 | 20.0 | 20.0 | 0.85 |
 | input capacitance A0 | fF | 3.03 | 3.17 | 2.97 | 0.96 |
 | input capacitance A1 | fF | 3.16 | 4.20 | 3.08 | 0.75 |
-| input capacitance S | fF | 5.36 | 5.07 | 5.52 | 1.06 |
+| input capacitance S | fF | 5.34 | 5.05 | 5.52 | 1.06 |
 | delay A0->X, X rise | ps | 126 | 134 | 146 | 0.94 |
 | delay A0->X, X fall | ps | 135 | 149 | 166 | 0.91 |
 | output slew A0->X, X rise | ps | 71.0 | 70.6 | 73.5 | 1.01 |
 | output slew A0->X, X fall | ps | 60.1 | 65.3 | 69.7 | 0.92 |
-| internal energy A0->X, rise + fall | fJ | 26.2 | 29.0 | 32.4 | 0.90 |
+| internal energy A0->X, rise + fall | fJ | 26.3 | 29.1 | 32.4 | 0.90 |
 | delay A1->X, X rise | ps | 126 | 136 | 147 | 0.93 |
 | delay A1->X, X fall | ps | 136 | 152 | 166 | 0.89 |
 | output slew A1->X, X rise | ps | 71.0 | 70.9 | 73.8 | 1.00 |
 | output slew A1->X, X fall | ps | 60.1 | 65.4 | 69.6 | 0.92 |
-| internal energy A1->X, rise + fall | fJ | 25.9 | 29.3 | 32.4 | 0.88 |
+| internal energy A1->X, rise + fall | fJ | 25.9 | 29.4 | 32.4 | 0.88 |
 | delay S->X, X rise | ps | 144 | 159 | 145 | 0.91 |
 | delay S->X, X fall | ps | 154 | 176 | 163 | 0.88 |
 | output slew S->X, X rise | ps | 70.5 | 69.9 | 72.1 | 1.01 |
 | output slew S->X, X fall | ps | 58.8 | 63.4 | 66.2 | 0.93 |
-| internal energy S->X, rise + fall | fJ | 44.2 | 47.4 | 33.9 | 0.93 |
+| internal energy S->X, rise + fall | fJ | 44.2 | 47.5 | 33.9 | 0.93 |
 | leakage | pW | 640 | 622 | 677 | 1.03 |
 
 ## Design

@@ -23,18 +23,18 @@ Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's s
 | figure | unit | WE_XOR2_X2 | sg13g2_xor2_1 (welts.char) | sg13g2_xor2_1 (Liberty) | ratio |
 |---|---|---|---|---|---|
 | area | um2 | 19.4 | 14.5 | 14.5 | 1.33 |
-| input capacitance A | fF | 6.98 | 4.93 | 5.75 | 1.42 |
-| input capacitance B | fF | 7.01 | 4.57 | 5.14 | 1.53 |
+| input capacitance A | fF | 6.95 | 4.89 | 5.75 | 1.42 |
+| input capacitance B | fF | 7.03 | 4.59 | 5.14 | 1.53 |
 | delay A->X, X rise | ps | 168 | 233 | 224 | 0.72 |
 | delay A->X, X fall | ps | 155 | 169 | 176 | 0.92 |
 | output slew A->X, X rise | ps | 125 | 216 | 220 | 0.58 |
-| output slew A->X, X fall | ps | 79.4 | 149 | 153 | 0.53 |
+| output slew A->X, X fall | ps | 79.6 | 149 | 153 | 0.53 |
 | internal energy A->X, rise + fall | fJ | 31.0 | 20.9 | 15.6 | 1.48 |
 | delay B->X, X rise | ps | 178 | 232 | 215 | 0.77 |
 | delay B->X, X fall | ps | 158 | 168 | 176 | 0.94 |
 | output slew B->X, X rise | ps | 125 | 216 | 211 | 0.58 |
 | output slew B->X, X fall | ps | 80.0 | 149 | 156 | 0.54 |
-| internal energy B->X, rise + fall | fJ | 31.5 | 17.9 | 14.3 | 1.76 |
+| internal energy B->X, rise + fall | fJ | 31.5 | 17.9 | 14.3 | 1.75 |
 | leakage | pW | 283 | 167 | 185 | 1.69 |
 
 ## slow_1p08V_125C: ss, 1.08 V, 125 C
@@ -44,8 +44,8 @@ Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's s
 | figure | unit | WE_XOR2_X2 | sg13g2_xor2_1 (welts.char) | sg13g2_xor2_1 (Liberty) | ratio |
 |---|---|---|---|---|---|
 | area | um2 | 19.4 | 14.5 | 14.5 | 1.33 |
-| input capacitance A | fF | 6.68 | 4.72 | 5.31 | 1.42 |
-| input capacitance B | fF | 6.74 | 4.41 | 4.84 | 1.53 |
+| input capacitance A | fF | 6.65 | 4.69 | 5.31 | 1.42 |
+| input capacitance B | fF | 6.76 | 4.43 | 4.84 | 1.53 |
 | delay A->X, X rise | ps | 247 | 348 | 331 | 0.71 |
 | delay A->X, X fall | ps | 226 | 256 | 264 | 0.88 |
 | output slew A->X, X rise | ps | 194 | 335 | 338 | 0.58 |
@@ -65,17 +65,17 @@ Delay, slew and energy at 96.6 ps input slew and 23.4 fF load (sg13g2_xor2_1's s
 | figure | unit | WE_XOR2_X2 | sg13g2_xor2_1 (welts.char) | sg13g2_xor2_1 (Liberty) | ratio |
 |---|---|---|---|---|---|
 | area | um2 | 19.4 | 14.5 | 14.5 | 1.33 |
-| input capacitance A | fF | 7.31 | 5.15 | 6.25 | 1.42 |
-| input capacitance B | fF | 7.29 | 4.73 | 5.49 | 1.54 |
+| input capacitance A | fF | 7.28 | 5.12 | 6.25 | 1.42 |
+| input capacitance B | fF | 7.30 | 4.75 | 5.49 | 1.54 |
 | delay A->X, X rise | ps | 118 | 157 | 151 | 0.75 |
 | delay A->X, X fall | ps | 110 | 117 | 129 | 0.94 |
-| output slew A->X, X rise | ps | 82.6 | 138 | 144 | 0.60 |
-| output slew A->X, X fall | ps | 60.2 | 106 | 112 | 0.57 |
+| output slew A->X, X rise | ps | 82.8 | 139 | 144 | 0.60 |
+| output slew A->X, X fall | ps | 60.4 | 106 | 112 | 0.57 |
 | internal energy A->X, rise + fall | fJ | 38.7 | 26.0 | 19.4 | 1.49 |
 | delay B->X, X rise | ps | 125 | 155 | 145 | 0.80 |
 | delay B->X, X fall | ps | 108 | 119 | 133 | 0.91 |
 | output slew B->X, X rise | ps | 80.5 | 138 | 138 | 0.58 |
-| output slew B->X, X fall | ps | 62.1 | 106 | 116 | 0.59 |
+| output slew B->X, X fall | ps | 62.2 | 106 | 116 | 0.59 |
 | internal energy B->X, rise + fall | fJ | 39.0 | 22.3 | 18.1 | 1.75 |
 | leakage | pW | 649 | 371 | 408 | 1.75 |
 
