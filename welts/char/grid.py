@@ -139,12 +139,13 @@ LEAD_NS = 0.05
 PREAMBLE_NS = 0.5
 # Each flip-flop run measures again after a clock cycle that stored Q's old level: the clock
 # stays high for CYCLE_HIGH_NS in a search (in a table run until Q has settled), then low
-# for CYCLE_LOW_NS before the measured edges, while D moves back. Stack nodes that no device drives keep the levels that cycle leaves (the master
-# keeper's p5 about 0.5 V against 1.17 V at DC, typ): WE_DFFRQ_X2's setup with D falling at
-# 18.6 ps then pushes clock-to-Q out by 19 % at the DC start's limit. A longer high phase
-# reads setup worse, up to at least 10 ns (at 110.7 ps of setup, typ, 9.6 % after 1.5 ns, 10.1 %
-# after 10 ns), and a shorter low phase hold (D falling, 516 ps, slow: 10.1 % at 8.9 ps after
-# 1.5 ns, 10.0 % after 3 ns).
+# for CYCLE_LOW_NS before the measured edges, while D moves back. Stack nodes that no device
+# drives keep the levels that cycle leaves (the master keeper's p5 0.58 V at the capturing
+# edge against 1.17 V at DC, typ): WE_DFFRQ_X2's setup with D falling at 18.6 ps then pushes
+# clock-to-Q out by 19 % at the DC start's limit. A longer high phase reads setup worse, up
+# to at least 10 ns (at 110.7 ps of setup, typ, 9.6 % after 1.5 ns, 10.1 % after 10 ns), and
+# a shorter low phase hold (D falling, 516 ps, slow: 10.1 % at 8.9 ps after 1.5 ns, 10.0 %
+# after 3 ns).
 CYCLE_HIGH_NS = 10.0
 CYCLE_LOW_NS = 1.5
 # Points of a sequential search run in chunks of this many, whatever the worker count,

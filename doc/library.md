@@ -438,13 +438,12 @@ only; they stop once the output lies within half of the measure's 1 % after the 
 
 A cell in use meets each edge in the state that the edges before it left, and some stacks
 hold a node that no device drives in that state. In WE_XOR2_X2 it is the AOI21's PMOS node p
-between the A and B pair and the n-gated PMOS. With A and B high it sits at 0.21 V at DC (typ),
-and at 0.47, 0.42 and 0.24 V 0.2 ns, 1 ns and 500 ns after B rose. That charge reaches X at the
-start of its rise and draws out its 20-80 % time. In WE_DFFRQ_X2 it is p5, the master keeper's
-PMOS node between the ma and RESET_B pair and the cn-gated PMOS: 1.17 V at DC with CLK low, D
-and Q high, and about 0.5 V after a clock cycle that stored Q = 1, where it pulls m down while
-m rises at the next capturing edge. Other stack nodes of the flip-flop (n2, n11) keep their
-history too.
+between the A and B pair and the n-gated PMOS. With A and B high it holds more charge after B
+has risen than at DC, and that charge reaches X at the start of its rise and draws out its
+20-80 % time. In WE_DFFRQ_X2 it is p5, the master keeper's PMOS node between the ma and
+RESET_B pair and the cn-gated PMOS: 1.17 V at DC with CLK low and D and Q high, and 0.58 V at
+the capturing edge after a clock cycle that stored Q = 1 (typ, scratch runs), where it pulls m
+down while m rises. Other stack nodes of the flip-flop (n2, n11) keep their history too.
 
 So no figure comes from a DC start alone. A combinational run takes its arc's edge from the DC
 operating point and then, at the time a run of that edge alone would end at the latest (the
