@@ -181,3 +181,31 @@ def test_the_leakage_before_an_edge_stands_for_the_power_at_its_start():
     own = M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001, leak_after=0.0)
     none = M.edge(w, "A", "Y", "rise", "fall", VDD, 0.001, leak_after=0.0, leak_before=0.0)
     assert none["energy"] - own["energy"] == pytest.approx(VDD * 1e-6 * 50 * PS * 1e12, rel=1e-6)
+
+
+def stepped(end_ps):
+    """A search run's two parts, the second from 400 ps: CLK rises with its 50 % at 150 ps,
+    falls at 410 ps and rises again with its 50 % at 550 ps; Q rises 200 ps after each rise
+    and falls back at 420 ps. The run ends at end_ps."""
+    t = [k * PS for k in range(end_ps + 1)]
+    clk = [ramp(x, 100 * PS, 100 * PS, 0.0, VDD) - ramp(x, 410 * PS, 10 * PS, 0.0, VDD)
+           + ramp(x, 500 * PS, 100 * PS, 0.0, VDD) for x in t]
+    q = [ramp(x, 340 * PS, 20 * PS, 0.0, VDD) - ramp(x, 420 * PS, 10 * PS, 0.0, VDD)
+         + ramp(x, 740 * PS, 20 * PS, 0.0, VDD) for x in t]
+    return {"time": t, "v(clk)": clk, "v(q)": q}
+
+
+def test_a_search_run_stopped_in_either_part_keeps_the_parts_it_ran():
+    pt = dict(loads={"Q": 0.001}, stored=0, stop_ns=1.2, measure=("trace", "CLK", "rise", 1),
+              then=dict(from_ns=0.4, measure=("trace", "CLK", "rise", 1)),
+              fail_when=[(0.3, 0.4, "Q", "<", 0.6), (0.7, None, "Q", "<", 0.6)])
+    full = M.sequence(stepped(1200), pt, VDD)
+    assert "stopped" not in full and [x["delay"] for x in full["parts"]] == pytest.approx([0.2, 0.2])
+    assert all(x["end"] for x in full["parts"])
+    first = M.sequence(stepped(330), pt, VDD)
+    assert first["stopped"] and len(first["parts"]) == 1 and not first["parts"][0]["end"]
+    second = M.sequence(stepped(720), pt, VDD)
+    assert second["stopped"] and len(second["parts"]) == 2 and not second["parts"][1]["end"]
+    # without fail_when a short run is no stopped run
+    with pytest.raises(M.MeasureError):
+        M.sequence(stepped(330), {k: v for k, v in pt.items() if k != "fail_when"}, VDD)

@@ -206,3 +206,14 @@ def test_a_run_without_a_stop_ends_at_its_stop_time():
     R.ended(dict(stop_ns=5.0), 5.0e-9, "x")
     with pytest.raises(S.SpiceError):
         R.ended(dict(stop_ns=5.0), 4.9e-9, "x")
+
+
+@pytest.mark.parametrize("end_ns, ok", [(5.0, True), (1.0, True), (1.0 - 1e-7, True), (1.0 - 1e-5, False),
+                                        (3.0, True), (0.5, False)])
+def test_a_search_run_ends_after_its_first_failure_time_or_at_its_stop_time(end_ns, ok):
+    point = dict(fail_when=[(3.0, None, "Q", "<", 0.6), (1.0, 2.0, "Q", "<", 0.6)], stop_ns=5.0)
+    if ok:
+        R.ended(point, end_ns * 1e-9, "x")
+    else:
+        with pytest.raises(S.SpiceError):
+            R.ended(point, end_ns * 1e-9, "x")

@@ -233,8 +233,8 @@ def runner(limit_of, drop=None, garble=None):
     probe = {}
     original = Q.search_point
 
-    def point(s, corner, gap):
-        nodeset, pt = original(s, corner, gap)
+    def point(s, corner, gap, ref=None):
+        nodeset, pt = original(s, corner, gap, ref)
         probe[id(pt)] = (s, gap)
         return nodeset, pt
 
@@ -247,7 +247,11 @@ def runner(limit_of, drop=None, garble=None):
                 if (s["type"], s["index"]) == drop:
                     continue
                 ok = gap >= limit_of(s)
-                r = dict(index=p["index"], end=True, stand=0.0 if ok else 0.5, delay=0.2 if ok else 0.5)
+                one = dict(end=True, stand=0.0 if ok else 0.5, delay=0.2 if ok else 0.5)
+                r = dict(index=p["index"], **(dict(parts=[one, one]) if p.get("then") else one))
+                if not ok and p.get("fail_when"):
+                    # a failing run stops in its first part
+                    r = dict(index=p["index"], parts=[dict(one, end=False)], stopped=True)
                 rs.append({"index": p["index"]} if (s["type"], s["index"]) == garble else r)
             out.append(rs)
         return out
@@ -399,6 +403,10 @@ def rises(wave, after, before):
 def test_every_search_step_runs_again_after_a_clock_cycle_that_stores_q_s_old_level():
     for s in Q.searches(NAME, TYP):
         nodeset, pt = Q.search_point(s, TYP, Q.gap(s, 512))
+        if s["type"] == "removal":
+            # from DC alone: the cycle moved none of its limits
+            assert "then" not in pt and not [x for x, _ in pt["waves"]["CLK"][3:]]
+            continue
         w, then = pt["waves"], pt["then"]
         first = {p: [e for e in v if e[0] < then["from_ns"]] for p, v in w.items()}
         again = {p: [e for e in v if e[0] >= then["from_ns"]] for p, v in w.items()}
@@ -489,3 +497,54 @@ def test_clock_to_q_runs_again_a_clock_cycle_after_its_edge():
             # D moves back to Q's level as the clock falls, and has settled before it rises
             assert level_at(w["D"], edges[1]) == 1 - round(w["D"][0][1] / TYP["vdd"])
             assert p["then"]["what"][1] != t["what"][1] and p["then"]["from_ns"] < edges[1]
+
+
+@pytest.mark.parametrize("failing", [0, 1])
+def test_a_run_stopped_as_failed_fails_its_step_and_one_that_passes_is_refused(failing):
+    s, refs = one(), [0.200, 0.250]
+    ok = [dict(delay=0.21, end=True, stand=0), dict(delay=0.26, end=True, stand=0)]
+    bad = dict(delay=None, end=False, stand=1.0)
+    ran = ok[:failing] + [bad]
+    assert not Q.passes(s, dict(parts=ran, stopped=True), refs)
+    with pytest.raises(M.MeasureError, match="stopped"):
+        Q.passes(s, dict(parts=ok[:failing + 1], stopped=True), refs)
+    with pytest.raises(M.MeasureError, match="stopped"):
+        Q.reference(s, dict(parts=ran, stopped=True))
+    # a removal that moved past STAND
+    r = one("removal")
+    assert not Q.passes(r, dict(parts=[dict(delay=None, end=True, stand=G.STAND + 1e-6)], stopped=True), None)
+
+
+def test_a_search_step_stops_just_past_each_part_s_deadline_and_a_reference_never_does():
+    vdd = TYP["vdd"]
+    for s in Q.searches(NAME, TYP):
+        if s["type"] == "removal":
+            _, pt = Q.search_point(s, TYP, Q.gap(s, 512))
+            (after, before, out, cmp, volts), = pt["fail_when"]
+            clk = [x for x, v in pt["waves"]["CLK"]]
+            assert before is None and out == "Q" and cmp == ">" and volts == pytest.approx(G.STAND * vdd)
+            assert after == pytest.approx((clk[1] + clk[2]) / 2)
+            continue
+        assert "fail_when" not in Q.search_point(s, TYP, s["hi"])[1]
+        refs = [0.150, 0.170]
+        _, pt = Q.search_point(s, TYP, Q.gap(s, 512), refs)
+        related, rel_edge, want = pt["measure"][1:]
+        level = int(rel_edge == "rise")
+        w = pt["waves"][related]
+        # 50 % times of the related pin's edges towards `level`, in each part
+        t50 = [(a + b) / 2 for (a, u), (b, v) in zip(w, w[1:]) if round(v / vdd) == level and u != v]
+        first = max(t for t in t50 if t < pt["then"]["from_ns"])
+        when = {f[1] is not None: f for f in pt["fail_when"]}
+        for part, t_rel, r in ((True, first, refs[0]), (False, max(t50), refs[1])):
+            if part not in when:
+                # a deadline past its part's end is left out
+                end = pt["then"]["from_ns"] if part else pt["stop_ns"]
+                assert t_rel + (1 + G.PUSH_OUT) * r >= end
+                continue
+            after, before, out, cmp, volts = when[part]
+            assert after == pytest.approx(t_rel + (1 + G.PUSH_OUT) * r + 1e-6, abs=1e-9)
+            assert after > t_rel + (1 + G.PUSH_OUT) * r
+            assert (before == pt["then"]["from_ns"]) if part else before is None
+            assert cmp == ("<" if want else ">") and volts == pytest.approx(G.DELAY_AT * vdd)
+    with pytest.raises(Q.SequenceError):
+        Q.search_point(one() | dict(cell=NAME, roles=("CLK", "D", "RESET_B", "Q")), TYP, 0.1, [0.2])

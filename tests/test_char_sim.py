@@ -1,9 +1,13 @@
-"""welts.char on the extracted netlists: time step and options (DR6), the pool, a stopped run."""
+"""welts.char on the extracted netlists: time step and options (DR6), the pool, stopped runs."""
+import pathlib
+
 import pytest
 
 from welts.char import grid as G
+from welts.char import liberty
 from welts.char import models
 from welts.char import run as R
+from welts.char import seq as Q
 from welts.char import tolerance as T
 
 TYP = models.corner("typ_1p20V_25C")
@@ -68,3 +72,28 @@ def test_a_stopped_run_keeps_the_energy_of_a_run_two_and_a_half_times_as_long(ex
     for a, b in zip(stopped, full):
         assert abs(a["energy"] - b["energy"]) * 1e3 <= 0.25, (a["index"], a["energy"], b["energy"])
         assert abs(a["delay"] - b["delay"]) * 1e3 <= 0.01
+
+
+def test_a_search_step_that_stops_once_failed_decides_as_its_whole_run(extracted, tmp_path):
+    # WE_DFFRQ_X2's setup with D falling at 18.6 ps, typ: the typical Liberty's limit passes,
+    # one grid step below fails (after the clock cycle) and far below fails (from DC).
+    name, typ = "WE_DFFRQ_X2", models.corner("typ_1p20V_25C")
+    s = next(x for x in Q.searches(name, typ)
+             if (x["type"], x["edge"], x["index"]) == ("setup", "fall", (0, 0)))
+    lib = liberty.read_file(pathlib.Path(__file__).parents[1] / "lib/welts_typ_1p20V_25C.lib")
+    table = liberty.cell(lib, name)["constraints"][("setup_rising", "CLK", "D")]["fall_constraint"]
+    limit = liberty.entry(table, G.SLEWS_NS[0], G.SLEWS_NS[0])
+    k = round((limit - s["lo"]) / (s["hi"] - s["lo"]) * 2 ** G.BISECT_STEPS)
+    assert Q.gap(s, k) == pytest.approx(limit, abs=1e-6)
+    nets = {name: str(extracted / f"{name}.spice")}
+
+    def run(gap, ref=None):
+        (r,), = R.execute(Q.step_tasks([s], typ, [gap], [ref]), nets, tmp_path / f"{gap:.6f}_{ref is None}", 1)
+        return r
+
+    ref = Q.reference(s, run(s["hi"]))
+    for k_, passing in ((k, True), (k - 1, False), (k - 200, False)):
+        whole, stopped = run(Q.gap(s, k_)), run(Q.gap(s, k_), ref)
+        assert Q.passes(s, whole, ref) is passing and Q.passes(s, stopped, ref) is passing
+        assert "stopped" not in whole and stopped.get("stopped", False) is not passing
+    assert len(stopped["parts"]) == 1

@@ -104,3 +104,24 @@ def test_a_chunk_deck_clears_each_stop_after_its_run(tmp_path):
     assert lines.count("delete all") == 1
     k = next(n for n, l in enumerate(lines) if l.startswith("stop when"))
     assert lines[k + 1].startswith("tran ") and lines[k + 4] == "delete all"
+
+
+def test_a_fail_line_stops_a_search_run_past_its_deadline_and_never_tests_the_last_point():
+    line = S.fail_line(0.4, 1.5, "Q", "<", 0.6, 3.0)
+    assert line == ("stop when time > 4e-10 when time < 1.5e-09 when v(q) < 0.6"
+                    " when time < 2.999999997e-09")
+    assert S.fail_line(2.0, None, "Q", ">", 0.12, 3.0).startswith("stop when time > 2e-09 when v(q) > 0.12")
+    for bad in ((0.4, 1.5, "Q", "=", 0.6, 3.0), (1.5, 1.5, "Q", "<", 0.6, 3.0), (3.0, None, "Q", "<", 0.6, 3.0),
+                (0.4, 3.5, "Q", "<", 0.6, 3.0)):
+        with pytest.raises(S.SpiceError):
+            S.fail_line(*bad)
+
+
+def test_a_chunk_deck_clears_each_fail_line_after_its_run(tmp_path):
+    pts = [dict(point(0.0186, 0.001), fail_when=[(0.3, None, "Y", "<", 0.6)]), point(2.5074, 1.2)]
+    deck = S.tran_deck(models.corner("typ_1p20V_25C"), "WE_INV_X4", ["A", "Y", "VDD", "VSS"],
+                       tmp_path / "x.spice", ["A"], ["Y"], pts, "t0")
+    lines = deck.splitlines()
+    assert lines.count("delete all") == 1
+    k = next(n for n, l in enumerate(lines) if l.startswith("stop when"))
+    assert lines[k + 1].startswith("tran ") and lines[k + 4] == "delete all"

@@ -155,13 +155,18 @@ def sequence(w, pt, vdd):
         raise MeasureError(f"{out} starts at {w[f'v({out.lower()})'][0]:.4g} V: the operating "
                            f"point lost the stored {pt['stored']}")
     then = pt.get("then")
-    if then is None:
-        return _figures(w, pt["measure"], out, load, vdd, pt.get("leak_before"), pt.get("leak_after"))
+    # a run that stops once a part has failed (fail_when) holds the parts it ran; a whole
+    # run may end a few attoseconds short, on the stop's own `time <` bound
+    end = w["time"][-1]
+    stopped = bool(pt.get("fail_when")) and end < pt["stop_ns"] * 1e-9 - 1e-15
+    if then is None or (stopped and end < then["from_ns"] * 1e-9):
+        one = _figures(w, pt["measure"], out, load, vdd, pt.get("leak_before"), pt.get("leak_after"))
+        return dict(parts=[one], stopped=True) if stopped else one
     first = _figures(until(w, then["from_ns"]), pt["measure"], out, load, vdd,
                      pt.get("leak_before"), pt.get("leak_middle"))
     second = _figures(w, then["measure"], out, load, vdd, pt.get("leak_second"), pt.get("leak_after"))
     if pt["measure"][0] == "trace":
-        return dict(parts=[first, second])
+        return dict(parts=[first, second], **({"stopped": True} if stopped else {}))
     return [dict(first, start="dc"), dict(second, what=then["what"], start="use")]
 
 

@@ -172,11 +172,13 @@ def measures(point):
 
 
 def ended(point, end, what):
-    """A run must end within its stop window (after its `stop` time, by its stop_ns), or at
-    stop_ns when it has no stop."""
-    if point.get("stop"):
+    """A run must end within its stop window (after its `stop` time, or the first of its
+    `fail_when` times, by its stop_ns), or at stop_ns when it has neither."""
+    after = [point["stop"][2]] if point.get("stop") else []
+    after += [f[0] for f in point.get("fail_when") or []]
+    if after:
         # ngspice may take `time > after` at a breakpoint that lies on `after` itself
-        if not point["stop"][2] * 1e-9 - 1e-15 < end <= point["stop_ns"] * 1e-9 + 1e-15:
+        if not min(after) * 1e-9 - 1e-15 < end <= point["stop_ns"] * 1e-9 + 1e-15:
             raise S.SpiceError(f"{what}: ends at {end:.4g} s, outside its stop window")
     elif abs(end - point["stop_ns"] * 1e-9) > 1e-15:
         raise S.SpiceError(f"{what}: ends at {end:.4g} s, not at the stop time")

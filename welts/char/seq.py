@@ -318,8 +318,9 @@ def searches(name, corner):
     return out
 
 
-def search_point(s, corner, gap):
-    """The run of search s at this gap (ns): (nodeset, point)."""
+def search_point(s, corner, gap, ref=None):
+    """The run of search s at this gap (ns): (nodeset, point). Given the search's reference
+    delays (ns, one a part), the run stops once a part has failed (`fail_when`)."""
     clk, d, rst, q = s["roles"]
     vdd, fast = corner["vdd"], G.SLEWS_NS[0]
     rf = ramp(fast)
@@ -371,13 +372,44 @@ def search_point(s, corner, gap):
             start, stored_q = {clk: 0, d: 1, rst: 0}, 0
         edges = [(clk, t, 1, sr), (s["pin"], con, new, sc)]
         trace = (clk, "rise", s["want"])
-    # The same edges again after a clock cycle that stored Q's old level: a step passes
-    # when both runs do, so a search finds the later of the two limits.
-    edges, shift = again((clk, d, rst, q), start, edges, stored_q, stop, settle)
-    pt = point(("gap", round(gap, 6)), vdd, start, edges, q, G.CONSTRAINT_LOAD_PF, stop + shift,
-               ("trace",) + trace, then=dict(from_ns=stop, measure=("trace",) + trace))
+    # The same edges again after a clock cycle that stored Q's old level. A step passes
+    # when both parts do, so a search finds the later of the two limits. Removal runs from
+    # DC alone, since the cycle moved none of its limits.
+    parts = [(edges, None)]
+    if typ != "removal":
+        first = edges
+        edges, shift = again((clk, d, rst, q), start, edges, stored_q, stop, settle)
+        parts = [(first, stop), (edges[len(first):], None)]
+        stop += shift
+        then = dict(from_ns=parts[0][1], measure=("trace",) + trace)
+    else:
+        then = None
+    pt = point(("gap", round(gap, 6)), vdd, start, edges, q, G.CONSTRAINT_LOAD_PF, stop,
+               ("trace",) + trace, then=then)
     pt["stored"] = stored_q
+    if typ == "removal" or ref is not None:
+        refs = [None] * len(parts) if typ == "removal" else list(ref)
+        if len(refs) != len(parts):
+            raise SequenceError(f"{typ} {s['index']}: {len(refs)} reference delays for {len(parts)} parts")
+        when = [failed(trace, typ == "removal", vdd, part, before or stop, r, q)
+                for (part, before), r in zip(parts, refs)]
+        pt["fail_when"] = [(a, b if b < stop else None, *rest) for a, b, *rest in when if a < b]
     return stored(cells.cell(s["cell"]), stored_q), pt
+
+
+def failed(trace, removal, vdd, edges, before_ns, ref_ns, out):
+    """When one part of a search run, which ends at before_ns, has failed for certain:
+    (after ns, before ns, output, comparison, volts). Once the related edge's 50 % time plus
+    the reference delay and PUSH_OUT of it has passed, an output still short of 50 % towards
+    its new level can only cross later; a removal fails once the output moves past STAND.
+    The 1 fs keeps passes() on the failing side of its rounding."""
+    related, rel_edge, want = trace
+    t_rel = max(t50 for p, t50, v, _ in edges if p == related and v == int(rel_edge == "rise"))
+    if removal:
+        return (t_rel, before_ns, out, ">" if want == 0 else "<",
+                vdd * (G.STAND if want == 0 else 1 - G.STAND))
+    return (t_rel + (1 + G.PUSH_OUT) * ref_ns + 1e-6, before_ns, out, "<" if want else ">",
+            vdd * G.DELAY_AT)
 
 
 def gap(s, k):
@@ -387,7 +419,7 @@ def gap(s, k):
 
 def _parts(s, m, what):
     """The measures of a step's run: its run from DC and, where there is one, the run after
-    a clock cycle."""
+    a clock cycle; a run stopped once failed (`stopped`) holds the parts it ran."""
     parts = m.get("parts", [m]) if isinstance(m, dict) else None
     if not parts or not all(isinstance(x, dict) and {"end", "delay", "stand"} <= x.keys() for x in parts):
         raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no {what} in {m!r}")
@@ -395,21 +427,31 @@ def _parts(s, m, what):
 
 
 def passes(s, m, ref):
-    """Whether one step's runs keep the criterion, each against its reference's delay (ns)."""
+    """Whether one step's runs keep the criterion, each against its reference's delay (ns).
+    A run stopped as failed must show a failing part."""
     parts = _parts(s, m, "measure")
+    stopped = m.get("stopped", False)
     if s["type"] == "removal":
-        return all(x["end"] and x["stand"] <= G.STAND for x in parts)
-    refs = ref if isinstance(ref, (list, tuple)) else [ref]
-    if len(refs) != len(parts) or not all(r is not None and r > 0 for r in refs):
-        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no reference delay")
-    return all(x["end"] and x["delay"] is not None and x["delay"] <= (1 + G.PUSH_OUT) * r
-               for x, r in zip(parts, refs))
+        ok = [x["end"] and x["stand"] <= G.STAND for x in parts]
+    else:
+        refs = ref if isinstance(ref, (list, tuple)) else [ref]
+        if (len(refs) < len(parts) or (len(refs) > len(parts) and not stopped)
+                or not all(r is not None and r > 0 for r in refs)):
+            raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: no reference delay")
+        ok = [x["end"] and x["delay"] is not None and x["delay"] <= (1 + G.PUSH_OUT) * r
+              for x, r in zip(parts, refs)]
+    if stopped and all(ok):
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: a run stopped as failed, "
+                             f"and every part it ran passes")
+    return all(ok) and not stopped
 
 
 def reference(s, m):
     """The reference delays (ns) of a search from its run at hi, one a run; a run that
     fails there has a bracket too short, and fails."""
     parts = _parts(s, m, "reference measure")
+    if m.get("stopped", False):
+        raise M.MeasureError(f"{s['type']} {s['pin']} {s['index']}: the reference run stopped early")
     if s["type"] == "removal":
         if not all(x["end"] and x["stand"] <= G.STAND for x in parts):
             raise M.MeasureError(f"removal {s['index']}: Q does not stand at the far end {s['hi']} ns")
@@ -490,11 +532,12 @@ def windows(s, limits):
     return ((a, a + w), (0, n))
 
 
-def step_tasks(ss, corner, gaps):
-    """Tasks that run search ss[k] at gaps[k], in chunks of SEQ_CHUNK with one nodeset each."""
+def step_tasks(ss, corner, gaps, refs=None):
+    """Tasks that run search ss[k] at gaps[k], against its reference delays refs[k] where
+    given, in chunks of SEQ_CHUNK with one nodeset each."""
     by = {}
     for k, (s, gap_ns) in enumerate(zip(ss, gaps)):
-        nodeset, pt = search_point(s, corner, gap_ns)
+        nodeset, pt = search_point(s, corner, gap_ns, refs[k] if refs else None)
         pt["index"] = k
         by.setdefault(tuple(sorted(nodeset.items())), []).append(pt)
     tasks = []
@@ -521,10 +564,11 @@ def constraints(name, corners, execute):
     """{corner name: [(search, limit ns, reference ns)]}: every search of every corner,
     stepped together, one step of each search a pass.
 
-    execute(tasks) runs tasks on the pool and returns their results in order. A table
-    point waits for the limits of its near points, and its reference runs with its first
-    step. More than SEARCH_MISSES windows left at one corner fail before the next run, so
-    the runs stay within search_runs(). Each search gets `runs`, the runs it took.
+    execute(tasks) runs tasks on the pool and returns their results in order. Every
+    reference runs in the first pass, so that each step's run can stop once it has failed;
+    a table point waits for the limits of its near points. More than SEARCH_MISSES windows
+    left at one corner fail before the next run, so the runs stay within search_runs().
+    Each search gets `runs`, the runs it took.
     """
     ss = [(c, s) for c in corners for s in searches(name, c)]
     table = {(c["name"], s["type"], s["pin"], s["edge"], s["index"]): k
@@ -542,7 +586,8 @@ def constraints(name, corners, execute):
             idx = [n for n, (k, _) in enumerate(jobs) if ss[k][0] is c]
             sub = [ss[jobs[n][0]][1] for n in idx]
             gaps = [s["hi"] if jobs[n][1] == "ref" else gap(s, jobs[n][1]) for n, s in zip(idx, sub)]
-            part = step_tasks(sub, c, gaps) if idx else []
+            against = [None if jobs[n][1] == "ref" else refs.get(jobs[n][0]) for n in idx]
+            part = step_tasks(sub, c, gaps, against) if idx else []
             for t in part:
                 for p in t["points"]:
                     p["index"] = idx[p["index"]]
@@ -574,6 +619,9 @@ def constraints(name, corners, execute):
 
         jobs = []
         for k, (c, s) in enumerate(ss):
+            if k not in refs and s["type"] != "removal":
+                jobs.append((k, "ref"))
+                continue
             if k in found or wins[k] is None:
                 continue
             n, point = next_step(s, wins[k], known[k])
@@ -584,8 +632,6 @@ def constraints(name, corners, execute):
                     raise M.MeasureError(
                         f"{name} at {c['name']}: more than {G.SEARCH_MISSES} search windows miss "
                         f"their limit, the last {s['type']} {s['pin']} {s['edge']} {s['index']}")
-            if k not in refs and s["type"] != "removal":
-                jobs.append((k, "ref"))
             jobs.append((k, point))
         if not jobs:
             break

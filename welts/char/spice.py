@@ -75,10 +75,11 @@ def tran_deck(corner, cell, ports, netlist, inputs, outputs, points, stem, nodes
         if pt.get("stop"):
             lines.append(stop_line(corner["vdd"], *pt["stop"], float(tstop) * 1e9,
                                    pt.get("leak_after")))
+        lines += [fail_line(*f, float(tstop) * 1e9) for f in pt.get("fail_when") or []]
         lines.append(f"tran {tmax:.9g} {tstop} 0 {tmax:.9g}")
         lines.append(f"wrdata {stem}.{n}.txt " + " ".join(vecs))
         lines.append("destroy all")
-        if pt.get("stop"):
+        if pt.get("stop") or pt.get("fail_when"):
             lines.append("delete all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -105,6 +106,22 @@ def stop_line(vdd, out, level, after_ns, share, stop_ns, leak=None):
         line += (f" when i(vvdd) > {i - G.STOP_CURRENT_A:.9g}"
                  f" when i(vvdd) < {i + G.STOP_CURRENT_A:.9g}")
     return line
+
+
+def fail_line(after_ns, before_ns, out, cmp, volts, stop_ns):
+    """ngspice's condition that ends a run once `out` lies on the `cmp` side of `volts` after
+    after_ns (and before before_ns, where given): a search step that has failed. Like a stop,
+    it is never tested at the run's last point."""
+    if cmp not in ("<", ">"):
+        raise SpiceError(f"{out}: a stop on {cmp!r}, not < or >")
+    last = before_ns if before_ns is not None else stop_ns
+    if not 0 < after_ns < last <= stop_ns:
+        raise SpiceError(f"{out}: a stop after {after_ns} ns, before {last} ns, in a run of {stop_ns} ns")
+    line = f"stop when time > {after_ns * 1e-9:.12g}"
+    if before_ns is not None:
+        line += f" when time < {before_ns * 1e-9:.12g}"
+    return line + (f" when v({out.lower()}) {cmp} {volts:.9g}"
+                   f" when time < {stop_ns * (1 - 1e-9) * 1e-9:.12g}")
 
 
 def op_deck(corner, cell, ports, netlist, inputs, outputs, states, stem, nodesets=None):

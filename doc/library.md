@@ -455,8 +455,8 @@ A flip-flop's run measures its edges from DC and then once more after a clock cy
 fastest slew that stores Q's old level. In a search step the clock stays high for 10 ns, in a
 table run until Q has settled, and then low for 1.5 ns (`grid.CYCLE_HIGH_NS`, `CYCLE_LOW_NS`),
 while D and RESET_B return to the levels the sequence starts from. CLK->Q takes the other edge
-this way, and the clear and every search step the same sequence. With D long settled the high
-phase leaves clock-to-Q alone (164.9 to 165.0 ps after cycles of 1 to 20 ns, 18.6 ps, 1 fF,
+this way, and the clear and every search step but removal's the same sequence. With D long
+settled the high phase leaves clock-to-Q alone (164.9 to 165.0 ps after cycles of 1 to 20 ns, 18.6 ps, 1 fF,
 typ), so the tables keep the shorter one. The phases were set on scratch runs of
 `seq.search_point` and of the deck below. A longer
 high phase reads setup worse: at 110.7 ps with D falling (18.6 ps on both pins, typ) the
@@ -652,9 +652,18 @@ of the swing. Every constraint and pulse width is taken with 1 fF on Q
 (`grid.CONSTRAINT_LOAD_PF`). Each step's run holds the sequence twice, from DC and again after a
 clock cycle that stored Q's old level (start state, above), and passes when both do, each
 against its own reference. So the search finds the later of the two limits in the same count of
-runs. The limit is the first passing grid point, so the cell works at the stated value
-and the error is under one step, 0.6 ps for a pulse and from 1.2 ps at the fastest slews of a
-table to 3.6 ps at the slowest. A search that never fails, or never passes, fails `make lib`.
+runs. Removal runs from DC alone, because the cycle moved none of its 48 limits at three
+corners (commit e375c0e against 20c1a59, which ran from DC alone). The limit is the first
+passing grid point, so the cell works at the stated value and the error is under one step,
+0.6 ps for a pulse and from 1.2 ps at the fastest slews of a table to 3.6 ps at the slowest. A
+search that never fails, or never passes, fails `make lib`.
+
+A run stops as soon as one of its parts has failed for certain (`seq.failed`). Once the related
+edge's 50 % time plus the reference's delay and 10 % has passed, a Q that is still short of
+50 % towards its new level can only cross later, and a removal has failed once Q has moved by
+10 % of the swing. Most failing steps fail from DC, so their runs end before the clock cycle
+(262 of the 360 stopped runs at typ). A stopped run decides as its whole run would
+(`tests/test_char_sim.py`).
 
 Ten steps find that point anywhere in the bracket, but most searches can start close to it. A
 pulse is first run one step above its own ramp, and one that passes there is stated so (a pulse
@@ -677,12 +686,12 @@ window finds the limit that the whole bracket would. A corner may have 24 window
 at 18.6 ps slew, which fail at their ramp, four to six recovery points, whose table bends most,
 and one setup point.
 
-All searches of every corner step together, one step of each search a pass, in chunks of three
-runs (`grid.SEQ_CHUNK`: with the runs twice as long since the start state, six left the late passes
-on one worker). A table point starts in the pass after its near points end, and its reference runs with
-its first step. A step decides pass or fail against a reference made with the same options,
-so it keeps ngspice's default truncation tolerance (trtol 7), half the iterations of the
-tables' 0.5.
+All searches of every corner step together, one step of each search a pass, in chunks of two
+runs (`grid.SEQ_CHUNK`). With the runs twice as long since the start state, chunks of six left
+the late passes on one worker. Every reference runs in the first pass, so that each step knows
+when it has failed, and a table point starts in the pass after its near points end. A step
+decides pass or fail against a reference made with the same options, so it keeps ngspice's
+default truncation tolerance (trtol 7), half the iterations of the tables' 0.5.
 
 | searches a corner | ten steps each | now |
 |---|---|---|
