@@ -7,7 +7,8 @@ budgets), and single findings followed as the plan grew. Findings DR1 to DR24 an
 written up in "Design review of the WELTS plan", with the short tool runs that decided them. D1
 and D2 are two faults of the template that signoff's runs found while WE_MUX2_X2 and WE_XOR2_X2
 were drawn, D3 and D4 two of the characteriser that its arcs check on the kit reference found,
-D5 one that the CI budget's repair found, and D6 one of the runs' start state.
+D5 one that the CI budget's repair found, D6 one of the runs' start state, and D7 that start
+state's cost.
 The first round left out the layout rules inside single cells, which signoff's drc judges, and
 release 0.3's top beyond its level shifting.
 
@@ -429,6 +430,13 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - runs measure again after the preceding edges, keeping the worse (``doc/library.md``)
      - ``tests/test_char_in_use.py``
      - nothing left
+   * - D7
+     - CI past 60 min on 2 cores
+     - the start state doubled every run; ``.ci/run`` took 112 min on 2 cores, 116 min after the cut
+     - cost
+     - search runs stop once failed, removal from DC alone (``doc/ci.md``)
+     - ``tests/test_char_sim.py``, ``.ci/run``
+     - ``plan:budget:two_cores``
 
 Listed misses
 -------------

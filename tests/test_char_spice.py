@@ -96,8 +96,9 @@ def test_given_the_leakage_a_stop_also_waits_for_the_supply_s_current_to_fall_ba
     assert line.endswith(f" when i(vvdd) > {lo:.9g} when i(vvdd) < {hi:.9g}")
 
 
-def test_a_chunk_deck_clears_each_stop_after_its_run(tmp_path):
-    pts = [dict(point(0.0186, 0.001), stop=("Y", 0, 0.3, 1e-4)), point(2.5074, 1.2)]
+@pytest.mark.parametrize("stop", [dict(stop=("Y", 0, 0.3, 1e-4)), dict(fail_when=[(0.3, None, "Y", "<", 0.6)])])
+def test_a_chunk_deck_clears_each_stop_after_its_run(tmp_path, stop):
+    pts = [dict(point(0.0186, 0.001), **stop), point(2.5074, 1.2)]
     deck = S.tran_deck(models.corner("typ_1p20V_25C"), "WE_INV_X4", ["A", "Y", "VDD", "VSS"],
                        tmp_path / "x.spice", ["A"], ["Y"], pts, "t0")
     lines = deck.splitlines()
@@ -116,12 +117,3 @@ def test_a_fail_line_stops_a_search_run_past_its_deadline_and_never_tests_the_la
         with pytest.raises(S.SpiceError):
             S.fail_line(*bad)
 
-
-def test_a_chunk_deck_clears_each_fail_line_after_its_run(tmp_path):
-    pts = [dict(point(0.0186, 0.001), fail_when=[(0.3, None, "Y", "<", 0.6)]), point(2.5074, 1.2)]
-    deck = S.tran_deck(models.corner("typ_1p20V_25C"), "WE_INV_X4", ["A", "Y", "VDD", "VSS"],
-                       tmp_path / "x.spice", ["A"], ["Y"], pts, "t0")
-    lines = deck.splitlines()
-    assert lines.count("delete all") == 1
-    k = next(n for n, l in enumerate(lines) if l.startswith("stop when"))
-    assert lines[k + 1].startswith("tran ") and lines[k + 4] == "delete all"

@@ -102,33 +102,52 @@ Each cut was measured before it was taken (the run named in its row).
 | the rate bench's step | trapezoidal at 15 ps (`doc/prbs_ser.md`) | 18 % of typ's time, the prbs step's long pole | closer to 1 ps than before |
 | signoff side by side | `.ci/run` runs prbs, welts and kitref at once, the last two niced | the idle core while the rate bench's typ runs alone | none |
 | tests | two pytest workers; the pool test on two slew rows; one copy for make cells extract; the step test over every family in one pool and one side state | see the runs | every check kept; DR6's test now covers every family |
+| search runs that stop once failed | each part of a step's run ends as soon as it has failed for certain (`seq.failed`, `doc/library.md`); every reference in the first pass; removal from DC alone | the searches on 2 cores, 3,986 against 4,642 core-seconds (0e2cd40 against e375c0e) | 4 of the 360 limits at three corners moved by one grid step, where a step lay within the simulator's noise of its criterion |
 
 Measured and left out: eight slew rows a chunk, whose bigger tasks left more of the 8-core
 pool idle at its end (our tables took 290 s against 243 s with four, both runs beside the rate
-bench's study on three cores); and narrower search windows (half as wide: a replay of the
-committed limits through `seq.constraints` missed more than the 24 windows a corner allows at
-typ and slow).
+bench's study on three cores); narrower search windows (half as wide, a replay of the committed
+limits through `seq.constraints` missed more than the 24 windows a corner allows at typ and
+slow); and a table run whose opposite edge follows once the first has settled. ngspice 45 can
+pause a run there and `alter` the input's ramp, but it sets no breakpoint at a ramp moved that
+way, and on an RC deck it stepped over the ramp's end.
 
 ## Runs
 
 `.ci/run` on a clean clone on this machine with nothing else running, wall time per step. Commit
-682b2a0 is before the cuts, f7e9e6d after them (with the unit tests still first).
+682b2a0 is before the cuts above, f7e9e6d after them (with the unit tests still first), and
+e375c0e after the start state (`doc/library.md`), where each run measures again after the edges
+that use puts before it.
 
-| step | 682b2a0, 8 cores | f7e9e6d, 8 cores |
+| step | 682b2a0, 8 cores | f7e9e6d, 8 cores | e375c0e, 8 cores |
+|---|---|---|---|
+| install | 23 s | 37 s | 35 s |
+| test | 194 s | 131 s | 418 s, beside the sign-offs |
+| lib | 522 s | 566 s | 1,956 s |
+| views | 5 s | 11 s | 11 s |
+| block, timing | 40 s | 64 s | 76 s |
+| sign-offs (welts, prbs, kitref) | 363 s, one after another | 346 s, side by side | 417 s, side by side with the test |
+| in all | 19 min 8 s | 19 min 17 s | 41 min 53 s |
+
+On 2 cores (`taskset -c 0,1`) the start state took the run past its 60 minute limit, and the
+searches were cut (`doc/library.md`, the flip-flop). e375c0e's clone lay under /tmp, where
+signoff finds no lock to compare, and 0e2cd40's under /work beside the lock.
+
+| step | e375c0e, 2 cores | 0e2cd40, 2 cores |
 |---|---|---|
-| install | 23 s | 37 s |
-| test | 194 s | 131 s |
-| lib | 522 s | 566 s |
-| views | 5 s | 11 s |
-| block, timing | 40 s | 64 s |
-| sign-offs (welts, prbs, kitref) | 363 s, one after another | 346 s, side by side |
-| in all | 19 min 8 s | 19 min 17 s |
+| install, cells, extract | 42 s | 41 s |
+| lib | 5,230 s | 5,171 s |
+| our tables | 1,236 s, 2,470 core-s | 1,313 s, 2,621 core-s |
+| the flip-flop's searches | 2,361 s, 4,642 core-s | 2,024 s, 3,986 core-s |
+| the kit reference, after them | 1,630 s, 3,255 core-s | 1,832 s, 3,658 core-s |
+| views, block, timing | 66 s | 79 s |
+| test, beside the sign-offs | 1,396 s | 1,711 s |
+| sign-offs: prbs, welts, kitref | 543 s, 726 s, 499 s | 616 s, 910 s, 616 s |
+| in all | 112 min 14 s | 116 min 43 s |
 
-In f7e9e6d's lib step our tables took 189 s, the searches 284 s and the kit reference 375 s
-beside them. Since the start state (`doc/library.md`), where each run measures again after the
-edges that use puts before it, they took 456 s, 1,076 s and 1,422 s (14,731 core-seconds in
-all), and the lib step 1,878 s, past the 19 minute row on its own. The other steps, run apart on
-the same machine: `make test` 296 s alone, block and timing 76 s, and the sign-offs side by
-side prbs 409 s (welts 121 s, kitref 96 s). On 2 cores `.ci/run` took 56 min 28 s at commit 132e33f
-and has not been run there since the start state; at the same core-seconds its lib step alone
-would take over 2 hours (`signoff/pending`).
+The lib step used 10,368 core-seconds on 2 cores at e375c0e against 14,731 on 8, so a core
+does more there. Both 2-core runs are past the 60 minute limit (`plan:budget:two_cores`). Our
+tables and the kit's took 52 min of 0e2cd40's run on their own, and the test step 29 min
+beside the sign-offs. Neither was cut. The cut saved 337 s in the searches, but the steps it
+does not touch ran longer in the second run (the kit reference by 202 s, the test step by
+315 s with 13 more tests), so the whole run came out 4 min 29 s longer.
