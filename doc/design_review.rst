@@ -442,7 +442,7 @@ Listed misses
 -------------
 
 A test case that fails and stays in is marked ``xfail(strict=True)``, so CI passes while it
-fails and fails once it passes. There is one.
+fails and fails once it passes. There are two.
 
 .. list-table::
    :header-rows: 1
@@ -455,3 +455,9 @@ fails and fails once it passes. There is one.
      - The reader takes ``area : 9.6768`` with no ``;``, as liberty-parser 0.0.29 does. OpenSTA
        3.1 and Yosys 0.69 read such a line too (run on a copy of the typical Liberty), so the
        tools that use the file see no fault either.
+   * - ``tests/test_char_sim.py::test_a_search_step_decides_as_at_1_ps``, WE_DFFRQ_X2's hold
+       with D falling at 516 ps on both pins, typ
+     - The typical Liberty's limit (3.89 ps) passes at the searches' setting and fails in a 1 ps
+       run with the reference options, which passes one grid step up (5.57 ps). On scratch
+       searches, 10 committed limits at three corners lie a step below the 1 ps run's
+       (``doc/ci.md``, cuts).

@@ -97,3 +97,36 @@ def test_a_search_step_that_stops_once_failed_decides_as_its_whole_run(extracted
         assert Q.passes(s, whole, ref) is passing and Q.passes(s, stopped, ref) is passing
         assert "stopped" not in whole and stopped.get("stopped", False) is not passing
     assert len(stopped["parts"]) == 1
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss (doc/design_review.rst): at 1 ps the typical "
+                   "Liberty's hold limit, D falling at 516 ps on both pins, fails; the next grid "
+                   "step up passes")
+def test_a_search_step_decides_as_at_1_ps(extracted, tmp_path):
+    # WE_DFFRQ_X2's hold with D falling at 516 ps on both pins, typ: the typical Liberty's
+    # limit passes and one grid step below fails, at the searches' setting and at 1 ps.
+    name = "WE_DFFRQ_X2"
+    s = next(x for x in Q.searches(name, TYP)
+             if (x["type"], x["edge"], x["index"]) == ("hold", "fall", (1, 1)))
+    lib = liberty.read_file(pathlib.Path(__file__).parents[1] / "lib/welts_typ_1p20V_25C.lib")
+    table = liberty.cell(lib, name)["constraints"][("hold_rising", "CLK", "D")]["fall_constraint"]
+    slew = G.CONSTRAINT_SLEWS_NS[1]
+    limit = liberty.entry(table, slew, slew)
+    k = round((limit - s["lo"]) / (s["hi"] - s["lo"]) * 2 ** G.BISECT_STEPS)
+    assert Q.gap(s, k) == pytest.approx(limit, abs=1e-6)
+    nets = {name: str(extracted / f"{name}.spice")}
+
+    def run(setting, gap, ref=None):
+        options, tmax_ns = setting
+        tasks = Q.step_tasks([s], TYP, [gap], [ref] if ref else None)
+        for t in tasks:
+            t["options"] = options
+            for p in t["points"]:
+                p["tmax_ns"] = tmax_ns
+        (r,), = R.execute(tasks, nets, tmp_path / f"{tmax_ns}_{gap:.6f}", 1)
+        return r
+
+    for setting in ((G.SEARCH_OPTIONS, G.TMAX_NS), (G.REFERENCE_OPTIONS, G.REFERENCE_TMAX_NS)):
+        ref = Q.reference(s, run(setting, s["hi"]))
+        assert [Q.passes(s, run(setting, Q.gap(s, k_), ref), ref) for k_ in (k, k - 1)] == [True, False]

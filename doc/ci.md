@@ -112,6 +112,32 @@ slow); and a table run whose opposite edge follows once the first has settled. n
 pause a run there and `alter` the input's ramp, but it sets no breakpoint at a ramp moved that
 way, and on an RC deck it stepped over the ramp's end.
 
+The start state's share was measured on scratch runs of commit 93c815c: `seq.constraints` at
+three corners on six workers, with one thing changed, and its limits set against the committed
+Liberty. The committed searches took 1,785 core-seconds there.
+
+| change | core-s | limits moved | why it is left out |
+|---|---|---|---|
+| every search from DC alone | 669 | 169 of 324, every type but removal (setup with D falling 47 of 48, setup with D rising 1, hold 92 of 96, recovery 23, pulse widths 6 of 36) | the cycle moves a limit of every type that still runs it, so none can drop it |
+| the high phase replaced by a DC start with the clock high, in a second copy of the cell in the same deck | a step's run 0.65 s against 0.9 s (scratch decks, typ) | recovery at 18.6 ps on both pins, typ, -82 ps: clock-to-Q 161.0 ps against 163.6 ps after the 10 ns cycle | it reads recovery less than the cycle, so a figure would become optimistic |
+| the searches' tmax 100 ps, trtol 7 | 1,163 | 40 of 288, each by a grid step | at those points 12 limits fell a step below a 1 ps run's, where the committed ones equal it |
+| tmax 100 ps, trtol 1 | 1,727 | 16 of 288 and 2 of 36 pulse widths, each by a step | no saving (13 of the 16 equal the 1 ps run's, 1 falls a step below it) |
+
+The 1 ps run is `grid.REFERENCE_OPTIONS` at 1 ps, stepped at the two grid points about each moved
+limit and one below, against its own reference at the bracket's far end. At the 47 points that
+one setting or the other moved, 10 committed limits lie a grid step below that run's (listed
+miss, `tests/test_char_sim.py`). With trtol 7 the 10 ps tmax also holds the step through slow
+edges, so a longer one coarsens them, and with trtol 1 the edges take the steps that the quiet
+high phase gives back.
+
+The wait before a table run's opposite edge was measured on every table run of the
+combinational cells at three corners: the steps after the output has settled within 0.01 % of
+its rail are 18 to 36 % of each cell's steps (WE_INV_X4, WE_MUX2_X2, WE_BUF_X8 and their kit
+cells) and 7 to 22 % of WE_XOR2_X2's and sg13g2_xor2_1's. The flip-flops' CLK->Q and clear
+runs spend 11 to 12 % there at typ. WE_XOR2_X2's output is not within 0.01 % even at the end of
+the wait (0.03 % at typ, 0.2 % at slow), so a wait set per cell and corner would have no
+settled state to stop at for it. It was not built.
+
 ## Runs
 
 `.ci/run` on a clean clone on this machine with nothing else running, wall time per step. Commit
