@@ -432,9 +432,9 @@ takes three grades: ``release`` where the fault would stop a release or a workin
      - nothing left
    * - D7
      - CI past 60 min on 2 cores
-     - the start state doubled every run; ``.ci/run`` took 112 min on 2 cores, 116 min after the cut
+     - the start state doubled every run; ``.ci/run`` took 116 min on 2 cores
      - cost
-     - search runs stop once failed, removal from DC alone (``doc/ci.md``)
+     - search runs stop once failed; 53 min on a machine twice as fast (``doc/ci.md``)
      - ``tests/test_char_sim.py``, ``.ci/run``
      - ``plan:budget:two_cores``
 

@@ -140,10 +140,14 @@ settled state to stop at for it. It was not built.
 
 ## Runs
 
-`.ci/run` on a clean clone on this machine with nothing else running, wall time per step. Commit
-682b2a0 is before the cuts above, f7e9e6d after them (with the unit tests still first), and
-e375c0e after the start state (`doc/library.md`), where each run measures again after the edges
-that use puts before it.
+`.ci/run` on a clean clone with nothing else running, wall time per step. Commit 682b2a0 is
+before the cuts above, f7e9e6d after them (with the unit tests still first), and e375c0e after
+the start state (`doc/library.md`), where each run measures again after the edges that use puts
+before it. The runs before da1d2b8 were made on earlier machines of this kind, and da1d2b8's on
+the present one, which does the work of 0e2cd40's in about half the core-seconds: `make lib` on
+8 cores took 600 s and 4,760 core-seconds here at 93c815c, against 1,247 s and 9,899
+core-seconds at 0e2cd40 on the machine of the two runs before, and both gave the committed
+Liberty to every digit. The characteriser is the same from 0e2cd40 on.
 
 | step | 682b2a0, 8 cores | f7e9e6d, 8 cores | e375c0e, 8 cores |
 |---|---|---|---|
@@ -155,25 +159,26 @@ that use puts before it.
 | sign-offs (welts, prbs, kitref) | 363 s, one after another | 346 s, side by side | 417 s, side by side with the test |
 | in all | 19 min 8 s | 19 min 17 s | 41 min 53 s |
 
-On 2 cores (`taskset -c 0,1`) the start state took the run past its 60 minute limit, and the
-searches were cut (`doc/library.md`, the flip-flop). e375c0e's clone lay under /tmp, where
-signoff finds no lock to compare, and 0e2cd40's under /work beside the lock.
+On 2 cores (`taskset -c 0,1`) the start state took the run past its 60 minute limit on the
+earlier machine, and the searches were cut to stop once failed (`doc/library.md`, the
+flip-flop). e375c0e's clone lay under /tmp, where signoff finds no lock to compare, and the
+later ones under /work beside the lock.
 
-| step | e375c0e, 2 cores | 0e2cd40, 2 cores |
-|---|---|---|
-| install, cells, extract | 42 s | 41 s |
-| lib | 5,230 s | 5,171 s |
-| our tables | 1,236 s, 2,470 core-s | 1,313 s, 2,621 core-s |
-| the flip-flop's searches | 2,361 s, 4,642 core-s | 2,024 s, 3,986 core-s |
-| the kit reference, after them | 1,630 s, 3,255 core-s | 1,832 s, 3,658 core-s |
-| views, block, timing | 66 s | 79 s |
-| test, beside the sign-offs | 1,396 s | 1,711 s |
-| sign-offs: prbs, welts, kitref | 543 s, 726 s, 499 s | 616 s, 910 s, 616 s |
-| in all | 112 min 14 s | 116 min 43 s |
+| step | e375c0e, 2 cores | 0e2cd40, 2 cores | da1d2b8, 2 cores, present machine |
+|---|---|---|---|
+| install, cells, extract | 42 s | 41 s | 24 s |
+| lib | 5,230 s | 5,171 s | 2,468 s (4,906 core-s) |
+| our tables | 1,236 s, 2,470 core-s | 1,313 s, 2,621 core-s | 680 s, 1,358 core-s |
+| the flip-flop's searches | 2,361 s, 4,642 core-s | 2,024 s, 3,986 core-s | 952 s, 1,880 core-s |
+| the kit reference, after them | 1,630 s, 3,255 core-s | 1,832 s, 3,658 core-s | 835 s, 1,668 core-s |
+| views, block, timing | 66 s | 79 s | 35 s |
+| test, beside the sign-offs | 1,396 s | 1,711 s | 669 s (662 passed, 2 listed misses) |
+| sign-offs: prbs, welts, kitref | 543 s, 726 s, 499 s | 616 s, 910 s, 616 s | 222 s, 340 s, 262 s |
+| in all | 112 min 14 s | 116 min 43 s | 53 min 17 s |
 
-The lib step used 10,368 core-seconds on 2 cores at e375c0e against 14,731 on 8, so a core
-does more there. Both 2-core runs are past the 60 minute limit (`plan:budget:two_cores`). Our
-tables and the kit's took 52 min of 0e2cd40's run on their own, and the test step 29 min
-beside the sign-offs. Neither was cut. The cut saved 337 s in the searches, but the steps it
-does not touch ran longer in the second run (the kit reference by 202 s, the test step by
-315 s with 13 more tests), so the whole run came out 4 min 29 s longer.
+On the present machine the 2-core run ends within 60 minutes, with every sign-off passing. The
+margin is the machine's. The same work took 116 min 43 s on the earlier one, and no cut since
+0e2cd40 has changed it (those measured since were left out, above). So a 2-core machine
+as fast as the earlier one would still be past the limit, and every run is past release 0.1's
+35 minute row (`plan:budget:two_cores`). The lib step is 77 % of the run, and within it our
+tables and the kit's take 61 % and the searches 39 %.
