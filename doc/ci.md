@@ -149,15 +149,15 @@ the present one, which does the work of 0e2cd40's in about half the core-seconds
 core-seconds at 0e2cd40 on the machine of the two runs before, and both gave the committed
 Liberty to every digit. The characteriser is the same from 0e2cd40 on.
 
-| step | 682b2a0, 8 cores | f7e9e6d, 8 cores | e375c0e, 8 cores |
-|---|---|---|---|
-| install | 23 s | 37 s | 35 s |
-| test | 194 s | 131 s | 418 s, beside the sign-offs |
-| lib | 522 s | 566 s | 1,956 s |
-| views | 5 s | 11 s | 11 s |
-| block, timing | 40 s | 64 s | 76 s |
-| sign-offs (welts, prbs, kitref) | 363 s, one after another | 346 s, side by side | 417 s, side by side with the test |
-| in all | 19 min 8 s | 19 min 17 s | 41 min 53 s |
+| step | 682b2a0, 8 cores | f7e9e6d, 8 cores | e375c0e, 8 cores | b7d1d7a, 8 cores, present machine |
+|---|---|---|---|---|
+| install | 23 s | 37 s | 35 s | 21 s, with cells and extract |
+| test | 194 s | 131 s | 418 s, beside the sign-offs | 152 s, beside the sign-offs |
+| lib | 522 s | 566 s | 1,956 s | 596 s (4,722 core-s) |
+| views | 5 s | 11 s | 11 s | 4 s |
+| block, timing | 40 s | 64 s | 76 s | 32 s |
+| sign-offs (welts, prbs, kitref) | 363 s, one after another | 346 s, side by side | 417 s, side by side with the test | 69 s, 139 s, 49 s, side by side with the test |
+| in all | 19 min 8 s | 19 min 17 s | 41 min 53 s | 13 min 25 s |
 
 On 2 cores (`taskset -c 0,1`) the start state took the run past its 60 minute limit on the
 earlier machine, and the searches were cut to stop once failed (`doc/library.md`, the
@@ -178,7 +178,8 @@ later ones under /work beside the lock.
 
 On the present machine the 2-core run ends within 60 minutes, with every sign-off passing. The
 margin is the machine's. The same work took 116 min 43 s on the earlier one, and no cut since
-0e2cd40 has changed it (those measured since were left out, above). So a 2-core machine
-as fast as the earlier one would still be past the limit, and every run is past release 0.1's
-35 minute row (`plan:budget:two_cores`). The lib step is 77 % of the run, and within it our
-tables and the kit's take 61 % and the searches 39 %.
+0e2cd40 has changed it (those measured since were left out, above). So a 2-core machine as fast
+as the earlier one would still be past the limit, and every run is past release 0.1's 35 minute
+row (`plan:budget:two_cores`). The lib step is 77 % of the run, and within it our tables and
+the kit's take 61 % and the searches 39 %. On 8 cores the present machine also keeps the 19
+minute row, while the lib step stays past its 4 minute row (`plan:budget:eight_cores`).
