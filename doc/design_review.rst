@@ -458,6 +458,5 @@ fails and fails once it passes. There are two.
    * - ``tests/test_char_sim.py::test_a_search_step_decides_as_at_1_ps``, WE_DFFRQ_X2's hold
        with D falling at 516 ps on both pins, typ
      - The typical Liberty's limit (3.89 ps) passes at the searches' setting and fails in a 1 ps
-       run with the reference options, which passes one grid step up (5.57 ps). On scratch
-       searches, 10 committed limits at three corners lie a step below the 1 ps run's
-       (``doc/ci.md``, cuts).
+       run with the reference options, which passes one grid step up (5.57 ps). Other limits
+       lie a step below the 1 ps run's too (``doc/ci.md``, cuts).

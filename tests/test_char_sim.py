@@ -74,26 +74,38 @@ def test_a_stopped_run_keeps_the_energy_of_a_run_two_and_a_half_times_as_long(ex
         assert abs(a["delay"] - b["delay"]) * 1e3 <= 0.01
 
 
-def test_a_search_step_that_stops_once_failed_decides_as_its_whole_run(extracted, tmp_path):
-    # WE_DFFRQ_X2's setup with D falling at 18.6 ps, typ: the typical Liberty's limit passes,
-    # one grid step below fails (after the clock cycle) and far below fails (from DC).
-    name, typ = "WE_DFFRQ_X2", models.corner("typ_1p20V_25C")
-    s = next(x for x in Q.searches(name, typ)
-             if (x["type"], x["edge"], x["index"]) == ("setup", "fall", (0, 0)))
+FF = "WE_DFFRQ_X2"
+
+
+def liberty_point(kind, edge, index):
+    """A search of WE_DFFRQ_X2 at typ, and the grid point of the typical Liberty's limit."""
+    s = next(x for x in Q.searches(FF, TYP) if (x["type"], x["edge"], x["index"]) == (kind, edge, index))
     lib = liberty.read_file(pathlib.Path(__file__).parents[1] / "lib/welts_typ_1p20V_25C.lib")
-    table = liberty.cell(lib, name)["constraints"][("setup_rising", "CLK", "D")]["fall_constraint"]
-    limit = liberty.entry(table, G.SLEWS_NS[0], G.SLEWS_NS[0])
+    table = liberty.cell(lib, FF)["constraints"][(liberty.TIMING_TYPE[kind], "CLK", "D")][f"{edge}_constraint"]
+    limit = liberty.entry(table, *(G.CONSTRAINT_SLEWS_NS[i] for i in index))
     k = round((limit - s["lo"]) / (s["hi"] - s["lo"]) * 2 ** G.BISECT_STEPS)
     assert Q.gap(s, k) == pytest.approx(limit, abs=1e-6)
-    nets = {name: str(extracted / f"{name}.spice")}
+    return s, k
 
-    def run(gap, ref=None):
-        (r,), = R.execute(Q.step_tasks([s], typ, [gap], [ref]), nets, tmp_path / f"{gap:.6f}_{ref is None}", 1)
-        return r
 
-    ref = Q.reference(s, run(s["hi"]))
+def step(s, gap, extracted, folder, ref=None, setting=None):
+    """One search run; setting (options, tmax ns) in place of the searches' own."""
+    tasks = Q.step_tasks([s], TYP, [gap], [ref])
+    for t in tasks if setting else []:
+        t["options"] = setting[0]
+        for p in t["points"]:
+            p["tmax_ns"] = setting[1]
+    (r,), = R.execute(tasks, {FF: str(extracted / f"{FF}.spice")}, folder / f"{gap:.6f}_{ref is None}", 1)
+    return r
+
+
+def test_a_search_step_that_stops_once_failed_decides_as_its_whole_run(extracted, tmp_path):
+    # setup with D falling at 18.6 ps: the limit passes, one grid step below fails (after the
+    # clock cycle) and far below fails (from DC)
+    s, k = liberty_point("setup", "fall", (0, 0))
+    ref = Q.reference(s, step(s, s["hi"], extracted, tmp_path))
     for k_, passing in ((k, True), (k - 1, False), (k - 200, False)):
-        whole, stopped = run(Q.gap(s, k_)), run(Q.gap(s, k_), ref)
+        whole, stopped = step(s, Q.gap(s, k_), extracted, tmp_path), step(s, Q.gap(s, k_), extracted, tmp_path, ref)
         assert Q.passes(s, whole, ref) is passing and Q.passes(s, stopped, ref) is passing
         assert "stopped" not in whole and stopped.get("stopped", False) is not passing
     assert len(stopped["parts"]) == 1
@@ -104,29 +116,10 @@ def test_a_search_step_that_stops_once_failed_decides_as_its_whole_run(extracted
                    "Liberty's hold limit, D falling at 516 ps on both pins, fails; the next grid "
                    "step up passes")
 def test_a_search_step_decides_as_at_1_ps(extracted, tmp_path):
-    # WE_DFFRQ_X2's hold with D falling at 516 ps on both pins, typ: the typical Liberty's
-    # limit passes and one grid step below fails, at the searches' setting and at 1 ps.
-    name = "WE_DFFRQ_X2"
-    s = next(x for x in Q.searches(name, TYP)
-             if (x["type"], x["edge"], x["index"]) == ("hold", "fall", (1, 1)))
-    lib = liberty.read_file(pathlib.Path(__file__).parents[1] / "lib/welts_typ_1p20V_25C.lib")
-    table = liberty.cell(lib, name)["constraints"][("hold_rising", "CLK", "D")]["fall_constraint"]
-    slew = G.CONSTRAINT_SLEWS_NS[1]
-    limit = liberty.entry(table, slew, slew)
-    k = round((limit - s["lo"]) / (s["hi"] - s["lo"]) * 2 ** G.BISECT_STEPS)
-    assert Q.gap(s, k) == pytest.approx(limit, abs=1e-6)
-    nets = {name: str(extracted / f"{name}.spice")}
-
-    def run(setting, gap, ref=None):
-        options, tmax_ns = setting
-        tasks = Q.step_tasks([s], TYP, [gap], [ref] if ref else None)
-        for t in tasks:
-            t["options"] = options
-            for p in t["points"]:
-                p["tmax_ns"] = tmax_ns
-        (r,), = R.execute(tasks, nets, tmp_path / f"{tmax_ns}_{gap:.6f}", 1)
-        return r
-
-    for setting in ((G.SEARCH_OPTIONS, G.TMAX_NS), (G.REFERENCE_OPTIONS, G.REFERENCE_TMAX_NS)):
-        ref = Q.reference(s, run(setting, s["hi"]))
-        assert [Q.passes(s, run(setting, Q.gap(s, k_), ref), ref) for k_ in (k, k - 1)] == [True, False]
+    # hold with D falling at 516 ps on both pins: the limit passes and one grid step below
+    # fails, at the searches' setting and at 1 ps
+    s, k = liberty_point("hold", "fall", (1, 1))
+    for tag, setting in (("search", None), ("1ps", (G.REFERENCE_OPTIONS, G.REFERENCE_TMAX_NS))):
+        ref = Q.reference(s, step(s, s["hi"], extracted, tmp_path / tag, setting=setting))
+        assert [Q.passes(s, step(s, Q.gap(s, k_), extracted, tmp_path / tag, ref, setting), ref)
+                for k_ in (k, k - 1)] == [True, False]

@@ -116,12 +116,12 @@ The start state's share was measured on scratch runs of commit 93c815c: `seq.con
 three corners on six workers, with one thing changed, and its limits set against the committed
 Liberty. The committed searches took 1,785 core-seconds there.
 
-| change | core-s | limits moved | why it is left out |
+| change | cost | limits moved | why it is left out |
 |---|---|---|---|
-| every search from DC alone | 669 | 169 of 324, every type but removal (setup with D falling 47 of 48, setup with D rising 1, hold 92 of 96, recovery 23, pulse widths 6 of 36) | the cycle moves a limit of every type that still runs it, so none can drop it |
+| every search from DC alone | 669 core-s | 169 of 324, every type but removal (setup with D falling 47 of 48, setup with D rising 1, hold 92 of 96, recovery 23, pulse widths 6 of 36) | the cycle moves a limit of every type that still runs it, so none can drop it |
 | the high phase replaced by a DC start with the clock high, in a second copy of the cell in the same deck | a step's run 0.65 s against 0.9 s (scratch decks, typ) | recovery at 18.6 ps on both pins, typ, -82 ps: clock-to-Q 161.0 ps against 163.6 ps after the 10 ns cycle | it reads recovery less than the cycle, so a figure would become optimistic |
-| the searches' tmax 100 ps, trtol 7 | 1,163 | 40 of 288, each by a grid step | at those points 12 limits fell a step below a 1 ps run's, where the committed ones equal it |
-| tmax 100 ps, trtol 1 | 1,727 | 16 of 288 and 2 of 36 pulse widths, each by a step | no saving (13 of the 16 equal the 1 ps run's, 1 falls a step below it) |
+| the searches' tmax 100 ps, trtol 7 | 1,163 core-s | 40 of 288, each by a grid step | at those points 12 limits fell a step below a 1 ps run's, where the committed ones equal it |
+| tmax 100 ps, trtol 1 | 1,727 core-s | 16 of 288 and 2 of 36 pulse widths, each by a step | no saving (13 of the 16 equal the 1 ps run's, 1 falls a step below it) |
 
 The 1 ps run is `grid.REFERENCE_OPTIONS` at 1 ps, stepped at the two grid points about each moved
 limit and one below, against its own reference at the bracket's far end. At the 47 points that

@@ -656,9 +656,9 @@ runs. Removal runs from DC alone, because the cycle moved none of its 48 limits 
 corners (commit e375c0e against 20c1a59, which ran from DC alone). The limit is the first
 passing grid point, so the cell works at the stated value and the error is under one step,
 0.6 ps for a pulse and from 1.2 ps at the fastest slews of a table to 3.6 ps at the slowest.
-That holds at the searches' own step. In a 1 ps run with the reference options 10 limits lie a
-step below the limit found there (a listed miss, `doc/ci.md`). A search that never fails, or
-never passes, fails `make lib`.
+That holds at the searches' own step; in a 1 ps run with the reference options some limits lie
+a step lower (a listed miss, `doc/ci.md`). A search that never fails, or never passes, fails
+`make lib`.
 
 A run stops as soon as one of its parts has failed for certain (`seq.failed`). Once the related
 edge's 50 % time plus the reference's delay and 10 % has passed, a Q that is still short of
